@@ -1,0 +1,60 @@
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+from kirtile.layout import channel, primitives  # noqa: E402
+from kirtile.layout.geometry import db  # noqa: E402
+
+STRIP_LENGTH = 10.0
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def abstract(cell, pins):
+    box = cell.bbox()
+    return {
+        "cell": cell.name,
+        "bbox": [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000],
+        "pins": [{"name": net, "layer": layer, "box": [round(value, 4) for value in pin]}
+                 for net, (layer, pin) in sorted(pins.items())],
+    }
+
+
+def write(layout, cell, out):
+    path = os.path.join(out, cell.name + ".gds")
+    layout.write(path + ".tmp", db.SaveLayoutOptions())
+    os.replace(path + ".tmp", path)
+    with open(os.path.join(out, cell.name + ".json"), "w") as handle:
+        json.dump(abstract(cell, primitives.PINS[cell.name]), handle, indent=2, sort_keys=True)
+        handle.write("\n")
+
+
+def build(spec, out):
+    os.makedirs(out, exist_ok=True)
+    switch = spec["switch"]
+    pitch = spec["ring"]["tap_pitch_um"]
+    makers = {
+        "kt_tap_strip_p": lambda layout: primitives.tap_strip(layout, "p", STRIP_LENGTH, pitch, "kt_tap_strip_p"),
+        "kt_tap_strip_n": lambda layout: primitives.tap_strip(layout, "n", STRIP_LENGTH, pitch, "kt_tap_strip_n"),
+        "kt_tgate": lambda layout: primitives.tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"],
+                                                    pitch, "kt_tgate"),
+        "kt_channel": lambda layout: channel.tee_channel(layout, spec),
+    }
+    if switch["topology"] != "tee":
+        raise SystemExit(f"cells: switch.topology {switch['topology']} has no channel generator yet")
+    for name, maker in makers.items():
+        layout = new_layout()
+        cell = maker(layout)
+        write(layout, cell, out)
+
+
+if __name__ == "__main__":
+    with open(spec_path) as handle:  # noqa: F821  (set by klayout -rd)
+        build(json.load(handle), out)  # noqa: F821

@@ -1,0 +1,12 @@
+name: size_small
+kit: ihp-sg13g2
+channels: 8
+switch:
+  topology: tee
+  wn_um: 1
+  wp_um: 2
+  l_um: 0.5
+esd_fingers: 4
+ring:
+  style: both
+  tap_pitch_um: 0.34

@@ -1,0 +1,65 @@
+# kirtile
+
+kirtile is a Python 3.11 library of IHP SG13G2 layout primitives and an array compiler for a low-leakage analog observation path. Quiet nodes of microwatt sensor and bias blocks reach one bond pad through guarded T-switches, a decoder in sg13g2_stdcell cells, a guard buffer and a 1.2 V analog pad with ESD and a supply clamp. The first product is kt_obs8, with eight channels. Its specification is signoff/obs8.limits.toml.
+
+## Use
+
+Two commands do all set-up on a fresh machine of the project's kind:
+
+    make         # builds specs/obs8.yaml into build/obs8/
+    make test    # unit tests, then `signoff run signoff/obs8.toml` whole
+
+`make` creates the Python 3.11 venv in .venv from requirements.txt on its first run. Another specification is built with `make SPEC=path/to/spec.yaml`, into build/NAME/ where NAME is the file's stem.
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every item that is not met stands in signoff/pending with its reason.
+
+## Dependencies
+
+| Tool or package | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| KLayout 0.30 with the kit's SG13_dev PCells | drawing every cell under `klayout -zz -r`, with KLAYOUT_PATH at the kit's klayout folder |
+| ngspice 45 with the kit's .spiceinit and corner libraries | benches, run by `signoff` and by the project's own comparison tests |
+| Magic and Netgen | called by `signoff` for extraction and LVS |
+| IHP SG13G2 under PDK_ROOT | models, PCells, DRC and LVS decks |
+| numpy, scipy, jinja2, PyYAML, pytest | the Python 3.11 package and its tests |
+| klayout (PyPI) | the project's own geometry checks outside the KLayout application |
+
+No named package was replaced.
+
+## Build steps
+
+| Step | Runs in | Reads | Writes |
+|---|---|---|---|
+| spec | Python 3.11 (`kirtile.spec`) | the YAML specification | build/NAME/spec.json |
+| cells | `klayout -zz -r kirtile/layout/cells.py` | spec.json | build/NAME/cells/CELL.gds and CELL.json (abstract) |
+| netlist | Python 3.11 (`kirtile.netlist`, jinja2) | the specification, kirtile/templates | build/NAME/spice/CELL.spice |
+
+A specification that fails to parse, has an unknown key, or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
+
+| Key | Allowed |
+|---|---|
+| name | lower case, digits and underscores, up to 32 characters |
+| kit | ihp-sg13g2 |
+| channels | 2 to 16 |
+| switch.topology | tee or plain |
+| switch.wn_um, switch.wp_um | 0.15 to 100 |
+| switch.l_um | 0.13 to 10 |
+| esd_fingers | 1 to 12 |
+| ring.style | ptap, nwell or both |
+| ring.tap_pitch_um | 0.34 to 12 (the kit allows tap Activ at most 6 µm beyond a contact, rule LU.d) |
+
+## Cells
+
+| Cell | Content | Ports |
+|---|---|---|
+| kt_tap_strip_p | p+ substrate tap strip, contacts at no more than the tap pitch | VSS |
+| kt_tap_strip_n | n+ tap strip in its own NWell | VDD |
+| kt_tgate | sg13_lv transmission gate, NMOS and PMOS side by side with their body taps, four fingers each | A B C CN VDD VSS |
+| kt_channel | guarded T-switch: TG a (IN to the mid node), TG b (mid node to OUT), TG s (mid node to GUARD), each in its own ring | IN OUT GUARD CA CAN CB CBN CS CSN VDD VSS |
+
+In kt_channel, C high and CN low turn a gate on. TG a and TG b use the specified widths and length, and TG s is a minimum-size gate (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges.
+
+## Verification
+
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds the ptap and nwell ring styles (tests/cases/) and runs signoff's DRC and LVS on them. Figures and their runs are recorded in doc/.
