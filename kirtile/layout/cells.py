@@ -6,6 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 from kirtile.layout import channel, primitives  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
+from kirtile.sizing import MIN_LENGTH_UM, MIN_WIDTH_UM  # noqa: E402
 
 STRIP_LENGTH = 10.0
 
@@ -45,6 +46,8 @@ def build(spec, out):
         "kt_tap_strip_n": lambda layout: primitives.tap_strip(layout, "n", STRIP_LENGTH, pitch, "kt_tap_strip_n"),
         "kt_tgate": lambda layout: primitives.tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"],
                                                     pitch, "kt_tgate"),
+        "kt_tgate_min": lambda layout: primitives.tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM,
+                                                        pitch, "kt_tgate_min"),
         "kt_channel": lambda layout: channel.tee_channel(layout, spec),
     }
     if switch["topology"] != "tee":

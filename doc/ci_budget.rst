@@ -1,0 +1,49 @@
+CI budget
+=========
+
+CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-23 by ``bash .ci/run`` in a fresh clone of main with an empty HOME, on the 8-core development machine. The 2-core figure is the same ``make test`` run again under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Content
+     - 8 cores (s)
+     - 2 cores (s)
+   * - packages
+     - apt-get update and install of make, rsync and patch
+     - 2
+     - not measured
+   * - build
+     - venv with requirements.txt, then ``make`` of specs/obs8.yaml
+     - 17
+     - not measured
+   * - test
+     - unit tests, five test builds with signoff's DRC and LVS, the whole ``signoff run``, the comparison tests
+     - 76
+     - 85
+   * - total
+     - ``.ci/run``
+     - 95
+     -
+
+Benches
+-------
+
+Each bench is timed on one core with ``taskset`` through ``signoff sim``, which includes signoff's own set-up of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+   * - benches/channel.sp
+     - one dc sweep of the input (25 points), two dc sweeps of OUT (up to 27 points)
+     - 2.0
+     - 2.6
+     - 2.1
+
+The whole ``signoff run`` of obs8 took 23 s when run alone on main (8 cores). Within it the tap_spacing fault, a rebuild and DRC of a copy of the project, took 8 to 12 s.

@@ -55,11 +55,12 @@ A specification that fails to parse, has an unknown key, or holds a value outsid
 |---|---|---|
 | kt_tap_strip_p | p+ substrate tap strip, contacts at no more than the tap pitch | VSS |
 | kt_tap_strip_n | n+ tap strip in its own NWell | VDD |
-| kt_tgate | sg13_lv transmission gate, NMOS and PMOS side by side with their body taps, four fingers each | A B C CN VDD VSS |
+| kt_tgate | sg13_lv transmission gate, NMOS and PMOS side by side with their body taps, fingers of at most 3 µm | A B C CN VDD VSS |
+| kt_tgate_min | the same gate at minimum size (0.15/0.13 µm), one finger each | A B C CN VDD VSS |
 | kt_channel | guarded T-switch: TG a (IN to the mid node), TG b (mid node to OUT), TG s (mid node to GUARD), each in its own ring | IN OUT GUARD CA CAN CB CBN CS CSN VDD VSS |
 
 In kt_channel, C high and CN low turn a gate on. TG a and TG b use the specified widths and length, and TG s is a minimum-size gate (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds the ptap and nwell ring styles (tests/cases/) and runs signoff's DRC and LVS on them. Figures and their runs are recorded in doc/.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds the ptap and nwell ring styles and three switch sizes (tests/cases/) and runs signoff's DRC and LVS on each. The channel's figures and the run that made them are in doc/channel.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
