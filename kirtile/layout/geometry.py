@@ -37,34 +37,13 @@ RULE = {
     "cont_space": 0.18,
     "cont_in_activ": 0.07,
     "cont_in_poly": 0.07,
-    "poly_cont_to_activ": 0.14,
-    "m1_width": 0.16,
     "m1_space": 0.18,
     "m1_end": 0.05,
     "via1": 0.19,
-    "via1_space": 0.22,
-    "via_in_metal": 0.01,
-    "via_end": 0.05,
-    "mx_width": 0.2,
-    "mx_space": 0.21,
     "via2": 0.19,
-    "via2_space": 0.22,
-    "activ_width": 0.15,
-    "activ_space": 0.21,
-    "poly_width": 0.13,
-    "poly_space": 0.18,
+    "via_in_metal": 0.01,
     "poly_to_activ": 0.07,
-    "poly_endcap": 0.18,
     "psd_over_activ": 0.03,
-    "psd_space": 0.31,
-    "psd_to_ngate": 0.3,
-    "psd_over_pgate": 0.3,
-    "nwell_width": 0.62,
-    "nwell_space": 0.62,
-    "nwell_over_pactiv": 0.31,
-    "nwell_over_nactiv": 0.24,
-    "nwell_to_nactiv": 0.31,
-    "nwell_to_pactiv": 0.24,
 }
 
 
@@ -103,31 +82,3 @@ class Canvas:
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         trans = db.Trans(rotation, mirror, um(x), um(y))
         return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
-
-    def cuts(self, name, left, bottom, right, top, size, space, pitch=None):
-        """Centred array of square cuts inside a rectangle; pitch caps the step."""
-        step = size + space
-        if pitch is not None:
-            step = max(step, pitch)
-        columns = max(1, int((right - left - size) // step + 1 + 1e-9))
-        rows = max(1, int((top - bottom - size) // step + 1 + 1e-9))
-        x0 = snap(left + (right - left - (columns - 1) * step - size) / 2)
-        y0 = snap(bottom + (top - bottom - (rows - 1) * step - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(x0 + column * step)
-                y = snap(y0 + row * step)
-                self.box(name, x, y, x + size, y + size)
-        return columns * rows
-
-    def contacts(self, left, bottom, right, top, pitch=None):
-        return self.cuts("Cont", left, bottom, right, top, RULE["cont"], RULE["cont_space"], pitch)
-
-    def via1(self, left, bottom, right, top):
-        return self.cuts("Via1", left, bottom, right, top, RULE["via1"], RULE["via1_space"])
-
-    def via2(self, left, bottom, right, top):
-        return self.cuts("Via2", left, bottom, right, top, RULE["via2"], RULE["via2_space"])
-
-    def via3(self, left, bottom, right, top):
-        return self.cuts("Via3", left, bottom, right, top, RULE["via2"], RULE["via2_space"])

@@ -1,7 +1,7 @@
 import math
 
 from ..sizing import fingers as finger_count
-from .geometry import RULE, Canvas, db, snap, um
+from .geometry import LAYERS, RULE, Canvas, db, snap, um
 
 TAP_WIDTH = 0.40
 TAP_SPACING = 0.50
@@ -27,24 +27,12 @@ def pcell(layout, name, **params):
     return cell
 
 
-def region_bbox(cell, layout, name):
-    from .geometry import LAYERS
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return None
-    box = db.Region(cell.begin_shapes_rec(index)).bbox()
-    if box.empty():
-        return None
-    return [box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001]
-
-
-def via_pad(canvas, x, y, metal_top="Metal2"):
+def via_pad(canvas, x, y):
     """Via1 centred on (x, y) with its Metal1 and Metal2 landings."""
     half = RULE["via1"] / 2
     canvas.box("Via1", x - half, y - half, x + half, y + half)
     canvas.box("Metal1", x - half - RULE["via_in_metal"], y - PAD / 2, x + half + RULE["via_in_metal"], y + PAD / 2)
-    canvas.box(metal_top, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    canvas.box("Metal2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
 def via2_pad(canvas, x, y):
@@ -60,18 +48,6 @@ def via3_pad(canvas, x, y):
     canvas.box("Via3", x - half, y - half, x + half, y + half)
     canvas.box("Metal3", x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
     canvas.box("Metal4", x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
-
-
-def draw_tap(canvas, kind, left, bottom, right, top, pitch):
-    """One tap rectangle: Activ, implant, contacts at no more than pitch, Metal1."""
-    canvas.box("Activ", left, bottom, right, top)
-    if kind == "p":
-        margin = RULE["psd_over_activ"]
-        canvas.box("pSD", left - margin, bottom - margin, right + margin, top + margin)
-    inset = RULE["cont_in_activ"]
-    count = contact_line(canvas, left + inset, bottom + inset, right - inset, top - inset, pitch)
-    canvas.box("Metal1", left + 0.02, bottom + 0.02, right - 0.02, top - 0.02)
-    return count
 
 
 def contact_line(canvas, left, bottom, right, top, pitch):
@@ -102,11 +78,17 @@ def tap_strip(layout, kind, length, pitch, name):
     """kt_tap_strip: a vertical p+ (substrate) or n+ (in its own NWell) strip."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
-    draw_tap(canvas, kind, 0.0, 0.0, TAP_WIDTH, length, pitch)
-    net = "VSS" if kind == "p" else "VDD"
-    if kind == "n":
-        margin = 0.31
+    canvas.box("Activ", 0.0, 0.0, TAP_WIDTH, length)
+    if kind == "p":
+        margin = RULE["psd_over_activ"]
+        canvas.box("pSD", -margin, -margin, TAP_WIDTH + margin, length + margin)
+    else:
+        margin = NWELL_MARGIN
         canvas.box("NWell", -margin, -margin, TAP_WIDTH + margin, length + margin)
+    inset = RULE["cont_in_activ"]
+    contact_line(canvas, inset, inset, TAP_WIDTH - inset, length - inset, pitch)
+    canvas.box("Metal1", 0.02, 0.02, TAP_WIDTH - 0.02, length - 0.02)
+    net = "VSS" if kind == "p" else "VDD"
     box = (0.02, 0.02, TAP_WIDTH - 0.02, length - 0.02)
     canvas.label("Metal1", net, TAP_WIDTH / 2, length / 2, box)
     PINS[name] = {net: ("Metal1", box)}
@@ -116,7 +98,6 @@ def tap_strip(layout, kind, length, pitch, name):
 def device_geometry(layout, cell):
     """Source/drain strip centres, finger spans and extents of a MOS PCell, in um."""
     def boxes(name):
-        from .geometry import LAYERS
         index = layout.find_layer(*LAYERS[name])
         found = set()
         for shape in cell.each_shape(index):
@@ -126,7 +107,7 @@ def device_geometry(layout, cell):
 
     strips = boxes("Metal1")
     polys = boxes("GatPoly")
-    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(1, 0))).bbox()
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["Activ"]))).bbox()
     return {
         "columns": [snap((box[0] + box[2]) / 2) for box in strips],
         "strip_top": max(box[3] for box in strips),
@@ -186,11 +167,11 @@ def tgate(layout, wn, wp, length, pitch, name="kt_tgate"):
     x_ntap = snap(x_p + geometry_p["width"] + TAP_SPACING)
     ntap = tap_strip(layout, "n", snap(y_vdd + PAD / 2), pitch, f"{name}_ntap")
     canvas.place(ntap, x_ntap, 0.0)
-    canvas.box("NWell", x_p - 0.31, -0.91, x_ntap + TAP_WIDTH + 0.31, y_vdd + PAD / 2 + 0.31)
+    canvas.box("NWell", x_p - NWELL_MARGIN, -0.91, x_ntap + TAP_WIDTH + NWELL_MARGIN, y_vdd + PAD / 2 + NWELL_MARGIN)
 
     # source and drain strips up to the straps
     strap_left = x_ptap - 0.20
-    strap_right = x_ntap + TAP_WIDTH + 0.31
+    strap_right = x_ntap + TAP_WIDTH + NWELL_MARGIN
     columns = []
     for device_x, geometry in ((x_n, geometry_n), (x_p, geometry_p)):
         for index, column in enumerate(geometry["columns"]):
@@ -245,7 +226,7 @@ def ring_extent(style):
 def ring(canvas, content, style, pitch):
     """Closed guard ring(s) around a box: ptap (VSS), nwell (VDD) or both, ptap inside.
 
-    Returns the outer box and, per net, the Metal1 box of the ring's side to tie.
+    Returns the outer box, NWell included, and per net the outer edge of that ring's tap.
     """
     left, bottom, right, top = content
     sides = {}
