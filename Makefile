@@ -9,10 +9,10 @@ BUILD := build/$(NAME)
 CONFIG := signoff/obs8.toml
 SOURCES := $(wildcard kirtile/*.py kirtile/layout/*.py kirtile/templates/*)
 
-.PHONY: all cells netlist test clean
+.PHONY: all cells plan tile netlist rings test clean
 .DELETE_ON_ERROR:
 
-all: cells netlist
+all: cells plan tile netlist
 
 $(VENV)/ready: requirements.txt
 	python$(PYTHON_VERSION) -m venv $(VENV)
@@ -29,18 +29,44 @@ $(BUILD)/cells/.done: $(BUILD)/spec.json $(SOURCES)
 	rm -rf $(BUILD)/cells && mv $(BUILD)/cells.tmp $(BUILD)/cells
 	touch $@
 
-netlist: $(BUILD)/spice/.done
-$(BUILD)/spice/.done: $(BUILD)/spec.json $(SOURCES)
-	$(PYTHON) -m kirtile.netlist $(SPEC) --out $(BUILD)/spice
+PLACEMENTS := $(BUILD)/placement.json $(BUILD)/abut.json
+
+plan: $(PLACEMENTS)
+$(BUILD)/placement.json: $(BUILD)/cells/.done kirtile/planner.py
+	$(PYTHON) -m kirtile.planner $(SPEC) --cells $(BUILD)/cells --out $@
+$(BUILD)/abut.json: $(BUILD)/cells/.done kirtile/planner.py
+	$(PYTHON) -m kirtile.planner $(SPEC) --cells $(BUILD)/cells --channels 3 --name kt_abut --out $@
+
+tile: $(BUILD)/gds/.done
+$(BUILD)/gds/.done: $(PLACEMENTS) kirtile/layout/tiler.py kirtile/layout/geometry.py
+	rm -rf $(BUILD)/gds
+	for placement in $(PLACEMENTS); do \
+		$(KLAYOUT) -zz -rd placement_path=$$placement -rd cells=$(BUILD)/cells -rd out=$(BUILD)/gds -r kirtile/layout/tiler.py || exit 1; \
+	done
 	touch $@
 
-VARIANTS := tests/cases/ring_ptap.yaml tests/cases/ring_nwell.yaml tests/cases/size_small.yaml tests/cases/size_wide.yaml tests/cases/size_odd.yaml
+netlist: $(BUILD)/spice/.done
+$(BUILD)/spice/.done: $(BUILD)/spec.json $(PLACEMENTS) $(SOURCES)
+	$(PYTHON) -m kirtile.netlist $(SPEC) --out $(BUILD)/spice $(addprefix --placement ,$(PLACEMENTS))
+	touch $@
 
-test: all
+VARIANTS := tests/cases/mux2.yaml tests/cases/mux16.yaml tests/cases/ring_ptap.yaml tests/cases/ring_nwell.yaml \
+	tests/cases/size_small.yaml tests/cases/size_wide.yaml tests/cases/size_odd.yaml
+RING_RULE = $(PYTHON) -c "import json, sys; ring = json.load(open(sys.argv[1]))['ring']; print(ring['style'], ring['tap_pitch_um'])"
+BLOCK_NAME = $(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['name'])"
+
+rings: all
+	set -- $$($(RING_RULE) $(BUILD)/spec.json); \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/gds/*.gds; do \
+		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
+	done
+
+test: rings
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
-		$(MAKE) --no-print-directory SPEC=$$variant all || exit 1; \
-		signoff run $(CONFIG) --only drc,lvs -D build=$$(basename $$variant .yaml) || exit 1; \
+		build=$$(basename $$variant .yaml); \
+		$(MAKE) --no-print-directory SPEC=$$variant rings || exit 1; \
+		signoff run $(CONFIG) --only drc,lvs -D build=$$build -D mux=$$($(BLOCK_NAME) build/$$build/placement.json) || exit 1; \
 	done
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests/after_signoff

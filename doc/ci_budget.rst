@@ -47,3 +47,26 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - 2.1
 
 The whole ``signoff run`` of obs8 took 23 s when run alone on main (8 cores). Within it the tap_spacing fault, a rebuild and DRC of a copy of the project, took 8 to 12 s.
+
+Build time against channel count
+--------------------------------
+
+``make`` was run from an empty build folder for 2, 8 and 16 channels, one after the other on 2026-12-23 (8-core machine, the venv already made). The stack steps (plan, tile and the block netlist) were then timed alone for each count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channels
+     - ``make`` (s)
+     - plan, tile and netlist (s)
+   * - 2
+     - 7.9
+     - 2.4
+   * - 8
+     - 7.3
+     - 2.8
+   * - 16
+     - 7.7
+     - 3.1
+
+Drawing the cells takes the same time for every count, and the stack steps grow from 2.4 s to 3.1 s for eight times the channels (a ratio of 1.27), most of which is the start-up of Python and KLayout. The build grows far slower than linearly in the channel count.

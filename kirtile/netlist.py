@@ -11,6 +11,10 @@ from kirtile.sizing import MIN_LENGTH_UM, MIN_WIDTH_UM, fingers
 TEMPLATES = Path(__file__).parent / "templates"
 
 
+class NetlistError(Exception):
+    pass
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
@@ -40,25 +44,64 @@ def cells(spec):
     }
 
 
-def write(spec, out):
+def port_order(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise NetlistError(f"no subcircuit {name} in the cell netlists")
+
+
+def block(placement, library):
+    """One X line per placed instance, its nets in the subcircuit's port order."""
+    instances = []
+    needed = []
+    for instance in placement["instances"]:
+        cell = instance["cell"]
+        if cell not in library:
+            raise NetlistError(f"{instance['name']}: cell {cell} has no subcircuit")
+        order = port_order(library[cell], cell)
+        missing = [port for port in order if port not in instance["pins"]]
+        extra = [pin for pin in instance["pins"] if pin not in order]
+        if missing or extra:
+            raise NetlistError(f"{instance['name']}: pins {missing} missing and {extra} unknown for {cell}")
+        instances.append({"name": instance["name"], "cell": cell, "nets": [instance["pins"][port] for port in order]})
+        if cell not in needed:
+            needed.append(cell)
+    text = environment().get_template("kt_block.spice.j2").render(
+        name=placement["name"], ports=placement["ports"], instances=instances)
+    return "".join(library[cell] for cell in needed) + text
+
+
+def save(out, name, source, text):
+    path = Path(out) / f"{name}.spice"
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(f"* {name}, written by kirtile.netlist from {source}\n" + text)
+    temporary.replace(path)
+
+
+def write(spec, out, placements=()):
     os.makedirs(out, exist_ok=True)
-    for name, text in cells(spec).items():
-        path = Path(out) / f"{name}.spice"
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(f"* {name}, written by kirtile.netlist from {spec['name']}\n" + text)
-        temporary.replace(path)
+    library = cells(spec)
+    blocks = {placement["name"]: block(placement, library) for placement in placements}
+    for name, text in library.items():
+        save(out, name, spec["name"], text)
+    for name, text in blocks.items():
+        save(out, name, f"the placement of {name}", text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kirtile.netlist")
     parser.add_argument("spec")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--placement", action="append", default=[])
     args = parser.parse_args(argv)
     try:
         spec = specification.load(args.spec)
-    except specification.SpecError as error:
+        placements = [json.loads(Path(path).read_text()) for path in args.placement]
+        write(spec, args.out, placements)
+    except (specification.SpecError, NetlistError, OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
         raise SystemExit(f"netlist: {error}")
-    write(spec, args.out)
 
 
 if __name__ == "__main__":

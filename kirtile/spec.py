@@ -74,7 +74,7 @@ SCHEMA = {
     "esd_fingers": Range(1, 12, int),
     "ring": {
         "style": Choice(("ptap", "nwell", "both")),
-        "tap_pitch_um": Range(0.34, 12, float),
+        "tap_pitch_um": Range(0.68, 12, float),
     },
 }
 

@@ -82,3 +82,16 @@ class Canvas:
     def place(self, child, x=0.0, y=0.0, rotation=0, mirror=False):
         trans = db.Trans(rotation, mirror, um(x), um(y))
         return self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+    def via_array(self, name, left, bottom, right, top, size=0.19, space=0.29, enclosure=0.05):
+        """Centred array of cuts inside a box, kept clear of its edges by the enclosure."""
+        pitch = size + space
+        columns = max(1, int((right - left - 2 * enclosure - size) / pitch + 1 + 1e-9))
+        rows = max(1, int((top - bottom - 2 * enclosure - size) / pitch + 1 + 1e-9))
+        x0 = snap((left + right - (columns - 1) * pitch - size) / 2)
+        y0 = snap((bottom + top - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(x0 + column * pitch)
+                y = snap(y0 + row * pitch)
+                self.box(name, x, y, x + size, y + size)

@@ -9,4 +9,4 @@ switch:
 esd_fingers: 4
 ring:
   style: both
-  tap_pitch_um: 0.34
+  tap_pitch_um: 0.68

@@ -1,0 +1,73 @@
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+from kirtile.layout.geometry import Canvas, db, um  # noqa: E402
+
+VIA_METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+
+
+def transform(instance):
+    x, y = (um(value) for value in instance["origin"])
+    if instance["orientation"] == "R0":
+        return db.Trans(db.Trans.R0, x, y)
+    if instance["orientation"] == "MX":
+        return db.Trans(db.Trans.M0, x, y)
+    raise SystemExit(f"tiler: {instance['name']}: orientation {instance['orientation']} is not drawn")
+
+
+def segment_box(start, end, width):
+    (x1, y1), (x2, y2) = start, end
+    if x1 != x2 and y1 != y2:
+        raise SystemExit(f"tiler: route segment {start} to {end} is not horizontal or vertical")
+    half = width / 2
+    if y1 == y2:
+        return (min(x1, x2), y1 - half, max(x1, x2), y1 + half)
+    return (x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
+
+def tile(placement, cells, out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    names = sorted({instance["cell"] for instance in placement["instances"]})
+    for name in names:
+        path = os.path.join(cells, name + ".gds")
+        if not os.path.exists(path):
+            raise SystemExit(f"tiler: {path} is missing")
+        layout.read(path)
+    top = layout.create_cell(placement["name"])
+    canvas = Canvas(layout, top)
+
+    # instances
+    for instance in placement["instances"]:
+        child = layout.cell(instance["cell"])
+        top.insert(db.CellInstArray(child.cell_index(), transform(instance)))
+
+    # routes and vias
+    for route in placement["routes"]:
+        points = route["path"]
+        for start, end in zip(points, points[1:]):
+            canvas.box(route["layer"], *segment_box(start, end, route["width"]))
+    for via in placement["vias"]:
+        lower, upper = VIA_METALS[via["via"]]
+        canvas.box(lower, *via["box"])
+        canvas.box(upper, *via["box"])
+        canvas.via_array(via["via"], *via["box"])
+
+    # block pins
+    for pin in placement["pins"]:
+        left, bottom, right, top_edge = pin["box"]
+        canvas.label(pin["layer"], pin["name"], (left + right) / 2, (bottom + top_edge) / 2, pin["box"])
+
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, placement["name"] + ".gds")
+    layout.write(path + ".tmp", db.SaveLayoutOptions())
+    os.replace(path + ".tmp", path)
+
+
+if __name__ == "__main__":
+    with open(placement_path) as handle:  # noqa: F821  (set by klayout -rd)
+        tile(json.load(handle), cells, out)  # noqa: F821

@@ -1,0 +1,146 @@
+import argparse
+import json
+import os
+from pathlib import Path
+
+from kirtile import spec as specification
+
+TILE = "kt_channel"
+SPINE = 0.80
+SPINE_GAP = 1.00
+CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN")
+
+
+class PlanError(Exception):
+    pass
+
+
+def read_abstract(cells, name):
+    path = Path(cells) / f"{name}.json"
+    try:
+        abstract = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise PlanError(f"{path} is missing; run the cells step first")
+    except json.JSONDecodeError as error:
+        raise PlanError(f"{path}: {error}")
+    if not isinstance(abstract, dict) or not isinstance(abstract.get("pins"), list) \
+            or not isinstance(abstract.get("bbox"), list) or len(abstract["bbox"]) != 4:
+        raise PlanError(f"{path}: not a cell abstract with a bbox of four numbers and a list of pins")
+    pins = {pin["name"]: pin for pin in abstract["pins"] if isinstance(pin, dict) and "name" in pin}
+    for net in ("IN", "OUT", "GUARD", "VDD", "VSS") + CONTROLS:
+        if net not in pins:
+            raise PlanError(f"{path}: pin {net} is missing")
+    left, bottom, right, top = abstract["bbox"]
+    if abs(left) > 1e-6 or abs(bottom) > 1e-6:
+        raise PlanError(f"{path}: the tile must start at the origin, not at ({left}, {bottom})")
+    return abstract, pins
+
+
+def place_box(box, origin_y, mirrored):
+    left, bottom, right, top = box
+    if mirrored:
+        return [left, round(origin_y - top, 4), right, round(origin_y - bottom, 4)]
+    return [left, round(origin_y + bottom, 4), right, round(origin_y + top, 4)]
+
+
+def plan(spec, cells, channels=None, name=None):
+    """The placement of one channel stack: instances, routes, vias and block pins."""
+    abstract, pins = read_abstract(cells, TILE)
+    count = channels or spec["channels"]
+    block = name or f"kt_mux{count}"
+    width = abstract["bbox"][2]
+    height = abstract["bbox"][3]
+    instances = []
+    block_pins = []
+
+    # tiles, every other one mirrored so that rails are shared
+    for index in range(count):
+        mirrored = index % 2 == 1
+        origin_y = round(height * (index + 1 if mirrored else index), 4)
+        nets = {"IN": f"IN{index}", "OUT": "OUT", "GUARD": "GUARD", "VDD": "VDD", "VSS": "VSS"}
+        nets.update({control: f"{control}{index}" for control in CONTROLS})
+        instances.append({
+            "name": f"x{index}",
+            "cell": TILE,
+            "origin": [0.0, origin_y],
+            "orientation": "MX" if mirrored else "R0",
+            "pins": nets,
+        })
+        for pin in ("IN",) + CONTROLS:
+            block_pins.append({"name": nets[pin], "layer": pins[pin]["layer"],
+                               "box": place_box(pins[pin]["box"], origin_y, mirrored)})
+
+    # rails: y of each rail centre and its net
+    top = round(height * count, 4)
+    rails = []
+    for index in range(count + 1):
+        y = round(height * index, 4)
+        below_mirrored = index > 0 and (index - 1) % 2 == 1
+        if index == 0:
+            net = "VSS"
+        elif index == count:
+            net = "VSS" if below_mirrored else "VDD"
+        else:
+            net = "VDD" if index % 2 == 1 else "VSS"
+        rail = pins[net]["box"]
+        half = rail[3] - rail[1]
+        low = y if index == 0 else y - half
+        high = y if index == count else y + half
+        rails.append({"net": net, "y": round((low + high) / 2, 4), "width": round(high - low, 4)})
+
+    # supply spines west of the stack, joined to every rail of their net
+    spine_x = {"VDD": round(-SPINE_GAP - SPINE / 2, 4), "VSS": round(-2 * SPINE_GAP - 1.5 * SPINE, 4)}
+    routes = []
+    vias = []
+    for net, x in spine_x.items():
+        routes.append({"net": net, "layer": "Metal3", "path": [[x, 0.0], [x, top]], "width": SPINE})
+        block_pins.append({"name": net, "layer": "Metal3", "box": [round(x - SPINE / 2, 4), 0.0, round(x + SPINE / 2, 4), top]})
+    for rail in rails:
+        x = spine_x[rail["net"]]
+        routes.append({"net": rail["net"], "layer": "Metal2", "path": [[round(x - SPINE / 2, 4), rail["y"]], [0.0, rail["y"]]],
+                       "width": rail["width"]})
+        box = [x - SPINE / 2, rail["y"] - rail["width"] / 2, x + SPINE / 2, rail["y"] + rail["width"] / 2]
+        vias.append({"net": rail["net"], "via": "Via2", "box": [round(value, 4) for value in box]})
+
+    # shared buses
+    for net in ("OUT", "GUARD"):
+        left, _, right, _ = pins[net]["box"]
+        block_pins.append({"name": net, "layer": pins[net]["layer"], "box": [left, 0.0, right, top]})
+
+    return {
+        "name": block,
+        "spec": spec["name"],
+        "tile": {"cell": TILE, "width": width, "height": height},
+        "instances": instances,
+        "routes": routes,
+        "vias": vias,
+        "pins": block_pins,
+        "ports": [f"IN{index}" for index in range(count)] + ["OUT", "GUARD"]
+                 + [f"{control}{index}" for index in range(count) for control in CONTROLS] + ["VDD", "VSS"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kirtile.planner")
+    parser.add_argument("spec")
+    parser.add_argument("--cells", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--channels", type=int)
+    parser.add_argument("--name")
+    args = parser.parse_args(argv)
+    try:
+        spec = specification.load(args.spec)
+        if args.channels is not None and not 2 <= args.channels <= 16:
+            raise PlanError(f"--channels: {args.channels} is outside 2 to 16")
+        placement = plan(spec, args.cells, args.channels, args.name)
+    except (specification.SpecError, PlanError) as error:
+        raise SystemExit(f"planner: {error}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out.with_suffix(".tmp")
+    temporary.write_text(json.dumps(placement, indent=1) + "\n")
+    os.replace(temporary, out)
+
+
+if __name__ == "__main__":
+    main()

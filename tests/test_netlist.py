@@ -1,0 +1,133 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kirtile import netlist, planner
+from kirtile import spec as specification
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+SPICE = ROOT / "build" / "obs8" / "spice"
+
+# ports deliberately not in the planner's order
+LIBRARY = {"kt_channel": ".subckt kt_channel VSS VDD CSN CS CBN CB CAN CA GUARD OUT IN\n"
+                         "r0 IN OUT 1k\n"
+                         ".ends kt_channel\n"}
+
+
+def placement(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CASES / "planner" / "kt_channel.json", cells)
+    return planner.plan(specification.load(CASES / "mux2.yaml"), cells)
+
+
+def x_lines(text):
+    return [line for line in text.splitlines() if line[:1].lower() == "x"]
+
+
+def run_netlist(*args):
+    command = [sys.executable, "-m", "kirtile.netlist", *map(str, args)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("order", ["planned", "reversed"])
+def test_one_x_line_per_instance_in_port_order(tmp_path, order):
+    layout = placement(tmp_path)
+    if order == "reversed":
+        for instance in layout["instances"]:
+            instance["pins"] = dict(reversed(instance["pins"].items()))
+
+    text = netlist.block(layout, LIBRARY)
+
+    assert x_lines(text) == [
+        "x0 VSS VDD CSN0 CS0 CBN0 CB0 CAN0 CA0 GUARD OUT IN0 kt_channel",
+        "x1 VSS VDD CSN1 CS1 CBN1 CB1 CAN1 CA1 GUARD OUT IN1 kt_channel",
+    ]
+    assert f".subckt kt_mux2 {' '.join(layout['ports'])}" in text.splitlines()
+    assert text.count(".subckt kt_channel ") == 1
+
+
+def test_missing_pin_raises(tmp_path):
+    layout = placement(tmp_path)
+    del layout["instances"][1]["pins"]["CB"]
+    with pytest.raises(netlist.NetlistError, match="CB"):
+        netlist.block(layout, LIBRARY)
+
+
+def test_unknown_pin_raises(tmp_path):
+    layout = placement(tmp_path)
+    layout["instances"][0]["pins"]["BODY"] = "VSS"
+    with pytest.raises(netlist.NetlistError, match="BODY"):
+        netlist.block(layout, LIBRARY)
+
+
+def test_unknown_cell_raises(tmp_path):
+    layout = placement(tmp_path)
+    layout["instances"][1]["cell"] = "kt_channel_wide"
+    with pytest.raises(netlist.NetlistError, match="kt_channel_wide"):
+        netlist.block(layout, LIBRARY)
+
+
+def test_cell_without_subcircuit_raises(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="kt_channel"):
+        netlist.block(placement(tmp_path), {"kt_channel": "* kt_channel, layout only\n"})
+
+
+def test_no_multiplier_in_written_netlists():
+    if not (SPICE / "kt_mux8.spice").exists():
+        pytest.fail(f"{SPICE / 'kt_mux8.spice'} is missing; run make first")
+
+    for path in sorted(SPICE.glob("*.spice")):
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            assert not re.search(r"(?<![\w.])m\s*=", line, re.IGNORECASE), f"{path.name}:{number}: {line}"
+
+
+def test_cli_writes_block(tmp_path):
+    source = tmp_path / "placement.json"
+    source.write_text(json.dumps(placement(tmp_path)))
+    out = tmp_path / "spice"
+    result = run_netlist(CASES / "mux2.yaml", "--out", out, "--placement", source)
+
+    assert result.returncode == 0, result.stderr
+    text = (out / "kt_mux2.spice").read_text()
+    assert x_lines(text)[-2:] == [
+        "x0 IN0 OUT GUARD CA0 CAN0 CB0 CBN0 CS0 CSN0 VDD VSS kt_channel",
+        "x1 IN1 OUT GUARD CA1 CAN1 CB1 CBN1 CS1 CSN1 VDD VSS kt_channel",
+    ]
+    assert text.rstrip().endswith(".ends kt_mux2")
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param('{"name": "kt_mux2", "instances": [', id="truncated"),
+    pytest.param("", id="empty"),
+    pytest.param("{}", id="no keys"),
+    pytest.param('{"name": "kt_mux2", "ports": [], "instances": [{"name": "x0"}]}', id="instance without cell"),
+])
+def test_cli_refuses_garbled_placement(tmp_path, text):
+    source = tmp_path / "placement.json"
+    source.write_text(text)
+    out = tmp_path / "spice"
+    result = run_netlist(CASES / "mux2.yaml", "--out", out, "--placement", source)
+
+    assert result.returncode != 0
+    assert result.stderr.startswith("netlist:"), result.stderr
+    assert not (out / "kt_mux2.spice").exists()
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param("[]", id="list"),
+    pytest.param('{"name": "kt_mux2", "ports": [], "instances": ["x0"]}', id="instance as string"),
+])
+def test_cli_refuses_placement_of_wrong_shape(tmp_path, text):
+    source = tmp_path / "placement.json"
+    source.write_text(text)
+    result = run_netlist(CASES / "mux2.yaml", "--out", tmp_path / "spice", "--placement", source)
+
+    assert result.returncode != 0
+    assert result.stderr.startswith("netlist:"), result.stderr

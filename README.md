@@ -33,7 +33,11 @@ No named package was replaced.
 |---|---|---|---|
 | spec | Python 3.11 (`kirtile.spec`) | the YAML specification | build/NAME/spec.json |
 | cells | `klayout -zz -r kirtile/layout/cells.py` | spec.json | build/NAME/cells/CELL.gds and CELL.json (abstract) |
-| netlist | Python 3.11 (`kirtile.netlist`, jinja2) | the specification, kirtile/templates | build/NAME/spice/CELL.spice |
+| plan | Python 3.11 (`kirtile.planner`) | the specification, the kt_channel abstract | build/NAME/placement.json and abut.json |
+| tile | `klayout -zz -r kirtile/layout/tiler.py` | a placement, the cell GDS | build/NAME/gds/BLOCK.gds |
+| netlist | Python 3.11 (`kirtile.netlist`, jinja2) | the specification, kirtile/templates, the placements | build/NAME/spice/CELL.spice |
+
+The placement is the single source of both the stacked layout and its netlist. It lists every instance with its origin, orientation and the net on each pin, the routes and vias, the block pins and the port order. The tiler draws exactly what it lists, and the netlister writes one X line per instance from the same pins and never reads the GDS.
 
 A specification that fails to parse, has an unknown key, or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
 
@@ -47,7 +51,7 @@ A specification that fails to parse, has an unknown key, or holds a value outsid
 | switch.l_um | 0.13 to 10 |
 | esd_fingers | 1 to 12 |
 | ring.style | ptap, nwell or both |
-| ring.tap_pitch_um | 0.34 to 12 (the kit allows tap Activ at most 6 µm beyond a contact, rule LU.d) |
+| ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) |
 
 ## Cells
 
@@ -59,8 +63,11 @@ A specification that fails to parse, has an unknown key, or holds a value outsid
 | kt_tgate_min | the same gate at minimum size (0.15/0.13 µm), one finger each | A B C CN VDD VSS |
 | kt_channel | guarded T-switch: TG a (IN to the mid node), TG b (mid node to OUT), TG s (mid node to GUARD), each in its own ring | IN OUT GUARD CA CAN CB CBN CS CSN VDD VSS |
 
-In kt_channel, C high and CN low turn a gate on. TG a and TG b use the specified widths and length, and TG s is a minimum-size gate (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges.
+| kt_mux8 | the stack of eight kt_channel tiles (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, CA0 to CSN7, VDD, VSS |
+| kt_abut | a stack of three tiles, which holds both kinds of tile junction (shared VDD rail and shared VSS rail) | as kt_mux8, for three channels |
+
+In kt_channel, C high and CN low turn a gate on. TG a and TG b use the specified widths and length, and TG s is a minimum-size gate (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. Until the decoder exists, every channel control is a block pin.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds the ptap and nwell ring styles and three switch sizes (tests/cases/) and runs signoff's DRC and LVS on each. The channel's figures and the run that made them are in doc/channel.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel and on every stack of a build, and `make test` runs it on every build. The checker requires every switch device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. The channel's figures and the run that made them are in doc/channel.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
