@@ -62,10 +62,10 @@ rings: all
 	done
 
 test: rings
+	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings || exit 1; done
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
 		build=$$(basename $$variant .yaml); \
-		$(MAKE) --no-print-directory SPEC=$$variant rings || exit 1; \
 		signoff run $(CONFIG) --only drc,lvs -D build=$$build -D mux=$$($(BLOCK_NAME) build/$$build/placement.json) || exit 1; \
 	done
 	signoff run $(CONFIG)
