@@ -12,19 +12,19 @@ CI must end within 60 minutes, install included, on a machine that may have only
      - 2 cores (s)
    * - packages
      - apt-get update and install of make, rsync and patch
-     - 2
+     - 3
      - not measured
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 17
+     - 26
      - not measured
    * - test
-     - unit tests, five test builds with signoff's DRC and LVS, the whole ``signoff run``, the comparison tests
-     - 76
-     - 85
+     - seven test builds with the ring checker, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run``, the comparison tests
+     - 145
+     - 179
    * - total
      - ``.ci/run``
-     - 95
+     - 174
      -
 
 Benches
@@ -46,7 +46,7 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - 2.6
      - 2.1
 
-The whole ``signoff run`` of obs8 took 23 s when run alone on main (8 cores). Within it the tap_spacing fault, a rebuild and DRC of a copy of the project, took 8 to 12 s.
+Within the whole ``signoff run`` of obs8, the four faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores.
 
 Build time against channel count
 --------------------------------
