@@ -25,7 +25,11 @@ $(BUILD)/spec.json: $(SPEC) kirtile/spec.py $(VENV)/ready
 cells: $(BUILD)/cells/.done
 $(BUILD)/cells/.done: $(BUILD)/spec.json $(SOURCES)
 	rm -rf $(BUILD)/cells.tmp
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd spec_path=$< -rd out=$(BUILD)/cells.tmp -r kirtile/layout/cells.py
+	# the kit's PCell library writes its preprocessed modules under TMPDIR by fixed names,
+	# so parallel builds (signoff's faults) each get their own folder
+	scratch=$$(mktemp -d) && \
+	KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$scratch $(KLAYOUT) -zz -rd spec_path=$< -rd out=$(BUILD)/cells.tmp -r kirtile/layout/cells.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 	rm -rf $(BUILD)/cells && mv $(BUILD)/cells.tmp $(BUILD)/cells
 	touch $@
 

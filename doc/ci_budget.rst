@@ -45,8 +45,13 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - 2.0
      - 2.6
      - 2.1
+   * - benches/ron.sp
+     - one dc sweep of the input (25 points) over 16 extracted kt_mux8 instances
+     - 15.0
+     - 14.2
+     - 10.6
 
-Within the whole ``signoff run`` of obs8, the four faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores.
+Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the ron bench and the ron_quarter fault were added. The CI step times above were measured again after they were added.
 
 Build time against channel count
 --------------------------------

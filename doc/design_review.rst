@@ -16,7 +16,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - Leakage at ss, 1.08 V, with OUT at 1.2 V: GUARD clips at VDD and eight off PMOS leak about 4 nA. The charge injection row drifts the same way.
      - high
      - Guarded range 0 to VDD for the leakage and charge injection benches, Ron from 0 to 1.2 V measured small-signal so that DC leakage cancels, and the loss above VDD printed in its own row.
-     - Ron small-signal with two offsets (plus and minus 1 mV) in benches/channel.sp, row channel_ron. The leakage_above_vdd row and the qinj bench: not yet covered.
+     - Ron small-signal with two offsets (plus and minus 1 mV) from 0 to 1.2 V in benches/channel.sp (row channel_ron) and benches/ron.sp on kt_mux8 (row ron). The leakage_above_vdd row and the qinj bench: not yet covered.
    * - DR2
      - Leakage at ff, 1.32 V, with a guard error of 5 mV near a rail or GUARD on VSS while OUT is at 0.2 V. A bench at 0, 0.6 and 1.2 V alone misses it.
      - high

@@ -92,3 +92,11 @@ def test_leakage_close_to_signoff(schematic):
 
     # schematic devices take the kit's pre_layout=1, whose longer gate overlap leaks about 1.4 times more
     assert 0.95 <= drawn / extracted <= 1.5, f"signoff {extracted} nA against schematic {drawn} nA"
+
+
+def test_mux_ron_matches_one_channel():
+    mux = signoff_tt("ron_mid", "ohm")
+    channel = signoff_tt("channel_ron_mid", "ohm")
+
+    # the stack adds only bus and rail wiring to one channel's path
+    assert 1.0 <= mux / channel <= 1.05, (mux, channel)

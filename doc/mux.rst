@@ -1,0 +1,54 @@
+Channel stack
+=============
+
+kt_mux8 is the stack of eight kt_channel tiles that the array compiler builds from specs/obs8.yaml (kt_muxN for N channels, from 2 to 16). Tile k spans k to k + 1 tile heights, and every odd tile is mirrored, so that neighbouring tiles share a VDD or a VSS rail and the OUT and GUARD buses run through the stack by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail through Via2 arrays. The decoder does not exist yet, so every channel control is a block pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - IN0 to IN7
+     - Metal2, west edge of each tile
+     - observed nodes
+   * - OUT, GUARD
+     - Metal4, the full height of the stack
+     - mux output and guard
+   * - CAk, CANk, CBk, CBNk, CSk, CSNk
+     - Metal3, east edge of tile k
+     - the controls of channel k, as in kt_channel
+   * - VDD, VSS
+     - Metal3 spines west of the stack
+     - supply and substrate
+
+The placement (build/obs8/placement.json) lists every tile with its origin, orientation and nets, the spine routes and vias, the block pins and the port order. The tiler draws it and the netlister writes one X line per tile from it. kt_abut is the same compiler's stack of three tiles. It holds both junctions that the compiler makes, a shared VDD rail (a tile below its mirror image) and a shared VSS rail (a mirrored tile below a plain one), and is listed in signoff so that tile abutment is judged in every build.
+
+On-resistance
+-------------
+
+benches/ron.sp (written by benches/make_ron.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. GUARD is driven at the input's DC level, since the guard buffer does not exist yet. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8 on 2026-12-23, in the run before the commit that added this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst channel, worst input (Ω)
+     - 1534
+     - 3243
+     - 744
+   * - worst channel at 0.6 V (Ω)
+     - 1534
+     - 2813
+     - 693
+   * - best channel, worst input (Ω)
+     - 1527
+     - 3235
+     - 736
+
+The specification allows 5 kΩ, so the ron row is met with 1.76 kΩ to spare at ss_hot. The end channels (0 and 7) are worst and the middle ones best, by 0.5 %. At tt and 0.6 V the worst channel of the stack is 0.6 % above the lone kt_channel of benches/channel.sp (1525 Ω), which tests/after_signoff compares.
+
+The fault ron_quarter draws and netlists the NMOS of TG a and TG b at a quarter of their width. Every tile shares one kt_channel cell, so every channel is hit rather than one, and the worst channel that the row reads is the same either way. In the same run signoff reported 7602 Ω at ss_hot for it, and the row failed as it must.
