@@ -1,5 +1,5 @@
 kt_mux8 on-resistance, every channel selected in turn
-* written by benches/make_ron.py; edit that script, not this file
+* written by benches/make_benches.py; edit that script, not this file
 * GUARD is driven by the bench at the DC level of OUT until the guard buffer exists.
 * each channel is selected in its own pair of instances, held 1 mV above and below
 * the input, so Ron is read small-signal and DC leakage cancels. off inputs sit at VSS.

@@ -50,8 +50,13 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - 15.0
      - 14.2
      - 10.6
+   * - benches/isolation.sp
+     - one ac point at 1 MHz over 4 extracted kt_mux8 instances
+     - 3.9
+     - 3.2
+     - 4.2
 
-Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the ron bench and the ron_quarter fault were added. The CI step times above were measured again after they were added.
+Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the ron and isolation benches and the ron_quarter fault were added. The CI step times above were measured again after they were added.
 
 Build time against channel count
 --------------------------------

@@ -27,7 +27,7 @@ The placement (build/obs8/placement.json) lists every tile with its origin, orie
 On-resistance
 -------------
 
-benches/ron.sp (written by benches/make_ron.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. GUARD is driven at the input's DC level, since the guard buffer does not exist yet. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8 on 2026-12-23, in the run before the commit that added this page.
+benches/ron.sp (written by benches/make_benches.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. GUARD is driven at the input's DC level, since the guard buffer does not exist yet. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8 on 2026-12-23, in the run before the commit that added this page.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,34 @@ benches/ron.sp (written by benches/make_ron.py) selects every channel in turn, e
 The specification allows 5 kΩ, so the ron row is met with 1.76 kΩ to spare at ss_hot. The end channels (0 and 7) are worst and the middle ones best, by 0.5 %. At tt and 0.6 V the worst channel of the stack is 0.6 % above the lone kt_channel of benches/channel.sp (1525 Ω), which tests/after_signoff compares.
 
 The fault ron_quarter draws and netlists the NMOS of TG a and TG b at a quarter of their width. Every tile shares one kt_channel cell, so every channel is hit rather than one, and the worst channel that the row reads is the same either way. In the same run signoff reported 7602 Ω at ss_hot for it, and the row failed as it must.
+
+Adjacent-channel isolation
+--------------------------
+
+benches/isolation.sp (written by benches/make_benches.py) selects a channel whose input sits on 10 kΩ to VSS and drives one neighbour through 10 kΩ with 1 V at 1 MHz, for both neighbours of channel 3 and for the end channels 0 and 7. OUT is left unloaded, which is the worst case, and GUARD is held at the DC level of OUT (VSS). The figures come from the same kind of run as above, on the extracted (RC) kt_mux8 with its coupling capacitances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Selected channel, driven neighbour
+     - tt (dB)
+     - ss_hot (dB)
+     - ff_cold (dB)
+   * - 3, 2
+     - 156.6
+     - 150.2
+     - 158.7
+   * - 3, 4
+     - 156.7
+     - 150.3
+     - 158.7
+   * - 0, 1
+     - 156.5
+     - 150.2
+     - 158.6
+   * - 7, 6
+     - 156.6
+     - 150.2
+     - 158.6
+
+The specification asks for at least 60 dB. The same bench on the unextracted schematic gives 201.9 dB at tt, so the extracted figure is set by wiring coupling, not by the off switches. No independent second calculation of the extracted figure has been made yet.

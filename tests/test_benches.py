@@ -5,10 +5,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_ron_bench_is_its_generator_output():
-    spec = importlib.util.spec_from_file_location("make_ron", ROOT / "benches" / "make_ron.py")
+    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    assert (ROOT / "benches" / "ron.sp").read_text() == module.deck()
+    assert (ROOT / "benches" / "ron.sp").read_text() == module.ron_deck()
 
 
 def test_ron_bench_selects_each_channel_once_per_offset():
@@ -23,3 +23,25 @@ def test_ron_bench_selects_each_channel_once_per_offset():
         for channel in range(8):
             expected = ["vdd", "vss", "vdd", "vss", "vss", "vdd"] if channel == selected else ["vss", "vdd", "vss", "vdd", "vdd", "vss"]
             assert controls[6 * channel:6 * channel + 6] == expected
+
+
+def test_isolation_bench_is_its_generator_output():
+    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "isolation.sp").read_text() == module.isolation_deck()
+
+
+def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
+    text = (ROOT / "benches" / "isolation.sp").read_text()
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == 4
+    for words in instances:
+        selected, neighbour = (int(part) for part in words[0][1:].split("_"))
+        assert abs(selected - neighbour) == 1
+        inputs = words[1:9]
+        assert inputs[selected].startswith("selected") and inputs[neighbour].startswith("driven")
+        assert sum(net != "vss" for net in inputs) == 2
+        assert words[10] == "vss"
+        assert f"rselected{selected}_{neighbour} selected{selected}_{neighbour} 0 10k" in text
+        assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
