@@ -85,6 +85,60 @@ def isolation_deck():
     return "\n".join(lines) + ISOLATION_TAIL.format(lets="\n".join(lets))
 
 
+LEAKAGE_HEAD = """kt_mux8 leakage at OUT, seven channels off and the selected input open
+* written by benches/make_benches.py; edit that script, not this file
+* GUARD is driven by the bench at OUT plus or minus 2 mV until the guard buffer exists.
+* channel 0 is selected with its input open. the seven off inputs sit at VSS or at VDD,
+* and OUT is swept from 0 to VDD in 50 mV steps and at VDD itself.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vout sweep 0 0
+vguard_high guard_high sweep 2m
+vguard_low guard_low sweep -2m
+"""
+
+LEAKAGE_TAIL = """
+.control
+set num_threads=1
+let supply = @vdd[dc]
+dc vout 0 $&supply 0.05
+{sweep}
+let sweep_worst = vecmax(worst)
+let zero_worst = worst[0]
+
+* the last 50 mV step stops short of VDD, so VDD is run on its own
+dc vout $&supply $&supply 0.05
+{sweep}
+let top_worst = vecmax(worst)
+let total = 1e9 * (dc1.sweep_worst + top_worst + abs(dc1.sweep_worst - top_worst)) / 2
+let zero = 1e9 * dc1.zero_worst
+echo "total_na = $&total"
+echo "zero_na = $&zero"
+.endc
+.end
+"""
+
+# off-input level and guard side of each leakage instance
+LEAKAGE_CASES = (("vss", "high"), ("vss", "low"), ("vdd", "high"), ("vdd", "low"))
+
+
+def leakage_deck():
+    lines = [LEAKAGE_HEAD]
+    sweep = []
+    for level, side in LEAKAGE_CASES:
+        tag = f"{level}_{side}"
+        inputs = ["open_" + tag] + [level] * (CHANNELS - 1)
+        lines.append(f"vmeasure_{tag} out_{tag} sweep 0")
+        lines.append(mux(f"x_{tag}", inputs, 0, f"out_{tag}", f"guard_{side}"))
+        sweep.append(f"let leak_{tag} = abs(i(vmeasure_{tag}))")
+    first = f"{LEAKAGE_CASES[0][0]}_{LEAKAGE_CASES[0][1]}"
+    sweep.append(f"let worst = leak_{first}")
+    for level, side in LEAKAGE_CASES[1:]:
+        sweep.append(f"let worst = (worst + leak_{level}_{side} + abs(worst - leak_{level}_{side})) / 2")
+    return "\n".join(lines) + LEAKAGE_TAIL.format(sweep="\n".join(sweep))
+
+
 def instance(selected, sign):
     inputs = ["in" if index == selected else "vss" for index in range(CHANNELS)]
     return mux(f"x{selected}_{sign}", inputs, selected, f"out{selected}_{sign}", "in")
@@ -107,7 +161,7 @@ def ron_deck():
     return "\n".join(lines) + RON_TAIL.format(lets="\n".join(lets))
 
 
-DECKS = {"ron.sp": ron_deck, "isolation.sp": isolation_deck}
+DECKS = {"ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")

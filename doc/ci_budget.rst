@@ -55,8 +55,13 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - 3.9
      - 3.2
      - 4.2
+   * - benches/mux_leakage.sp
+     - two dc sweeps of OUT (up to 27 points) over 4 extracted kt_mux8 instances, at 27 °C
+     - 4.1
+     - 3.8
+     - 4.0
 
-Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the ron and isolation benches and the ron_quarter fault were added. The CI step times above were measured again after they were added.
+Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the three stack benches and the ron_quarter fault were added. The CI step times above were measured again after they were added.
 
 Build time against channel count
 --------------------------------

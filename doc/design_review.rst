@@ -26,7 +26,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - The leakage budget counted only the seven off TG b. The selected channel's TG s, junctions, gate tunnelling, the guard input and the pad diodes also reach OUT.
      - high
      - Every path is budgeted. TG s is a minimum-size gate. The TG b PMOS length stays a design variable.
-     - TG s is drawn at 0.15/0.13 µm in kt_channel. The leakage bench with the selected input open: not yet covered.
+     - TG s is drawn at 0.15/0.13 µm in kt_channel. benches/mux_leakage.sp measures kt_mux8 with the selected input open (stretch row mux_leakage) and shows that the on gates' tunnelling, not the off channels, sets the figure: 3.39 nA at ff and 1.32 V, against the plan's estimate of about 1 pA (doc/mux.rst). The leakage bench through the pad: not yet covered.
    * - DR4
      - The kit's LVS deck orders ESD terminals differently from the ngspice subcircuits, so the pad's own extraction could fail the match or simulate a forward diode across the supply.
      - high

@@ -83,3 +83,28 @@ benches/isolation.sp (written by benches/make_benches.py) selects a channel whos
      - 158.6
 
 The specification asks for at least 60 dB. The same bench on the unextracted schematic gives 201.9 dB at tt, so the extracted figure is set by wiring coupling, not by the off switches. No independent second calculation of the extracted figure has been made yet.
+
+Leakage at OUT
+--------------
+
+The specification's leakage row is measured through the pad on kt_obs8, which does not exist yet. benches/mux_leakage.sp (written by benches/make_benches.py) applies the row's conditions to kt_mux8 alone, as the project's stretch rows mux_leakage and mux_leakage_zero. Channel 0 is selected with its input open, the seven off inputs sit at VSS or at VDD, OUT is swept from 0 to VDD in 50 mV steps and at VDD itself, GUARD is held at OUT plus or minus 2 mV, and the temperature is 27 °C at every corner's process and supply. The figures come from the same kind of run as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (27 °C)
+     - tt, 1.2 V
+     - ss, 1.08 V
+     - ff, 1.32 V
+   * - worst magnitude over OUT (nA)
+     - 0.484
+     - 0.084
+     - 3.390
+   * - at OUT = 0 V (nA)
+     - 0.484
+     - 0.064
+     - 3.390
+
+The figure is not set by the guarded off channels but by gate tunnelling in the selected channel. With OUT near VSS, the NMOS of TG a and TG b are on with their gates at VDD and their channels at 0 V, and the current that tunnels from the gates leaves through OUT, since the selected input is open. One 6/0.13 µm NMOS in that state draws 0.21 nA at tt and 1.2 V and 1.52 nA at ff and 1.32 V (tests/cases/gate_current.sp and a single operating point on the unextracted device). Two such gates plus seven off channels at their channel-bench figure predict 0.49 nA at tt against the 0.48 nA measured, which tests/after_signoff compares.
+
+The specification allows 1 nA at OUT through the pad. At ff the selected channel's gates alone exceed it three times, so the present switch cannot meet the leakage row whatever the pad adds. The plan's budget counted the on gates' tunnelling at about 1 pA. Gate area of the on NMOS, a thicker oxide for TG b, or a gate drive below VDD are the directions to study. The change would trade against the on-resistance row, which has 1.76 kΩ of margin at ss_hot.

@@ -45,3 +45,10 @@ def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
         assert words[10] == "vss"
         assert f"rselected{selected}_{neighbour} selected{selected}_{neighbour} 0 10k" in text
         assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
+
+
+def test_leakage_bench_is_its_generator_output():
+    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert (ROOT / "benches" / "mux_leakage.sp").read_text() == module.leakage_deck()

@@ -21,8 +21,8 @@ def kit_ngspice():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-@pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
+def run_point_deck(deck, folder, names):
+    """Run one of the project's point decks on the kit models and the schematic netlist."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -35,28 +35,33 @@ def schematic(tmp_path_factory):
         pytest.fail(f"{kit} holds no .spiceinit or models/cornerMOSlv.lib")
 
     # deck with the paths written in
-    text = DECK.read_text()
-    for placeholder in ("@models@", "@netlist@"):
-        if placeholder not in text:
-            pytest.fail(f"{DECK.name} has no {placeholder}")
+    text = deck.read_text()
+    if "@models@" not in text:
+        pytest.fail(f"{deck.name} has no @models@")
     text = text.replace("@models@", str(models)).replace("@netlist@", str(NETLIST))
-    folder = tmp_path_factory.mktemp("channel_point")
-    (folder / "channel_point.sp").write_text(text)
+    (folder / deck.name).write_text(text)
     shutil.copy(spiceinit, folder / ".spiceinit")
 
     environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    result = subprocess.run([ngspice, "-b", "channel_point.sp"], cwd=folder, env=environment,
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
-    (folder / "channel_point.log").write_text(log)
+    (folder / (deck.stem + ".log")).write_text(log)
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         pytest.fail(f"ngspice exit {result.returncode}, log in {folder}:\n" + "\n".join(errors or log.splitlines()[-20:]))
-    return compare.printed_figures(result.stdout, NAMES)
+    return compare.printed_figures(result.stdout, names)
 
 
-def signoff_tt(row, unit):
-    figure = compare.signoff_figure(VALUES, row, "tt")
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    if "@netlist@" not in DECK.read_text():
+        pytest.fail(f"{DECK.name} has no @netlist@")
+    return run_point_deck(DECK, tmp_path_factory.mktemp("channel_point"), NAMES)
+
+
+def signoff_tt(row, unit, where="tt"):
+    figure = compare.signoff_figure(VALUES, row, where)
     assert figure.unit == unit, f"{row}: unit {figure.unit}, expected {unit}"
     assert figure.netlist == "layout", f"{row}: measured on {figure.netlist}, expected the extracted layout"
     return figure.value
@@ -100,3 +105,14 @@ def test_mux_ron_matches_one_channel():
 
     # the stack adds only bus and rail wiring to one channel's path
     assert 1.0 <= mux / channel <= 1.05, (mux, channel)
+
+
+def test_mux_leakage_is_the_on_gates_and_seven_off_channels(tmp_path):
+    gate = run_point_deck(ROOT / "tests" / "cases" / "gate_current.sp", tmp_path, ("gate_na",))["gate_na"]
+    mux = signoff_tt("mux_leakage_zero", "nA", "tt temp=27")
+    channel = signoff_tt("channel_leakage_zero", "nA")
+
+    # with OUT at 0 V and the selected input open, the gate current of the two on NMOS
+    # (TG a and TG b) leaves through OUT, beside the guarded leakage of seven off channels
+    predicted = 2 * abs(gate) + 7 * channel
+    assert 0.8 <= mux / predicted <= 1.25, (mux, predicted, gate, channel)
