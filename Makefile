@@ -9,7 +9,7 @@ BUILD := build/$(NAME)
 CONFIG := signoff/obs8.toml
 SOURCES := $(wildcard kirtile/*.py kirtile/layout/*.py kirtile/templates/*)
 
-.PHONY: all cells plan tile netlist rings test clean
+.PHONY: all cells plan tile netlist rings shields test clean
 .DELETE_ON_ERROR:
 
 all: cells plan tile netlist
@@ -65,8 +65,13 @@ rings: all
 		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
 	done
 
-test: rings
-	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings || exit 1; done
+shields: all
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/gds/*.gds; do \
+		$(PYTHON) -m kirtile.checks.shields $$gds || exit 1; \
+	done
+
+test: rings shields
+	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings shields || exit 1; done
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
 		build=$$(basename $$variant .yaml); \
