@@ -1,14 +1,21 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_ron_bench_is_its_generator_output():
+@pytest.fixture(scope="module")
+def generator():
     spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    assert (ROOT / "benches" / "ron.sp").read_text() == module.ron_deck()
+    return module
+
+
+def test_ron_bench_is_its_generator_output(generator):
+    assert (ROOT / "benches" / "ron.sp").read_text() == generator.ron_deck()
 
 
 def test_ron_bench_selects_each_channel_once_per_offset():
@@ -25,11 +32,8 @@ def test_ron_bench_selects_each_channel_once_per_offset():
             assert controls[6 * channel:6 * channel + 6] == expected
 
 
-def test_isolation_bench_is_its_generator_output():
-    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    assert (ROOT / "benches" / "isolation.sp").read_text() == module.isolation_deck()
+def test_isolation_bench_is_its_generator_output(generator):
+    assert (ROOT / "benches" / "isolation.sp").read_text() == generator.isolation_deck()
 
 
 def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
@@ -47,8 +51,5 @@ def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
         assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
 
 
-def test_leakage_bench_is_its_generator_output():
-    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    assert (ROOT / "benches" / "mux_leakage.sp").read_text() == module.leakage_deck()
+def test_leakage_bench_is_its_generator_output(generator):
+    assert (ROOT / "benches" / "mux_leakage.sp").read_text() == generator.leakage_deck()

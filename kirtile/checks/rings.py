@@ -6,8 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import Unusable, read_layout, report
 from .tapstrip import LAYERS as STRIP_LAYERS
-from .tapstrip import TOLERANCE, Unusable, where
+from .tapstrip import TOLERANCE, where
 
 LAYERS = {
     **STRIP_LAYERS,
@@ -53,25 +54,7 @@ class Loop:
 
 def read(path, cell_name=None):
     """Layout and top cell, kept hierarchical so that only the top cell's own labels name nets."""
-    path = Path(path)
-    if not path.is_file():
-        raise Unusable(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unusable(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise Unusable(f"{path}: no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise Unusable(f"{path}: expected one top cell, found {names}; use --cell")
-    return layout, tops[0]
+    return read_layout(path, cell_name)
 
 
 def gather(layout, cell):
@@ -342,18 +325,8 @@ def main(argv=None):
     if not args.pitch > 0:
         parser.error(f"--pitch must be positive, not {args.pitch}")
 
-    try:
-        findings, devices, ring_count = check(args.gds, args.style, args.pitch, args.cell)
-    except Unusable as error:
-        print(f"rings: {error}")
-        print("rings: fail (1 findings)")
-        return 2
-
-    for finding in findings:
-        print(f"rings: {finding}")
-    print(f"rings: fail ({len(findings)} findings)" if findings else f"rings: pass ({devices} devices, {ring_count} rings)")
-    return 1 if findings else 0
-
+    return report("rings", lambda: check(args.gds, args.style, args.pitch, args.cell),
+                  lambda result: f" ({result[1]} devices, {result[2]} rings)")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -9,7 +9,7 @@ import klayout.db as db
 from .rings import LAYERS as RING_LAYERS
 from .rings import METALS as RING_METALS
 from .rings import read
-from .tapstrip import Unusable
+from . import Unusable, report
 
 LAYERS = {
     **RING_LAYERS,
@@ -185,18 +185,8 @@ def main(argv=None):
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
 
-    try:
-        findings, row_count, net_count = check(args.gds, args.cell)
-    except Unusable as error:
-        print(f"shields: {error}")
-        print("shields: fail (1 findings)")
-        return 2
-
-    for finding in findings:
-        print(f"shields: {finding}")
-    print(f"shields: fail ({len(findings)} findings)" if findings else f"shields: pass ({row_count} rows, {net_count} sensitive nets)")
-    return 1 if findings else 0
-
+    return report("shields", lambda: check(args.gds, args.cell),
+                  lambda result: f" ({result[1]} rows, {result[2]} sensitive nets)")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import Unusable, read_layout, report
+
 # own table, so that a wrong layer in the generator is not confirmed by itself
 LAYERS = {
     "Activ": (1, 0),
@@ -19,30 +21,8 @@ CONT_PITCH = 0.34
 TOLERANCE = 0.001
 
 
-class Unusable(Exception):
-    pass
-
-
 def read(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise Unusable(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unusable(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise Unusable(f"{path}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(top.name for top in tops) or "none"
-            raise Unusable(f"{path}: expected one top cell, found {names}; use --cell")
-        cell = tops[0]
+    layout, cell = read_layout(path, cell_name)
     cell.flatten(-1, True)
     return layout, cell
 
@@ -164,18 +144,7 @@ def main(argv=None):
     if not args.pitch > 0:
         parser.error(f"--pitch must be positive, not {args.pitch}")
 
-    try:
-        findings = check(args.gds, args.kind, args.pitch, args.cell)
-    except Unusable as error:
-        print(f"tapstrip: {error}")
-        print("tapstrip: fail (1 findings)")
-        return 2
-
-    for finding in findings:
-        print(f"tapstrip: {finding}")
-    print(f"tapstrip: fail ({len(findings)} findings)" if findings else "tapstrip: pass")
-    return 1 if findings else 0
-
+    return report("tapstrip", lambda: check(args.gds, args.kind, args.pitch, args.cell), lambda findings: "")
 
 if __name__ == "__main__":
     sys.exit(main())
