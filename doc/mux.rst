@@ -107,4 +107,6 @@ The specification's leakage row is measured through the pad on kt_obs8, which do
 
 The figure is not set by the guarded off channels but by gate tunnelling in the selected channel. With OUT near VSS, the NMOS of TG a and TG b are on with their gates at VDD and their channels at 0 V, and the current that tunnels from the gates leaves through OUT, since the selected input is open. One 6/0.13 µm NMOS in that state draws 0.21 nA at tt and 1.2 V and 1.52 nA at ff and 1.32 V (tests/cases/gate_current.sp and a single operating point on the unextracted device). Two such gates plus seven off channels at their channel-bench figure predict 0.49 nA at tt against the 0.48 nA measured, which tests/after_signoff compares.
 
-The specification allows 1 nA at OUT through the pad. At ff the selected channel's gates alone exceed it three times, so the present switch cannot meet the leakage row whatever the pad adds. The plan's budget counted the on gates' tunnelling at about 1 pA. Gate area of the on NMOS, a thicker oxide for TG b, or a gate drive below VDD are the directions to study. The change would trade against the on-resistance row, which has 1.76 kΩ of margin at ss_hot.
+The specification allows 1 nA at OUT through the pad. At ff the selected channel's gates alone exceed it three times, so the present switch cannot meet the leakage row whatever the pad adds. The plan's budget counted the on gates' tunnelling at about 1 pA.
+
+A narrower NMOS alone does not resolve it. studies/tunnelling.sh (output in studies/tunnelling.txt, unextracted devices, PMOS kept at 12 µm) gives the two on gates' current at ff, 1.32 V and 27 °C and the worst T-switch on-resistance at ss_hot for NMOS widths of 6, 4, 3, 2 and 1.5 µm: 3.04, 1.95, 1.51, 0.97 and 0.70 nA against 3.20, 4.03, 4.51, 6.04 and 7.62 kΩ. The current scales with gate area, and the 5 kΩ row is lost before the current falls below 1 nA. Because the selected input is open, the gate current of TG a leaves through OUT as well as that of TG b, so a thick-oxide TG b alone would remove only half of it. The directions left to study are a gate drive below VDD for the on NMOS, which lowers tunnelling steeply, and thick-oxide devices for both series gates with a bootstrapped drive.
