@@ -31,4 +31,4 @@ The passive corners change nothing, since the switch path holds no kit resistor 
 
 At ss, -40 °C and 1.08 V the T-switch reaches 28.9 kΩ, the dead zone that the plan foresaw (28.8 kΩ on unextracted devices). Neither NMOS nor PMOS is strongly on near mid-rail there. Wider devices would need about six times the width and would break the leakage and charge injection rows, so the plan's mends are a switched PMOS well and then a bootstrapped gate. Neither has been tried yet, and the crossing is not a signoff corner.
 
-At ff, 125 °C and 1.08 V one off channel leaks 4.9 nA into OUT with a 2 mV guard error, the hot crossing that the plan lists. The guard buffer's load there is set by the input-side gates, which leak about 0.21 µA each.
+At ff, 125 °C and 1.08 V one off channel leaks 4.9 nA into OUT with a 2 mV guard error, the hot crossing that the plan lists.
