@@ -34,13 +34,13 @@ def cells(spec):
     tgate_min = gate.render(name="kt_tgate_min", wn=number(MIN_WIDTH_UM), wp=number(MIN_WIDTH_UM), l=number(MIN_LENGTH_UM),
                             fingers_n=1, fingers_p=1)
     strip = env.get_template("kt_tap_strip.spice.j2")
-    channel = env.get_template("kt_channel.spice.j2").render()
+    channel = env.get_template("kt_channel.spice.j2").render(topology=switch["topology"])
     return {
         "kt_tap_strip_p": strip.render(name="kt_tap_strip_p", net="VSS"),
         "kt_tap_strip_n": strip.render(name="kt_tap_strip_n", net="VDD"),
         "kt_tgate": tgate,
         "kt_tgate_min": tgate_min,
-        "kt_channel": tgate + tgate_min + channel,
+        "kt_channel": tgate + (tgate_min if switch["topology"] == "tee" else "") + channel,
     }
 
 

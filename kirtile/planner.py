@@ -9,6 +9,7 @@ TILE = "kt_channel"
 SPINE = 0.80
 SPINE_GAP = 1.00
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN")
+CONTROLS_PLAIN = ("CA", "CAN")
 
 
 class PlanError(Exception):
@@ -27,13 +28,18 @@ def read_abstract(cells, name):
             or not isinstance(abstract.get("bbox"), list) or len(abstract["bbox"]) != 4:
         raise PlanError(f"{path}: not a cell abstract with a bbox of four numbers and a list of pins")
     pins = {pin["name"]: pin for pin in abstract["pins"] if isinstance(pin, dict) and "name" in pin}
-    for net in ("IN", "OUT", "GUARD", "VDD", "VSS") + CONTROLS:
+    for net in ("IN", "OUT", "VDD", "VSS") + controls(pins):
         if net not in pins:
             raise PlanError(f"{path}: pin {net} is missing")
     left, bottom, right, top = abstract["bbox"]
     if abs(left) > 1e-6 or abs(bottom) > 1e-6:
         raise PlanError(f"{path}: the tile must start at the origin, not at ({left}, {bottom})")
     return abstract, pins
+
+
+def controls(pins):
+    """The tee tile's six controls, or the plain tile's two where the tile has no GUARD."""
+    return CONTROLS if "GUARD" in pins else CONTROLS_PLAIN
 
 
 def place_box(box, origin_y, mirrored):
@@ -46,6 +52,8 @@ def place_box(box, origin_y, mirrored):
 def plan(spec, cells, channels=None, name=None):
     """The placement of one channel stack: instances, routes, vias and block pins."""
     abstract, pins = read_abstract(cells, TILE)
+    tile_controls = controls(pins)
+    buses = ("OUT", "GUARD") if "GUARD" in pins else ("OUT",)
     count = channels or spec["channels"]
     block = name or f"kt_mux{count}"
     width = abstract["bbox"][2]
@@ -57,8 +65,9 @@ def plan(spec, cells, channels=None, name=None):
     for index in range(count):
         mirrored = index % 2 == 1
         origin_y = round(height * (index + 1 if mirrored else index), 4)
-        nets = {"IN": f"IN{index}", "OUT": "OUT", "GUARD": "GUARD", "VDD": "VDD", "VSS": "VSS"}
-        nets.update({control: f"{control}{index}" for control in CONTROLS})
+        nets = {"IN": f"IN{index}", "VDD": "VDD", "VSS": "VSS"}
+        nets.update({bus: bus for bus in buses})
+        nets.update({control: f"{control}{index}" for control in tile_controls})
         instances.append({
             "name": f"x{index}",
             "cell": TILE,
@@ -66,7 +75,7 @@ def plan(spec, cells, channels=None, name=None):
             "orientation": "MX" if mirrored else "R0",
             "pins": nets,
         })
-        for pin in ("IN",) + CONTROLS:
+        for pin in ("IN",) + tile_controls:
             block_pins.append({"name": nets[pin], "layer": pins[pin]["layer"],
                                "box": place_box(pins[pin]["box"], origin_y, mirrored)})
 
@@ -103,7 +112,7 @@ def plan(spec, cells, channels=None, name=None):
         vias.append({"net": rail["net"], "via": "Via2", "box": [round(value, 4) for value in box]})
 
     # shared buses
-    for net in ("OUT", "GUARD"):
+    for net in buses:
         left, _, right, _ = pins[net]["box"]
         block_pins.append({"name": net, "layer": pins[net]["layer"], "box": [left, 0.0, right, top]})
 
@@ -115,8 +124,8 @@ def plan(spec, cells, channels=None, name=None):
         "routes": routes,
         "vias": vias,
         "pins": block_pins,
-        "ports": [f"IN{index}" for index in range(count)] + ["OUT", "GUARD"]
-                 + [f"{control}{index}" for index in range(count) for control in CONTROLS] + ["VDD", "VSS"],
+        "ports": [f"IN{index}" for index in range(count)] + list(buses)
+                 + [f"{control}{index}" for index in range(count) for control in tile_controls] + ["VDD", "VSS"],
     }
 
 

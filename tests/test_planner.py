@@ -217,3 +217,24 @@ def test_cli_writes_placement(tmp_path):
     assert result.returncode == 0, result.stderr
     assert json.loads(out.read_text()) == planner.plan(mux2(), directory, 3, "kt_abut")
     assert sorted(path.name for path in out.parent.iterdir()) == ["placement.json"]
+
+
+def plain_abstract(*dropped):
+    data = abstract()
+    gone = {"GUARD", "CB", "CBN", "CS", "CSN"} | set(dropped)
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] not in gone]
+    return json.dumps(data)
+
+
+def test_plain_tile_has_two_controls_and_no_guard(tmp_path):
+    placement = planner.plan(mux2(), cells(tmp_path, plain_abstract()))
+
+    assert placement["ports"] == ["IN0", "IN1", "OUT", "CA0", "CAN0", "CA1", "CAN1", "VDD", "VSS"]
+    assert {pin["name"] for pin in placement["pins"]} == set(placement["ports"])
+    for instance in placement["instances"]:
+        assert set(instance["pins"]) == {"IN", "OUT", "CA", "CAN", "VDD", "VSS"}
+
+
+def test_plain_tile_without_its_complement_control_raises(tmp_path):
+    with pytest.raises(planner.PlanError, match="CAN"):
+        planner.plan(mux2(), cells(tmp_path, plain_abstract("CAN")))

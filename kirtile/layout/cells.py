@@ -48,10 +48,8 @@ def build(spec, out):
                                                     pitch, "kt_tgate"),
         "kt_tgate_min": lambda layout: primitives.tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM,
                                                         pitch, "kt_tgate_min"),
-        "kt_channel": lambda layout: channel.tee_channel(layout, spec),
+        "kt_channel": lambda layout: channel.channel(layout, spec),
     }
-    if switch["topology"] != "tee":
-        raise SystemExit(f"cells: switch.topology {switch['topology']} has no channel generator yet")
     for name, maker in makers.items():
         layout = new_layout()
         cell = maker(layout)

@@ -9,16 +9,25 @@ TRACK_BASE = 1.40
 RING_GAP = 2.00
 BUS = 0.60
 BUS_PITCH = 2.00
-CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN")
+CONTROLS = {"tee": ("CA", "CAN", "CB", "CBN", "CS", "CSN"), "plain": ("CA", "CAN")}
+BUSES = {"tee": ("OUT", "GUARD"), "plain": ("OUT",)}
 
 
-def tee_channel(layout, spec, name="kt_channel"):
-    """kt_channel: TG a (IN to m), TG b (m to OUT) and TG s (m to GUARD), each in its ring."""
+def channel(layout, spec, name="kt_channel"):
+    """kt_channel: TG a (IN to m), TG b (m to OUT) and TG s (m to GUARD), each in its ring.
+
+    The plain topology keeps TG a alone, from IN to OUT.
+    """
     switch = spec["switch"]
     pitch = spec["ring"]["tap_pitch_um"]
     style = spec["ring"]["style"]
+    tee = switch["topology"] == "tee"
+    controls = CONTROLS[switch["topology"]]
     big = tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"], pitch, "kt_tgate")
-    small = tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, pitch, "kt_tgate_min")
+    placed = [("a", big)]
+    if tee:
+        small = tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, pitch, "kt_tgate_min")
+        placed += [("b", big), ("s", small)]
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     pins = {}
@@ -26,10 +35,10 @@ def tee_channel(layout, spec, name="kt_channel"):
     extent = ring_extent(style)
 
     # rows and columns
-    band_top = TRACK_BASE + TRACK_PITCH * (len(CONTROLS) - 1) + TRACK / 2
+    band_top = TRACK_BASE + TRACK_PITCH * (len(controls) - 1) + TRACK / 2
     gates = {}
     x = 0.60
-    for key, gate in (("a", big), ("b", big), ("s", small)):
+    for key, gate in placed:
         box = bbox_um(gate)
         y_device = snap(band_top + 0.60 + extent - box[1])
         x_gate = snap(x + extent - box[0])
@@ -39,9 +48,8 @@ def tee_channel(layout, spec, name="kt_channel"):
         gates[key] = {"cell": gate, "x": x_gate, "y": y_device, "outer": outer, "sides": sides,
                       "pins": {net: shift(pin, x_gate, y_device) for net, (_, pin) in PINS[gate.name].items()}}
         x = outer[2] + RING_GAP
-    x_out = snap(x + BUS / 2)
-    x_guard = snap(x_out + BUS_PITCH)
-    width = snap(x_guard + BUS / 2 + 1.20)
+    bus_x = {net: snap(x + BUS / 2 + BUS_PITCH * index) for index, net in enumerate(BUSES[switch["topology"]])}
+    width = snap(max(bus_x.values()) + BUS / 2 + 1.20)
     height = snap(max(gate["outer"][3] for gate in gates.values()) + 0.60 + RAIL)
 
     # supply rails
@@ -51,7 +59,7 @@ def tee_channel(layout, spec, name="kt_channel"):
     pins["VDD"] = ("Metal2", (0.0, height - RAIL, width, height))
 
     # buses
-    for net, x_bus in (("OUT", x_out), ("GUARD", x_guard)):
+    for net, x_bus in bus_x.items():
         canvas.box("Metal4", x_bus - BUS / 2, 0.0, x_bus + BUS / 2, height)
         pins[net] = ("Metal4", (x_bus - BUS / 2, 0.0, x_bus + BUS / 2, height))
 
@@ -73,15 +81,15 @@ def tee_channel(layout, spec, name="kt_channel"):
 
     # control tracks
     track = 0
-    for key in ("a", "b", "s"):
+    for key in gates:
         for pin in ("C", "CN"):
-            y_track = TRACK_BASE + TRACK_PITCH * (len(CONTROLS) - 1 - track)
+            y_track = TRACK_BASE + TRACK_PITCH * (len(controls) - 1 - track)
             drop = gates[key]["pins"][pin]
             x_drop = (drop[0] + drop[2]) / 2
             canvas.box("Metal2", drop[0], y_track - PAD / 2, drop[2], drop[3])
             via2_pad(canvas, x_drop, y_track)
             canvas.box("Metal3", x_drop - PAD / 2, y_track - TRACK / 2, width, y_track + TRACK / 2)
-            pins[CONTROLS[track]] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
+            pins[controls[track]] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
             track += 1
 
     # input
@@ -89,6 +97,26 @@ def tee_channel(layout, spec, name="kt_channel"):
     y_in = (a_in[1] + a_in[3]) / 2
     canvas.box("Metal2", 0.0, y_in - STRAP / 2, a_in[2], y_in + STRAP / 2)
     pins["IN"] = ("Metal2", (0.0, y_in - STRAP / 2, PAD, y_in + STRAP / 2))
+
+    if tee:
+        tee_routes(canvas, gates, bus_x)
+    else:
+        a_out = gates["a"]["pins"]["B"]
+        y_out = (a_out[1] + a_out[3]) / 2
+        canvas.box("Metal2", a_out[0], y_out - STRAP / 2, bus_x["OUT"] + PAD / 2, y_out + STRAP / 2)
+        via2_pad(canvas, bus_x["OUT"], y_out)
+        via3_pad(canvas, bus_x["OUT"], y_out)
+
+    for net, (metal, box) in pins.items():
+        canvas.label(metal, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
+    PINS[name] = pins
+    return cell
+
+
+def tee_routes(canvas, gates, bus_x):
+    """Mid node, TG b to OUT and TG s to GUARD."""
+    x_out = bus_x["OUT"]
+    x_guard = bus_x["GUARD"]
 
     # mid node: a.B to b.A on Metal2, on to s.A over TG b on Metal3
     a_out = gates["a"]["pins"]["B"]
@@ -123,11 +151,6 @@ def tee_channel(layout, spec, name="kt_channel"):
     canvas.box("Metal2", s_out[0], y_guard - STRAP / 2, x_guard + PAD / 2, y_guard + STRAP / 2)
     via2_pad(canvas, x_guard, y_guard)
     via3_pad(canvas, x_guard, y_guard)
-
-    for net, (metal, box) in pins.items():
-        canvas.label(metal, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
-    PINS[name] = pins
-    return cell
 
 
 def bbox_um(cell):

@@ -1,0 +1,12 @@
+name: plain
+kit: ihp-sg13g2
+channels: 8
+switch:
+  topology: plain
+  wn_um: 6
+  wp_um: 12
+  l_um: 0.13
+esd_fingers: 4
+ring:
+  style: both
+  tap_pitch_um: 5

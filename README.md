@@ -66,8 +66,10 @@ A specification that fails to parse, has an unknown key, or holds a value outsid
 | kt_mux8 | the stack of eight kt_channel tiles (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, CA0 to CSN7, VDD, VSS |
 | kt_abut | a stack of three tiles, which holds both kinds of tile junction (shared VDD rail and shared VSS rail) | as kt_mux8, for three channels |
 
+With switch.topology plain, kt_channel holds TG a alone between IN and OUT, with the ports IN OUT CA CAN VDD VSS, and its stack has no GUARD bus.
+
 In kt_channel, C high and CN low turn a gate on. TG a and TG b use the specified widths and length, and TG s is a minimum-size gate (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. Until the decoder exists, every channel control is a block pin.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel and on every stack of a build, and `make test` runs it on every build. The checker requires every switch device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, and it finds no such row until the decoder exists. The channel's figures and the run that made them are in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel and on every stack of a build, and `make test` runs it on every build. The checker requires every switch device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, and it finds no such row until the decoder exists. The channel's figures and the run that made them are in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
