@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-23 by ``bash .ci/run`` in a fresh clone of main with an empty HOME, on the 8-core development machine. The 2-core figures are the same ``.ci/run`` in another fresh clone under ``taskset -c 0,1``, measured one commit before the shield checker was added to the test step (it adds about 5 s on 8 cores).
+CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-23 by ``bash .ci/run`` in a fresh clone of main with an empty HOME, on the 8-core development machine. The 2-core figures are the same ``.ci/run`` in another fresh clone under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -12,20 +12,20 @@ CI must end within 60 minutes, install included, on a machine that may have only
      - 2 cores (s)
    * - packages
      - apt-get update and install of make, rsync and patch
-     - 4
-     - 4
+     - 3
+     - 3
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 24
-     - 26
+     - 23
+     - 23
    * - test
-     - seven test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run`` with five faults and four benches, the comparison tests
-     - 182
-     - 242
+     - eight test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run`` with five faults and four benches, the comparison tests
+     - 202
+     - 293
    * - total
      - ``.ci/run``
-     - 210
-     - 272
+     - 228
+     - 318
 
 Benches
 -------
