@@ -14,15 +14,20 @@ def generator():
     return module
 
 
-def test_ron_bench_is_its_generator_output(generator):
-    assert (ROOT / "benches" / "ron.sp").read_text() == generator.ron_deck()
+def instances(deck):
+    return [line.split() for line in (ROOT / "benches" / deck).read_text().splitlines() if line.startswith("x")]
+
+
+def test_benches_are_their_generator_output(generator):
+    assert set(generator.DECKS) == {"ron.sp", "isolation.sp", "mux_leakage.sp"}
+    for deck, make in generator.DECKS.items():
+        assert (ROOT / "benches" / deck).read_text() == make(), deck
 
 
 def test_ron_bench_selects_each_channel_once_per_offset():
-    text = (ROOT / "benches" / "ron.sp").read_text()
-    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
-    assert len(instances) == 16
-    for words in instances:
+    instances_found = instances("ron.sp")
+    assert len(instances_found) == 16
+    for words in instances_found:
         inputs = words[1:9]
         selected = int(words[0][1:].split("_")[0])
         assert inputs.count("in") == 1 and inputs[selected] == "in"
@@ -32,15 +37,11 @@ def test_ron_bench_selects_each_channel_once_per_offset():
             assert controls[6 * channel:6 * channel + 6] == expected
 
 
-def test_isolation_bench_is_its_generator_output(generator):
-    assert (ROOT / "benches" / "isolation.sp").read_text() == generator.isolation_deck()
-
-
 def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
     text = (ROOT / "benches" / "isolation.sp").read_text()
-    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
-    assert len(instances) == 4
-    for words in instances:
+    instances_found = instances("isolation.sp")
+    assert len(instances_found) == 4
+    for words in instances_found:
         selected, neighbour = (int(part) for part in words[0][1:].split("_"))
         assert abs(selected - neighbour) == 1
         inputs = words[1:9]
@@ -50,6 +51,3 @@ def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
         assert f"rselected{selected}_{neighbour} selected{selected}_{neighbour} 0 10k" in text
         assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
 
-
-def test_leakage_bench_is_its_generator_output(generator):
-    assert (ROOT / "benches" / "mux_leakage.sp").read_text() == generator.leakage_deck()

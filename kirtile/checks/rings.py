@@ -52,11 +52,6 @@ class Loop:
     inside: db.Region | None
 
 
-def read(path, cell_name=None):
-    """Layout and top cell, kept hierarchical so that only the top cell's own labels name nets."""
-    return read_layout(path, cell_name)
-
-
 def gather(layout, cell):
     regions, labels = {}, {}
     for name, numbers in LAYERS.items():
@@ -283,7 +278,7 @@ def tie_findings(used_rings, l2n, conductors, texts, dbu):
 
 def check(path, style, pitch, cell_name=None):
     """Findings, device count and ring count for one layout; raises Unusable when it cannot be read."""
-    layout, cell = read(path, cell_name)
+    layout, cell = read_layout(path, cell_name)
     dbu = layout.dbu
     regions, labels = gather(layout, cell)
     findings = missing(regions, labels, style)

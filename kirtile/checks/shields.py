@@ -8,8 +8,7 @@ import klayout.db as db
 
 from .rings import LAYERS as RING_LAYERS
 from .rings import METALS as RING_METALS
-from .rings import read
-from . import Unusable, report
+from . import Unusable, read_layout, report
 
 LAYERS = {
     **RING_LAYERS,
@@ -154,7 +153,7 @@ def crossings(row, name, net, l2n, regions, ground, dbu):
 
 def check(path, cell_name=None):
     """Findings, row count and sensitive net count; raises Unusable when it cannot be read."""
-    layout, cell = read(path, cell_name)
+    layout, cell = read_layout(path, cell_name)
     dbu = layout.dbu
     found_rows = rows(layout, cell)
     regions, labels = gather(layout, cell)

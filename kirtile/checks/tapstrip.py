@@ -146,5 +146,6 @@ def main(argv=None):
 
     return report("tapstrip", lambda: check(args.gds, args.kind, args.pitch, args.cell), lambda findings: "")
 
+
 if __name__ == "__main__":
     sys.exit(main())
