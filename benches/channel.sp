@@ -1,64 +1,133 @@
 kt_channel on-resistance and off leakage
-* GUARD is driven by the bench at the DC level of OUT until the guard buffer exists.
-* Ron is read small-signal from two instances at +1 mV and -1 mV, so DC leakage cancels.
+* written by benches/make_benches.py; edit that script, not this file
+* GUARD, VGH and VGL come from behavioural sources until kt_guard and kt_rails exist.
+* GUARD is the followed node plus and minus the guard error bound (2 mV within 0.1 V of
+* a rail, 50 mV elsewhere), clipped at the rails. VGH = min(VDD, GUARD + Vd) and
+* VGL = max(VSS, GUARD - Vd), at both ends of the Vd window: Vd - |e| = 0.65 V (vdlow)
+* and Vd + |e| = 0.8 V (vdhigh).
+* Ron is read small-signal from two instances at +1 mV and -1 mV, so DC leakage cancels,
+* with GUARD following the input. the off channel's OUT is swept from 0 to VDD with GUARD
+* following OUT, and its input sits at VSS or VDD.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* on channel, input swept 0 to 1.2 V
 vin in 0 0
-vplus outp in 1m
-vminus outm in -1m
-xplus in outp in vdd vss vdd vss vss vdd vdd vss kt_channel
-xminus in outm in vdd vss vdd vss vss vdd vdd vss kt_channel
-
-* off channel, OUT swept 0 to VDD, inputs at VSS and VDD, guard error +2 mV and -2 mV
 vout sweep 0 0
-vguard_high guard_high sweep 2m
-vguard_low guard_low sweep -2m
-vlow_high out_low_high sweep 0
-vlow_low out_low_low sweep 0
-vhigh_high out_high_high sweep 0
-vhigh_low out_high_low sweep 0
-xlow_high vss out_low_high guard_high vss vdd vss vdd vdd vss vdd vss kt_channel
-xlow_low vss out_low_low guard_low vss vdd vss vdd vdd vss vdd vss kt_channel
-xhigh_high vdd out_high_high guard_high vss vdd vss vdd vdd vss vdd vss kt_channel
-xhigh_low vdd out_high_low guard_low vss vdd vss vdd vdd vss vdd vss kt_channel
+bguard_on_vdlow_plus guard_on_vdlow_plus 0 v = max(0, min(v(vdd), v(in) + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgh_on_vdlow_plus vgh_on_vdlow_plus 0 v = min(v(vdd), v(guard_on_vdlow_plus) + (0.65 + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgl_on_vdlow_plus vgl_on_vdlow_plus 0 v = max(0, v(guard_on_vdlow_plus) - (0.65 + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bguard_off_vdlow_plus guard_off_vdlow_plus 0 v = max(0, min(v(vdd), v(sweep) + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgh_off_vdlow_plus vgh_off_vdlow_plus 0 v = min(v(vdd), v(guard_off_vdlow_plus) + (0.65 + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgl_off_vdlow_plus vgl_off_vdlow_plus 0 v = max(0, v(guard_off_vdlow_plus) - (0.65 + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bguard_on_vdlow_minus guard_on_vdlow_minus 0 v = max(0, min(v(vdd), v(in) - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgh_on_vdlow_minus vgh_on_vdlow_minus 0 v = min(v(vdd), v(guard_on_vdlow_minus) + (0.65 + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgl_on_vdlow_minus vgl_on_vdlow_minus 0 v = max(0, v(guard_on_vdlow_minus) - (0.65 + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bguard_off_vdlow_minus guard_off_vdlow_minus 0 v = max(0, min(v(vdd), v(sweep) - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgh_off_vdlow_minus vgh_off_vdlow_minus 0 v = min(v(vdd), v(guard_off_vdlow_minus) + (0.65 + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgl_off_vdlow_minus vgl_off_vdlow_minus 0 v = max(0, v(guard_off_vdlow_minus) - (0.65 + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bguard_on_vdhigh_plus guard_on_vdhigh_plus 0 v = max(0, min(v(vdd), v(in) + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgh_on_vdhigh_plus vgh_on_vdhigh_plus 0 v = min(v(vdd), v(guard_on_vdhigh_plus) + (0.8 - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgl_on_vdhigh_plus vgl_on_vdhigh_plus 0 v = max(0, v(guard_on_vdhigh_plus) - (0.8 - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bguard_off_vdhigh_plus guard_off_vdhigh_plus 0 v = max(0, min(v(vdd), v(sweep) + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgh_off_vdhigh_plus vgh_off_vdhigh_plus 0 v = min(v(vdd), v(guard_off_vdhigh_plus) + (0.8 - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgl_off_vdhigh_plus vgl_off_vdhigh_plus 0 v = max(0, v(guard_off_vdhigh_plus) - (0.8 - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bguard_on_vdhigh_minus guard_on_vdhigh_minus 0 v = max(0, min(v(vdd), v(in) - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgh_on_vdhigh_minus vgh_on_vdhigh_minus 0 v = min(v(vdd), v(guard_on_vdhigh_minus) + (0.8 - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bvgl_on_vdhigh_minus vgl_on_vdhigh_minus 0 v = max(0, v(guard_on_vdhigh_minus) - (0.8 - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+bguard_off_vdhigh_minus guard_off_vdhigh_minus 0 v = max(0, min(v(vdd), v(sweep) - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgh_off_vdhigh_minus vgh_off_vdhigh_minus 0 v = min(v(vdd), v(guard_off_vdhigh_minus) + (0.8 - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+bvgl_off_vdhigh_minus vgl_off_vdhigh_minus 0 v = max(0, v(guard_off_vdhigh_minus) - (0.8 - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
+vplus_vdlow_plus out_vdlow_plus_plus in 1m
+xplus_vdlow_plus in out_vdlow_plus_plus guard_on_vdlow_plus vgh_on_vdlow_plus vgl_on_vdlow_plus vgh_on_vdlow_plus vgl_on_vdlow_plus vss vdd vdd vss vdd vss kt_channel
+vminus_vdlow_plus out_vdlow_plus_minus in -1m
+xminus_vdlow_plus in out_vdlow_plus_minus guard_on_vdlow_plus vgh_on_vdlow_plus vgl_on_vdlow_plus vgh_on_vdlow_plus vgl_on_vdlow_plus vss vdd vdd vss vdd vss kt_channel
+vplus_vdlow_minus out_vdlow_minus_plus in 1m
+xplus_vdlow_minus in out_vdlow_minus_plus guard_on_vdlow_minus vgh_on_vdlow_minus vgl_on_vdlow_minus vgh_on_vdlow_minus vgl_on_vdlow_minus vss vdd vdd vss vdd vss kt_channel
+vminus_vdlow_minus out_vdlow_minus_minus in -1m
+xminus_vdlow_minus in out_vdlow_minus_minus guard_on_vdlow_minus vgh_on_vdlow_minus vgl_on_vdlow_minus vgh_on_vdlow_minus vgl_on_vdlow_minus vss vdd vdd vss vdd vss kt_channel
+vplus_vdhigh_plus out_vdhigh_plus_plus in 1m
+xplus_vdhigh_plus in out_vdhigh_plus_plus guard_on_vdhigh_plus vgh_on_vdhigh_plus vgl_on_vdhigh_plus vgh_on_vdhigh_plus vgl_on_vdhigh_plus vss vdd vdd vss vdd vss kt_channel
+vminus_vdhigh_plus out_vdhigh_plus_minus in -1m
+xminus_vdhigh_plus in out_vdhigh_plus_minus guard_on_vdhigh_plus vgh_on_vdhigh_plus vgl_on_vdhigh_plus vgh_on_vdhigh_plus vgl_on_vdhigh_plus vss vdd vdd vss vdd vss kt_channel
+vplus_vdhigh_minus out_vdhigh_minus_plus in 1m
+xplus_vdhigh_minus in out_vdhigh_minus_plus guard_on_vdhigh_minus vgh_on_vdhigh_minus vgl_on_vdhigh_minus vgh_on_vdhigh_minus vgl_on_vdhigh_minus vss vdd vdd vss vdd vss kt_channel
+vminus_vdhigh_minus out_vdhigh_minus_minus in -1m
+xminus_vdhigh_minus in out_vdhigh_minus_minus guard_on_vdhigh_minus vgh_on_vdhigh_minus vgl_on_vdhigh_minus vgh_on_vdhigh_minus vgl_on_vdhigh_minus vss vdd vdd vss vdd vss kt_channel
+vmeasure_vss_vdlow_plus out_vss_vdlow_plus sweep 0
+xoff_vss_vdlow_plus vss out_vss_vdlow_plus guard_off_vdlow_plus vss vdd vgl_off_vdlow_plus vgh_off_vdlow_plus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vss_vdlow_minus out_vss_vdlow_minus sweep 0
+xoff_vss_vdlow_minus vss out_vss_vdlow_minus guard_off_vdlow_minus vss vdd vgl_off_vdlow_minus vgh_off_vdlow_minus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vss_vdhigh_plus out_vss_vdhigh_plus sweep 0
+xoff_vss_vdhigh_plus vss out_vss_vdhigh_plus guard_off_vdhigh_plus vss vdd vgl_off_vdhigh_plus vgh_off_vdhigh_plus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vss_vdhigh_minus out_vss_vdhigh_minus sweep 0
+xoff_vss_vdhigh_minus vss out_vss_vdhigh_minus guard_off_vdhigh_minus vss vdd vgl_off_vdhigh_minus vgh_off_vdhigh_minus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vdd_vdlow_plus out_vdd_vdlow_plus sweep 0
+xoff_vdd_vdlow_plus vdd out_vdd_vdlow_plus guard_off_vdlow_plus vss vdd vgl_off_vdlow_plus vgh_off_vdlow_plus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vdd_vdlow_minus out_vdd_vdlow_minus sweep 0
+xoff_vdd_vdlow_minus vdd out_vdd_vdlow_minus guard_off_vdlow_minus vss vdd vgl_off_vdlow_minus vgh_off_vdlow_minus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vdd_vdhigh_plus out_vdd_vdhigh_plus sweep 0
+xoff_vdd_vdhigh_plus vdd out_vdd_vdhigh_plus guard_off_vdhigh_plus vss vdd vgl_off_vdhigh_plus vgh_off_vdhigh_plus vdd vss vss vdd vdd vss kt_channel
+vmeasure_vdd_vdhigh_minus out_vdd_vdhigh_minus sweep 0
+xoff_vdd_vdhigh_minus vdd out_vdd_vdhigh_minus guard_off_vdhigh_minus vss vdd vgl_off_vdhigh_minus vgh_off_vdhigh_minus vdd vss vss vdd vdd vss kt_channel
 
 .control
 set num_threads=1
 let supply = @vdd[dc]
-
 dc vin 0 1.2 0.05
-let ron = 2e-3 / abs(i(vplus) - i(vminus))
+let ron_vdlow_plus = 2e-3 / abs(i(vplus_vdlow_plus) - i(vminus_vdlow_plus))
+let ron_vdlow_minus = 2e-3 / abs(i(vplus_vdlow_minus) - i(vminus_vdlow_minus))
+let ron_vdhigh_plus = 2e-3 / abs(i(vplus_vdhigh_plus) - i(vminus_vdhigh_plus))
+let ron_vdhigh_minus = 2e-3 / abs(i(vplus_vdhigh_minus) - i(vminus_vdhigh_minus))
+let ron = ron_vdlow_plus
+let ron = (ron + ron_vdlow_minus + abs(ron - ron_vdlow_minus)) / 2
+let ron = (ron + ron_vdhigh_plus + abs(ron - ron_vdhigh_plus)) / 2
+let ron = (ron + ron_vdhigh_minus + abs(ron - ron_vdhigh_minus)) / 2
 let ron_max = vecmax(ron)
 let ron_mid = ron[12]
 echo "ron_max_ohm = $&ron_max"
 echo "ron_mid_ohm = $&ron_mid"
-
 dc vout 0 $&supply 0.05
-let first = abs(i(vlow_high))
-let second = abs(i(vlow_low))
-let pair_low = (first + second + abs(first - second)) / 2
-let first = abs(i(vhigh_high))
-let second = abs(i(vhigh_low))
-let pair_high = (first + second + abs(first - second)) / 2
-let worst = (pair_low + pair_high + abs(pair_low - pair_high)) / 2
-let leak_sweep = vecmax(worst)
-let leak_zero = worst[0]
-
+let leak_vss_vdlow_plus = abs(i(vmeasure_vss_vdlow_plus))
+let leak_vss_vdlow_minus = abs(i(vmeasure_vss_vdlow_minus))
+let leak_vss_vdhigh_plus = abs(i(vmeasure_vss_vdhigh_plus))
+let leak_vss_vdhigh_minus = abs(i(vmeasure_vss_vdhigh_minus))
+let leak_vdd_vdlow_plus = abs(i(vmeasure_vdd_vdlow_plus))
+let leak_vdd_vdlow_minus = abs(i(vmeasure_vdd_vdlow_minus))
+let leak_vdd_vdhigh_plus = abs(i(vmeasure_vdd_vdhigh_plus))
+let leak_vdd_vdhigh_minus = abs(i(vmeasure_vdd_vdhigh_minus))
+let leak = leak_vss_vdlow_plus
+let leak = (leak + leak_vss_vdlow_minus + abs(leak - leak_vss_vdlow_minus)) / 2
+let leak = (leak + leak_vss_vdhigh_plus + abs(leak - leak_vss_vdhigh_plus)) / 2
+let leak = (leak + leak_vss_vdhigh_minus + abs(leak - leak_vss_vdhigh_minus)) / 2
+let leak = (leak + leak_vdd_vdlow_plus + abs(leak - leak_vdd_vdlow_plus)) / 2
+let leak = (leak + leak_vdd_vdlow_minus + abs(leak - leak_vdd_vdlow_minus)) / 2
+let leak = (leak + leak_vdd_vdhigh_plus + abs(leak - leak_vdd_vdhigh_plus)) / 2
+let leak = (leak + leak_vdd_vdhigh_minus + abs(leak - leak_vdd_vdhigh_minus)) / 2
 * the last 50 mV step stops short of VDD, so VDD is run on its own
 dc vout $&supply $&supply 0.05
-let first = abs(i(vlow_high))
-let second = abs(i(vlow_low))
-let pair_low = (first + second + abs(first - second)) / 2
-let first = abs(i(vhigh_high))
-let second = abs(i(vhigh_low))
-let pair_high = (first + second + abs(first - second)) / 2
-let leak_top = vecmax((pair_low + pair_high + abs(pair_low - pair_high)) / 2)
-let leak_max = 1e9 * (dc2.leak_sweep + leak_top + abs(dc2.leak_sweep - leak_top)) / 2
-let leak_zero_na = 1e9 * dc2.leak_zero
-echo "leakage_max_na = $&leak_max"
+let leak_vss_vdlow_plus = abs(i(vmeasure_vss_vdlow_plus))
+let leak_vss_vdlow_minus = abs(i(vmeasure_vss_vdlow_minus))
+let leak_vss_vdhigh_plus = abs(i(vmeasure_vss_vdhigh_plus))
+let leak_vss_vdhigh_minus = abs(i(vmeasure_vss_vdhigh_minus))
+let leak_vdd_vdlow_plus = abs(i(vmeasure_vdd_vdlow_plus))
+let leak_vdd_vdlow_minus = abs(i(vmeasure_vdd_vdlow_minus))
+let leak_vdd_vdhigh_plus = abs(i(vmeasure_vdd_vdhigh_plus))
+let leak_vdd_vdhigh_minus = abs(i(vmeasure_vdd_vdhigh_minus))
+let leak = leak_vss_vdlow_plus
+let leak = (leak + leak_vss_vdlow_minus + abs(leak - leak_vss_vdlow_minus)) / 2
+let leak = (leak + leak_vss_vdhigh_plus + abs(leak - leak_vss_vdhigh_plus)) / 2
+let leak = (leak + leak_vss_vdhigh_minus + abs(leak - leak_vss_vdhigh_minus)) / 2
+let leak = (leak + leak_vdd_vdlow_plus + abs(leak - leak_vdd_vdlow_plus)) / 2
+let leak = (leak + leak_vdd_vdlow_minus + abs(leak - leak_vdd_vdlow_minus)) / 2
+let leak = (leak + leak_vdd_vdhigh_plus + abs(leak - leak_vdd_vdhigh_plus)) / 2
+let leak = (leak + leak_vdd_vdhigh_minus + abs(leak - leak_vdd_vdhigh_minus)) / 2
+let sweep = vecmax(dc2.leak)
+let top = vecmax(leak)
+let leak_max = (sweep + top + abs(sweep - top)) / 2
+let leak_max_na = 1e9 * leak_max
+let leak_zero_na = 1e9 * dc2.leak[0]
+echo "leakage_max_na = $&leak_max_na"
 echo "leakage_zero_na = $&leak_zero_na"
 .endc
 .end

@@ -29,19 +29,28 @@ def cells(spec):
     env = environment()
     switch = spec["switch"]
     gate = env.get_template("kt_tgate.spice.j2")
-    tgate = gate.render(name="kt_tgate", wn=number(switch["wn_um"]), wp=number(switch["wp_um"]), l=number(switch["l_um"]),
-                        fingers_n=fingers(switch["wn_um"]), fingers_p=fingers(switch["wp_um"]))
-    tgate_min = gate.render(name="kt_tgate_min", wn=number(MIN_WIDTH_UM), wp=number(MIN_WIDTH_UM), l=number(MIN_LENGTH_UM),
-                            fingers_n=1, fingers_p=1)
+
+    def render(name, wn, wp, ln, lp):
+        return gate.render(name=name, wn=number(wn), wp=number(wp), ln=number(ln), lp=number(lp),
+                           fingers_n=fingers(wn), fingers_p=fingers(wp))
+
+    tgate = render("kt_tgate", switch["wn_um"], switch["wp_um"], switch["l_um"], switch["l_um"])
+    tgate_b = render("kt_tgate_b", switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"], switch["b_lp_um"])
+    tgate_min = render("kt_tgate_min", MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, MIN_LENGTH_UM)
     strip = env.get_template("kt_tap_strip.spice.j2")
     channel = env.get_template("kt_channel.spice.j2").render(topology=switch["topology"])
-    return {
+    library = {
         "kt_tap_strip_p": strip.render(name="kt_tap_strip_p", net="VSS"),
         "kt_tap_strip_n": strip.render(name="kt_tap_strip_n", net="VDD"),
         "kt_tgate": tgate,
+        "kt_tgate_b": tgate_b,
         "kt_tgate_min": tgate_min,
-        "kt_channel": tgate + (tgate_min if switch["topology"] == "tee" else "") + channel,
     }
+    if switch["topology"] == "tee":
+        library["kt_channel"] = tgate + tgate_b + tgate_min + channel
+    else:
+        library["kt_channel"] = tgate + channel
+    return library
 
 
 def port_order(text, name):

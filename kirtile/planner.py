@@ -8,7 +8,7 @@ from kirtile import spec as specification
 TILE = "kt_channel"
 SPINE = 0.80
 SPINE_GAP = 1.00
-CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN")
+CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 CONTROLS_PLAIN = ("CA", "CAN")
 
 
@@ -38,7 +38,7 @@ def read_abstract(cells, name):
 
 
 def controls(pins):
-    """The tee tile's six controls, or the plain tile's two where the tile has no GUARD."""
+    """The tee tile's eight controls, or the plain tile's two where the tile has no GUARD."""
     return CONTROLS if "GUARD" in pins else CONTROLS_PLAIN
 
 

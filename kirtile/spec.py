@@ -70,6 +70,10 @@ SCHEMA = {
         "wn_um": Range(0.15, 100, float),
         "wp_um": Range(0.15, 100, float),
         "l_um": Range(0.13, 10, float),
+        "b_wn_um": Range(0.15, 100, float),
+        "b_wp_um": Range(0.15, 100, float),
+        "b_ln_um": Range(0.13, 10, float),
+        "b_lp_um": Range(0.13, 10, float),
     },
     "esd_fingers": Range(1, 12, int),
     "ring": {
@@ -104,6 +108,22 @@ def check_mapping(schema, data, prefix):
     return checked
 
 
+def repeated(node, prefix=""):
+    """Refuse a key given twice in one mapping; yaml keeps the later value silently."""
+    if isinstance(node, yaml.MappingNode):
+        seen = {}
+        for key, value in node.value:
+            name = key.value if isinstance(key, yaml.ScalarNode) else str(key.value)
+            where = dotted(prefix, name)
+            if name in seen:
+                raise SpecError(f"{where}: given twice (lines {seen[name] + 1} and {key.start_mark.line + 1})")
+            seen[name] = key.start_mark.line
+            repeated(value, where)
+    elif isinstance(node, yaml.SequenceNode):
+        for index, item in enumerate(node.value):
+            repeated(item, dotted(prefix, index))
+
+
 def load(path):
     path = Path(path)
     try:
@@ -114,6 +134,7 @@ def load(path):
         raise SpecError(f"{path}: cannot read: {error}") from None
 
     try:
+        repeated(yaml.compose(text, Loader=yaml.SafeLoader))
         data = yaml.safe_load(text)
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)

@@ -15,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 SPICE = ROOT / "build" / "obs8" / "spice"
 
 # ports deliberately not in the planner's order
-LIBRARY = {"kt_channel": ".subckt kt_channel VSS VDD CSN CS CBN CB CAN CA GUARD OUT IN\n"
+LIBRARY = {"kt_channel": ".subckt kt_channel VSS VDD CWN CW CSN CS CBN CB CAN CA GUARD OUT IN\n"
                          "r0 IN OUT 1k\n"
                          ".ends kt_channel\n"}
 
@@ -46,8 +46,8 @@ def test_one_x_line_per_instance_in_port_order(tmp_path, order):
     text = netlist.block(layout, LIBRARY)
 
     assert x_lines(text) == [
-        "x0 VSS VDD CSN0 CS0 CBN0 CB0 CAN0 CA0 GUARD OUT IN0 kt_channel",
-        "x1 VSS VDD CSN1 CS1 CBN1 CB1 CAN1 CA1 GUARD OUT IN1 kt_channel",
+        "x0 VSS VDD CWN0 CW0 CSN0 CS0 CBN0 CB0 CAN0 CA0 GUARD OUT IN0 kt_channel",
+        "x1 VSS VDD CWN1 CW1 CSN1 CS1 CBN1 CB1 CAN1 CA1 GUARD OUT IN1 kt_channel",
     ]
     assert f".subckt kt_mux2 {' '.join(layout['ports'])}" in text.splitlines()
     assert text.count(".subckt kt_channel ") == 1
@@ -79,6 +79,30 @@ def test_cell_without_subcircuit_raises(tmp_path):
         netlist.block(placement(tmp_path), {"kt_channel": "* kt_channel, layout only\n"})
 
 
+def test_tgate_b_takes_its_own_sizes():
+    library = netlist.cells(specification.load(CASES / "size_odd.yaml"))
+
+    assert x_lines(library["kt_tgate"]) == [
+        "xn A C B VSS sg13_lv_nmos w=3u l=0.2u ng=1",
+        "xp A CN B W sg13_lv_pmos w=0.3u l=0.2u ng=1",
+    ]
+    assert x_lines(library["kt_tgate_b"]) == [
+        "xn A C B VSS sg13_lv_nmos w=1.5u l=0.2u ng=1",
+        "xp A CN B W sg13_lv_pmos w=0.45u l=0.35u ng=1",
+    ]
+    assert netlist.port_order(library["kt_channel"], "kt_channel") == [
+        "IN", "OUT", "GUARD", "CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN", "VDD", "VSS"]
+
+
+def test_plain_channel_holds_tg_a_alone():
+    library = netlist.cells(specification.load(CASES / "plain.yaml"))
+
+    # kt_tgate_b is still drawn and listed for signoff, but the plain channel does not use it
+    assert "kt_tgate_b" in library
+    assert "kt_tgate_b" not in library["kt_channel"]
+    assert netlist.port_order(library["kt_channel"], "kt_channel") == ["IN", "OUT", "CA", "CAN", "VDD", "VSS"]
+
+
 def test_no_multiplier_in_written_netlists():
     if not (SPICE / "kt_mux8.spice").exists():
         pytest.fail(f"{SPICE / 'kt_mux8.spice'} is missing; run make first")
@@ -97,8 +121,8 @@ def test_cli_writes_block(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (out / "kt_mux2.spice").read_text()
     assert x_lines(text)[-2:] == [
-        "x0 IN0 OUT GUARD CA0 CAN0 CB0 CBN0 CS0 CSN0 VDD VSS kt_channel",
-        "x1 IN1 OUT GUARD CA1 CAN1 CB1 CBN1 CS1 CSN1 VDD VSS kt_channel",
+        "x0 IN0 OUT GUARD CA0 CAN0 CB0 CBN0 CS0 CSN0 CW0 CWN0 VDD VSS kt_channel",
+        "x1 IN1 OUT GUARD CA1 CAN1 CB1 CBN1 CS1 CSN1 CW1 CWN1 VDD VSS kt_channel",
     ]
     assert text.rstrip().endswith(".ends kt_mux2")
 

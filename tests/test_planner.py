@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "planner" / "kt_channel.json"
 OBS8 = ROOT / "build" / "obs8" / "cells"
-CONTROLS = ["CA", "CAN", "CB", "CBN", "CS", "CSN"]
+CONTROLS = ["CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN"]
 EPSILON = 1e-6
 
 
@@ -168,6 +168,7 @@ BROKEN = [
     pytest.param("", id="empty"),
     pytest.param(without("CA"), id="no CA pin"),
     pytest.param(without("CSN"), id="no CSN pin"),
+    pytest.param(without("CWN"), id="no CWN pin"),
     pytest.param(shifted(0.5, 0.0), id="east of origin"),
     pytest.param(shifted(0.0, -1.0), id="below origin"),
 ]
@@ -221,7 +222,7 @@ def test_cli_writes_placement(tmp_path):
 
 def plain_abstract(*dropped):
     data = abstract()
-    gone = {"GUARD", "CB", "CBN", "CS", "CSN"} | set(dropped)
+    gone = {"GUARD", "CB", "CBN", "CS", "CSN", "CW", "CWN"} | set(dropped)
     data["pins"] = [pin for pin in data["pins"] if pin["name"] not in gone]
     return json.dumps(data)
 

@@ -39,7 +39,8 @@ def test_default_loads():
     loaded = spec.load(DEFAULT)
     assert loaded["name"] == "obs8"
     assert loaded["channels"] == 8
-    assert loaded["switch"] == {"topology": "tee", "wn_um": 6, "wp_um": 12, "l_um": 0.13}
+    assert loaded["switch"] == {"topology": "tee", "wn_um": 24, "wp_um": 18, "l_um": 0.13,
+                                "b_wn_um": 9, "b_wp_um": 12, "b_ln_um": 0.13, "b_lp_um": 0.25}
     assert loaded["ring"] == {"style": "both", "tap_pitch_um": 5}
 
 
@@ -52,6 +53,14 @@ def test_default_loads():
     ("switch.wp_um", 100),
     ("switch.l_um", 0.13),
     ("switch.l_um", 10),
+    ("switch.b_wn_um", 0.15),
+    ("switch.b_wn_um", 100),
+    ("switch.b_wp_um", 0.15),
+    ("switch.b_wp_um", 100),
+    ("switch.b_ln_um", 0.13),
+    ("switch.b_ln_um", 10),
+    ("switch.b_lp_um", 0.13),
+    ("switch.b_lp_um", 10),
     ("esd_fingers", 1),
     ("esd_fingers", 12),
     ("ring.tap_pitch_um", 0.68),
@@ -75,6 +84,14 @@ def test_limits_pass(tmp_path, key, value):
     ("switch.wp_um", 100.01, "switch.wp_um: 100.01 is outside 0.15 to 100"),
     ("switch.l_um", 0.129, "switch.l_um: 0.129 is outside 0.13 to 10"),
     ("switch.l_um", 10.01, "switch.l_um: 10.01 is outside 0.13 to 10"),
+    ("switch.b_wn_um", 0.149, "switch.b_wn_um: 0.149 is outside 0.15 to 100"),
+    ("switch.b_wn_um", 100.01, "switch.b_wn_um: 100.01 is outside 0.15 to 100"),
+    ("switch.b_wp_um", 0.149, "switch.b_wp_um: 0.149 is outside 0.15 to 100"),
+    ("switch.b_wp_um", 100.01, "switch.b_wp_um: 100.01 is outside 0.15 to 100"),
+    ("switch.b_ln_um", 0.129, "switch.b_ln_um: 0.129 is outside 0.13 to 10"),
+    ("switch.b_ln_um", 10.01, "switch.b_ln_um: 10.01 is outside 0.13 to 10"),
+    ("switch.b_lp_um", 0.129, "switch.b_lp_um: 0.129 is outside 0.13 to 10"),
+    ("switch.b_lp_um", 10.01, "switch.b_lp_um: 10.01 is outside 0.13 to 10"),
     ("esd_fingers", 0, "esd_fingers: 0 is outside 1 to 12"),
     ("esd_fingers", 13, "esd_fingers: 13 is outside 1 to 12"),
     ("ring.tap_pitch_um", 0.67, "ring.tap_pitch_um: 0.67 is outside 0.68 to 12"),
@@ -83,6 +100,7 @@ def test_limits_pass(tmp_path, key, value):
     ("ring.style", "pwell", "ring.style: 'pwell' is not one of ptap, nwell, both"),
     ("switch.wd_um", 6, "switch.wd_um: unknown key"),
     ("switch.l_um", MISSING, "switch.l_um: missing"),
+    ("switch.b_lp_um", MISSING, "switch.b_lp_um: missing"),
     ("channels", "8", "channels: '8' is not an int 2 to 16"),
     ("channels", True, "channels: True is not an int 2 to 16"),
     ("switch.l_um", True, "switch.l_um: True is not a number 0.13 to 10"),
@@ -98,6 +116,8 @@ def test_bad_values_fail(tmp_path, key, value, expected):
     ("garbled.yaml", "garbled.yaml: not valid YAML (line 4"),
     ("nokit.yaml", "kit: unknown kit 'nokit'; known kits: ihp-sg13g2"),
     ("unknown_key.yaml", "supply_v: unknown key"),
+    ("repeated_width.yaml", "switch.wn_um: given twice (lines 6 and 13)"),
+    ("repeated_channels.yaml", "channels: given twice (lines 3 and 17)"),
 ])
 def test_bad_files_fail(case, expected):
     with pytest.raises(spec.SpecError) as error:
@@ -122,6 +142,18 @@ def test_cli_invalid_writes_nothing(tmp_path):
     result = run_cli(CASES / "nokit.yaml", "--out", out)
     assert result.returncode == 2
     assert result.stderr.startswith("spec: kit: unknown kit 'nokit'")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("repeated_width.yaml", "spec: switch.wn_um: given twice"),
+    ("repeated_channels.yaml", "spec: channels: given twice"),
+])
+def test_cli_repeated_key_writes_nothing(tmp_path, case, expected):
+    out = tmp_path / "build" / "obs8" / "spec.json"
+    result = run_cli(CASES / case, "--out", out)
+    assert result.returncode == 2
+    assert result.stderr.startswith(expected), result.stderr
     assert not (tmp_path / "build").exists()
 
 

@@ -45,9 +45,11 @@ def build(spec, out):
         "kt_tap_strip_p": lambda layout: primitives.tap_strip(layout, "p", STRIP_LENGTH, pitch, "kt_tap_strip_p"),
         "kt_tap_strip_n": lambda layout: primitives.tap_strip(layout, "n", STRIP_LENGTH, pitch, "kt_tap_strip_n"),
         "kt_tgate": lambda layout: primitives.tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"],
-                                                    pitch, "kt_tgate"),
+                                                    switch["l_um"], pitch, "kt_tgate"),
         "kt_tgate_min": lambda layout: primitives.tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM,
-                                                        pitch, "kt_tgate_min"),
+                                                        MIN_LENGTH_UM, pitch, "kt_tgate_min"),
+        "kt_tgate_b": lambda layout: primitives.tgate(layout, switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"],
+                                                      switch["b_lp_um"], pitch, "kt_tgate_b"),
         "kt_channel": lambda layout: channel.channel(layout, spec),
     }
     for name, maker in makers.items():

@@ -9,48 +9,82 @@ TRACK_BASE = 1.40
 RING_GAP = 2.00
 BUS = 0.60
 BUS_PITCH = 2.00
-CONTROLS = {"tee": ("CA", "CAN", "CB", "CBN", "CS", "CSN"), "plain": ("CA", "CAN")}
+WELL_LINE_GAP = 0.50
+WELL_LINE_PITCH = 0.70
+SWITCH_GAP = 1.00
+CONTROLS = {"tee": ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN"), "plain": ("CA", "CAN")}
 BUSES = {"tee": ("OUT", "GUARD"), "plain": ("OUT",)}
+
+# gate pins of each group and the control that drives them; the well switch's second
+# gate ties the well to VDD, so its controls are crossed
+GATES = {
+    "a": {"C": "CA", "CN": "CAN"},
+    "b": {"C": "CB", "CN": "CBN"},
+    "s": {"C": "CS", "CN": "CSN"},
+    "guard_side": {"C": "CW", "CN": "CWN"},
+    "supply_side": {"C": "CWN", "CN": "CW"},
+}
 
 
 def channel(layout, spec, name="kt_channel"):
     """kt_channel: TG a (IN to m), TG b (m to OUT) and TG s (m to GUARD), each in its ring.
 
-    The plain topology keeps TG a alone, from IN to OUT.
+    TG b and TG s sit in NWells on GUARD. TG a's NWell is switched by a well switch east of
+    the buses, to GUARD while CW is high and to VDD while it is low. The plain topology keeps
+    TG a alone, from IN to OUT, with its NWell on VDD.
     """
     switch = spec["switch"]
     pitch = spec["ring"]["tap_pitch_um"]
     style = spec["ring"]["style"]
     tee = switch["topology"] == "tee"
     controls = CONTROLS[switch["topology"]]
-    big = tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"], pitch, "kt_tgate")
-    placed = [("a", big)]
+    gate_a = tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"], switch["l_um"], pitch, "kt_tgate")
+    groups = [("a", [gate_a])]
     if tee:
-        small = tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, pitch, "kt_tgate_min")
-        placed += [("b", big), ("s", small)]
+        gate_b = tgate(layout, switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"], switch["b_lp_um"], pitch,
+                       "kt_tgate_b")
+        small = tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, MIN_LENGTH_UM, pitch, "kt_tgate_min")
+        groups += [("b", [gate_b]), ("s", [small])]
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     pins = {}
-
     extent = ring_extent(style)
-
-    # rows and columns
     band_top = TRACK_BASE + TRACK_PITCH * (len(controls) - 1) + TRACK / 2
     gates = {}
+
+    def place(group, members, x):
+        """Members side by side in one ring whose outer edge starts at x; returns the ring's right edge."""
+        boxes = [bbox_um(member) for member in members]
+        left = x + extent
+        bottom = band_top + 0.60 + extent
+        content = [left, bottom, left, bottom]
+        for key, member, box in zip(group, members, boxes):
+            x_gate = snap(left - box[0])
+            y_gate = snap(bottom - box[1])
+            canvas.place(member, x_gate, y_gate)
+            gates[key] = {"x": x_gate, "pins": {net: shift(pin, x_gate, y_gate) for net, (_, pin) in PINS[member.name].items()}}
+            content = [content[0], content[1], x_gate + box[2], max(content[3], y_gate + box[3])]
+            left = x_gate + box[2] + SWITCH_GAP
+        outer, sides = ring(canvas, tuple(content), style, pitch)
+        for key in group:
+            gates[key].update(outer=outer, sides=sides)
+        rings.append((outer, sides))
+        return outer[2]
+
+    # analog column, then the buses, then the well switch
+    rings = []
     x = 0.60
-    for key, gate in placed:
-        box = bbox_um(gate)
-        y_device = snap(band_top + 0.60 + extent - box[1])
-        x_gate = snap(x + extent - box[0])
-        canvas.place(gate, x_gate, y_device)
-        content = (x_gate + box[0], y_device + box[1], x_gate + box[2], y_device + box[3])
-        outer, sides = ring(canvas, content, style, pitch)
-        gates[key] = {"cell": gate, "x": x_gate, "y": y_device, "outer": outer, "sides": sides,
-                      "pins": {net: shift(pin, x_gate, y_device) for net, (_, pin) in PINS[gate.name].items()}}
-        x = outer[2] + RING_GAP
+    for key, members in groups:
+        x = place([key], members, x) + RING_GAP
     bus_x = {net: snap(x + BUS / 2 + BUS_PITCH * index) for index, net in enumerate(BUSES[switch["topology"]])}
-    width = snap(max(bus_x.values()) + BUS / 2 + 1.20)
-    height = snap(max(gate["outer"][3] for gate in gates.values()) + 0.60 + RAIL)
+    x = max(bus_x.values()) + BUS / 2 + RING_GAP
+    if tee:
+        x = place(["guard_side", "supply_side"], [small, small], x)
+    width = snap(x + 1.20)
+    ring_top = max(outer[3] for outer, _ in rings)
+    y_well_line = snap(ring_top + WELL_LINE_GAP)
+    y_guard_line = snap(y_well_line + WELL_LINE_PITCH)
+    height = snap((y_guard_line if tee else ring_top) + WELL_LINE_GAP + RAIL)
 
     # supply rails
     canvas.box("Metal2", 0.0, 0.0, width, RAIL)
@@ -63,34 +97,33 @@ def channel(layout, spec, name="kt_channel"):
         canvas.box("Metal4", x_bus - BUS / 2, 0.0, x_bus + BUS / 2, height)
         pins[net] = ("Metal4", (x_bus - BUS / 2, 0.0, x_bus + BUS / 2, height))
 
-    # gate supplies and ring ties
+    # substrate ties of the gates and ring ties
     for gate in gates.values():
         vss = gate["pins"]["VSS"]
         canvas.box("Metal2", vss[0], RAIL / 2, vss[2], vss[3])
-        vdd = gate["pins"]["VDD"]
-        canvas.box("Metal2", vdd[0], vdd[1], vdd[2], height - RAIL / 2)
-        for net, outer in gate["sides"].items():
+    for outer, sides in rings:
+        for net, side in sides.items():
             if net == "VSS":
-                x_tie, y_tie = outer[0] + 0.20, outer[1] + 0.20
+                x_tie, y_tie = side[0] + 0.20, side[1] + 0.20
                 via_pad(canvas, x_tie, y_tie)
                 canvas.box("Metal2", x_tie - PAD / 2, RAIL / 2, x_tie + PAD / 2, y_tie)
             else:
-                x_tie, y_tie = outer[2] - 0.20, outer[3] - 0.20
+                x_tie, y_tie = side[2] - 0.20, side[3] - 0.20
                 via_pad(canvas, x_tie, y_tie)
                 canvas.box("Metal2", x_tie - PAD / 2, y_tie, x_tie + PAD / 2, height - RAIL / 2)
 
-    # control tracks
-    track = 0
-    for key in gates:
-        for pin in ("C", "CN"):
-            y_track = TRACK_BASE + TRACK_PITCH * (len(controls) - 1 - track)
-            drop = gates[key]["pins"][pin]
+    # control tracks, each from its first drop to the east edge
+    tracks = {control: TRACK_BASE + TRACK_PITCH * (len(controls) - 1 - index) for index, control in enumerate(controls)}
+    for key, gate in gates.items():
+        for pin, control in GATES[key].items():
+            y_track = tracks[control]
+            drop = gate["pins"][pin]
             x_drop = (drop[0] + drop[2]) / 2
             canvas.box("Metal2", drop[0], y_track - PAD / 2, drop[2], drop[3])
             via2_pad(canvas, x_drop, y_track)
             canvas.box("Metal3", x_drop - PAD / 2, y_track - TRACK / 2, width, y_track + TRACK / 2)
-            pins[controls[track]] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
-            track += 1
+    for control, y_track in tracks.items():
+        pins[control] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
 
     # input
     a_in = gates["a"]["pins"]["A"]
@@ -100,12 +133,14 @@ def channel(layout, spec, name="kt_channel"):
 
     if tee:
         tee_routes(canvas, gates, bus_x)
+        well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height)
     else:
         a_out = gates["a"]["pins"]["B"]
         y_out = (a_out[1] + a_out[3]) / 2
         canvas.box("Metal2", a_out[0], y_out - STRAP / 2, bus_x["OUT"] + PAD / 2, y_out + STRAP / 2)
         via2_pad(canvas, bus_x["OUT"], y_out)
         via3_pad(canvas, bus_x["OUT"], y_out)
+        rise(canvas, gates["a"]["pins"]["W"], height - RAIL / 2)
 
     for net, (metal, box) in pins.items():
         canvas.label(metal, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
@@ -128,7 +163,7 @@ def tee_routes(canvas, gates, bus_x):
     y_low = (b_in[1] + b_in[3]) / 2
     y_small = (s_in[1] + s_in[3]) / 2
     canvas.box("Metal2", a_out[0], y_high - STRAP / 2, x_first_gap + PAD / 2, y_high + STRAP / 2)
-    canvas.box("Metal2", x_first_gap - PAD / 2, y_low - STRAP / 2, x_first_gap + PAD / 2, y_high + STRAP / 2)
+    canvas.box("Metal2", x_first_gap - PAD / 2, min(y_low, y_high) - STRAP / 2, x_first_gap + PAD / 2, max(y_low, y_high) + STRAP / 2)
     canvas.box("Metal2", x_first_gap - PAD / 2, y_low - STRAP / 2, b_in[2], y_low + STRAP / 2)
     via2_pad(canvas, x_first_gap, y_low)
     canvas.box("Metal3", x_first_gap - PAD / 2, y_low - STRAP / 2, x_second_gap + PAD / 2, y_low + STRAP / 2)
@@ -151,6 +186,51 @@ def tee_routes(canvas, gates, bus_x):
     canvas.box("Metal2", s_out[0], y_guard - STRAP / 2, x_guard + PAD / 2, y_guard + STRAP / 2)
     via2_pad(canvas, x_guard, y_guard)
     via3_pad(canvas, x_guard, y_guard)
+
+    # the well switch's GUARD side joins the same via stack from the east
+    switch_in = gates["guard_side"]["pins"]["A"]
+    y_switch = (switch_in[1] + switch_in[3]) / 2
+    canvas.box("Metal2", x_guard - PAD / 2, y_switch - STRAP / 2, switch_in[2], y_switch + STRAP / 2)
+    canvas.box("Metal2", x_guard - PAD / 2, min(y_switch, y_guard) - STRAP / 2, x_guard + PAD / 2,
+               max(y_switch, y_guard) + STRAP / 2)
+
+
+def well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height):
+    """NWells: TG b and TG s to GUARD, TG a to the well switch, the well switch's own to VDD."""
+    x_guard = bus_x["GUARD"]
+
+    # TG b and TG s wells on a Metal3 line to the GUARD bus
+    risers = [rise(canvas, gates[key]["pins"]["W"], y_guard_line) for key in ("b", "s")]
+    for x in risers:
+        via2_pad(canvas, x, y_guard_line)
+    canvas.box("Metal3", min(risers) - PAD / 2, y_guard_line - STRAP / 2, x_guard + PAD / 2, y_guard_line + STRAP / 2)
+    via3_pad(canvas, x_guard, y_guard_line)
+
+    # TG a's well on a Metal3 line east to the switched side of both well switch gates
+    x_well = rise(canvas, gates["a"]["pins"]["W"], y_well_line)
+    via2_pad(canvas, x_well, y_well_line)
+    ends = []
+    for key in ("guard_side", "supply_side"):
+        pin = gates[key]["pins"]["B"]
+        x_end, y_end = (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2
+        via2_pad(canvas, x_end, y_end)
+        canvas.box("Metal3", x_end - PAD / 2, y_end - PAD / 2, x_end + PAD / 2, y_well_line + STRAP / 2)
+        ends.append(x_end)
+    canvas.box("Metal3", x_well - PAD / 2, y_well_line - STRAP / 2, max(ends) + PAD / 2, y_well_line + STRAP / 2)
+
+    # the well switch's own wells and its supply side on VDD
+    for key in ("guard_side", "supply_side"):
+        rise(canvas, gates[key]["pins"]["W"], height - 0.40)
+    supply = gates["supply_side"]["pins"]["A"]
+    x_supply = (supply[0] + supply[2]) / 2
+    canvas.box("Metal2", x_supply - PAD / 2, supply[1], x_supply + PAD / 2, height - 0.40)
+
+
+def rise(canvas, pin, y_top):
+    """Metal2 from a pin straight up to y_top; returns its centre line."""
+    x = (pin[0] + pin[2]) / 2
+    canvas.box("Metal2", pin[0], pin[1], pin[2], y_top + PAD / 2)
+    return x
 
 
 def bbox_um(cell):

@@ -74,7 +74,7 @@ def contact_line(canvas, left, bottom, right, top, pitch):
     return len(positions)
 
 
-def tap_strip(layout, kind, length, pitch, name):
+def tap_strip(layout, kind, length, pitch, name, net=None):
     """kt_tap_strip: a vertical p+ (substrate) or n+ (in its own NWell) strip."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
@@ -88,7 +88,7 @@ def tap_strip(layout, kind, length, pitch, name):
     inset = RULE["cont_in_activ"]
     contact_line(canvas, inset, inset, TAP_WIDTH - inset, length - inset, pitch)
     canvas.box("Metal1", 0.02, 0.02, TAP_WIDTH - 0.02, length - 0.02)
-    net = "VSS" if kind == "p" else "VDD"
+    net = net or ("VSS" if kind == "p" else "VDD")
     box = (0.02, 0.02, TAP_WIDTH - 0.02, length - 0.02)
     canvas.label("Metal1", net, TAP_WIDTH / 2, length / 2, box)
     PINS[name] = {net: ("Metal1", box)}
@@ -140,12 +140,15 @@ def gate_bar(canvas, spans, poly_bottom, strip_bottom):
     return centre, bottom + inset + RULE["cont"] / 2, bottom
 
 
-def tgate(layout, wn, wp, length, pitch, name="kt_tgate"):
-    """kt_tgate: NMOS and PMOS side by side, straps above, gates and taps below."""
+def tgate(layout, wn, wp, length_n, length_p, pitch, name="kt_tgate"):
+    """kt_tgate: NMOS and PMOS side by side, straps above, gates and taps below.
+
+    The PMOS sits in an NWell of its own net W, tapped by the n+ strip beside it.
+    """
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
-    nmos = pcell(layout, "nmos", w=f"{wn}u", l=f"{length}u", ng=finger_count(wn))
-    pmos = pcell(layout, "pmos", w=f"{wp}u", l=f"{length}u", ng=finger_count(wp))
+    nmos = pcell(layout, "nmos", w=f"{wn}u", l=f"{length_n}u", ng=finger_count(wn))
+    pmos = pcell(layout, "pmos", w=f"{wp}u", l=f"{length_p}u", ng=finger_count(wp))
     geometry_n = device_geometry(layout, nmos)
     geometry_p = device_geometry(layout, pmos)
 
@@ -157,7 +160,7 @@ def tgate(layout, wn, wp, length, pitch, name="kt_tgate"):
     top = max(geometry_n["poly_top"], geometry_p["poly_top"], geometry_n["strip_top"], geometry_p["strip_top"])
     y_strap_a = snap(top + 0.40 + STRAP / 2)
     y_strap_b = snap(y_strap_a + STRAP + STRAP_SPACE)
-    y_vdd = snap(y_strap_b + STRAP + STRAP_SPACE + 0.10)
+    y_well = snap(y_strap_b + STRAP + STRAP_SPACE + 0.10)
 
     # taps
     y_bottom = -1.60
@@ -165,9 +168,9 @@ def tgate(layout, wn, wp, length, pitch, name="kt_tgate"):
     ptap = tap_strip(layout, "p", snap(geometry_n["height"] - y_bottom), pitch, f"{name}_ptap")
     canvas.place(ptap, x_ptap, y_bottom)
     x_ntap = snap(x_p + geometry_p["width"] + TAP_SPACING)
-    ntap = tap_strip(layout, "n", snap(y_vdd + PAD / 2), pitch, f"{name}_ntap")
+    ntap = tap_strip(layout, "n", snap(y_well + PAD / 2), pitch, f"{name}_ntap", "W")
     canvas.place(ntap, x_ntap, 0.0)
-    canvas.box("NWell", x_p - NWELL_MARGIN, -0.91, x_ntap + TAP_WIDTH + NWELL_MARGIN, y_vdd + PAD / 2 + NWELL_MARGIN)
+    canvas.box("NWell", x_p - NWELL_MARGIN, -0.91, x_ntap + TAP_WIDTH + NWELL_MARGIN, y_well + PAD / 2 + NWELL_MARGIN)
 
     # source and drain strips up to the straps
     strap_left = x_ptap - 0.20
@@ -197,10 +200,10 @@ def tgate(layout, wn, wp, length, pitch, name="kt_tgate"):
     via_pad(canvas, x_vss, y_bottom + PAD / 2 + 0.02)
     canvas.box("Metal2", x_vss - PAD / 2, y_bottom, x_vss + PAD / 2, y_bottom + 2 * PAD)
     pins["VSS"] = (x_vss - PAD / 2, y_bottom, x_vss + PAD / 2, y_bottom + PAD)
-    x_vdd = x_ntap + TAP_WIDTH / 2
-    via_pad(canvas, x_vdd, y_vdd)
-    canvas.box("Metal2", x_vdd - PAD / 2, y_vdd - PAD / 2, x_vdd + PAD / 2, y_vdd + 1.5 * PAD)
-    pins["VDD"] = (x_vdd - PAD / 2, y_vdd - PAD / 2, x_vdd + PAD / 2, y_vdd + PAD / 2)
+    x_well = x_ntap + TAP_WIDTH / 2
+    via_pad(canvas, x_well, y_well)
+    canvas.box("Metal2", x_well - PAD / 2, y_well - PAD / 2, x_well + PAD / 2, y_well + 1.5 * PAD)
+    pins["W"] = (x_well - PAD / 2, y_well - PAD / 2, x_well + PAD / 2, y_well + PAD / 2)
     pins["A"] = (strap_left, y_strap_a - STRAP / 2, strap_left + PAD, y_strap_a + STRAP / 2)
     pins["B"] = (strap_right - PAD, y_strap_b - STRAP / 2, strap_right, y_strap_b + STRAP / 2)
 

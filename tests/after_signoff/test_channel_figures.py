@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,7 +12,9 @@ ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "channel_point.sp"
 NETLIST = ROOT / "build" / "obs8" / "spice" / "kt_channel.spice"
 VALUES = ROOT / "build" / "signoff" / "obs8" / "spec" / "values.csv"
-NAMES = ("channel_ron_ohm", "gate_ron_ohm", "leakage_high_na", "leakage_low_na")
+NAMES = ("channel_ron_ohm", "gate_ron_ohm", "gate_b_ron_ohm", "leakage_high_na", "leakage_low_na")
+STUDY = ROOT / "studies" / "switch_drive.txt"
+SPEC = ROOT / "specs" / "obs8.yaml"
 
 
 def kit_ngspice():
@@ -77,11 +80,11 @@ def test_ron_close_to_signoff(schematic):
     assert -0.05 <= excess <= 0.15, f"signoff {extracted} ohm against schematic {drawn} ohm"
 
 
-def test_ron_is_two_gates(schematic):
+def test_ron_is_two_gates_in_series(schematic):
     channel = schematic["channel_ron_ohm"]
-    gate = schematic["gate_ron_ohm"]
-    assert channel > 0 and gate > 0
-    assert 1.8 <= channel / gate <= 2.2, f"channel {channel} ohm, one gate {gate} ohm"
+    gates = (schematic["gate_ron_ohm"], schematic["gate_b_ron_ohm"])
+    assert channel > 0 and min(gates) > 0
+    assert 0.9 <= channel / sum(gates) <= 1.1, f"channel {channel} ohm, TG a and TG b {gates} ohm"
 
 
 def test_leakage_close_to_signoff(schematic):
@@ -107,12 +110,65 @@ def test_mux_ron_matches_one_channel():
     assert 1.0 <= mux / channel <= 1.05, (mux, channel)
 
 
-def test_mux_leakage_is_the_on_gates_and_seven_off_channels(tmp_path):
-    gate = run_point_deck(ROOT / "tests" / "cases" / "gate_current.sp", tmp_path, ("gate_na",))["gate_na"]
-    mux = signoff_tt("mux_leakage_zero", "nA", "tt temp=27")
-    channel = signoff_tt("channel_leakage_zero", "nA")
+def study_figures(label, temp=27):
+    """One row of the switch study's committed output, by column name."""
+    text = STUDY.read_text()
+    columns = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["point"]:
+            columns = words
+        elif columns and words[:1] == [label] and words[5] == str(temp):
+            return {name: compare.number(value, f"{STUDY.name}: {label} {name}")
+                    for name, value in zip(("point", "tt", "ss_hot", "ff_cold", "ss_cold"), words[:5]) if name != "point"}
+    pytest.fail(f"{STUDY.name} has no row {label} at {temp} C")
 
-    # with OUT at 0 V and the selected input open, the gate current of the two on NMOS
-    # (TG a and TG b) leaves through OUT, beside the guarded leakage of seven off channels
-    predicted = 2 * abs(gate) + 7 * channel
-    assert 0.8 <= mux / predicted <= 1.25, (mux, predicted, gate, channel)
+
+def tunnelling_per_um(column, oxide):
+    lines = iter(STUDY.read_text().splitlines())
+    for line in lines:
+        if line.startswith("oxide_v"):
+            names = line.split()
+            for row in lines:
+                words = row.split()
+                if not words:
+                    break
+                if float(words[0]) == oxide:
+                    return compare.number(words[names.index(column)], f"{STUDY.name}: {column} at {oxide} V")
+    pytest.fail(f"{STUDY.name} has no gate current of {column} at {oxide} V")
+
+
+@pytest.fixture(scope="module")
+def on_path(tmp_path_factory):
+    return run_point_deck(ROOT / "tests" / "cases" / "on_path.sp", tmp_path_factory.mktemp("on_path"),
+                          ("on_path_zero_na", "on_path_top_na", "off_seven_zero_na"))
+
+
+def test_on_path_current_against_the_per_um_figures(on_path):
+    spec = SPEC.read_text()
+    width = {key: float(re.search(rf"^  {key}: (\S+)$", spec, re.M).group(1)) for key in ("wn_um", "wp_um", "b_wn_um", "b_wp_um")}
+
+    # OUT at 0 V: only the two NMOS are on, each with 0.8 V across its oxide
+    by_hand = tunnelling_per_um("nmos_0.13", 0.8) * (width["wn_um"] + width["b_wn_um"]) / 1000
+    assert 0.7 <= abs(on_path["on_path_zero_na"]) / by_hand <= 1.4, (on_path, by_hand)
+
+    # OUT at VDD: only the two PMOS are on, TG b's at 0.25 um
+    by_hand = (tunnelling_per_um("pmos_0.13", 0.8) * width["wp_um"] + tunnelling_per_um("pmos_0.25", 0.8) * width["b_wp_um"]) / 1000
+    assert 0.7 <= abs(on_path["on_path_top_na"]) / by_hand <= 1.4, (on_path, by_hand)
+
+
+def test_mux_leakage_is_the_on_path_and_seven_off_channels(on_path):
+    mux = signoff_tt("mux_leakage_zero", "nA", "ff_cold temp=27")
+
+    # ff at 27 C and OUT = 0 V; schematic devices leak more than extracted ones (pre_layout=1)
+    predicted = abs(on_path["on_path_zero_na"]) + abs(on_path["off_seven_zero_na"])
+    assert 0.7 <= mux / predicted <= 1.25, (mux, predicted, on_path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_ron_with_following_wells_against_the_study(corner):
+    extracted = signoff_tt("channel_ron", "ohm", corner)
+    study = study_figures("design")[corner]
+
+    # same switch, same window end and error table; the extraction adds the wiring
+    assert 0.97 <= extracted / study <= 1.15, (extracted, study)

@@ -6,6 +6,10 @@ switch:
   wn_um: 6
   wp_um: 12
   l_um: 0.13
+  b_wn_um: 6
+  b_wp_um: 12
+  b_ln_um: 0.13
+  b_lp_um: 0.13
 esd_fingers: 4
 ring:
   style: both

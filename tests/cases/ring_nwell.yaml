@@ -3,9 +3,13 @@ kit: ihp-sg13g2
 channels: 8
 switch:
   topology: tee
-  wn_um: 6
-  wp_um: 12
+  wn_um: 24
+  wp_um: 18
   l_um: 0.13
+  b_wn_um: 9
+  b_wp_um: 12
+  b_ln_um: 0.13
+  b_lp_um: 0.25
 esd_fingers: 4
 ring:
   style: nwell

@@ -6,6 +6,10 @@ switch:
   wn_um: 3
   wp_um: 0.3
   l_um: 0.2
+  b_wn_um: 1.5
+  b_wp_um: 0.45
+  b_ln_um: 0.2
+  b_lp_um: 0.35
 esd_fingers: 4
 ring:
   style: both

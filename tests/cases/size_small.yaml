@@ -6,6 +6,10 @@ switch:
   wn_um: 1
   wp_um: 2
   l_um: 0.5
+  b_wn_um: 1
+  b_wp_um: 2
+  b_ln_um: 0.5
+  b_lp_um: 0.5
 esd_fingers: 4
 ring:
   style: both

@@ -6,6 +6,10 @@ switch:
   wn_um: 20
   wp_um: 40
   l_um: 0.13
+  b_wn_um: 12
+  b_wp_um: 24
+  b_ln_um: 0.13
+  b_lp_um: 0.3
 esd_fingers: 4
 ring:
   style: both
