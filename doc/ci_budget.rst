@@ -1,36 +1,36 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-23 by ``bash .ci/run`` in a fresh clone of main with an empty HOME, on the 8-core development machine. The 2-core figures are the same ``.ci/run`` in another fresh clone under ``taskset -c 0,1``.
+CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-24 by ``bash .ci/run`` in two fresh clones of main with an empty HOME, run side by side on the 8-core development machine, one under ``taskset -c 2-7`` (6 cores) and one under ``taskset -c 0,1`` (2 cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Content
-     - 8 cores (s)
+     - 6 cores (s)
      - 2 cores (s)
    * - packages
      - apt-get update and install of make, rsync and patch
-     - 3
-     - 3
+     - 2
+     - 2
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 23
-     - 23
+     - 20
+     - 18
    * - test
      - eight test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run`` with five faults and four benches, the comparison tests
-     - 202
-     - 293
+     - 452
+     - 616
    * - total
      - ``.ci/run``
-     - 228
-     - 318
+     - 474
+     - 637
 
 Benches
 -------
 
-Each bench is timed on one core with ``taskset`` through ``signoff sim``, which includes signoff's own set-up of the run.
+Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signoff sim``, which includes signoff's own extraction and set-up of the run. Each bench runs both signs of the guard error at both ends of the Vd window, so it holds four times the instances of the first switch's benches.
 
 .. list-table::
    :header-rows: 1
@@ -41,27 +41,29 @@ Each bench is timed on one core with ``taskset`` through ``signoff sim``, which 
      - ss_hot (s)
      - ff_cold (s)
    * - benches/channel.sp
-     - one dc sweep of the input (25 points), two dc sweeps of OUT (up to 27 points)
-     - 2.0
-     - 2.6
-     - 2.1
+     - one dc sweep of the input (25 points) over 8 kt_channel instances, two dc sweeps of OUT (up to 27 points) over 8 more
+     - 3.0
+     - 3.1
+     - 3.3
    * - benches/ron.sp
-     - one dc sweep of the input (25 points) over 16 extracted kt_mux8 instances
-     - 15.0
-     - 14.2
-     - 10.6
+     - one dc sweep of the input (25 points) over 64 extracted kt_mux8 instances, about 2 GB of memory
+     - 106
+     - 115
+     - 101
    * - benches/isolation.sp
-     - one ac point at 1 MHz over 4 extracted kt_mux8 instances
-     - 3.9
-     - 3.2
-     - 4.2
+     - one ac point at 1 MHz over 16 extracted kt_mux8 instances
+     - 12.8
+     - 12.2
+     - 12.3
    * - benches/mux_leakage.sp
-     - two dc sweeps of OUT (up to 27 points) over 4 extracted kt_mux8 instances, at 27 °C
-     - 4.1
-     - 3.8
-     - 4.0
+     - two dc sweeps of OUT (up to 27 points) over 8 extracted kt_mux8 instances, at 27 °C
+     - 10.7
+     - 10.2
+     - 11.1
 
-Within the whole ``signoff run`` of obs8, the four layout faults (each a rebuild of a copy of the project and one check) took 21 s on 8 cores and 30 s on 2 cores, before the three stack benches and the ron_quarter fault were added. The CI step times above were measured again after they were added.
+benches/ron.sp dominates. The ron_quarter fault reruns it at the three corners, so a whole ``signoff run`` spends about 11 core-minutes in it.
+
+Within the whole ``signoff run`` of obs8 in the same CI runs, the spec check took 108 s on 6 cores and 213 s on 2 cores, and the five faults took 221 s and 250 s, most of it the ron_quarter fault's three runs of benches/ron.sp.
 
 Build time against channel count
 --------------------------------

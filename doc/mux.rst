@@ -74,7 +74,7 @@ benches/isolation.sp (written by benches/make_benches.py) selects a channel whos
      - 128.1
      - 138.6
 
-The specification asks for at least 60 dB. The figure is set by wiring coupling between the neighbour's input and OUT, not by the off switches. No independent second calculation of the extracted figure has been made yet.
+The specification asks for at least 60 dB. The same bench on the unextracted schematic (``signoff sim signoff/obs8.toml isolation --corner tt --schematic``) gives 174.6 dB at tt, so the extracted figure is set by wiring coupling, not by the off switches. No independent second calculation of the extracted figure has been made yet.
 
 Leakage at OUT
 --------------
