@@ -205,8 +205,7 @@ CHANNEL_HEAD = """kt_channel on-resistance and off leakage
 def channel_deck():
     lines = [CHANNEL_HEAD, "vin in 0 0", "vout sweep 0 0"]
     for tag, end, sign in tags():
-        lines += [line.replace(f"_{tag}", f"_on_{tag}") for line in drive(tag, "in", end, sign)]
-        lines += [line.replace(f"_{tag}", f"_off_{tag}") for line in drive(tag, "sweep", end, sign)]
+        lines += drive(f"on_{tag}", "in", end, sign) + drive(f"off_{tag}", "sweep", end, sign)
 
     # on channel
     ron = []

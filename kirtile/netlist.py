@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import MIN_LENGTH_UM, MIN_WIDTH_UM, fingers
+from kirtile.sizing import fingers, gates
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -34,22 +34,15 @@ def cells(spec):
         return gate.render(name=name, wn=number(wn), wp=number(wp), ln=number(ln), lp=number(lp),
                            fingers_n=fingers(wn), fingers_p=fingers(wp))
 
-    tgate = render("kt_tgate", switch["wn_um"], switch["wp_um"], switch["l_um"], switch["l_um"])
-    tgate_b = render("kt_tgate_b", switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"], switch["b_lp_um"])
-    tgate_min = render("kt_tgate_min", MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, MIN_LENGTH_UM)
     strip = env.get_template("kt_tap_strip.spice.j2")
-    channel = env.get_template("kt_channel.spice.j2").render(topology=switch["topology"])
     library = {
         "kt_tap_strip_p": strip.render(name="kt_tap_strip_p", net="VSS"),
         "kt_tap_strip_n": strip.render(name="kt_tap_strip_n", net="VDD"),
-        "kt_tgate": tgate,
-        "kt_tgate_b": tgate_b,
-        "kt_tgate_min": tgate_min,
     }
-    if switch["topology"] == "tee":
-        library["kt_channel"] = tgate + tgate_b + tgate_min + channel
-    else:
-        library["kt_channel"] = tgate + channel
+    library.update((name, render(name, *sizes)) for name, sizes in gates(spec).items())
+    used = ("kt_tgate", "kt_tgate_b", "kt_tgate_min") if switch["topology"] == "tee" else ("kt_tgate",)
+    channel = env.get_template("kt_channel.spice.j2").render(topology=switch["topology"])
+    library["kt_channel"] = "".join(library[name] for name in used) + channel
     return library
 
 

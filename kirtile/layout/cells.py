@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 from kirtile.layout import channel, primitives  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
-from kirtile.sizing import MIN_LENGTH_UM, MIN_WIDTH_UM  # noqa: E402
+from kirtile.sizing import gates  # noqa: E402
 
 STRIP_LENGTH = 10.0
 
@@ -39,19 +39,14 @@ def write(layout, cell, out):
 
 def build(spec, out):
     os.makedirs(out, exist_ok=True)
-    switch = spec["switch"]
     pitch = spec["ring"]["tap_pitch_um"]
     makers = {
         "kt_tap_strip_p": lambda layout: primitives.tap_strip(layout, "p", STRIP_LENGTH, pitch, "kt_tap_strip_p"),
         "kt_tap_strip_n": lambda layout: primitives.tap_strip(layout, "n", STRIP_LENGTH, pitch, "kt_tap_strip_n"),
-        "kt_tgate": lambda layout: primitives.tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"],
-                                                    switch["l_um"], pitch, "kt_tgate"),
-        "kt_tgate_min": lambda layout: primitives.tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM,
-                                                        MIN_LENGTH_UM, pitch, "kt_tgate_min"),
-        "kt_tgate_b": lambda layout: primitives.tgate(layout, switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"],
-                                                      switch["b_lp_um"], pitch, "kt_tgate_b"),
-        "kt_channel": lambda layout: channel.channel(layout, spec),
     }
+    for name, sizes in gates(spec).items():
+        makers[name] = lambda layout, sizes=sizes, name=name: primitives.tgate(layout, *sizes, pitch, name)
+    makers["kt_channel"] = lambda layout: channel.channel(layout, spec)
     for name, maker in makers.items():
         layout = new_layout()
         cell = maker(layout)

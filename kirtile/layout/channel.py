@@ -1,4 +1,4 @@
-from ..sizing import MIN_LENGTH_UM, MIN_WIDTH_UM
+from ..sizing import gates as gate_sizes
 from .geometry import Canvas, snap
 from .primitives import PAD, PINS, STRAP, ring, ring_extent, tgate, via2_pad, via3_pad, via_pad
 
@@ -38,12 +38,12 @@ def channel(layout, spec, name="kt_channel"):
     style = spec["ring"]["style"]
     tee = switch["topology"] == "tee"
     controls = CONTROLS[switch["topology"]]
-    gate_a = tgate(layout, switch["wn_um"], switch["wp_um"], switch["l_um"], switch["l_um"], pitch, "kt_tgate")
+    sizes = gate_sizes(spec)
+    gate_a = tgate(layout, *sizes["kt_tgate"], pitch, "kt_tgate")
     groups = [("a", [gate_a])]
     if tee:
-        gate_b = tgate(layout, switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"], switch["b_lp_um"], pitch,
-                       "kt_tgate_b")
-        small = tgate(layout, MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, MIN_LENGTH_UM, pitch, "kt_tgate_min")
+        gate_b = tgate(layout, *sizes["kt_tgate_b"], pitch, "kt_tgate_b")
+        small = tgate(layout, *sizes["kt_tgate_min"], pitch, "kt_tgate_min")
         groups += [("b", [gate_b]), ("s", [small])]
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
@@ -62,7 +62,7 @@ def channel(layout, spec, name="kt_channel"):
             x_gate = snap(left - box[0])
             y_gate = snap(bottom - box[1])
             canvas.place(member, x_gate, y_gate)
-            gates[key] = {"x": x_gate, "pins": {net: shift(pin, x_gate, y_gate) for net, (_, pin) in PINS[member.name].items()}}
+            gates[key] = {"pins": {net: shift(pin, x_gate, y_gate) for net, (_, pin) in PINS[member.name].items()}}
             content = [content[0], content[1], x_gate + box[2], max(content[3], y_gate + box[3])]
             left = x_gate + box[2] + SWITCH_GAP
         outer, sides = ring(canvas, tuple(content), style, pitch)
@@ -220,10 +220,10 @@ def well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height):
 
     # the well switch's own wells and its supply side on VDD
     for key in ("guard_side", "supply_side"):
-        rise(canvas, gates[key]["pins"]["W"], height - 0.40)
+        rise(canvas, gates[key]["pins"]["W"], height - RAIL / 2)
     supply = gates["supply_side"]["pins"]["A"]
     x_supply = (supply[0] + supply[2]) / 2
-    canvas.box("Metal2", x_supply - PAD / 2, supply[1], x_supply + PAD / 2, height - 0.40)
+    canvas.box("Metal2", x_supply - PAD / 2, supply[1], x_supply + PAD / 2, height - RAIL / 2)
 
 
 def rise(canvas, pin, y_top):
