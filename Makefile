@@ -61,12 +61,12 @@ BLOCK_NAME = $(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))[
 
 rings: all
 	set -- $$($(RING_RULE) $(BUILD)/spec.json); \
-	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/gds/*.gds; do \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds $(BUILD)/gds/*.gds; do \
 		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
 	done
 
 shields: all
-	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/gds/*.gds; do \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds $(BUILD)/gds/*.gds; do \
 		$(PYTHON) -m kirtile.checks.shields $$gds || exit 1; \
 	done
 

@@ -1,10 +1,10 @@
 kt_channel on-resistance and off leakage
 * written by benches/make_benches.py; edit that script, not this file
-* GUARD, VGH and VGL come from behavioural sources until kt_guard and kt_rails exist.
-* GUARD is the followed node plus and minus the guard error bound (2 mV within 0.1 V of
-* a rail, 50 mV elsewhere), clipped at the rails. VGH = min(VDD, GUARD + Vd) and
-* VGL = max(VSS, GUARD - Vd), at both ends of the Vd window: Vd - |e| = 0.65 V (vdlow)
-* and Vd + |e| = 0.8 V (vdhigh).
+* GUARD, VGH and VGL come from behavioural sources, since kt_channel holds no gate rails
+* and kt_guard does not exist yet. GUARD is the followed node plus and minus the guard
+* error bound (2 mV within 0.1 V of a rail, 50 mV elsewhere), clipped at the rails.
+* VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD - Vd), at both ends of the Vd
+* window: Vd - |e| = 0.65 V (vdlow) and Vd + |e| = 0.8 V (vdhigh).
 * Ron is read small-signal from two instances at +1 mV and -1 mV, so DC leakage cancels,
 * with GUARD following the input. the off channel's OUT is swept from 0 to VDD with GUARD
 * following OUT, and its input sits at VSS or VDD.

@@ -30,7 +30,7 @@ CI must end within 60 minutes, install included, on a machine that may have only
 Benches
 -------
 
-Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signoff sim``, which includes signoff's own extraction and set-up of the run. Each bench runs both signs of the guard error at both ends of the Vd window, so it holds four times the instances of the first switch's benches.
+Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signoff sim``, which includes signoff's own extraction and set-up of the run. The stack's benches run both signs of the guard error, each kt_mux8 instance with its own kt_rails. benches/channel.sp runs both signs at both ends of the Vd window on kt_channel alone. Where a corner was not timed the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -42,26 +42,31 @@ Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signof
      - ff_cold (s)
    * - benches/channel.sp
      - one dc sweep of the input (25 points) over 8 kt_channel instances, two dc sweeps of OUT (up to 27 points) over 8 more
-     - 3.0
-     - 3.1
      - 3.3
+     - not timed
+     - not timed
    * - benches/ron.sp
-     - one dc sweep of the input (25 points) over 64 extracted kt_mux8 instances, about 2 GB of memory
-     - 106
-     - 115
-     - 101
+     - one dc sweep of the input (25 points) over 32 extracted kt_mux8 instances, about 1.2 GB of memory
+     - 54
+     - 54
+     - 158
    * - benches/isolation.sp
-     - one ac point at 1 MHz over 16 extracted kt_mux8 instances
-     - 12.8
-     - 12.2
-     - 12.3
+     - one ac point at 1 MHz over 8 extracted kt_mux8 instances
+     - 8.0
+     - not timed
+     - not timed
    * - benches/mux_leakage.sp
-     - two dc sweeps of OUT (up to 27 points) over 8 extracted kt_mux8 instances, at 27 °C
-     - 10.7
-     - 10.2
-     - 11.1
+     - two dc sweeps of OUT (up to 27 points) over 4 extracted kt_mux8 instances, at 27 °C
+     - 7.0
+     - not timed
+     - not timed
+   * - benches/rails.sp
+     - a dc sweep of GUARD (up to 133 points) and a 92 µs transient of kt_rails with 8 kt_channel instances as its gate load
+     - 50
+     - 43
+     - 48
 
-benches/ron.sp dominates. The ron_quarter fault reruns it at the three corners, so a whole ``signoff run`` spends about 11 core-minutes in it.
+benches/ron.sp still dominates, and at ff_cold it takes three times as long as at the other corners. The ron_quarter fault reruns it at the three corners. A whole ``signoff run`` runs benches/rails.sp at the three corners and once more at ff_cold's process and supply at 27 °C, for the high end of the Vd window.
 
 Within the whole ``signoff run`` of obs8 in the same CI runs, the spec check took 108 s on 6 cores and 213 s on 2 cores, and the five faults took 221 s and 250 s, most of it the ron_quarter fault's three runs of benches/ron.sp.
 

@@ -26,7 +26,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - The leakage budget counted only the seven off TG b. The selected channel's TG s, junctions, gate tunnelling, the guard input and the pad diodes also reach OUT.
      - high
      - Every path is budgeted. TG s is a minimum-size gate. The TG b PMOS length stays a design variable.
-     - TG s is drawn at 0.15/0.13 µm in kt_channel. benches/mux_leakage.sp measures kt_mux8 with the selected input open (stretch row mux_leakage). The first switch drew 3.39 nA at ff and 1.32 V through its on gates' tunnelling, against the plan's estimate of about 1 pA. The guard-referenced switch drive brings it to 0.680 nA (doc/switch.rst). The leakage bench through the pad: not yet covered.
+     - TG s is drawn at 0.15/0.13 µm in kt_channel. benches/mux_leakage.sp measures kt_mux8 with the selected input open (stretch row mux_leakage). The first switch drew 3.39 nA at ff and 1.32 V through its on gates' tunnelling, against the plan's estimate of about 1 pA. The guard-referenced switch drive brings it to 0.680 nA with behavioural rails at the high end of the Vd window (doc/switch.rst) and to 0.508 nA with kt_rails (doc/mux.rst). The leakage bench through the pad: not yet covered.
    * - DR4
      - The kit's LVS deck orders ESD terminals differently from the ngspice subcircuits, so the pad's own extraction could fail the match or simulate a forward diode across the supply.
      - high
@@ -66,7 +66,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - Ron at ss_hot with guard-referenced gate levels and a guard error of 0.2 V away from the rails: 8.4 kΩ at an input of 0.63 V with Vd = 0.65 V.
      - high
      - Guard error held to 50 mV away from the rails, and the Vd window held over the whole range with the error included: Vd − abs(e) at least 0.65 V at ss_hot and ff_cold, Vd + abs(e) at most 0.8 V at ff and 27 °C.
-     - benches/channel.sp, ron.sp, isolation.sp and mux_leakage.sp run both signs of the error table at both ends of the window (rows ron_vdlow, ron_vdhigh, isolation_vdlow, isolation_vdhigh, mux_leakage_vdlow, mux_leakage_vdhigh), and studies/switch_drive.py sweeps Vd from 0.6 to 0.85 V (doc/switch.rst). The rails bench over GUARD and the guard bench: not yet covered.
+     - benches/channel.sp runs both signs of the error table at both ends of the window, and studies/switch_drive.py sweeps Vd from 0.6 to 0.85 V (doc/switch.rst). benches/rails.sp sweeps GUARD over kt_rails and prints the smallest and largest Vd of each rail (rows rails_vgh_window_low, rails_vgl_window_low, rails_vgh_window_high, rails_vgl_window_high), and benches/ron.sp, isolation.sp and mux_leakage.sp run kt_mux8 on its own kt_rails at both signs of the error table (doc/rails.rst). The guard bench: not yet covered.
    * - DR12
      - Leakage at ff, 1.32 V, 27 °C with OUT at VDD and GUARD 2 mV below it: seven off TG b with Vgs = 0 draw 0.875 nA.
      - high
@@ -77,3 +77,62 @@ The design review of the architecture raised ten findings before any cell was dr
      - medium
      - TG a and TG b close with TG a's well on VDD, the well moves to GUARD after the guard has settled, and TG b closes slowly enough that OUT follows at the guard's slew rate. A transient bench reports every p+ to NWell forward bias.
      - kt_channel has a well switch with its own controls (CW, CWN) beside the gate controls, so that the decoder can sequence the well apart from the gates. The decoder, gate drivers and transient bench: not yet covered.
+
+Gate rails
+----------
+
+The review of kt_rails before layout ran studies/rails_review.py (output in studies/rails_review.txt) on the unextracted kt_rails of specs/obs8.yaml with the kit's models and ideal sources for GUARD and IBIAS. It sweeps GUARD at fourteen combinations of process, supply and temperature with IBIAS at 0, 0.8, 1 and 1.2 µA, runs 40 mismatch samples at ss_hot, ff_cold and ff at 27 °C, ramps VDD up and down, steps GUARD over the full range, moves 150 fC onto and off each rail, changes channels on the design point's switches and measures the design point's on-resistance with the gates driven by kt_rails. The whole run takes about two and a half minutes with six ngspice runs at a time. The gate load of eight channels is taken as a capacitor equal to its largest small-signal gate capacitance over bias, 0.275 to 0.317 pF on VGH and 0.155 to 0.175 pF on VGL, which settles 1.3 to 2.4 µs slower than the devices themselves and so errs on the slow side. The review raised eight findings (DR14 to DR21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - A full-range channel change at ff. After GUARD steps between 0 and 1.2 V the rail that only the 100 nA mirror can move takes 10.4 to 15.4 µs at tt, ss_hot and ff to come within 10 mV, where C ΔV / I gives 8.0 to 16.1 µs, and for that time the gates of the seven off TG b sit up to 0.48 V on the wrong side of their channel at ff and 27 °C. They turn on, and the guard buffer drives OUT through TG s and TG b with its own error. With a 10 kΩ source OUT is off by 47 mV at 2 µs and 12.6 mV at 5 µs after the rising edge, and with 100 kΩ by up to 146 mV at 2 µs and 22.0 mV at 5 µs. Ideal rails leave 0.1 mV or less after 2 µs. ff_cold leaves 15.7 mV at 2 µs with 10 kΩ, tt and ss_hot 1.7 mV or less. No row of the specification covers the settling after a channel change, and the observed node takes the disturbance.
+     - high
+     - Hold the off TG b at VSS and VDD for a settling window after every channel change, at least 20 µs at ff and 27 °C, and move them to VGL and VGH afterwards, or give kt_rails a slew current in its slow direction that the decoder enables for that window. The specification gains a settling time after a channel change.
+     - Not yet covered. A transient bench steps the selected input from 0 to 1.2 V and back through 10 kΩ and 100 kΩ into 2 pF with kt_rails driving kt_mux8 and GUARD at OUT plus and minus the error table, and prints OUT's error at 2, 5 and 10 µs beside a copy with ideal rails, at ff_cold and at ff and 27 °C. studies/rails_review.py runs this on the unextracted switches.
+   * - DR15
+     - The knee between the unclipped range and the clip. There VGH is neither at GUARD + 0.65 V + abs(e) nor within 10 mV of VDD. At ss_hot it falls 24.0 mV short at GUARD = 0.37 V and VGL 21.1 mV at 0.71 V, at ff_cold 12.5 mV, and in the worst of 40 mismatch samples with IBIAS at 0.8 µA 30.6 mV. Near VDD the mirror's output PMOS leaves saturation, its current falls and the diodes' drop with it. With the gates driven by kt_rails the design point's worst on-resistance at ss_hot is 1875 Ω at an input of 0.60 V, against 1713 Ω with ideal rails at the window's low end, and 1906 Ω with IBIAS at 0.8 µA.
+     - medium
+     - Judge the rails by the on-resistance they give and not by the rail levels inside the knee, since a mirror in weak inversion needs about four thermal voltages of headroom for its full current. The Vd window in Switch drive then requires the on-resistance rows to hold with kt_rails in place of the behavioural rails.
+     - benches/ron.sp runs kt_mux8 on its own extracted kt_rails at every corner (row ron, 1929 Ω at ss_hot), studies/crossings.sh at the crossings, and benches/rails.sp prints the knee and how far GUARD must pass it before the rail is within 10 mV (rows rails_vgh_knee, rails_vgl_knee, rails_vgh_clip_depth, rails_vgl_clip_depth, doc/rails.rst). IBIAS at 0.8 µA: not yet covered.
+   * - DR16
+     - The window's high end at ff and 27 °C. Vd + abs(e) stays 23.0 mV inside 0.8 V with IBIAS at 1 µA, 1.9 mV with IBIAS at 1.2 µA and 16.0 mV in the worst of 40 mismatch samples. The same samples with IBIAS at 1.2 µA exceed it by 5.2 mV. The low end keeps 28 mV at ff_cold in the worst sample with IBIAS at 0.8 µA, so Vd sits high in the window.
+     - medium
+     - Centre Vd lower with a mirror ratio of 12, which gives 83 nA in each rail. The study's trial with that ratio keeps 14.9 mV at the high end in the worst sample with IBIAS at 1.2 µA, and Vd at least 11 mV above 0.7 V at ff_cold and 14 mV at ss_hot in the worst samples with IBIAS at 0.8 µA. The knee of DR15 deepens by about 4 mV. Otherwise the specification holds IBIAS within 10 %.
+     - benches/rails.sp prints both ends of the window at nominal IBIAS without mismatch (rows rails_vgh_window_low and the like). The mirror ratio was left at 10, since 12 slows the settling of DR14 by a fifth, and doc/rails.rst asks for IBIAS within 10 %. IBIAS at 0.8 and 1.2 µA and mismatch samples in the rails bench: not yet covered.
+   * - DR17
+     - The load that the rails put on the guard buffer. At GUARD = 0 the buffer sinks 103 to 125 nA and at GUARD = VDD it sources 91 to 120 nA over the fourteen sweeps, 144 and 135 nA with IBIAS at 1.2 µA, exactly where the error table allows only 2 mV. A full-range GUARD step moves 0.73 to 2.11 pC through the GUARD pin with peaks of 1.8 to 3.6 µA. Small-signal, the rails load GUARD with 2.2 to 2.7 pF below 10 kHz near the rails, behind at least 0.86 MΩ at 1 MHz, and with at most 0.13 pF mid-range.
+     - medium
+     - Take these figures into the requirements of kt_guard. Its output stage must source and sink 150 nA at the rails within 2 mV, an output resistance of at most 13 kΩ there, and absorb 2.1 pC per full-range step.
+     - Not yet covered. The guard bench runs kt_guard with kt_rails as its load, with GUARD at 0, VDD and mid-range and a full-range step.
+   * - DR18
+     - ff when hot. The window's low end is specified only at ss_hot and ff_cold, and the rails sit below it at ff, 1.08 V, 125 °C (Vd from 0.568 to 0.606 V) and at ff, 1.32 V, 85 °C (0.625 to 0.663 V). The on-resistance with kt_rails at ff, 1.08 V, 125 °C is 1496 Ω and passes. The leakage at 85 °C is run with Vd at the window's ends, from 0.652 V up, while the rails give as little as 0.625 V there, and a gate at VGL is only Vd below the channel.
+     - low
+     - Add ff at 85 °C and at 125 °C to the rails' table with the Vd that kt_rails gives, and run the leakage_hot row at that Vd or with kt_rails.
+     - Not yet covered. The leakage bench at 85 °C with kt_rails driving the gates, or with behavioural rails at the Vd of the rails bench at that corner.
+   * - DR19
+     - 150 fC moved by a channel change. With the 2.4 pF decap, which is about eight times the VGH load of eight channels, a rail moves by 50.6 to 63.7 mV and comes back within 10 mV in at most 8.2 µs. A change draws charge off VGH and pushes it onto VGL, and both shrink Vd. At ff_cold Vd − abs(e) dips to 0.654 V on VGL, and to 0.634 V with IBIAS at 0.8 µA. Without the decap the rails move by 0.42 to 0.92 V and VGL rises above GUARD, so the decap is needed.
+     - low
+     - Keep the 2.4 pF and state the window as a static limit, since the dip lasts a few µs and the on-resistance at ff_cold is 809 Ω with kt_rails. If the dip matters, a larger decap shrinks it in proportion and slows the settling of DR14 in the same proportion.
+     - Not yet covered. A rails bench draws 150 fC off VGH and pushes it onto VGL at ff_cold and ss_hot with IBIAS at 0.8 µA and prints the worst Vd − abs(e) and the recovery time. benches/rails.sp prints the settling after a full-range GUARD step (row rails_settle).
+   * - DR20
+     - Start-up and power-down. With VDD ramping in 1 µs the rails need 19.3 to 30.7 µs after VDD has arrived to settle within 10 mV, and with GUARD following VDD the drain of xh2 (GUARD) forward-biases its NWell by 0.645 V at ff_cold while GUARD supplies 1.37 µA. A 100 µs ramp settles within 4.7 µs with at most 0.22 V of forward bias. Powering down in 1 µs leaves VGH up to 0.64 V above VDD on the mirror's drain junction.
+     - low
+     - The decoder keeps every channel off for 40 µs after its power-on reset, or until a rails-ready flag. No change to kt_rails.
+     - Not yet covered. A start-up bench ramps VDD in 1 µs with GUARD at VSS and following VDD, and prints the settling time and the largest forward bias of each junction.
+   * - DR21
+     - IBIAS missing. Vd collapses to 0.27 to 0.36 V, so the selected channel is nearly open and the off TG b gates sit only about 0.3 V beyond their channel. TG a, whose gates stay on VSS and VDD, still isolates every off input, and no junction is forward-biased.
+     - low
+     - The datasheet states that the multiplexer needs IBIAS. A bias-present flag is optional.
+     - Not yet covered. A rails bench row with IBIAS at 0 prints Vd at each end and mid-range.
+
+These cases passed. The clip at the ends holds within 0.1 mV at every corner, with VGH at VDD when GUARD is at VDD and VGL at VSS when GUARD is at VSS. At the slow-cold crossing Vd lies from 0.953 to 0.977 V and the on-resistance with kt_rails is 4824 Ω, against 4819 Ω with ideal rails. VDD at 1.08 and 1.32 V moves Vd by at most 11 mV and otherwise moves only the clip edge. The voltage at IBIAS stays at or below 0.327 V. Under mismatch the GUARD current at mid-range lies from −1.4 to 3.8 nA. No rail junction is forward-biased by more than 0.241 V in the GUARD steps. kt_rails draws 211 to 250 nA from VDD besides the 1 µA of IBIAS.
+
+These cases were not run. The extracted kt_rails, which is not drawn yet, the real guard buffer, decoder and gate drivers, for which ideal steps and charge pulses stand in, the leakage benches with kt_rails, the global statistical sections and the sf and fs corners, mismatch of the MIM capacitors, ripple on VDD, and the fixes proposed above other than the mirror ratio of 12.

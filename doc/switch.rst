@@ -46,7 +46,7 @@ Vd window
 
 Vd must satisfy Vd − |e| ≥ 0.65 V at ss_hot and ff_cold, so that the on-resistance holds, and Vd + |e| ≤ 0.8 V at ff and 27 °C, so that the on gates' tunnelling holds, with e the guard error. With the guard error table (2 mV within 0.1 V of a rail, 50 mV elsewhere) Vd lies between 0.70 and 0.75 V mid-range and between 0.652 and 0.798 V near the rails. kt_rails must hold this at every level of GUARD.
 
-Until kt_guard and kt_rails exist, every bench drives GUARD, VGH and VGL from behavioural sources. GUARD is the followed node (the input for on-resistance, OUT for leakage, VSS for isolation) plus and minus the error bound, clipped at the rails. Each bench runs both signs of error at both ends of the window, with Vd = 0.65 V + |e| (vdlow) and Vd = 0.8 V − |e| (vdhigh), and prints each end beside the worst of both.
+kt_rails holds Vd from 0.755 to 0.805 V at ss_hot and ff_cold and from 0.696 to 0.727 V at ff and 27 °C (doc/rails.rst), and the stack's benches take VGH and VGL from it. Until kt_guard exists, every bench drives GUARD from a behavioural source, the followed node (the input for on-resistance, OUT for leakage, VSS for isolation) plus and minus the error bound, clipped at the rails. benches/channel.sp, on kt_channel alone, also drives VGH and VGL from behavioural sources, at both ends of the window, with Vd = 0.65 V + |e| (vdlow) and Vd = 0.8 V − |e| (vdhigh).
 
 Study
 -----
@@ -159,7 +159,7 @@ The figures come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt
 
 The ron row is met at every corner with 3233 Ω to spare at ss_hot, inside the 3.5 kΩ that the bandwidth budget leaves for the switch. mux_leakage at ff and 27 °C is 0.680 nA against the 0.8 nA target, at OUT = 0 V, where the two on NMOS tunnel with 0.8 V across them. The isolation row is met by 68 dB. Isolation is lower than with the first switch (150 dB at ss_hot). The schematic gives 174.6 dB at tt against 136.4 dB extracted, so the figure is set by wiring coupling, not by the off gates.
 
-At the slow-cold crossing the extracted kt_mux8 reaches 4873 Ω and kt_channel 4863 Ω (studies/crossings.sh, doc/crossings.rst), inside 5 kΩ.
+At the slow-cold crossing the extracted kt_mux8 reaches 4873 Ω and kt_channel 4863 Ω (studies/crossings.sh, doc/crossings.rst), inside 5 kΩ. These figures were measured with behavioural rails at the two ends of the window. doc/mux.rst gives the stack's figures with its own kt_rails, which fall between the two ends (ron 1929 Ω at ss_hot, mux_leakage 0.508 nA at ff and 27 °C).
 
 Comparisons
 -----------
@@ -167,7 +167,7 @@ Comparisons
 tests/after_signoff compares, at one point each:
 
 - The on path with a hand calculation from the study's gate current per µm (ff, 27 °C). At OUT = 0 V only the two NMOS are on, 33 µm at 9.86 pA/µm with 0.8 V across, which gives 0.325 nA. The schematic channel (tests/cases/on_path.sp) draws 0.407 nA, 1.25 times more. The hand calculation counts only the two NMOS, on 1 µm test devices. At OUT = VDD, 18 µm at 13.08 pA/µm and 12 µm at 17.50 pA/µm give 0.445 nA against 0.478 nA simulated.
-- The extracted mux_leakage at OUT = 0 V (0.680 nA at ff) with the schematic on path and seven schematic off channels at the same point (0.407 + 0.329 = 0.736 nA), a ratio of 0.92.
+- The extracted mux_leakage at OUT = 0 V (0.508 nA at ff, VGH from kt_rails) with the schematic on path at the rails' largest Vd at ff and 27 °C (0.727 V) and seven schematic off channels at the same point (0.241 + 0.329 = 0.570 nA), a ratio of 0.89. With the behavioural rails at the window's high end the extracted figure was 0.680 nA against 0.407 + 0.329 = 0.736 nA.
 - The extracted kt_channel on-resistance with following wells with the unextracted study: 1430, 1758 and 1078 Ω against 1379, 1713 and 1027 Ω at tt, ss_hot and ff_cold, 3 to 5 % of wiring.
 - The channel at 0.6 V on the schematic (729 Ω) with TG a and TG b alone (207 and 522 Ω), whose sum it equals within 0.9 %.
 

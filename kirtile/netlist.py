@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import fingers, gates
+from kirtile.sizing import decap, fingers, gates, mirror_ports, mirror_rows, mirrors
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -43,7 +43,40 @@ def cells(spec):
     used = ("kt_tgate", "kt_tgate_b", "kt_tgate_min") if switch["topology"] == "tee" else ("kt_tgate",)
     channel = env.get_template("kt_channel.spice.j2").render(topology=switch["topology"])
     library["kt_channel"] = "".join(library[name] for name in used) + channel
+
+    # gate rails and their bias mirrors
+    style = spec["ring"]["style"]
+    for name, parameters in mirrors(spec).items():
+        library[name] = mirror(env, name, style, *parameters)
+    rails = spec["rails"]
+    width, length = decap(rails["decap_pf"])
+    supplies = {name: [port for port in port_order(library[name], name) if port in ("VDD", "VSS")]
+                for name in mirrors(spec)}
+    text = env.get_template("kt_rails.spice.j2").render(
+        w=number(rails["diode_w_um"]), l=number(rails["diode_l_um"]), width=number(width), length=number(length),
+        n_supplies=supplies["kt_mirror_n"], p_supplies=supplies["kt_mirror_p"])
+    library["kt_rails"] = library["kt_mirror_n"] + library["kt_mirror_p"] + text
     return library
+
+
+def mirror(env, name, style, kind, ratio, outputs, width, length, unit_fingers):
+    """Subcircuit of one mirror, a device line per unit in the order of its rows."""
+    rail = "VSS" if kind == "n" else "VDD"
+    ports = mirror_ports(kind, outputs, style)
+    units = []
+    counts = {}
+    for row in mirror_rows(ratio, outputs):
+        for label in row:
+            counts[label] = counts.get(label, 0) + 1
+            if label == "R":
+                drain, gate = "IN", "IN"
+            elif label == "D":
+                drain, gate = rail, rail
+            else:
+                drain, gate = "OUT" if outputs == 1 else f"OUT{label[1:]}", "IN"
+            units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": rail})
+    return env.get_template("kt_mirror.spice.j2").render(
+        name=name, ports=ports, units=units, kind=kind, w=number(width), l=number(length), fingers=unit_fingers)
 
 
 def port_order(text, name):

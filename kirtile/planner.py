@@ -6,17 +6,22 @@ from pathlib import Path
 from kirtile import spec as specification
 
 TILE = "kt_channel"
+RAILS = "kt_rails"
+RAILS_PINS = ("GUARD", "VGH", "VGL", "IBIAS", "VDD", "VSS")
+RAILS_GAP = 4.00
 SPINE = 0.80
 SPINE_GAP = 1.00
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 CONTROLS_PLAIN = ("CA", "CAN")
+VIAS = {frozenset(("Metal1", "Metal2")): "Via1", frozenset(("Metal2", "Metal3")): "Via2",
+        frozenset(("Metal3", "Metal4")): "Via3"}
 
 
 class PlanError(Exception):
     pass
 
 
-def read_abstract(cells, name):
+def read_abstract(cells, name, needed=None):
     path = Path(cells) / f"{name}.json"
     try:
         abstract = json.loads(path.read_text())
@@ -28,7 +33,7 @@ def read_abstract(cells, name):
             or not isinstance(abstract.get("bbox"), list) or len(abstract["bbox"]) != 4:
         raise PlanError(f"{path}: not a cell abstract with a bbox of four numbers and a list of pins")
     pins = {pin["name"]: pin for pin in abstract["pins"] if isinstance(pin, dict) and "name" in pin}
-    for net in ("IN", "OUT", "VDD", "VSS") + controls(pins):
+    for net in needed or ("IN", "OUT", "VDD", "VSS") + controls(pins):
         if net not in pins:
             raise PlanError(f"{path}: pin {net} is missing")
     left, bottom, right, top = abstract["bbox"]
@@ -97,13 +102,59 @@ def plan(spec, cells, channels=None, name=None):
         high = y if index == count else y + half
         rails.append({"net": net, "y": round((low + high) / 2, 4), "width": round(high - low, 4)})
 
-    # supply spines west of the stack, joined to every rail of their net
-    spine_x = {"VDD": round(-SPINE_GAP - SPINE / 2, 4), "VSS": round(-2 * SPINE_GAP - 1.5 * SPINE, 4)}
+    # gate rails below the stack, on a tee tile only
     routes = []
     vias = []
+    bottom = 0.0
+    spine_x = {"VDD": round(-SPINE_GAP - SPINE / 2, 4), "VSS": round(-2 * SPINE_GAP - 1.5 * SPINE, 4)}
+    if "GUARD" in pins:
+        rails_abstract, rails_pins = read_abstract(cells, RAILS, RAILS_PINS)
+        bottom = round(-RAILS_GAP - rails_abstract["bbox"][3], 4)
+        instances.append({"name": "xrails", "cell": RAILS, "origin": [0.0, bottom], "orientation": "R0",
+                          "pins": {net: net for net in RAILS_PINS}})
+        placed = {net: place_box(rails_pins[net]["box"], bottom, False) for net in RAILS_PINS}
+        for net in ("VGH", "VGL", "IBIAS"):
+            block_pins.append({"name": net, "layer": rails_pins[net]["layer"], "box": placed[net]})
+
+        # guard bus down into the gap and across to the rails' pin, through a via above the
+        # rails' edge where the two lie on different metals
+        bus = pins["GUARD"]["box"]
+        bus_layer = pins["GUARD"]["layer"]
+        bus_x = round((bus[0] + bus[2]) / 2, 4)
+        width = round(bus[2] - bus[0], 4)
+        pin = placed["GUARD"]
+        pin_layer = rails_pins["GUARD"]["layer"]
+        pin_x = round((pin[0] + pin[2]) / 2, 4)
+        jog = round(-RAILS_GAP / 2, 4)
+        if bus_layer == pin_layer:
+            end = round((pin[1] + pin[3]) / 2, 4)
+        else:
+            via = VIAS.get(frozenset((bus_layer, pin_layer)))
+            if via is None:
+                raise PlanError(f"GUARD: no single via joins the bus on {bus_layer} and the rails' pin on {pin_layer}")
+            box = [round(pin_x - width / 2, 4), pin[3], round(pin_x + width / 2, 4), round(pin[3] + width, 4)]
+            vias.append({"net": "GUARD", "via": via, "box": box})
+            end = round(pin[3] + width / 2, 4)
+        routes.append({"net": "GUARD", "layer": bus_layer, "width": width,
+                       "path": [[bus_x, 0.0], [bus_x, jog], [pin_x, jog], [pin_x, end]]})
+
+        # supplies from the spines
+        for net in ("VDD", "VSS"):
+            pin = placed[net]
+            y = round((pin[1] + pin[3]) / 2, 4)
+            routes.append({"net": net, "layer": "Metal2", "path": [[round(spine_x[net] - SPINE / 2, 4), y],
+                                                                    [round((pin[0] + pin[2]) / 2, 4), y]],
+                           "width": round(pin[3] - pin[1], 4)})
+
+    # supply spines west of the stack, joined to every rail of their net
     for net, x in spine_x.items():
-        routes.append({"net": net, "layer": "Metal3", "path": [[x, 0.0], [x, top]], "width": SPINE})
-        block_pins.append({"name": net, "layer": "Metal3", "box": [round(x - SPINE / 2, 4), 0.0, round(x + SPINE / 2, 4), top]})
+        routes.append({"net": net, "layer": "Metal3", "path": [[x, bottom], [x, top]], "width": SPINE})
+        block_pins.append({"name": net, "layer": "Metal3", "box": [round(x - SPINE / 2, 4), bottom, round(x + SPINE / 2, 4), top]})
+    if "GUARD" in pins:
+        for net in ("VDD", "VSS"):
+            pin = placed[net]
+            x = spine_x[net]
+            vias.append({"net": net, "via": "Via2", "box": [round(x - SPINE / 2, 4), pin[1], round(x + SPINE / 2, 4), pin[3]]})
     for rail in rails:
         x = spine_x[rail["net"]]
         routes.append({"net": rail["net"], "layer": "Metal2", "path": [[round(x - SPINE / 2, 4), rail["y"]], [0.0, rail["y"]]],
@@ -125,7 +176,8 @@ def plan(spec, cells, channels=None, name=None):
         "vias": vias,
         "pins": block_pins,
         "ports": [f"IN{index}" for index in range(count)] + list(buses)
-                 + [f"{control}{index}" for index in range(count) for control in tile_controls] + ["VDD", "VSS"],
+                 + [f"{control}{index}" for index in range(count) for control in tile_controls]
+                 + (["VGH", "VGL", "IBIAS"] if "GUARD" in pins else []) + ["VDD", "VSS"],
     }
 
 

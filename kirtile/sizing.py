@@ -22,3 +22,64 @@ def gates(spec):
         "kt_tgate_b": (switch["b_wn_um"], switch["b_wp_um"], switch["b_ln_um"], switch["b_lp_um"]),
         "kt_tgate_min": (MIN_WIDTH_UM, MIN_WIDTH_UM, MIN_LENGTH_UM, MIN_LENGTH_UM),
     }
+
+
+MIRROR_RATIOS = (1, 16)
+MIRROR_OUTPUTS = (1, 4)
+
+
+class MirrorError(ValueError):
+    pass
+
+
+def mirror_rows(ratio, outputs):
+    """Unit order of a current mirror in two rows, dummies at the ends.
+
+    The reference holds ratio units and each output one unit in the first row, and the
+    second row is the first reversed, so every device has its centroid at the array centre.
+    R is a reference unit, O1 to On the outputs, D a dummy.
+    """
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not MIRROR_RATIOS[0] <= ratio <= MIRROR_RATIOS[1]:
+        raise MirrorError(f"mirror ratio {ratio!r} is outside {MIRROR_RATIOS[0]} to {MIRROR_RATIOS[1]}")
+    if isinstance(outputs, bool) or not isinstance(outputs, int) or not MIRROR_OUTPUTS[0] <= outputs <= MIRROR_OUTPUTS[1]:
+        raise MirrorError(f"mirror outputs {outputs!r} is outside {MIRROR_OUTPUTS[0]} to {MIRROR_OUTPUTS[1]}")
+
+    # outputs in the middle, the reference split on either side
+    left = ratio // 2
+    row = ["R"] * left + [f"O{index + 1}" for index in range(outputs)] + ["R"] * (ratio - left)
+    row = ["D"] + row + ["D"]
+    return [row, row[::-1]]
+
+
+def mirrors(spec):
+    """The two bias mirrors of kt_rails: kind, ratio, outputs, unit width, length and fingers."""
+    rails = spec["rails"]
+    unit = (rails["mirror_w_um"], rails["mirror_l_um"], rails["mirror_fingers"])
+    return {
+        "kt_mirror_n": ("n", rails["ratio"], 2) + unit,
+        "kt_mirror_p": ("p", 1, 1) + unit,
+    }
+
+
+def mirror_ports(kind, outputs, style):
+    """Port order of a mirror cell: reference, outputs, then the supplies that its layout holds."""
+    supplies = []
+    if kind == "p" or style in ("nwell", "both"):
+        supplies.append("VDD")
+    if kind == "n" or style in ("ptap", "both"):
+        supplies.append("VSS")
+    names = ["OUT"] if outputs == 1 else [f"OUT{index + 1}" for index in range(outputs)]
+    return ["IN"] + names + supplies
+
+
+MIM_AREA_F = 1.5e-15
+DECAP_WIDTH_UM = 30.0
+
+
+def decap(capacitance_pf):
+    """Width and length of one MIM decoupling capacitor of the gate rails, in um.
+
+    The width is fixed so that the two capacitors sit side by side within a channel tile.
+    """
+    length = capacitance_pf * 1e-12 / MIM_AREA_F / DECAP_WIDTH_UM
+    return DECAP_WIDTH_UM, round(max(7.0, min(75.0, length)), 1)

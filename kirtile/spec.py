@@ -75,6 +75,15 @@ SCHEMA = {
         "b_ln_um": Range(0.13, 10, float),
         "b_lp_um": Range(0.13, 10, float),
     },
+    "rails": {
+        "diode_w_um": Range(0.15, 10, float),
+        "diode_l_um": Range(0.13, 10, float),
+        "mirror_w_um": Range(0.15, 10, float),
+        "mirror_l_um": Range(0.13, 10, float),
+        "mirror_fingers": Range(1, 8, int),
+        "ratio": Range(1, 16, int),
+        "decap_pf": Range(0.1, 8, float),
+    },
     "esd_fingers": Range(1, 12, int),
     "ring": {
         "style": Choice(("ptap", "nwell", "both")),

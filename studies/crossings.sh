@@ -1,5 +1,5 @@
 #!/bin/bash
-# the channel and stack benches once at the crossings that the specification's ranges allow,
+# the channel, stack and gate-rail benches once at the crossings that the specification's ranges allow,
 # on the extracted netlists of the last signoff run (build/signoff/obs8/spec/BENCH/tt)
 set -euo pipefail
 [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set"; exit 1; }
@@ -14,7 +14,7 @@ ff_hot_low mos_ff 1.08 125 bcs
 ss_hot_bcs mos_ss 1.08 125 bcs
 ff_cold_wcs mos_ff 1.32 -40 wcs"
 
-for bench in channel ron; do
+for bench in channel ron rails; do
   source_folder=$root/build/signoff/obs8/spec/$bench/tt
   [ -f "$source_folder/run.sp" ] && [ -f "$source_folder/cells.spice" ] || { echo "no signoff run of $bench; run signoff first"; exit 1; }
   while read -r name mos vdd temp passive; do

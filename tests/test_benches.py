@@ -9,6 +9,7 @@ ON = {"CA": "vgh", "CAN": "vgl", "CB": "vgh", "CBN": "vgl", "CS": "vss", "CSN": 
 OFF = {"CA": "vss", "CAN": "vdd", "CB": "vgl", "CBN": "vgh", "CS": "vdd", "CSN": "vss", "CW": "vss", "CWN": "vdd"}
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 TAGS = {"vdlow_plus", "vdlow_minus", "vdhigh_plus", "vdhigh_minus"}
+SIGNS = {"plus", "minus"}
 
 
 @pytest.fixture(scope="module")
@@ -29,63 +30,70 @@ def expected(levels, tag):
 
 
 def tag_of(words):
-    found = re.search(r"guard_(?:on_|off_)?(vd\w+?_(?:plus|minus))$", words[10] if words[-1] == "kt_mux8" else words[3])
+    found = re.search(r"guard_(?:on_|off_)?(vd\w+?_(?:plus|minus))$", words[3])
     assert found, words
     return found.group(1)
 
 
+def mux_parts(deck, words):
+    """Inputs, guard net, controls and rail nets of one kt_mux8 line, its bias source checked."""
+    assert len(words) == 1 + 8 + 2 + 64 + 5 + 1, words[0]
+    rails = words[0][1:]
+    assert words[75:78] == [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}"] and words[78:80] == ["vdd", "vss"]
+    assert f"ibias_{rails} vdd ibias_{rails} 1u" in (ROOT / "benches" / deck).read_text()
+    found = re.fullmatch(r"guard_(plus|minus)", words[10])
+    assert found, words[10]
+    return words[1:9], found.group(1), words[11:75], rails
+
+
 def test_benches_are_their_generator_output(generator):
-    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp"}
+    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
 
-def test_ron_bench_selects_each_channel_once_per_offset_sign_and_end():
+def test_ron_bench_selects_each_channel_once_per_offset_and_sign():
     found = instances("ron.sp")
-    assert len(found) == 8 * 2 * 4
+    assert len(found) == 8 * 2 * 2
     seen = set()
     for words in found:
         selected = int(words[0][1:].split("_")[0])
-        tag = tag_of(words)
-        inputs = words[1:9]
+        inputs, sign, controls, rails = mux_parts("ron.sp", words)
         assert inputs.count("in") == 1 and inputs[selected] == "in"
-        controls = words[11:75]
         for channel in range(8):
             levels = ON if channel == selected else OFF
-            assert controls[8 * channel:8 * channel + 8] == expected(levels, tag), (words[0], channel)
-        seen.add((selected, tag, words[0].rsplit("_", 1)[1]))
-    assert seen == {(selected, tag, offset) for selected in range(8) for tag in TAGS for offset in ("plus", "minus")}
+            assert controls[8 * channel:8 * channel + 8] == expected(levels, rails), (words[0], channel)
+        seen.add((selected, sign, words[0].rsplit("_", 1)[1]))
+    assert seen == {(selected, sign, offset) for selected in range(8) for sign in SIGNS for offset in ("plus", "minus")}
 
 
 def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
     text = (ROOT / "benches" / "isolation.sp").read_text()
     found = instances("isolation.sp")
-    assert len(found) == 4 * 4
+    assert len(found) == 4 * 2
     for words in found:
         selected, neighbour = (int(part) for part in words[0][1:].split("_")[:2])
         assert abs(selected - neighbour) == 1
-        inputs = words[1:9]
+        inputs, _, controls, rails = mux_parts("isolation.sp", words)
         assert inputs[selected].startswith("selected") and inputs[neighbour].startswith("driven")
         assert sum(net != "vss" for net in inputs) == 2
-        assert words[10] == f"guard_{tag_of(words)}"
+        assert controls[8 * selected:8 * selected + 8] == expected(ON, rails)
         assert f"rselected{selected}_{neighbour} selected{selected}_{neighbour} 0 10k" in text
         assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
 
 
 def test_leakage_bench_leaves_the_selected_input_open():
     found = instances("mux_leakage.sp")
-    assert len(found) == 2 * 4
+    assert len(found) == 2 * 2
     cases = set()
     for words in found:
-        tag = tag_of(words)
-        inputs = words[1:9]
+        inputs, sign, controls, rails = mux_parts("mux_leakage.sp", words)
         assert inputs[0].startswith("open_") and len(set(inputs[1:])) == 1
-        controls = words[11:75]
-        assert controls[:8] == expected(ON, tag)
+        assert controls[:8] == expected(ON, rails)
         for channel in range(1, 8):
-            assert controls[8 * channel:8 * channel + 8] == expected(OFF, tag)
-        cases.add((inputs[1], tag))
-    assert cases == {(level, tag) for level in ("vss", "vdd") for tag in TAGS}
+            assert controls[8 * channel:8 * channel + 8] == expected(OFF, rails)
+        cases.add((inputs[1], sign))
+    assert cases == {(level, sign) for level in ("vss", "vdd") for sign in SIGNS}
 
 
 def test_channel_bench_holds_on_and_off_instances_at_every_tag():
@@ -98,6 +106,20 @@ def test_channel_bench_holds_on_and_off_instances_at_every_tag():
     for words in off:
         assert words[1] in ("vss", "vdd")
         assert words[4:12] == expected(OFF, "off_" + tag_of(words))
+
+
+def test_rails_bench_loads_the_rails_with_eight_channels():
+    text = (ROOT / "benches" / "rails.sp").read_text()
+    assert "xrails guard vgh vgl ibias vdd vss kt_rails" in text
+    assert "ibias bias ibias 1u" in text and "vbias bias 0 {vdd}" in text
+    loads = instances("rails.sp", "kt_channel")
+    assert len(loads) == 8
+    for index, words in enumerate(loads):
+        levels = ON if index == 0 else OFF
+        wanted = [{"vdd": "vload"}.get(levels[control], levels[control]) for control in CONTROLS]
+        assert words[4:12] == wanted, words[0]
+        assert words[1] == ("guard" if index == 0 else "vss") and words[2:4] == ["guard", "guard"]
+        assert words[12:14] == ["vload", "vss"]
 
 
 def test_window_ends_and_error_bound(generator):

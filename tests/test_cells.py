@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build" / "obs8" / "cells"
-NAMES = ["kt_tap_strip_p", "kt_tap_strip_n", "kt_tgate", "kt_tgate_b", "kt_tgate_min", "kt_channel"]
+NAMES = ["kt_tap_strip_p", "kt_tap_strip_n", "kt_tgate", "kt_tgate_b", "kt_tgate_min", "kt_channel",
+         "kt_mirror_n", "kt_mirror_p", "kt_rails"]
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 PORTS = {
     "kt_tap_strip_p": {"VSS"},
@@ -15,6 +16,9 @@ PORTS = {
     "kt_tgate_b": {"A", "B", "C", "CN", "W", "VSS"},
     "kt_tgate_min": {"A", "B", "C", "CN", "W", "VSS"},
     "kt_channel": {"IN", "OUT", "GUARD", "CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN", "VDD", "VSS"},
+    "kt_mirror_n": {"IN", "OUT1", "OUT2", "VDD", "VSS"},
+    "kt_mirror_p": {"IN", "OUT", "VDD", "VSS"},
+    "kt_rails": {"GUARD", "VGH", "VGL", "IBIAS", "VDD", "VSS"},
 }
 
 

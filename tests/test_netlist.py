@@ -17,13 +17,17 @@ SPICE = ROOT / "build" / "obs8" / "spice"
 # ports deliberately not in the planner's order
 LIBRARY = {"kt_channel": ".subckt kt_channel VSS VDD CWN CW CSN CS CBN CB CAN CA GUARD OUT IN\n"
                          "r0 IN OUT 1k\n"
-                         ".ends kt_channel\n"}
+                         ".ends kt_channel\n",
+           "kt_rails": ".subckt kt_rails VSS VDD IBIAS VGL VGH GUARD\n"
+                       "r0 VGH VGL 1k\n"
+                       ".ends kt_rails\n"}
 
 
 def placement(tmp_path):
     cells = tmp_path / "cells"
     cells.mkdir()
     shutil.copy(CASES / "planner" / "kt_channel.json", cells)
+    shutil.copy(CASES / "planner" / "kt_rails.json", cells)
     return planner.plan(specification.load(CASES / "mux2.yaml"), cells)
 
 
@@ -48,6 +52,7 @@ def test_one_x_line_per_instance_in_port_order(tmp_path, order):
     assert x_lines(text) == [
         "x0 VSS VDD CWN0 CW0 CSN0 CS0 CBN0 CB0 CAN0 CA0 GUARD OUT IN0 kt_channel",
         "x1 VSS VDD CWN1 CW1 CSN1 CS1 CBN1 CB1 CAN1 CA1 GUARD OUT IN1 kt_channel",
+        "xrails VSS VDD IBIAS VGL VGH GUARD kt_rails",
     ]
     assert f".subckt kt_mux2 {' '.join(layout['ports'])}" in text.splitlines()
     assert text.count(".subckt kt_channel ") == 1
@@ -120,9 +125,10 @@ def test_cli_writes_block(tmp_path):
 
     assert result.returncode == 0, result.stderr
     text = (out / "kt_mux2.spice").read_text()
-    assert x_lines(text)[-2:] == [
+    assert x_lines(text)[-3:] == [
         "x0 IN0 OUT GUARD CA0 CAN0 CB0 CBN0 CS0 CSN0 CW0 CWN0 VDD VSS kt_channel",
         "x1 IN1 OUT GUARD CA1 CAN1 CB1 CBN1 CS1 CSN1 CW1 CWN1 VDD VSS kt_channel",
+        "xrails GUARD VGH VGL IBIAS VDD VSS kt_rails",
     ]
     assert text.rstrip().endswith(".ends kt_mux2")
 
@@ -155,3 +161,46 @@ def test_cli_refuses_placement_of_wrong_shape(tmp_path, text):
 
     assert result.returncode != 0
     assert result.stderr.startswith("netlist:"), result.stderr
+
+
+def devices(text, name):
+    body = text.split(f".subckt {name} ", 1)[1].split(f".ends {name}", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line[:1].lower() == "x"]
+
+
+def test_rails_follow_the_spec():
+    spec = specification.load(ROOT / "specs" / "obs8.yaml")
+    spec["rails"].update(diode_w_um=1.5, diode_l_um=2.5, ratio=6, decap_pf=1.8)
+    library = netlist.cells(spec)
+    text = library["kt_rails"]
+
+    assert netlist.port_order(text, "kt_rails") == ["GUARD", "VGH", "VGL", "IBIAS", "VDD", "VSS"]
+    diodes = [words for words in devices(text, "kt_rails") if "sg13_lv_pmos" in words]
+    assert [words[1:5] for words in diodes] == [["H1", "H1", "VGH", "VGH"], ["GUARD", "GUARD", "H1", "H1"],
+                                                ["L1", "L1", "GUARD", "GUARD"], ["VGL", "VGL", "L1", "L1"]]
+    assert all("w=1.5u" in words and "l=2.5u" in words for words in diodes)
+    caps = [words for words in devices(text, "kt_rails") if "cap_cmim" in words]
+    assert [words[1:3] for words in caps] == [["VGH", "VSS"], ["VGL", "VSS"]]
+    assert caps[0][-2:] == ["w=30u", "l=40u"]
+
+    # six reference units to one output unit, in both rows
+    units = devices(library["kt_mirror_n"], "kt_mirror_n")
+    assert sum(words[1:3] == ["IN", "IN"] for words in units) == 12
+    assert sum(words[1] == "OUT1" for words in units) == 2 and sum(words[1] == "OUT2" for words in units) == 2
+    assert sum(words[1:4] == ["VSS", "VSS", "VSS"] for words in units) == 4
+
+
+@pytest.mark.parametrize("style, n_ports, p_ports", [
+    ("both", ["IN", "OUT1", "OUT2", "VDD", "VSS"], ["IN", "OUT", "VDD", "VSS"]),
+    ("ptap", ["IN", "OUT1", "OUT2", "VSS"], ["IN", "OUT", "VDD", "VSS"]),
+    ("nwell", ["IN", "OUT1", "OUT2", "VDD", "VSS"], ["IN", "OUT", "VDD"]),
+])
+def test_mirror_ports_follow_the_ring(style, n_ports, p_ports):
+    spec = specification.load(ROOT / "specs" / "obs8.yaml")
+    spec["ring"]["style"] = style
+    library = netlist.cells(spec)
+    assert netlist.port_order(library["kt_mirror_n"], "kt_mirror_n") == n_ports
+    assert netlist.port_order(library["kt_mirror_p"], "kt_mirror_p") == p_ports
+    xbias, xsource = [words for words in devices(library["kt_rails"], "kt_rails") if words[-1].startswith("kt_mirror")]
+    assert xbias[1:-1] == ["IBIAS", "PREF", "VGL"] + n_ports[3:]
+    assert xsource[1:-1] == ["PREF", "VGH"] + p_ports[2:]

@@ -12,6 +12,7 @@ from kirtile import spec as specification
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "planner" / "kt_channel.json"
+RAILS = CASES / "planner" / "kt_rails.json"
 OBS8 = ROOT / "build" / "obs8" / "cells"
 CONTROLS = ["CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN"]
 EPSILON = 1e-6
@@ -25,12 +26,14 @@ def abstract():
     return json.loads(SMALL.read_text())
 
 
-def cells(tmp_path, text):
-    """A cells folder holding the given abstract text, or none at all for None."""
+def cells(tmp_path, text, rails=None):
+    """A cells folder holding the given tile abstract text and the small rails abstract,
+    or no tile abstract for None."""
     directory = tmp_path / "cells"
     directory.mkdir()
     if text is not None:
         (directory / "kt_channel.json").write_text(text)
+    (directory / "kt_rails.json").write_text(RAILS.read_text() if rails is None else rails)
     return directory
 
 
@@ -65,10 +68,10 @@ def test_tiles_stack_upward(tmp_path, count, orientations):
     block_pins = {pin["name"]: pin for pin in placement["pins"]}
 
     assert placement["name"] == f"kt_mux{count}"
-    assert [instance["name"] for instance in instances] == [f"x{index}" for index in range(count)]
-    assert [instance["orientation"] for instance in instances] == orientations
+    assert [instance["name"] for instance in instances] == [f"x{index}" for index in range(count)] + ["xrails"]
+    assert [instance["orientation"] for instance in instances] == orientations + ["R0"]
 
-    for index, instance in enumerate(instances):
+    for index, instance in enumerate(instances[:-1]):
         nets = {"IN": f"IN{index}", "OUT": "OUT", "GUARD": "GUARD", "VDD": "VDD", "VSS": "VSS"}
         nets.update({control: f"{control}{index}" for control in CONTROLS})
         assert instance["cell"] == "kt_channel"
@@ -98,7 +101,7 @@ def test_rails_alternate_and_reach_their_spines(tmp_path, name, count):
     height = data["bbox"][3]
     supply = {pin["name"]: pin["box"] for pin in data["pins"] if pin["name"] in ("VDD", "VSS")}
 
-    rails = sorted((route for route in placement["routes"] if route["layer"] == "Metal2"),
+    rails = sorted((route for route in placement["routes"] if route["layer"] == "Metal2" and route["path"][0][1] >= 0),
                    key=lambda route: route["path"][0][1])
     spans = [(rail["path"][0][1] - rail["width"] / 2, rail["path"][0][1] + rail["width"] / 2) for rail in rails]
     assert [rail["net"] for rail in rails] == [("VSS", "VDD")[index % 2] for index in range(count + 1)]
@@ -107,20 +110,22 @@ def test_rails_alternate_and_reach_their_spines(tmp_path, name, count):
     assert spans[-1][1] == pytest.approx(count * height)
 
     # each supply pin lies under a rail of its own net
-    for instance in placement["instances"]:
+    for instance in placement["instances"][:-1]:
         for net, box in supply.items():
             box = place(box, instance)
             covered = [rail for rail, (low, high) in zip(rails, spans)
                        if rail["net"] == net and low - EPSILON <= box[1] and box[3] <= high + EPSILON]
             assert covered, f"{instance['name']}: no {net} rail over its {net} pin"
 
-    spines = {route["net"]: route for route in placement["routes"] if route["layer"] == "Metal3"}
+    spines = {route["net"]: route for route in placement["routes"]
+              if route["layer"] == "Metal3" and route["net"] in ("VDD", "VSS")}
     assert sorted(spines) == ["VDD", "VSS"]
     extent = {net: (spine["path"][0][0] - spine["width"] / 2, spine["path"][0][0] + spine["width"] / 2)
               for net, spine in spines.items()}
     other = {"VDD": "VSS", "VSS": "VDD"}
 
-    assert len(placement["vias"]) == count + 1
+    stack_vias = [via for via in placement["vias"] if via["box"][1] >= -EPSILON]
+    assert len(stack_vias) == count + 1
     for rail, (low, high) in zip(rails, spans):
         start, end = rail["path"]
         assert start[1] == end[1]
@@ -133,6 +138,8 @@ def test_rails_alternate_and_reach_their_spines(tmp_path, name, count):
         assert vias[0]["box"][0::2] == pytest.approx(extent[rail["net"]])
 
     for via in placement["vias"]:
+        if via["net"] not in other:
+            continue
         left, right = extent[other[via["net"]]]
         assert via["box"][2] <= left + EPSILON or via["box"][0] >= right - EPSILON, via
 
@@ -141,7 +148,7 @@ def test_rails_alternate_and_reach_their_spines(tmp_path, name, count):
 def test_one_block_pin_per_port(tmp_path, count):
     placement = planner.plan(mux2(), cells(tmp_path, SMALL.read_text()), count)
     names = [pin["name"] for pin in placement["pins"]]
-    expected = ([f"IN{index}" for index in range(count)] + ["OUT", "GUARD", "VDD", "VSS"]
+    expected = ([f"IN{index}" for index in range(count)] + ["OUT", "GUARD", "VGH", "VGL", "IBIAS", "VDD", "VSS"]
                 + [f"{control}{index}" for index in range(count) for control in CONTROLS])
 
     assert sorted(placement["ports"]) == sorted(expected)
@@ -239,3 +246,82 @@ def test_plain_tile_has_two_controls_and_no_guard(tmp_path):
 def test_plain_tile_without_its_complement_control_raises(tmp_path):
     with pytest.raises(planner.PlanError, match="CAN"):
         planner.plan(mux2(), cells(tmp_path, plain_abstract("CAN")))
+
+
+def rails_route(placement, net):
+    found = [route for route in placement["routes"] if route["net"] == net and route["path"][-1][1] < 0]
+    assert len(found) == 1, f"{net}: {len(found)} routes below the stack"
+    return found[0]
+
+
+@pytest.mark.parametrize("name", ["small", "obs8"])
+def test_rails_sit_below_the_stack_and_join_guard_and_supplies(tmp_path, name):
+    directory = source(name, tmp_path)
+    tile = json.loads((directory / "kt_channel.json").read_text())
+    rails = json.loads((directory / "kt_rails.json").read_text())
+    placement = planner.plan(mux2(), directory, 2)
+    instance = placement["instances"][-1]
+    pins = {pin["name"]: pin for pin in rails["pins"]}
+    tile_pins = {pin["name"]: pin for pin in tile["pins"]}
+
+    assert instance["cell"] == "kt_rails" and instance["orientation"] == "R0"
+    assert instance["origin"] == pytest.approx([0.0, -planner.RAILS_GAP - rails["bbox"][3]])
+    assert instance["pins"] == {net: net for net in planner.RAILS_PINS}
+
+    # guard bus from the stack's bottom to the rails' pin
+    route = rails_route(placement, "GUARD")
+    guard = place(pins["GUARD"]["box"], instance)
+    bus = tile_pins["GUARD"]["box"]
+    assert route["layer"] == tile_pins["GUARD"]["layer"]
+    assert route["path"][0] == pytest.approx([(bus[0] + bus[2]) / 2, 0.0])
+    assert route["path"][-1][0] == pytest.approx((guard[0] + guard[2]) / 2)
+    if pins["GUARD"]["layer"] == route["layer"]:
+        assert guard[1] <= route["path"][-1][1] <= guard[3]
+    else:
+        via = [via for via in placement["vias"] if via["net"] == "GUARD"]
+        assert len(via) == 1 and via[0]["box"][1] == pytest.approx(guard[3])
+        assert via[0]["box"][1] <= route["path"][-1][1] <= via[0]["box"][3]
+
+    # supplies from the spines, each through one via at its spine
+    spines = {route["net"]: route["path"][0][0] for route in placement["routes"]
+              if route["layer"] == "Metal3" and route["net"] in ("VDD", "VSS")}
+    for net in ("VDD", "VSS"):
+        route = rails_route(placement, net)
+        box = place(pins[net]["box"], instance)
+        y = (box[1] + box[3]) / 2
+        assert route["layer"] == "Metal2" and route["path"][0][1] == pytest.approx(y)
+        assert route["path"][0][0] == pytest.approx(spines[net] - planner.SPINE / 2)
+        assert box[0] <= route["path"][-1][0] <= box[2]
+        vias = [via for via in placement["vias"] if via["net"] == net and via["box"][1] < 0]
+        assert len(vias) == 1 and vias[0]["box"][1] == pytest.approx(box[1])
+    for route in placement["routes"]:
+        if route["layer"] == "Metal3" and route["net"] in ("VDD", "VSS"):
+            assert route["path"][0][1] == pytest.approx(instance["origin"][1])
+
+    # rail outputs and bias as block pins
+    block = {pin["name"]: pin for pin in placement["pins"]}
+    for net in ("VGH", "VGL", "IBIAS"):
+        assert block[net]["box"] == pytest.approx(place(pins[net]["box"], instance))
+
+
+def test_missing_rails_abstract_raises(tmp_path):
+    directory = cells(tmp_path, SMALL.read_text())
+    (directory / "kt_rails.json").unlink()
+    with pytest.raises(planner.PlanError, match="kt_rails.json is missing"):
+        planner.plan(mux2(), directory)
+
+
+def test_rails_abstract_without_guard_raises(tmp_path):
+    data = json.loads(RAILS.read_text())
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] != "GUARD"]
+    with pytest.raises(planner.PlanError, match="pin GUARD is missing"):
+        planner.plan(mux2(), cells(tmp_path, SMALL.read_text(), json.dumps(data)))
+
+
+def test_guard_on_metals_no_via_joins_raises(tmp_path):
+    data = json.loads(RAILS.read_text())
+    for pin in data["pins"]:
+        if pin["name"] == "GUARD":
+            pin["layer"] = "Metal1"
+    with pytest.raises(planner.PlanError, match="no single via"):
+        planner.plan(mux2(), cells(tmp_path, SMALL.read_text(), json.dumps(data)))

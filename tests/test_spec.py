@@ -117,7 +117,7 @@ def test_bad_values_fail(tmp_path, key, value, expected):
     ("nokit.yaml", "kit: unknown kit 'nokit'; known kits: ihp-sg13g2"),
     ("unknown_key.yaml", "supply_v: unknown key"),
     ("repeated_width.yaml", "switch.wn_um: given twice (lines 6 and 13)"),
-    ("repeated_channels.yaml", "channels: given twice (lines 3 and 17)"),
+    ("repeated_channels.yaml", "channels: given twice (lines 3 and 25)"),
 ])
 def test_bad_files_fail(case, expected):
     with pytest.raises(spec.SpecError) as error:

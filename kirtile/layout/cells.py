@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 from kirtile.layout import channel, primitives  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
-from kirtile.sizing import gates  # noqa: E402
+from kirtile.sizing import gates, mirrors  # noqa: E402
 
 STRIP_LENGTH = 10.0
 
@@ -37,7 +37,19 @@ def write(layout, cell, out):
         handle.write("\n")
 
 
-def build(spec, out):
+def mirror_cell(layout, name, parameters, spec):
+    from kirtile.layout import mirror
+    kind, ratio, outputs, width, length, unit_fingers = parameters
+    return mirror.mirror(layout, name, kind, ratio, outputs, width, length, unit_fingers,
+                         spec["ring"]["tap_pitch_um"], spec["ring"]["style"])
+
+
+def rails_cell(layout, spec):
+    from kirtile.layout import rails
+    return rails.rails(layout, spec)
+
+
+def build(spec, out, only=()):
     os.makedirs(out, exist_ok=True)
     pitch = spec["ring"]["tap_pitch_um"]
     makers = {
@@ -47,7 +59,12 @@ def build(spec, out):
     for name, sizes in gates(spec).items():
         makers[name] = lambda layout, sizes=sizes, name=name: primitives.tgate(layout, *sizes, pitch, name)
     makers["kt_channel"] = lambda layout: channel.channel(layout, spec)
+    for name, parameters in mirrors(spec).items():
+        makers[name] = lambda layout, name=name, parameters=parameters: mirror_cell(layout, name, parameters, spec)
+    makers["kt_rails"] = lambda layout: rails_cell(layout, spec)
     for name, maker in makers.items():
+        if only and name not in only:
+            continue
         layout = new_layout()
         cell = maker(layout)
         write(layout, cell, out)
@@ -55,4 +72,4 @@ def build(spec, out):
 
 if __name__ == "__main__":
     with open(spec_path) as handle:  # noqa: F821  (set by klayout -rd)
-        build(json.load(handle), out)  # noqa: F821
+        build(json.load(handle), out, [name for name in globals().get("only", "").split(",") if name])  # noqa: F821

@@ -29,6 +29,10 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
 # design rules used by the generators, in um

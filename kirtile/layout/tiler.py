@@ -18,14 +18,19 @@ def transform(instance):
     raise SystemExit(f"tiler: {instance['name']}: orientation {instance['orientation']} is not drawn")
 
 
-def segment_box(start, end, width):
+def segment_box(start, end, width, extend_start=False, extend_end=False):
+    """Box of one route segment; ends at a bend are carried on by half the width to fill the corner."""
     (x1, y1), (x2, y2) = start, end
     if x1 != x2 and y1 != y2:
         raise SystemExit(f"tiler: route segment {start} to {end} is not horizontal or vertical")
     half = width / 2
     if y1 == y2:
-        return (min(x1, x2), y1 - half, max(x1, x2), y1 + half)
-    return (x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+        low, high = (x1, x2) if x1 <= x2 else (x2, x1)
+        low_out, high_out = (extend_start, extend_end) if x1 <= x2 else (extend_end, extend_start)
+        return (low - half * low_out, y1 - half, high + half * high_out, y1 + half)
+    low, high = (y1, y2) if y1 <= y2 else (y2, y1)
+    low_out, high_out = (extend_start, extend_end) if y1 <= y2 else (extend_end, extend_start)
+    return (x1 - half, low - half * low_out, x1 + half, high + half * high_out)
 
 
 def tile(placement, cells, out):
@@ -33,11 +38,16 @@ def tile(placement, cells, out):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     names = sorted({instance["cell"] for instance in placement["instances"]})
+
+    # each cell file carries its own copies of the kit's PCell variants, whose names can
+    # repeat across files, so clashing cells are renamed rather than merged
+    options = db.LoadLayoutOptions()
+    options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
     for name in names:
         path = os.path.join(cells, name + ".gds")
         if not os.path.exists(path):
             raise SystemExit(f"tiler: {path} is missing")
-        layout.read(path)
+        layout.read(path, options)
     top = layout.create_cell(placement["name"])
     canvas = Canvas(layout, top)
 
@@ -48,9 +58,10 @@ def tile(placement, cells, out):
 
     # routes and vias
     for route in placement["routes"]:
-        points = route["path"]
-        for start, end in zip(points, points[1:]):
-            canvas.box(route["layer"], *segment_box(start, end, route["width"]))
+        points = [point for index, point in enumerate(route["path"]) if index == 0 or point != route["path"][index - 1]]
+        last = len(points) - 2
+        for index, (start, end) in enumerate(zip(points, points[1:])):
+            canvas.box(route["layer"], *segment_box(start, end, route["width"], index > 0, index < last))
     for via in placement["vias"]:
         lower, upper = VIA_METALS[via["via"]]
         canvas.box(lower, *via["box"])

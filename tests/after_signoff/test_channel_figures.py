@@ -24,8 +24,9 @@ def kit_ngspice():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def run_point_deck(deck, folder, names):
-    """Run one of the project's point decks on the kit models and the schematic netlist."""
+def run_point_deck(deck, folder, names, values=None):
+    """Run one of the project's point decks on the kit models and the schematic netlist,
+    with @name@ placeholders filled from values."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -42,6 +43,12 @@ def run_point_deck(deck, folder, names):
     if "@models@" not in text:
         pytest.fail(f"{deck.name} has no @models@")
     text = text.replace("@models@", str(models)).replace("@netlist@", str(NETLIST))
+    for name, value in (values or {}).items():
+        if f"@{name}@" not in text:
+            pytest.fail(f"{deck.name} has no @{name}@")
+        text = text.replace(f"@{name}@", f"{value:g}")
+    if "@" in text:
+        pytest.fail(f"{deck.name} keeps a placeholder that no value fills")
     (folder / deck.name).write_text(text)
     shutil.copy(spiceinit, folder / ".spiceinit")
 
@@ -140,8 +147,9 @@ def tunnelling_per_um(column, oxide):
 
 @pytest.fixture(scope="module")
 def on_path(tmp_path_factory):
+    vd = signoff_tt("rails_vgh_window_high", "V", "ff_cold temp=27")
     return run_point_deck(ROOT / "tests" / "cases" / "on_path.sp", tmp_path_factory.mktemp("on_path"),
-                          ("on_path_zero_na", "on_path_top_na", "off_seven_zero_na"))
+                          ("on_path_zero_na", "on_path_top_na", "off_seven_zero_na", "on_path_rails_na"), {"vd_rails": vd})
 
 
 def test_on_path_current_against_the_per_um_figures(on_path):
@@ -160,9 +168,13 @@ def test_on_path_current_against_the_per_um_figures(on_path):
 def test_mux_leakage_is_the_on_path_and_seven_off_channels(on_path):
     mux = signoff_tt("mux_leakage_zero", "nA", "ff_cold temp=27")
 
-    # ff at 27 C and OUT = 0 V; schematic devices leak more than extracted ones (pre_layout=1)
-    predicted = abs(on_path["on_path_zero_na"]) + abs(on_path["off_seven_zero_na"])
+    # ff at 27 C and OUT = 0 V, VGH from kt_rails; schematic devices leak more than extracted ones (pre_layout=1)
+    predicted = abs(on_path["on_path_rails_na"]) + abs(on_path["off_seven_zero_na"])
     assert 0.7 <= mux / predicted <= 1.25, (mux, predicted, on_path)
+
+    # the high end of the window bounds it from above
+    bound = abs(on_path["on_path_zero_na"]) + abs(on_path["off_seven_zero_na"])
+    assert mux < bound, (mux, bound)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])

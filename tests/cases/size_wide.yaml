@@ -10,6 +10,14 @@ switch:
   b_wp_um: 24
   b_ln_um: 0.13
   b_lp_um: 0.3
+rails:
+  diode_w_um: 1
+  diode_l_um: 3.6
+  mirror_w_um: 0.5
+  mirror_l_um: 8
+  mirror_fingers: 1
+  ratio: 10
+  decap_pf: 2.4
 esd_fingers: 4
 ring:
   style: both

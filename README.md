@@ -33,7 +33,7 @@ No named package was replaced.
 |---|---|---|---|
 | spec | Python 3.11 (`kirtile.spec`) | the YAML specification | build/NAME/spec.json |
 | cells | `klayout -zz -r kirtile/layout/cells.py` | spec.json | build/NAME/cells/CELL.gds and CELL.json (abstract) |
-| plan | Python 3.11 (`kirtile.planner`) | the specification, the kt_channel abstract | build/NAME/placement.json and abut.json |
+| plan | Python 3.11 (`kirtile.planner`) | the specification, the kt_channel and kt_rails abstracts | build/NAME/placement.json and abut.json |
 | tile | `klayout -zz -r kirtile/layout/tiler.py` | a placement, the cell GDS | build/NAME/gds/BLOCK.gds |
 | netlist | Python 3.11 (`kirtile.netlist`, jinja2) | the specification, kirtile/templates, the placements | build/NAME/spice/CELL.spice |
 
@@ -51,6 +51,11 @@ A specification that fails to parse, has an unknown key, gives a key twice, or h
 | switch.l_um | 0.13 to 10 (TG a, both devices) |
 | switch.b_wn_um, switch.b_wp_um | 0.15 to 100 (TG b; read by the tee topology only) |
 | switch.b_ln_um, switch.b_lp_um | 0.13 to 10 (TG b's NMOS and PMOS lengths; tee only) |
+| rails.diode_w_um, rails.diode_l_um | 0.15 to 10 and 0.13 to 10 (the four PMOS diodes of kt_rails) |
+| rails.mirror_w_um, rails.mirror_l_um | 0.15 to 10 and 0.13 to 10 (one unit of the bias mirrors) |
+| rails.mirror_fingers | 1 to 8 (fingers of one unit) |
+| rails.ratio | 1 to 16 (reference units per output unit of kt_mirror_n, which divides IBIAS by it) |
+| rails.decap_pf | 0.1 to 8 (each rail's MIM capacitor to VSS) |
 | esd_fingers | 1 to 12 |
 | ring.style | ptap, nwell or both |
 | ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) |
@@ -65,13 +70,16 @@ A specification that fails to parse, has an unknown key, gives a key twice, or h
 | kt_tgate_b | TG b: the same gate with its own widths and separate NMOS and PMOS lengths | A B C CN W VSS |
 | kt_tgate_min | the same gate at minimum size (0.15/0.13 µm), one finger each | A B C CN W VSS |
 | kt_channel | guarded T-switch: TG a (IN to the mid node), TG b (mid node to OUT), TG s (mid node to GUARD) and the well switch of TG a, each group in its own ring | IN OUT GUARD CA CAN CB CBN CS CSN CW CWN VDD VSS |
-| kt_mux8 | the stack of eight kt_channel tiles (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, CA0 to CWN7, VDD, VSS |
-| kt_abut | a stack of three tiles, which holds both kinds of tile junction (shared VDD rail and shared VSS rail) | as kt_mux8, for three channels |
+| kt_mirror_n | NMOS current mirror: the reference holds ratio units and each of its two outputs one unit, in two rows of which the second is the first reversed (common centroid), dummies at the row ends, inside its own ring | IN OUT1 OUT2, and VDD VSS as the ring holds them |
+| kt_mirror_p | PMOS current mirror, ratio 1, one output, drawn in the same way | IN OUT, and VDD VSS as the ring holds them |
+| kt_rails | gate rails: VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd) from two chains of PMOS diodes biased at IBIAS / 10 through kt_mirror_n and kt_mirror_p, a MIM capacitor on each rail (doc/rails.rst) | GUARD VGH VGL IBIAS VDD VSS |
+| kt_mux8 | the stack of eight kt_channel tiles with kt_rails below it (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, CA0 to CWN7, VGH, VGL, IBIAS, VDD, VSS |
+| kt_abut | a stack of three tiles, which holds both kinds of tile junction (shared VDD rail and shared VSS rail), with its rails | as kt_mux8, for three channels |
 
 With switch.topology plain, kt_channel holds TG a alone between IN and OUT, with the ports IN OUT CA CAN VDD VSS, and its stack has no GUARD bus.
 
-In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. Until the decoder and gate drivers exist, every channel control is a block pin, and until kt_rails and kt_guard exist the benches drive VGH, VGL and GUARD from behavioural sources.
+In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. kt_rails sits below the stack, fed by the GUARD bus and the two spines. Until the decoder and gate drivers exist, every channel control is a block pin, and VGH and VGL are block pins too, so that the benches can tie the controls to the stack's own rails. Until kt_guard exists the benches drive GUARD from behavioural sources, and the benches of kt_channel alone drive VGH and VGL too.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel and on every stack of a build, and `make test` runs it on every build. The checker requires every switch device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, and it finds no such row until the decoder exists. The switch drive and its study are in doc/switch.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel and on every stack of a build, and `make test` runs it on every build. The checker requires every switch device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, and it finds no such row until the decoder exists. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
