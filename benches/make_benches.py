@@ -109,6 +109,9 @@ def ron_deck():
     lines = [RON_HEAD]
     analysis = [".control", "set num_threads=1", "dc vin 0 1.2 0.05"]
     lines += [guard(sign, "in") for sign in SIGNS]
+    lines += ["* at -40 C the inner nodes of 32 gate rails carry femtoamperes, and the sweep's first",
+              "* point does not converge at ss and 1.08 V without a shunt at every node",
+              ".options rshunt=1e12"]
     for selected in range(CHANNELS):
         for sign in SIGNS:
             for offset, value in (("plus", "1m"), ("minus", "-1m")):
@@ -265,7 +268,9 @@ def rails_deck():
              "ibias bias ibias 1u",
              f"vguard guard 0 dc 0 pwl(0 0 {STEP_UP:g} 0 {STEP_UP + 10e-9:g} {{vdd}} {STEP_DOWN:g} {{vdd}} "
              f"{STEP_DOWN + 10e-9:g} 0)",
-             "xrails guard vgh vgl ibias vdd vss kt_rails"]
+             "* the rails' own guard current is read in vsense, apart from the load channels' leakage",
+             "vsense guard guard_rails 0",
+             "xrails guard_rails vgh vgl ibias vdd vss kt_rails"]
     for index in range(CHANNELS):
         on = index == 0
         table = rail_levels("vgh", "vgl", on, "vload")
@@ -293,7 +298,7 @@ def rails_deck():
                 f"let away_low = clipped_low * (v(vgl) gt {SETTLED})",
                 "let depth = 1000 * vecmax((low_min - v(guard)) * away_low)", 'echo "vgl_clip_depth_mv = $&depth"',
                 "let current = 1e9 * vecmax(-i(vdd))", 'echo "supply_na = $&current"',
-                "let current = 1e9 * vecmax(abs(i(vguard)))", 'echo "guard_load_na = $&current"',
+                "let current = 1e9 * vecmax(abs(i(vsense)))", 'echo "guard_load_na = $&current"',
                 f"tran 20n {END:g}"]
 
     # settling: the last time a rail lies more than 10 mV from its level before the next edge,

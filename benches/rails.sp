@@ -13,7 +13,9 @@ vload vload 0 {vdd}
 vbias bias 0 {vdd}
 ibias bias ibias 1u
 vguard guard 0 dc 0 pwl(0 0 2e-06 0 2.01e-06 {vdd} 4.7e-05 {vdd} 4.701e-05 0)
-xrails guard vgh vgl ibias vdd vss kt_rails
+* the rails' own guard current is read in vsense, apart from the load channels' leakage
+vsense guard guard_rails 0
+xrails guard_rails vgh vgl ibias vdd vss kt_rails
 xload0 guard guard guard vgh vgl vgh vgl vss vload vload vss vload vss kt_channel
 xload1 vss guard guard vss vload vgl vgh vload vss vss vload vload vss kt_channel
 xload2 vss guard guard vss vload vgl vgh vload vss vss vload vload vss kt_channel
@@ -60,7 +62,7 @@ let depth = 1000 * vecmax((low_min - v(guard)) * away_low)
 echo "vgl_clip_depth_mv = $&depth"
 let current = 1e9 * vecmax(-i(vdd))
 echo "supply_na = $&current"
-let current = 1e9 * vecmax(abs(i(vguard)))
+let current = 1e9 * vecmax(abs(i(vsense)))
 echo "guard_load_na = $&current"
 tran 20n 9.2e-05
 meas tran vgh_up_final find v(vgh) at=4.6e-05

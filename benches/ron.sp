@@ -15,6 +15,9 @@ vin in 0 0
 
 bguard_plus guard_plus 0 v = max(0, min(v(vdd), v(in) + (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
 bguard_minus guard_minus 0 v = max(0, min(v(vdd), v(in) - (2m + 48m*(v(in) > 0.1001)*(v(in) < v(vdd) - 0.1001))))
+* at -40 C the inner nodes of 32 gate rails carry femtoamperes, and the sweep's first
+* point does not converge at ss and 1.08 V without a shunt at every node
+.options rshunt=1e12
 vplus0_plus out0_plus_plus in 1m
 ibias_0_plus_plus vdd ibias_0_plus_plus 1u
 x0_plus_plus in vss vss vss vss vss vss vss out0_plus_plus guard_plus vgh_0_plus_plus vgl_0_plus_plus vgh_0_plus_plus vgl_0_plus_plus vss vdd vdd vss vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vss vdd vgl_0_plus_plus vgh_0_plus_plus vdd vss vss vdd vgh_0_plus_plus vgl_0_plus_plus ibias_0_plus_plus vdd vss kt_mux8

@@ -106,7 +106,7 @@ While the slow rail settles, the off TG b of the other channels are held at a st
 Guard load
 ----------
 
-With GUARD near VSS, VGL is clipped and the diodes of VGH push about 116 nA into GUARD at tt. Near VDD the diodes of VGL draw about as much from it. The largest figure is 203 nA, at ff and 27 °C. Between the two both rails are clipped and the current is small. kt_guard must source and sink this current within the 2 mV of the error table near the supplies (design review DR17).
+With GUARD near VSS, VGL is clipped and the diodes of VGH push about 115 nA into GUARD at tt. Near VDD the diodes of VGL draw about as much from it. The largest figure is 122 nA, at ff_cold. The bench reads the rails' own current, apart from the leakage of its load channels into GUARD. Between the two both rails are clipped and the current is small. kt_guard must source and sink this current within the 2 mV of the error table near the supplies (design review DR17).
 
 Layout
 ------
@@ -118,7 +118,7 @@ The compiler places kt_rails 4 µm below tile 0 of the stack. The GUARD bus cont
 Measured
 --------
 
-benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rails and eight extracted kt_channel instances as its gate load, one on and seven off. GUARD is an ideal source, swept from 0 to VDD in 10 mV steps and then stepped from 0 to VDD and back. The supply current excludes IBIAS. The figures come from ``signoff run signoff/obs8.toml`` on 2026-12-24, in the run before the commit that added this page, and the knee and clip depth from ``signoff sim signoff/obs8.toml rails`` at each corner on the same build.
+benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rails and eight extracted kt_channel instances as its gate load, one on and seven off. GUARD is an ideal source, swept from 0 to VDD in 10 mV steps and then stepped from 0 to VDD and back. The supply current excludes IBIAS. The figures come from a whole ``signoff run signoff/obs8.toml`` of 2026-12-24 on the design of this page, the column for ff at 27 °C and the knee and clip depth from ``signoff sim signoff/obs8.toml rails`` at each corner on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +169,9 @@ benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rai
      - 244
      - 244
    * - largest current into or out of GUARD (nA)
-     - 116
-     - 180
+     - 115
+     - 111
      - 122
-     - 203
+     - 122
 
 The window holds: the smallest Vd is 0.774 V on VGH and 0.755 V on VGL at ss_hot and ff_cold, and the largest at ff and 27 °C is 0.727 V on VGH. The slow-cold crossing and the other crossings are in doc/crossings.rst.

@@ -110,7 +110,7 @@ def test_channel_bench_holds_on_and_off_instances_at_every_tag():
 
 def test_rails_bench_loads_the_rails_with_eight_channels():
     text = (ROOT / "benches" / "rails.sp").read_text()
-    assert "xrails guard vgh vgl ibias vdd vss kt_rails" in text
+    assert "vsense guard guard_rails 0" in text and "xrails guard_rails vgh vgl ibias vdd vss kt_rails" in text
     assert "ibias bias ibias 1u" in text and "vbias bias 0 {vdd}" in text
     loads = instances("rails.sp", "kt_channel")
     assert len(loads) == 8

@@ -31,15 +31,16 @@ rsupply VDD VSS 12meg
 rguard GUARD VSS {guard_ohm}
 .ends kt_rails
 .subckt kt_channel IN OUT GUARD CA CAN CB CBN CS CSN CW CWN VDD VSS
+rleak GUARD VSS {channel_ohm}
 .ends kt_channel
 """
 
 
-def run(tmp_path, high_ohm, low_ohm, guard_ohm="1e12"):
+def run(tmp_path, high_ohm, low_ohm, guard_ohm="1e12", channel_ohm="1e12"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = DECK.read_text().replace("{vdd}", "1.2").splitlines()
-    text = "\n".join(lines[:1] + [STAND_INS.format(high_ohm=high_ohm, low_ohm=low_ohm, guard_ohm=guard_ohm)] + lines[1:])
+    text = "\n".join(lines[:1] + [STAND_INS.format(high_ohm=high_ohm, low_ohm=low_ohm, guard_ohm=guard_ohm, channel_ohm=channel_ohm)] + lines[1:])
     (tmp_path / "rails.sp").write_text(text + "\n")
     result = subprocess.run(["ngspice", "-b", "rails.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -78,6 +79,12 @@ def test_rails_bench_reads_known_rails(tmp_path, high_ohm, low_ohm, slow):
 def test_rails_bench_reads_guard_current(tmp_path):
     found = run(tmp_path, "1meg", "1meg", guard_ohm="12meg")
     assert found["guard_load_na"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_rails_bench_leaves_out_the_load_channels_guard_current(tmp_path):
+    # each load channel leaks 100 nA from GUARD, which is the guard buffer's load but not the rails'
+    found = run(tmp_path, "1meg", "1meg", guard_ohm="24meg", channel_ohm="12meg")
+    assert found["guard_load_na"] == pytest.approx(50.0, rel=1e-3)
 
 
 def test_rails_bench_sees_a_rail_that_has_not_settled(tmp_path):
