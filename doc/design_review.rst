@@ -101,7 +101,7 @@ The review of kt_rails before layout ran studies/rails_review.py (output in stud
      - The knee between the unclipped range and the clip. There VGH is neither at GUARD + 0.65 V + abs(e) nor within 10 mV of VDD. At ss_hot it falls 24.0 mV short at GUARD = 0.37 V and VGL 21.1 mV at 0.71 V, at ff_cold 12.5 mV, and in the worst of 40 mismatch samples with IBIAS at 0.8 µA 30.6 mV. Near VDD the mirror's output PMOS leaves saturation, its current falls and the diodes' drop with it. With the gates driven by kt_rails the design point's worst on-resistance at ss_hot is 1875 Ω at an input of 0.60 V, against 1713 Ω with ideal rails at the window's low end, and 1906 Ω with IBIAS at 0.8 µA.
      - medium
      - Judge the rails by the on-resistance they give and not by the rail levels inside the knee, since a mirror in weak inversion needs about four thermal voltages of headroom for its full current. The Vd window in Switch drive then requires the on-resistance rows to hold with kt_rails in place of the behavioural rails.
-     - benches/ron.sp runs kt_mux8 on its own extracted kt_rails at every corner (row ron, 1929 Ω at ss_hot), studies/crossings.sh at the crossings, and benches/rails.sp prints the knee and how far GUARD must pass it before the rail is within 10 mV (rows rails_vgh_knee, rails_vgl_knee, rails_vgh_clip_depth, rails_vgl_clip_depth, doc/rails.rst). IBIAS at 0.8 µA: not yet covered.
+     - benches/ron.sp runs kt_mux8 on its own extracted kt_rails at every corner (row ron, 1930 Ω at ss_hot), studies/crossings.sh at the crossings, and benches/rails.sp prints the knee and how far GUARD must pass it before the rail is within 10 mV (rows rails_vgh_knee, rails_vgl_knee, rails_vgh_clip_depth, rails_vgl_clip_depth, doc/rails.rst). IBIAS at 0.8 µA: not yet covered.
    * - DR16
      - The window's high end at ff and 27 °C. Vd + abs(e) stays 23.0 mV inside 0.8 V with IBIAS at 1 µA, 1.9 mV with IBIAS at 1.2 µA and 16.0 mV in the worst of 40 mismatch samples. The same samples with IBIAS at 1.2 µA exceed it by 5.2 mV. The low end keeps 28 mV at ff_cold in the worst sample with IBIAS at 0.8 µA, so Vd sits high in the window.
      - medium

@@ -33,7 +33,7 @@ The placement (build/obs8/placement.json) lists every tile and the rails with th
 On-resistance
 -------------
 
-benches/ron.sp (written by benches/make_benches.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. Each instance takes VGH and VGL from its own kt_rails, biased by 1 µA into IBIAS, and GUARD comes from a behavioural source that follows the input at both signs of the guard error table, so each channel runs in four instances. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8, run by ``make test`` on 2026-12-24 before the commit that updated this page.
+benches/ron.sp (written by benches/make_benches.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. Each instance takes VGH and VGL from its own kt_rails, biased by 1 µA into IBIAS, and GUARD comes from a behavioural source that follows the input at both signs of the guard error table, so each channel runs in four instances. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8 of commit 62c9b29, run on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +44,11 @@ benches/ron.sp (written by benches/make_benches.py) selects every channel in tur
      - ff_cold
    * - worst channel, worst input (Ω)
      - 1120
-     - 1929
+     - 1930
      - 869
    * - worst channel at 0.6 V (Ω)
      - 823
-     - 1929
+     - 1930
      - 403
 
 The specification allows 5 kΩ, so the ron row is met with 3.07 kΩ to spare at ss_hot. At tt the end channels (0 and 7) are worst at 1120 Ω and the middle ones best at 1111 Ω, 0.8 % apart. With the bench's rails at the low end of the Vd window the stack gave 1439, 1767 and 1088 Ω. The real rails give a larger Vd than that end at tt and ff_cold, which lowers the figures near the supplies, and at ss_hot the worst input is 0.6 V, where both rails sit in their knee (VGL 19 mV above VSS in this bench), which raises it by 9 %. At tt and 0.6 V the worst channel of the stack is 4.7 % above the lone kt_channel of benches/channel.sp (786 Ω, behavioural rails), which tests/after_signoff compares.

@@ -118,7 +118,7 @@ The compiler places kt_rails 4 µm below tile 0 of the stack. The GUARD bus cont
 Measured
 --------
 
-benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rails and eight extracted kt_channel instances as its gate load, one on and seven off. GUARD is an ideal source, swept from 0 to VDD in 10 mV steps and then stepped from 0 to VDD and back. The supply current excludes IBIAS. The figures come from a whole ``signoff run signoff/obs8.toml`` of 2026-12-24 on the design of this page, the column for ff at 27 °C and the knee and clip depth from ``signoff sim signoff/obs8.toml rails`` at each corner on the same build.
+benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rails and eight extracted kt_channel instances as its gate load, one on and seven off. GUARD is an ideal source, swept from 0 to VDD in 10 mV steps and then stepped from 0 to VDD and back. The supply current excludes IBIAS. The figures come from a whole ``signoff run signoff/obs8.toml`` of 2026-12-24 on commit 62c9b29, which runs the bench at the three corners and at ff_cold's process and supply at 27 °C.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rai
      - 0.755 to 0.772
      - 0.696 to 0.718
    * - VDD − VGH at GUARD = VDD (mV)
-     - 0.008
+     - 0.007
      - 0.007
      - 0.009
      - 0.010
@@ -157,7 +157,7 @@ benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rai
      - 154, 129
      - 207, 179
      - 124, 95
-     - not printed
+     - 154, 126
    * - settling after a full-range GUARD step (µs)
      - 10.3
      - 10.7
@@ -174,4 +174,4 @@ benches/rails.sp (written by benches/make_benches.py) holds the extracted kt_rai
      - 122
      - 122
 
-The window holds: the smallest Vd is 0.774 V on VGH and 0.755 V on VGL at ss_hot and ff_cold, and the largest at ff and 27 °C is 0.727 V on VGH. The slow-cold crossing and the other crossings are in doc/crossings.rst.
+The window holds. The smallest Vd at ss_hot and ff_cold is 0.774 V on VGH and 0.755 V on VGL, and the largest at ff and 27 °C is 0.727 V, on VGH. tests/after_signoff compares Vd at tt with twice the source-gate voltage of one diode at 100 nA (0.809 V on schematic devices) and the settling time with C ΔV / I. The slow-cold crossing and the other crossings are in doc/crossings.rst.

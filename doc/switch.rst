@@ -159,7 +159,7 @@ The figures come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt
 
 The ron row is met at every corner with 3233 Ω to spare at ss_hot, inside the 3.5 kΩ that the bandwidth budget leaves for the switch. mux_leakage at ff and 27 °C is 0.680 nA against the 0.8 nA target, at OUT = 0 V, where the two on NMOS tunnel with 0.8 V across them. The isolation row is met by 68 dB. Isolation is lower than with the first switch (150 dB at ss_hot). The schematic gives 174.6 dB at tt against 136.4 dB extracted, so the figure is set by wiring coupling, not by the off gates.
 
-At the slow-cold crossing the extracted kt_mux8 reaches 4873 Ω and kt_channel 4863 Ω (studies/crossings.sh, doc/crossings.rst), inside 5 kΩ. These figures were measured with behavioural rails at the two ends of the window. doc/mux.rst gives the stack's figures with its own kt_rails, which fall between the two ends (ron 1929 Ω at ss_hot, mux_leakage 0.508 nA at ff and 27 °C).
+At the slow-cold crossing the extracted kt_mux8 reached 4873 Ω with behavioural rails and kt_channel 4863 Ω, and kt_mux8 reaches 4882 Ω on its own kt_rails (studies/crossings.sh, doc/crossings.rst), inside 5 kΩ. These figures were measured with behavioural rails at the two ends of the window. doc/mux.rst gives the stack's figures with its own kt_rails, which fall between the two ends (ron 1930 Ω at ss_hot, mux_leakage 0.508 nA at ff and 27 °C).
 
 Comparisons
 -----------

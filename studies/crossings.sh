@@ -7,6 +7,7 @@ export PDK=ihp-sg13g2
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 work=$(mktemp -d)
+echo "# written by studies/crossings.sh (ngspice, kit models, extracted netlists of the last signoff run at commit $(git -C "$root" rev-parse --short HEAD); kt_channel with bench sources for GUARD, VGH and VGL, kt_mux8 on its own kt_rails with a bench source for GUARD)"
 
 # name, MOS corner, supply, temperature, passive corner
 crossings="ss_cold mos_ss 1.08 -40 wcs
@@ -29,7 +30,7 @@ for bench in channel ron rails; do
       || { echo "could not set the crossing $name in $bench"; exit 1; }
     (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || { echo "ngspice failed on $bench at $name"; exit 1; }
     grep -q -i "^error" "$folder/run.log" && { echo "ngspice error on $bench at $name"; exit 1; }
-    grep -E '^[a-z_0-9]+ = ' "$folder/run.log" | grep -v '^channel[0-9]' | sed "s|^|report $bench $name vdd=$vdd temp=$temp passives=$passive |"
+    grep -E '^[a-z_0-9]+ = ' "$folder/run.log" | grep -v -E '^channel[0-9]|_final = |_before = ' | sed "s|^|report $bench $name vdd=$vdd temp=$temp passives=$passive |"
   done <<< "$crossings"
 done
 rm -rf "$work"
