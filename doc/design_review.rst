@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -135,4 +135,4 @@ The review of kt_rails before layout ran studies/rails_review.py (output in stud
 
 These cases passed. The clip at the ends holds within 0.1 mV at every corner, with VGH at VDD when GUARD is at VDD and VGL at VSS when GUARD is at VSS. At the slow-cold crossing Vd lies from 0.953 to 0.977 V and the on-resistance with kt_rails is 4824 Ω, against 4819 Ω with ideal rails. VDD at 1.08 and 1.32 V moves Vd by at most 11 mV and otherwise moves only the clip edge. The voltage at IBIAS stays at or below 0.327 V. Under mismatch the GUARD current at mid-range lies from −1.4 to 3.8 nA. No rail junction is forward-biased by more than 0.241 V in the GUARD steps. kt_rails draws 211 to 250 nA from VDD besides the 1 µA of IBIAS.
 
-These cases were not run. The extracted kt_rails, which is not drawn yet, the real guard buffer, decoder and gate drivers, for which ideal steps and charge pulses stand in, the leakage benches with kt_rails, the global statistical sections and the sf and fs corners, mismatch of the MIM capacitors, ripple on VDD, and the fixes proposed above other than the mirror ratio of 12.
+These cases were not run in the review. The extracted kt_rails, which was not drawn then and which benches/rails.sp now runs, the real guard buffer, decoder and gate drivers, for which ideal steps and charge pulses stand in, the leakage benches with kt_rails, the global statistical sections and the sf and fs corners, mismatch of the MIM capacitors, ripple on VDD, and the fixes proposed above other than the mirror ratio of 12.

@@ -109,7 +109,7 @@ def extracted(gds, name):
 
 def build(tmp_path, loaded, only):
     if shutil.which("klayout") is None:
-        pytest.skip("klayout is not installed")
+        pytest.fail("klayout is not on PATH")
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set"
     spec_path = tmp_path / "spec.json"

@@ -26,7 +26,7 @@ EDGES = {
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     if shutil.which("klayout") is None:
-        pytest.skip("klayout is not installed")
+        pytest.fail("klayout is not on PATH")
     folder = tmp_path_factory.mktemp("rails")
     spec = specification.load(SPEC)
     (folder / "spec.json").write_text(json.dumps(spec))
