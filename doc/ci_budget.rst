@@ -1,36 +1,33 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured by ``bash .ci/run`` in fresh clones of main with an empty HOME on the 8-core development machine. The runs of 2026-12-24 before the gate rails were side by side, one under ``taskset -c 2-7`` (6 cores) and one under ``taskset -c 0,1`` (2 cores). The run with the gate rails (commit 62c9b29) was under ``taskset -c 1-7`` (7 cores), while studies/crossings.sh ran on core 0. The 2-core time has not been measured again with the gate rails.
+CI must end within 60 minutes, install included, on a machine that may have only 2 cores. The times below were measured on 2026-12-24 by ``bash .ci/run`` in fresh clones of main at commit c560afc with an empty HOME on the 8-core development machine, one after the other, under ``taskset -c 2-7`` (6 cores) and ``taskset -c 0,1`` (2 cores). Both ended with exit 0 and ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Content
-     - before the rails, 6 cores (s)
-     - before the rails, 2 cores (s)
-     - with the rails, 7 cores (s)
+     - 6 cores (s)
+     - 2 cores (s)
    * - packages
      - apt-get update and install of make, rsync and patch
-     - 2
-     - 2
+     - 3
      - 2
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 20
-     - 18
-     - 23
+     - 22
+     - 21
    * - test
-     - eight test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run`` with five faults and its benches, the comparison tests
-     - 452
-     - 616
-     - 517
+     - eight test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build, the whole ``signoff run`` with five faults and five benches, the comparison tests
+     - 488
+     - 580
    * - total
      - ``.ci/run``
-     - 474
-     - 637
-     - 542
+     - 513
+     - 603
+
+Before the gate rails the same runs, side by side, took 474 s on 6 cores and 637 s on 2 cores. The stack's benches now hold half the kt_mux8 instances, since the Vd window's two ends gave way to the rails, and that saves more than the rails bench adds.
 
 Benches
 -------
@@ -73,7 +70,7 @@ Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signof
 
 benches/ron.sp still dominates, and at ff_cold it takes three times as long as at the other corners. The ron_quarter fault reruns it at the three corners. A whole ``signoff run`` runs benches/rails.sp at the three corners and once more at ff_cold's process and supply at 27 °C, for the high end of the Vd window.
 
-Within the whole ``signoff run`` of obs8, the spec check took 108 s on 6 cores and 213 s on 2 cores before the rails, and 148 s on 7 cores with them. The five faults took 221 s and 250 s before, and 169 s with the rails, most of it the ron_quarter fault's three runs of benches/ron.sp. The whole CI with the rails was not run on 2 cores. Scaled from the runs above it is estimated at 12 to 15 minutes there, inside the 60 minutes.
+Within the whole ``signoff run`` of obs8 in the same CI runs, the spec check took 156 s on 6 cores and 204 s on 2 cores, and the five faults took 154 s and 167 s, most of it the ron_quarter fault's three runs of benches/ron.sp.
 
 Build time against channel count
 --------------------------------
