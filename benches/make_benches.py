@@ -35,16 +35,6 @@ def drive(tag, node, end, sign):
             f"bvgl_{tag} vgl_{tag} 0 v = max(0, v(guard_{tag}) - {vd})"]
 
 
-def levels(tag, on):
-    """Gate levels of one channel: series gates on at VGH and VGL, TG b off at VGL and VGH,
-    TG s and the well switch at the rails."""
-    if on:
-        return {"CA": f"vgh_{tag}", "CAN": f"vgl_{tag}", "CB": f"vgh_{tag}", "CBN": f"vgl_{tag}",
-                "CS": "vss", "CSN": "vdd", "CW": "vdd", "CWN": "vss"}
-    return {"CA": "vss", "CAN": "vdd", "CB": f"vgl_{tag}", "CBN": f"vgh_{tag}",
-            "CS": "vdd", "CSN": "vss", "CW": "vss", "CWN": "vdd"}
-
-
 def tags():
     return [(f"{end}_{sign}", end, sign) for end in ENDS for sign in SIGNS]
 
@@ -54,9 +44,9 @@ def guard(sign, node):
     return f"bguard_{sign} guard_{sign} 0 v = max(0, min(v(vdd), v({node}) {SIGNS[sign]} {error(node)}))"
 
 
-def rail_levels(high, low, on, supply="vdd"):
-    """Gate levels of one channel on real rails: TG a and TG b on at VGH and VGL, TG b off at
-    VGL and VGH, TG s and the well switch at the supplies."""
+def levels(high, low, on, supply="vdd"):
+    """Gate levels of one channel: TG a and TG b on at VGH and VGL, TG b off at VGL and VGH,
+    TG s and the well switch at the supplies."""
     if on:
         return {"CA": high, "CAN": low, "CB": high, "CBN": low, "CS": "vss", "CSN": supply, "CW": supply, "CWN": "vss"}
     return {"CA": "vss", "CAN": supply, "CB": low, "CBN": high, "CS": supply, "CSN": "vss", "CW": "vss", "CWN": supply}
@@ -67,14 +57,14 @@ def mux(name, inputs, selected, out, sign):
     rails = name[1:]
     controls = []
     for index in range(CHANNELS):
-        table = rail_levels(f"vgh_{rails}", f"vgl_{rails}", index == selected)
+        table = levels(f"vgh_{rails}", f"vgl_{rails}", index == selected)
         controls += [table[control] for control in CONTROLS]
     nets = inputs + [out, f"guard_{sign}"] + controls + [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}", "vdd", "vss"]
     return [f"ibias_{rails} vdd ibias_{rails} 1u", f"{name} {' '.join(nets)} kt_mux8"]
 
 
 def channel(name, inp, out, tag, on):
-    table = levels(tag, on)
+    table = levels(f"vgh_{tag}", f"vgl_{tag}", on)
     return f"{name} {inp} {out} guard_{tag} {' '.join(table[control] for control in CONTROLS)} vdd vss kt_channel"
 
 
@@ -273,7 +263,7 @@ def rails_deck():
              "xrails guard_rails vgh vgl ibias vdd vss kt_rails"]
     for index in range(CHANNELS):
         on = index == 0
-        table = rail_levels("vgh", "vgl", on, "vload")
+        table = levels("vgh", "vgl", on, "vload")
         source = "guard" if on else "vss"
         lines.append(f"xload{index} {source} guard guard {' '.join(table[control] for control in CONTROLS)} vload vss kt_channel")
 

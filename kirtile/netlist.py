@@ -50,8 +50,8 @@ def cells(spec):
         library[name] = mirror(env, name, style, *parameters)
     rails = spec["rails"]
     width, length = decap(rails["decap_pf"])
-    supplies = {name: [port for port in port_order(library[name], name) if port in ("VDD", "VSS")]
-                for name in mirrors(spec)}
+    supplies = {name: mirror_ports(kind, outputs, style)[1 + outputs:]
+                for name, (kind, _, outputs, *_) in mirrors(spec).items()}
     text = env.get_template("kt_rails.spice.j2").render(
         w=number(rails["diode_w_um"]), l=number(rails["diode_l_um"]), width=number(width), length=number(length),
         n_supplies=supplies["kt_mirror_n"], p_supplies=supplies["kt_mirror_p"])

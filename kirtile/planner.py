@@ -142,19 +142,16 @@ def plan(spec, cells, channels=None, name=None):
         for net in ("VDD", "VSS"):
             pin = placed[net]
             y = round((pin[1] + pin[3]) / 2, 4)
-            routes.append({"net": net, "layer": "Metal2", "path": [[round(spine_x[net] - SPINE / 2, 4), y],
+            x = spine_x[net]
+            routes.append({"net": net, "layer": "Metal2", "path": [[round(x - SPINE / 2, 4), y],
                                                                     [round((pin[0] + pin[2]) / 2, 4), y]],
                            "width": round(pin[3] - pin[1], 4)})
+            vias.append({"net": net, "via": "Via2", "box": [round(x - SPINE / 2, 4), pin[1], round(x + SPINE / 2, 4), pin[3]]})
 
     # supply spines west of the stack, joined to every rail of their net
     for net, x in spine_x.items():
         routes.append({"net": net, "layer": "Metal3", "path": [[x, bottom], [x, top]], "width": SPINE})
         block_pins.append({"name": net, "layer": "Metal3", "box": [round(x - SPINE / 2, 4), bottom, round(x + SPINE / 2, 4), top]})
-    if "GUARD" in pins:
-        for net in ("VDD", "VSS"):
-            pin = placed[net]
-            x = spine_x[net]
-            vias.append({"net": net, "via": "Via2", "box": [round(x - SPINE / 2, 4), pin[1], round(x + SPINE / 2, 4), pin[3]]})
     for rail in rails:
         x = spine_x[rail["net"]]
         routes.append({"net": rail["net"], "layer": "Metal2", "path": [[round(x - SPINE / 2, 4), rail["y"]], [0.0, rail["y"]]],

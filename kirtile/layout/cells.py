@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from kirtile.layout import channel, primitives  # noqa: E402
+from kirtile.layout import channel, mirror, primitives, rails  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
 from kirtile.sizing import gates, mirrors  # noqa: E402
 
@@ -37,18 +37,6 @@ def write(layout, cell, out):
         handle.write("\n")
 
 
-def mirror_cell(layout, name, parameters, spec):
-    from kirtile.layout import mirror
-    kind, ratio, outputs, width, length, unit_fingers = parameters
-    return mirror.mirror(layout, name, kind, ratio, outputs, width, length, unit_fingers,
-                         spec["ring"]["tap_pitch_um"], spec["ring"]["style"])
-
-
-def rails_cell(layout, spec):
-    from kirtile.layout import rails
-    return rails.rails(layout, spec)
-
-
 def build(spec, out, only=()):
     os.makedirs(out, exist_ok=True)
     pitch = spec["ring"]["tap_pitch_um"]
@@ -60,8 +48,9 @@ def build(spec, out, only=()):
         makers[name] = lambda layout, sizes=sizes, name=name: primitives.tgate(layout, *sizes, pitch, name)
     makers["kt_channel"] = lambda layout: channel.channel(layout, spec)
     for name, parameters in mirrors(spec).items():
-        makers[name] = lambda layout, name=name, parameters=parameters: mirror_cell(layout, name, parameters, spec)
-    makers["kt_rails"] = lambda layout: rails_cell(layout, spec)
+        makers[name] = lambda layout, name=name, parameters=parameters: mirror.mirror(
+            layout, name, *parameters, pitch, spec["ring"]["style"])
+    makers["kt_rails"] = lambda layout: rails.rails(layout, spec)
     for name, maker in makers.items():
         if only and name not in only:
             continue

@@ -1,8 +1,7 @@
 import pytest
 import yaml
-from test_channel_figures import ROOT, SPEC, VALUES, run_point_deck
+from test_channel_figures import ROOT, SPEC, run_point_deck, signoff_tt
 
-from kirtile import compare
 from kirtile.sizing import decap
 
 DECK = ROOT / "tests" / "cases" / "rails_point.sp"
@@ -20,13 +19,6 @@ def hand(tmp_path_factory):
     return run_point_deck(DECK, tmp_path_factory.mktemp("rails_point"), NAMES)
 
 
-def figure(row, unit, where="tt"):
-    found = compare.signoff_figure(VALUES, row, where)
-    assert found.unit == unit, f"{row}: unit {found.unit}, expected {unit}"
-    assert found.netlist == "layout", f"{row}: measured on {found.netlist}, expected the extracted layout"
-    return found.value
-
-
 def test_vd_is_two_diodes_at_the_branch_current(hand):
     by_hand = 2 * hand["diode_vsg_v"]
     assert 0.6 < by_hand < 1.0, by_hand
@@ -34,7 +26,7 @@ def test_vd_is_two_diodes_at_the_branch_current(hand):
     # both rails use the same diodes at the same current; the mirrors' output resistance and
     # the wiring move the bench a few percent over GUARD
     for row in ("rails_vgh_vd_min", "rails_vgh_vd_max", "rails_vgl_vd_min", "rails_vgl_vd_max"):
-        extracted = figure(row, "V")
+        extracted = signoff_tt(row, "V")
         assert 0.96 <= extracted / by_hand <= 1.04, (row, extracted, by_hand)
 
 
@@ -48,5 +40,5 @@ def test_settling_is_the_slew_of_the_branch_current(hand):
     slew_us = max((mim_ff + hand[f"gates_{rail}_ff"]) * 1e-15 * swing / BRANCH for rail in ("vgh", "vgl")) * 1e6
     assert 5 < slew_us < 20, slew_us
 
-    extracted = figure("rails_settle", "us")
+    extracted = signoff_tt("rails_settle", "us")
     assert 0.75 <= extracted / slew_us <= 1.3, (extracted, slew_us)
