@@ -59,15 +59,29 @@ VARIANTS := tests/cases/mux2.yaml tests/cases/mux16.yaml tests/cases/plain.yaml 
 RING_RULE = $(PYTHON) -c "import json, sys; ring = json.load(open(sys.argv[1]))['ring']; print(ring['style'], ring['tap_pitch_um'])"
 BLOCK_NAME = $(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['name'])"
 
+DIGITAL_CELLS = $(PYTHON) -c "import json, sys; plan = json.load(open(sys.argv[1])); print(' '.join(f'--digital {cell}' for cell in sorted({each['cell'] for each in plan['instances']} & {'kt_slice', 'kt_addr'})))"
+LAID_OUT = $(PYTHON) -c "import json, sys; plan = json.load(open(sys.argv[1])); print('' if any(each['cell'] == 'kt_slice' for each in plan['instances']) else '-D slice= -D addr=')"
+
+# the decoder's standard cells, drivers and timer are no switches and have no rings of their own
 rings: all
 	set -- $$($(RING_RULE) $(BUILD)/spec.json); \
-	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds $(BUILD)/gds/*.gds; do \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds; do \
 		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
+	done; \
+	digital=$$($(DIGITAL_CELLS) $(BUILD)/placement.json) || exit 1; \
+	for gds in $(BUILD)/gds/*.gds; do \
+		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 $$digital || exit 1; \
 	done
 
 shields: all
-	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds $(BUILD)/gds/*.gds; do \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds; do \
 		$(PYTHON) -m kirtile.checks.shields $$gds || exit 1; \
+	done
+	# a tee block holds at least one decoder row per channel
+	for placement in $(PLACEMENTS); do \
+		rule=$$($(PYTHON) -c "import json, sys; spec, plan = (json.load(open(path)) for path in sys.argv[1:]); channels = sum(each['cell'] == 'kt_channel' for each in plan['instances']); print(plan['name'], channels if spec['switch']['topology'] == 'tee' else 0)" $(BUILD)/spec.json $$placement) || exit 1; \
+		set -- $$rule; \
+		$(PYTHON) -m kirtile.checks.shields $(BUILD)/gds/$$1.gds --rows $$2 || exit 1; \
 	done
 
 test: rings shields
@@ -75,7 +89,8 @@ test: rings shields
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
 		build=$$(basename $$variant .yaml); \
-		signoff run $(CONFIG) --only drc,lvs -D build=$$build -D mux=$$($(BLOCK_NAME) build/$$build/placement.json) || exit 1; \
+		signoff run $(CONFIG) --only drc,lvs -D build=$$build -D mux=$$($(BLOCK_NAME) build/$$build/placement.json) \
+			$$($(LAID_OUT) build/$$build/placement.json) || exit 1; \
 	done
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests/after_signoff

@@ -79,10 +79,11 @@ let ron_vdlow_plus = 2e-3 / abs(i(vplus_vdlow_plus) - i(vminus_vdlow_plus))
 let ron_vdlow_minus = 2e-3 / abs(i(vplus_vdlow_minus) - i(vminus_vdlow_minus))
 let ron_vdhigh_plus = 2e-3 / abs(i(vplus_vdhigh_plus) - i(vminus_vdhigh_plus))
 let ron_vdhigh_minus = 2e-3 / abs(i(vplus_vdhigh_minus) - i(vminus_vdhigh_minus))
-let ron = ron_vdlow_plus
-let ron = (ron + ron_vdlow_minus + abs(ron - ron_vdlow_minus)) / 2
-let ron = (ron + ron_vdhigh_plus + abs(ron - ron_vdhigh_plus)) / 2
-let ron = (ron + ron_vdhigh_minus + abs(ron - ron_vdhigh_minus)) / 2
+let ron_0 = ron_vdlow_plus
+let ron_1 = (ron_0 + ron_vdlow_minus + abs(ron_0 - ron_vdlow_minus)) / 2
+let ron_2 = (ron_1 + ron_vdhigh_plus + abs(ron_1 - ron_vdhigh_plus)) / 2
+let ron_3 = (ron_2 + ron_vdhigh_minus + abs(ron_2 - ron_vdhigh_minus)) / 2
+let ron = ron_3
 let ron_max = vecmax(ron)
 let ron_mid = ron[12]
 echo "ron_max_ohm = $&ron_max"
@@ -96,14 +97,15 @@ let leak_vdd_vdlow_plus = abs(i(vmeasure_vdd_vdlow_plus))
 let leak_vdd_vdlow_minus = abs(i(vmeasure_vdd_vdlow_minus))
 let leak_vdd_vdhigh_plus = abs(i(vmeasure_vdd_vdhigh_plus))
 let leak_vdd_vdhigh_minus = abs(i(vmeasure_vdd_vdhigh_minus))
-let leak = leak_vss_vdlow_plus
-let leak = (leak + leak_vss_vdlow_minus + abs(leak - leak_vss_vdlow_minus)) / 2
-let leak = (leak + leak_vss_vdhigh_plus + abs(leak - leak_vss_vdhigh_plus)) / 2
-let leak = (leak + leak_vss_vdhigh_minus + abs(leak - leak_vss_vdhigh_minus)) / 2
-let leak = (leak + leak_vdd_vdlow_plus + abs(leak - leak_vdd_vdlow_plus)) / 2
-let leak = (leak + leak_vdd_vdlow_minus + abs(leak - leak_vdd_vdlow_minus)) / 2
-let leak = (leak + leak_vdd_vdhigh_plus + abs(leak - leak_vdd_vdhigh_plus)) / 2
-let leak = (leak + leak_vdd_vdhigh_minus + abs(leak - leak_vdd_vdhigh_minus)) / 2
+let leak_0 = leak_vss_vdlow_plus
+let leak_1 = (leak_0 + leak_vss_vdlow_minus + abs(leak_0 - leak_vss_vdlow_minus)) / 2
+let leak_2 = (leak_1 + leak_vss_vdhigh_plus + abs(leak_1 - leak_vss_vdhigh_plus)) / 2
+let leak_3 = (leak_2 + leak_vss_vdhigh_minus + abs(leak_2 - leak_vss_vdhigh_minus)) / 2
+let leak_4 = (leak_3 + leak_vdd_vdlow_plus + abs(leak_3 - leak_vdd_vdlow_plus)) / 2
+let leak_5 = (leak_4 + leak_vdd_vdlow_minus + abs(leak_4 - leak_vdd_vdlow_minus)) / 2
+let leak_6 = (leak_5 + leak_vdd_vdhigh_plus + abs(leak_5 - leak_vdd_vdhigh_plus)) / 2
+let leak_7 = (leak_6 + leak_vdd_vdhigh_minus + abs(leak_6 - leak_vdd_vdhigh_minus)) / 2
+let leak = leak_7
 * the last 50 mV step stops short of VDD, so VDD is run on its own
 dc vout $&supply $&supply 0.05
 let leak_vss_vdlow_plus = abs(i(vmeasure_vss_vdlow_plus))
@@ -114,14 +116,15 @@ let leak_vdd_vdlow_plus = abs(i(vmeasure_vdd_vdlow_plus))
 let leak_vdd_vdlow_minus = abs(i(vmeasure_vdd_vdlow_minus))
 let leak_vdd_vdhigh_plus = abs(i(vmeasure_vdd_vdhigh_plus))
 let leak_vdd_vdhigh_minus = abs(i(vmeasure_vdd_vdhigh_minus))
-let leak = leak_vss_vdlow_plus
-let leak = (leak + leak_vss_vdlow_minus + abs(leak - leak_vss_vdlow_minus)) / 2
-let leak = (leak + leak_vss_vdhigh_plus + abs(leak - leak_vss_vdhigh_plus)) / 2
-let leak = (leak + leak_vss_vdhigh_minus + abs(leak - leak_vss_vdhigh_minus)) / 2
-let leak = (leak + leak_vdd_vdlow_plus + abs(leak - leak_vdd_vdlow_plus)) / 2
-let leak = (leak + leak_vdd_vdlow_minus + abs(leak - leak_vdd_vdlow_minus)) / 2
-let leak = (leak + leak_vdd_vdhigh_plus + abs(leak - leak_vdd_vdhigh_plus)) / 2
-let leak = (leak + leak_vdd_vdhigh_minus + abs(leak - leak_vdd_vdhigh_minus)) / 2
+let leak_0 = leak_vss_vdlow_plus
+let leak_1 = (leak_0 + leak_vss_vdlow_minus + abs(leak_0 - leak_vss_vdlow_minus)) / 2
+let leak_2 = (leak_1 + leak_vss_vdhigh_plus + abs(leak_1 - leak_vss_vdhigh_plus)) / 2
+let leak_3 = (leak_2 + leak_vss_vdhigh_minus + abs(leak_2 - leak_vss_vdhigh_minus)) / 2
+let leak_4 = (leak_3 + leak_vdd_vdlow_plus + abs(leak_3 - leak_vdd_vdlow_plus)) / 2
+let leak_5 = (leak_4 + leak_vdd_vdlow_minus + abs(leak_4 - leak_vdd_vdlow_minus)) / 2
+let leak_6 = (leak_5 + leak_vdd_vdhigh_plus + abs(leak_5 - leak_vdd_vdhigh_plus)) / 2
+let leak_7 = (leak_6 + leak_vdd_vdhigh_minus + abs(leak_6 - leak_vdd_vdhigh_minus)) / 2
+let leak = leak_7
 let sweep = vecmax(dc2.leak)
 let top = vecmax(leak)
 let leak_max = (sweep + top + abs(sweep - top)) / 2

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 CHANNELS = 8
+BITS = 3
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 
 # both ends of the Vd window, with e the guard error bound at that level
@@ -17,9 +18,8 @@ STAND_IN = """* GUARD, VGH and VGL come from behavioural sources, since kt_chann
 
 RAILS_IN = """* GUARD comes from behavioural sources until kt_guard exists: the followed node plus and
 * minus the guard error bound (2 mV within 0.1 V of a rail, 50 mV elsewhere), clipped at
-* the rails. VGH and VGL come from each instance's own kt_rails, biased by 1 uA into IBIAS
-* from an ideal source, and the channel controls are tied to them as the gate drivers will
-* drive them.
+* the rails. each instance has its own kt_rails, biased by 1 uA into IBIAS from an ideal
+* source, and selects its channel through A0 to A2 with EN high.
 """
 
 
@@ -52,14 +52,16 @@ def levels(high, low, on, supply="vdd"):
     return {"CA": "vss", "CAN": supply, "CB": low, "CBN": high, "CS": supply, "CSN": "vss", "CW": "vss", "CWN": supply}
 
 
-def mux(name, inputs, selected, out, sign):
+def address(selected):
+    """Address pins and EN of a static selection."""
+    return ["vdd" if (selected >> bit) & 1 else "vss" for bit in range(BITS)] + ["vdd"]
+
+
+def mux(name, inputs, selected, out, sign, select=None, guard_net=None):
     """One kt_mux8 with its bias source; its rails' nets carry the instance name."""
     rails = name[1:]
-    controls = []
-    for index in range(CHANNELS):
-        table = levels(f"vgh_{rails}", f"vgl_{rails}", index == selected)
-        controls += [table[control] for control in CONTROLS]
-    nets = inputs + [out, f"guard_{sign}"] + controls + [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}", "vdd", "vss"]
+    nets = inputs + [out, guard_net or f"guard_{sign}"] + (select or address(selected))
+    nets += [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}", "vdd", "vss"]
     return [f"ibias_{rails} vdd ibias_{rails} 1u", f"{name} {' '.join(nets)} kt_mux8"]
 
 
@@ -77,27 +79,39 @@ def smaller(result, first, second):
 
 
 def worst_of(result, names, pick=larger):
-    lines = [f"let {result} = {names[0]}"]
-    lines += [pick(result, result, name) for name in names[1:]]
-    return lines
+    """The worst of names, through numbered partials, so that a name that failed to evaluate
+    breaks the chain instead of leaving an earlier value in place."""
+    lines = [f"let {result}_0 = {names[0]}"]
+    lines += [pick(f"{result}_{index}", f"{result}_{index - 1}", name) for index, name in enumerate(names[1:], 1)]
+    return lines + [f"let {result} = {result}_{len(names) - 1}"]
 
 
 SUPPLY = """vdd vdd 0 {vdd}
 vss vss 0 0
 """
 
+RON_STEP = 0.1
+
 RON_HEAD = """kt_mux8 on-resistance, every channel selected in turn
 * written by benches/make_benches.py; edit that script, not this file
 """ + RAILS_IN + """* each channel is selected in its own pair of instances, held 1 mV above and below the
 * input, so Ron is read small-signal and DC leakage cancels. off inputs sit at VSS.
-* GUARD follows the input.
+* GUARD follows the input, which is swept from 0 to 1.2 V in 0.1 V steps.
 
 """ + SUPPLY + "vin in 0 0\n"
 
 
+# KLU solves the DC and AC stack benches' large matrices several times faster than the default
+# solver: benches/ron.sp on the extracted kt_mux8 took 192 s at tt against more than 19 minutes.
+# the transient benches keep the default, since with KLU the time step collapsed in qinj.sp at
+# ss_hot when the slices' timers ended
+KLU = ".options klu"
+
+
 def ron_deck():
-    lines = [RON_HEAD]
-    analysis = [".control", "set num_threads=1", "dc vin 0 1.2 0.05"]
+    lines = [RON_HEAD, KLU]
+    # 0.1 V steps: each point solves 32 stacks of about 1200 devices, and the sweep dominates CI
+    analysis = [".control", "set num_threads=1", f"dc vin 0 1.2 {RON_STEP:g}"]
     lines += [guard(sign, "in") for sign in SIGNS]
     lines += ["* at -40 C the inner nodes of 32 gate rails carry femtoamperes, and the sweep's first",
               "* point does not converge at ss and 1.08 V without a shunt at every node",
@@ -113,10 +127,11 @@ def ron_deck():
     # worst over signs and channels
     for selected in range(CHANNELS):
         names = [f"ron{selected}_{sign}" for sign in SIGNS]
-        analysis += worst_of("channel", names) + ["let top = vecmax(channel)", f'echo "channel{selected}_max_ohm = $&top"']
+        analysis += worst_of(f"channel{selected}", names) + [f"let top{selected} = vecmax(channel{selected})",
+                                                             f'echo "channel{selected}_max_ohm = $&top{selected}"']
     analysis += worst_of("worst", [f"ron{selected}_{sign}" for selected in range(CHANNELS) for sign in SIGNS])
     analysis += ["let ron_max = vecmax(worst)", 'echo "max_ohm = $&ron_max"',
-                 "let ron_mid = worst[12]", 'echo "mid_ohm = $&ron_mid"', ".endc", ".end"]
+                 f"let ron_mid = worst[{round(0.6 / RON_STEP)}]", 'echo "mid_ohm = $&ron_mid"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
@@ -133,7 +148,7 @@ PAIRS = ((3, 2), (3, 4), (0, 1), (7, 6))
 
 
 def isolation_deck():
-    lines = [ISOLATION_HEAD]
+    lines = [ISOLATION_HEAD, KLU]
     analysis = [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
     lines += [guard(sign, "vss") for sign in SIGNS]
     for selected, neighbour in PAIRS:
@@ -169,7 +184,7 @@ def leakage_cases():
 
 
 def leakage_deck():
-    lines = [LEAKAGE_HEAD]
+    lines = [LEAKAGE_HEAD, KLU]
     lines += [guard(sign, "sweep") for sign in SIGNS]
     for case, level, sign in leakage_cases():
         inputs = [f"open_{case}"] + [level] * (CHANNELS - 1)
@@ -271,24 +286,25 @@ def rails_deck():
                 "let high = v(vgh) - v(guard)", "let low = v(guard) - v(vgl)",
                 f"let free_high = v(vgh) lt (supply - {BAND})", f"let free_low = v(vgl) gt {BAND}",
                 "let high_min = vecmin(high * free_high + 10 * (1 - free_high))", 'echo "vgh_vd_min_v = $&high_min"',
-                "let vd = vecmax(high * free_high - 10 * (1 - free_high))", 'echo "vgh_vd_max_v = $&vd"',
+                "let high_max = vecmax(high * free_high - 10 * (1 - free_high))", 'echo "vgh_vd_max_v = $&high_max"',
                 "let low_min = vecmin(low * free_low + 10 * (1 - free_low))", 'echo "vgl_vd_min_v = $&low_min"',
-                "let vd = vecmax(low * free_low - 10 * (1 - free_low))", 'echo "vgl_vd_max_v = $&vd"',
+                "let low_max = vecmax(low * free_low - 10 * (1 - free_low))", 'echo "vgl_vd_max_v = $&low_max"',
                 "let last = length(high) - 1",
-                "let clip = 1000 * (supply - v(vgh)[last])", 'echo "vgh_clip_mv = $&clip"',
-                "let clip = 1000 * v(vgl)[0]", 'echo "vgl_clip_mv = $&clip"',
+                "let clip_high = 1000 * (supply - v(vgh)[last])", 'echo "vgh_clip_mv = $&clip_high"',
+                "let clip_low = 1000 * v(vgl)[0]", 'echo "vgl_clip_mv = $&clip_low"',
                 "* the knee: furthest from its supply where the rail would clip with its smallest Vd",
                 "let clipped_high = (v(guard) + high_min) ge supply",
-                "let knee = 1000 * vecmax((supply - v(vgh)) * clipped_high)", 'echo "vgh_knee_mv = $&knee"',
+                "let knee_high = 1000 * vecmax((supply - v(vgh)) * clipped_high)", 'echo "vgh_knee_mv = $&knee_high"',
                 "let clipped_low = (v(guard) - low_min) le 0",
-                "let knee = 1000 * vecmax(v(vgl) * clipped_low)", 'echo "vgl_knee_mv = $&knee"',
+                "let knee_low = 1000 * vecmax(v(vgl) * clipped_low)", 'echo "vgl_knee_mv = $&knee_low"',
                 "* how far GUARD must pass the knee before the rail stays within 10 mV of its supply",
                 f"let away_high = clipped_high * ((supply - v(vgh)) gt {SETTLED})",
-                "let depth = 1000 * vecmax((v(guard) + high_min - supply) * away_high)", 'echo "vgh_clip_depth_mv = $&depth"',
+                "let depth_high = 1000 * vecmax((v(guard) + high_min - supply) * away_high)",
+                'echo "vgh_clip_depth_mv = $&depth_high"',
                 f"let away_low = clipped_low * (v(vgl) gt {SETTLED})",
-                "let depth = 1000 * vecmax((low_min - v(guard)) * away_low)", 'echo "vgl_clip_depth_mv = $&depth"',
-                "let current = 1e9 * vecmax(-i(vdd))", 'echo "supply_na = $&current"',
-                "let current = 1e9 * vecmax(abs(i(vsense)))", 'echo "guard_load_na = $&current"',
+                "let depth_low = 1000 * vecmax((low_min - v(guard)) * away_low)", 'echo "vgl_clip_depth_mv = $&depth_low"',
+                "let supply_current = 1e9 * vecmax(-i(vdd))", 'echo "supply_na = $&supply_current"',
+                "let guard_current = 1e9 * vecmax(abs(i(vsense)))", 'echo "guard_load_na = $&guard_current"',
                 f"tran 20n {END:g}"]
 
     # settling: the last time a rail lies more than 10 mV from its level before the next edge,
@@ -301,10 +317,10 @@ def rails_deck():
             analysis += [f"meas tran {name}_final find v({rail}) at={end:g}",
                          f"meas tran {name}_before find v({rail}) at={end - 4e-6:g}",
                          f"let drift_{name} = 1000 * abs({name}_final - {name}_before)",
-                         f"let window = (time gt {start:g}) * (time lt {end:g})",
-                         f"let away = abs(v({rail}) - {name}_final) gt {SETTLED}",
-                         f"let late = vecmax(time * window * away) - {start:g}",
-                         larger(f"settle_{name}", "late", "0")]
+                         f"let window_{name} = (time gt {start:g}) * (time lt {end:g})",
+                         f"let away_{name} = abs(v({rail}) - {name}_final) gt {SETTLED}",
+                         f"let late_{name} = vecmax(time * window_{name} * away_{name}) - {start:g}",
+                         larger(f"settle_{name}", f"late_{name}", "0")]
             settles.append(f"settle_{name}")
             drifts.append(f"drift_{name}")
     analysis += worst_of("settle", settles) + ["let settle_us = 1e6 * settle", 'echo "settle_us = $&settle_us"']
@@ -312,8 +328,220 @@ def rails_deck():
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
+def first(result, condition, start):
+    """Time of the first point after start where condition holds, 1 s where it never does."""
+    return [f"let hit_{result} = ({condition}) * (time gt {start:.9g})",
+            f"let {result} = vecmin(time * hit_{result} + (1 - hit_{result}))"]
+
+
+def slewed_guard(tag, out):
+    """GUARD following OUT within a few mV, its slew limited to 2 V/us."""
+    return [f"cguard_{tag} guard_{tag} 0 1p",
+            f"bguard_{tag} 0 guard_{tag} i = 1p * {GUARD_SLEW:g} * tanh((v({out}) - v(guard_{tag})) / 10m)"]
+
+
+def conducts(channel, gate, first_node, second_node, prefix="xmux."):
+    """1 while a transmission gate of a channel conducts at all: its NMOS gate lies more than
+    0.25 V above the lower of its two terminals, or its PMOS gate as far below the higher."""
+    low = f"(({first_node} + {second_node} - abs({first_node} - {second_node})) / 2)"
+    high = f"(({first_node} + {second_node} + abs({first_node} - {second_node})) / 2)"
+    nmos, pmos = (f"v({prefix}{control.lower()}{channel})" for control in GATE_PAIRS[gate])
+    return f"((({nmos} - {low}) gt {ON_LEVEL}) or (({high} - {pmos}) gt {ON_LEVEL}))"
+
+
+def terminals(channel, source, guard_net, out="v(out)", prefix="xmux."):
+    """Nodes on either side of TG a, TG b and TG s of one channel."""
+    mid = f"v({prefix}x{channel}.mid)"
+    return {"a": (f"v({source})", mid), "b": (mid, out), "s": (mid, f"v({guard_net})")}
+
+
+def connected(channel, source, guard_net):
+    """1 while both series gates of a channel conduct at all."""
+    nodes = terminals(channel, source, guard_net)
+    return f"{conducts(channel, 'a', *nodes['a'])} * {conducts(channel, 'b', *nodes['b'])}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
+
+
+# the inner nodes of the starved chains carry almost no charge, and with the trapezoidal
+# rule the time step collapsed at a decode glitch
+GEAR = ".options method=gear"
+GUARD_SLEW = 2e6
+ON_LEVEL = 0.25
+GATE_PAIRS = {"a": ("CA", "CAN"), "b": ("CB", "CBN"), "s": ("CS", "CSN")}
+EDGE = 100e-12
+SKEW = 2e-9
+LEAD = 100e-12
+
+DECODER_HEAD = """kt_mux8 decoder timing, channel changes and junction forward bias
+* written by benches/make_benches.py; edit that script, not this file
+* stand-ins until kt_guard and the pad cell exist: GUARD follows OUT through a behavioural
+* source whose slew is limited to 2 V/us, and OUT carries 7.8 pF for the pad and its package
+* pin. IBIAS is 1 uA from an ideal source. IN0 and IN3 sit at VSS, IN4 and IN7 at VDD and the
+* others at VDD/2. the address moves from 3 to 4 (A2 first, through 7), from 4 to 0, and from
+* 0 to 7 (A0 first, through 1 and 3), each bit 2 ns after the one before, then EN falls and
+* rises again. a transmission gate conducts once its NMOS gate lies 0.25 V above the lower of
+* its terminals or its PMOS gate 0.25 V below the higher. every p+ to NWell junction of the
+* switches is watched: TG a's diffusions against its switched well, TG b's and TG s's against
+* GUARD, and the well switch's against VDD. each step of the sequence must lead the next by
+* more than 0.1 ns.
+"""
+
+# start, old channel, new channel, order of the address bits
+CHANGES = ((1e-6, 3, 4, (2, 0, 1)), (11e-6, 4, 0, (2,)), (21e-6, 0, 7, (0, 1, 2)))
+EN_OFF = 31e-6
+EN_ON = 33e-6
+DECODER_END = 43e-6
+DECODER_INPUTS = {0: "vss", 3: "vss", 4: "vdd", 7: "vdd"}
+
+
+def decoder_deck():
+    first_channel = CHANGES[0][1]
+    lines = [DECODER_HEAD, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", "ibias vdd ibias 1u"]
+    for channel, level in DECODER_INPUTS.items():
+        lines.append(f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}")
+
+    # address bits with their skew, and EN
+    for bit in range(BITS):
+        value = (first_channel >> bit) & 1
+        points = [(0, value)]
+        for start, old, new, order in CHANGES:
+            if bit in order:
+                time = start + SKEW * order.index(bit)
+                value = (new >> bit) & 1
+                points += [(time, 1 - value), (time + EDGE, value)]
+        lines.append(f"va{bit} a{bit} 0 " + pwl([(time, f"{{{value}*vdd}}") for time, value in points]))
+    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (EN_OFF, "{vdd}"), (EN_OFF + EDGE, 0), (EN_ON, 0),
+                                    (EN_ON + EDGE, "{vdd}")]))
+
+    inputs = [f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)]
+    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
+    lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
+    lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
+
+    analysis = [GEAR, ".control", "set num_threads=1", "let supply = @vdd[dc]", f"tran 10n {DECODER_END:g}"]
+
+    # forward bias of every p+ to NWell junction
+    junctions = ["v(out) - v(guard_out)", "v(guard_out) - v(vdd)"]
+    for channel in range(CHANNELS):
+        node = f"xmux.x{channel}"
+        source = f"in{channel}" if channel in DECODER_INPUTS else "mid"
+        junctions += [f"v({source}) - v({node}.well)", f"v({node}.mid) - v({node}.well)",
+                      f"v({node}.mid) - v(guard_out)", f"v({node}.well) - v(vdd)"]
+    names = []
+    for index, junction in enumerate(junctions):
+        analysis.append(f"let junction{index} = vecmax({junction})")
+        names.append(f"junction{index}")
+    analysis += worst_of("forward", names) + ['echo "fwd_max_v = $&forward"']
+
+    # channels connected at once
+    sources = {channel: f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)}
+    analysis.append("let count = " + " + ".join(connected(channel, sources[channel], "guard_out")
+                                                 for channel in range(CHANNELS)))
+    analysis += ["let most = vecmax(count)", 'echo "overlap_channels = $&most"']
+
+    # charge drawn from the newly selected input
+    charges = []
+    ends = [start for start, _, _, _ in CHANGES[1:]] + [EN_OFF]
+    for (start, old, new, _), end in zip(CHANGES, ends):
+        if new in DECODER_INPUTS:
+            name = f"charge{old}_{new}"
+            analysis += [f"meas tran {name} integ i(vin{new}) from={start:g} to={end:g}",
+                         f"let {name}_pc = 1e12 * abs({name})", f'echo "charge_{old}_to_{new}_pc = $&{name}_pc"']
+            charges.append(f"{name}_pc")
+    analysis += worst_of("charge", charges) + ['echo "charge_pc = $&charge"']
+
+    # step delays of the last channel, from the EN edges
+    channel = CHANGES[-1][2]
+    nodes = terminals(channel, sources[channel], "guard_out")
+    state = {gate: conducts(channel, gate, *nodes[gate]) for gate in GATE_PAIRS}
+    # TG a's NMOS joins at the top of the range too, where it cannot conduct, so its drive is read
+    nmos_a = f"(v(xmux.ca{channel}) gt (v(vgh) / 2))"
+    well = f"v(xmux.cw{channel})"
+    off = {"b": f"(1 - {state['b']})", "a": f"(1 - {state['a']})", "well": f"({well} lt (supply / 2))",
+           "s": state["s"]}
+    on = {"s": f"(1 - {state['s']})", "b": state["b"], "a": state["a"], "a_nmos": nmos_a,
+          "well": f"({well} gt (supply / 2))"}
+    for edge, steps, time in (("off", off, EN_OFF), ("on", on, EN_ON)):
+        for step, condition in steps.items():
+            analysis += first(f"{edge}_{step}", condition, time)
+            unit, scale = ("us", 1e6) if step in ("well", "a_nmos") and edge == "on" else ("ns", 1e9)
+            analysis += [f"let delay_{edge}_{step} = {scale:g} * ({edge}_{step} - {time + EDGE / 2:.9g})",
+                         f'echo "{edge}_{step}_{unit} = $&delay_{edge}_{step}"']
+    # each step must lead the next by more than a tenth of a nanosecond, which the slice's
+    # gate delays exceed several times
+    analysis += [f"let order_off = ((off_a - off_b) gt {LEAD:g}) * ((off_well - off_a) gt {LEAD:g})"
+                 f" * ((off_s - off_well) gt {LEAD:g}) * (off_s lt 1)",
+                 'echo "order_off = $&order_off"',
+                 "* TG a's NMOS and the well switch follow the timer within a nanosecond, inside one time step",
+                 f"let order_on = ((on_b - on_s) gt {LEAD:g}) * ((on_a - on_b) gt {LEAD:g})"
+                 f" * ((on_a_nmos - on_a) gt {LEAD:g}) * (on_a_nmos le on_well)"
+                 " * (on_well lt 1)",
+                 'echo "order_on = $&order_on"', ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
+QINJ_HEAD = """kt_mux8 charge injection into 1 pF
+* written by benches/make_benches.py; edit that script, not this file
+* stand-in until kt_guard exists: each GUARD follows its OUT through a behavioural source
+* whose slew is limited to 2 V/us. IBIAS is 1 uA from an ideal source for each instance.
+* three instances hold every input at VSS, VDD/2 and VDD. channel 3 is selected, EN falls at
+* 1 us and rises at 3 us, and the address moves from 3 to 4 at 13 us. after the falling EN
+* OUT floats, and its step is the change from 10 ns before the edge to 0.5 us after it, with
+* the leakage drift of the next 0.5 us printed beside it. after the other edges the selected
+* channel holds OUT, and the step is OUT less its input 8 us after the edge, once the slice
+* has finished its sequence.
+"""
+
+QINJ_LEVELS = {"low": "0", "mid": "{vdd/2}", "high": "{vdd}"}
+QINJ_OFF = 1e-6
+QINJ_ON = 3e-6
+QINJ_CHANGE = 13e-6
+QINJ_READ_FLOATING = 0.5e-6
+QINJ_READ_HELD = 8e-6
+QINJ_END = 21.2e-6
+
+
+def qinj_deck():
+    lines = [QINJ_HEAD, SUPPLY.rstrip("\n")]
+    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (QINJ_OFF, "{vdd}"), (QINJ_OFF + EDGE, 0), (QINJ_ON, 0),
+                                    (QINJ_ON + EDGE, "{vdd}")]))
+    for bit in range(BITS):
+        before, after = (3 >> bit) & 1, (4 >> bit) & 1
+        lines.append(f"va{bit} a{bit} 0 " + pwl([(0, f"{{{before}*vdd}}"), (QINJ_CHANGE, f"{{{before}*vdd}}"),
+                                                  (QINJ_CHANGE + EDGE, f"{{{after}*vdd}}")]))
+    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
+    for level, value in QINJ_LEVELS.items():
+        lines += [f"vin_{level} in_{level} 0 {value}", f"cout_{level} out_{level} 0 1p"]
+        lines += slewed_guard(level, f"out_{level}")
+        lines += mux(f"x_{level}", [f"in_{level}"] * CHANNELS, 3, f"out_{level}", level, select, f"guard_{level}")
+
+    analysis = [GEAR, ".control", "set num_threads=1", f"tran 10n {QINJ_END:g}"]
+    steps = []
+    for level in QINJ_LEVELS:
+        out = f"v(out_{level})"
+        read = QINJ_OFF + QINJ_READ_FLOATING
+        analysis += [f"meas tran before_{level} find {out} at={QINJ_OFF - 10e-9:g}",
+                     f"meas tran read_{level} find {out} at={read:g}",
+                     f"meas tran later_{level} find {out} at={read + QINJ_READ_FLOATING:g}",
+                     f"let off_{level} = 1e3 * (read_{level} - before_{level})",
+                     f"let drift_{level} = 1e3 * (later_{level} - read_{level})",
+                     f'echo "off_{level}_fc = $&off_{level}"', f'echo "drift_{level}_fc = $&drift_{level}"']
+        for edge, time in (("on", QINJ_ON), ("change", QINJ_CHANGE)):
+            analysis += [f"meas tran {edge}_{level}_out find {out} at={time + QINJ_READ_HELD:g}",
+                         f"meas tran {edge}_{level}_in find v(in_{level}) at={time + QINJ_READ_HELD:g}",
+                         f"let {edge}_{level} = 1e3 * ({edge}_{level}_out - {edge}_{level}_in)",
+                         f'echo "{edge}_{level}_fc = $&{edge}_{level}"']
+        steps += [f"off_{level}", f"on_{level}", f"change_{level}"]
+    analysis += [f"let size_{step} = abs({step})" for step in steps]
+    analysis += worst_of("largest", [f"size_{step}" for step in steps]) + ['echo "max_fc = $&largest"', ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
-         "rails.sp": rails_deck}
+         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - The leakage budget counted only the seven off TG b. The selected channel's TG s, junctions, gate tunnelling, the guard input and the pad diodes also reach OUT.
      - high
      - Every path is budgeted. TG s is a minimum-size gate. The TG b PMOS length stays a design variable.
-     - TG s is drawn at 0.15/0.13 µm in kt_channel. benches/mux_leakage.sp measures kt_mux8 with the selected input open (stretch row mux_leakage). The first switch drew 3.39 nA at ff and 1.32 V through its on gates' tunnelling, against the plan's estimate of about 1 pA. The guard-referenced switch drive brings it to 0.680 nA with behavioural rails at the high end of the Vd window (doc/switch.rst) and to 0.508 nA with kt_rails (doc/mux.rst). The leakage bench through the pad: not yet covered.
+     - TG s is drawn at 0.15/0.13 µm in kt_channel. benches/mux_leakage.sp measures kt_mux8 with the selected input open (stretch row mux_leakage). The first switch drew 3.39 nA at ff and 1.32 V through its on gates' tunnelling, against the plan's estimate of about 1 pA. The guard-referenced switch drive brings it to 0.680 nA with behavioural rails at the high end of the Vd window (doc/switch.rst) and to 0.523 nA with kt_rails and the decoder (doc/mux.rst). The leakage bench through the pad: not yet covered.
    * - DR4
      - The kit's LVS deck orders ESD terminals differently from the ngspice subcircuits, so the pad's own extraction could fail the match or simulate a forward diode across the supply.
      - high
@@ -61,7 +61,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - Charge injection at ff_cold when TG a and TG b open together, and an address change that briefly turns two channels on.
      - medium
      - TG b opens first, then TG a, then TG s closes, and turn-on runs in reverse. Every decoder slice turns off fast and on after a delay longer than the address skew.
-     - kt_channel has separate true and complement controls for TG a, TG b and TG s (CA, CAN, CB, CBN, CS, CSN), so that the decoder can sequence them. The decoder timing bench and the qinj bench: not yet covered.
+     - kt_slice sequences every channel from taps of its decoded select (doc/decoder.rst). benches/decoder.sp prints the delay of every step after both edges of EN and flags their order (rows decoder_order_off and decoder_order_on), and counts the channels whose two series gates conduct at once over address changes with 2 ns of skew between bits, through codes 7, 1 and 3 (row decoder_overlap). benches/qinj.sp prints the step after both edges of EN and after a channel change at inputs of VSS, VDD/2 and VDD (row qinj), and tests/after_signoff compares one edge with a hand calculation and a second simulation. The skew tolerance rests on TG a's slow ramp rather than on a delay before every step (see DR22).
    * - DR11
      - Ron at ss_hot with guard-referenced gate levels and a guard error of 0.2 V away from the rails: 8.4 kΩ at an input of 0.63 V with Vd = 0.65 V.
      - high
@@ -76,7 +76,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - A turn-on from IN3 = 0.05 V to IN4 = 1.1 V that moves TG a's well to GUARD before GUARD has settled forward-biases TG a's input-side junction, and OUT outrunning GUARD forward-biases every TG b junction.
      - medium
      - TG a and TG b close with TG a's well on VDD, the well moves to GUARD after the guard has settled, and TG b closes slowly enough that OUT follows at the guard's slew rate. A transient bench reports every p+ to NWell forward bias.
-     - kt_channel has a well switch with its own controls (CW, CWN) beside the gate controls, so that the decoder can sequence the well apart from the gates. The decoder, gate drivers and transient bench: not yet covered.
+     - kt_slice moves TG a's well to GUARD only after its timer, and OUT follows TG a's slowly ramped PMOS gate instead of a slowly closed TG b (see DR22). benches/decoder.sp changes channels between inputs at VSS and VDD with 7.8 pF on OUT and GUARD slewing at 2 V/µs, and prints the worst forward bias over every p+ to NWell junction of the switches (row decoder_forward_bias) and the charge drawn from the new input (row decoder_charge).
 
 Gate rails
 ----------
@@ -136,3 +136,34 @@ The review of kt_rails before layout ran studies/rails_review.py (output in stud
 These cases passed. The clip at the ends holds within 0.1 mV at every corner, with VGH at VDD when GUARD is at VDD and VGL at VSS when GUARD is at VSS. At the slow-cold crossing Vd lies from 0.953 to 0.977 V and the on-resistance with kt_rails is 4824 Ω, against 4819 Ω with ideal rails. VDD at 1.08 and 1.32 V moves Vd by at most 11 mV and otherwise moves only the clip edge. The voltage at IBIAS stays at or below 0.327 V. Under mismatch the GUARD current at mid-range lies from −1.4 to 3.8 nA. No rail junction is forward-biased by more than 0.241 V in the GUARD steps. kt_rails draws 211 to 250 nA from VDD besides the 1 µA of IBIAS.
 
 These cases were not run in the review. The extracted kt_rails, which was not drawn then and which benches/rails.sp now runs, the real guard buffer, decoder and gate drivers, for which ideal steps and charge pulses stand in, the leakage benches with kt_rails, the global statistical sections and the sf and fs corners, mismatch of the MIM capacitors, ripple on VDD, and the fixes proposed above other than the mirror ratio of 12.
+
+Decoder
+-------
+
+These findings came from the schematic simulations of the decoder slice with kt_channel and kt_rails (studies/slice_ramp.py), from the shield checker's control-crossing rule and from reading the plan's sequence against the switch's wells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The plan's turn-on, TG a closed before a slowly closing TG b. The mid node then sits at the new input while GUARD holds the old level, and the mid-side junctions of TG b and TG s, in wells on GUARD, are forward-biased by up to VDD. With TG b closed first and TG a's PMOS gate ramped by one 0.15/12 µm starved device, OUT still rose at 3.55 V/µs at ff_cold and a junction reached 0.52 V.
+     - high
+     - TG b closes first, while the mid node and OUT both sit at GUARD. TG a's PMOS gate falls through a chain of four starved devices, so that OUT rises at about 1 V/µs, and TG a's NMOS and well follow a timer on the same current. The skew tolerance then rests on TG a's ramp, which needs hundreds of nanoseconds before it conducts.
+     - studies/slice_ramp.py compares one, two and four devices (0.52, 0.19 and 0.063 V at ff_cold). benches/decoder.sp prints the forward bias on the extracted stack (row decoder_forward_bias) and the overlap over skewed address changes (row decoder_overlap).
+   * - DR23
+     - TG a's well line, a Metal3 wire that the well switch moves between GUARD and VDD at every channel change, crosses OUT and GUARD in every kt_channel with no plate between. It carries no label, so the shield checker's control-crossing rule does not see it.
+     - low
+     - Not fixed. The line moves once per channel change with the channel's own switching, and couples into the OUT bus through the crossing's few femtofarads against the pad's 7.8 pF.
+     - Not yet covered.
+   * - DR24
+     - DR14 asks the drivers to hold the off TG b at VSS and VDD while the rails settle after a channel change. The slice's TG b drivers swing between VGL and VGH at every time, so for the rails' 10 to 15 µs of settling the off TG b of the other channels sit at stale levels.
+     - high
+     - Not fixed. A settling window needs a signal common to the stack that starts at every change and lasts about 20 µs, which the slices do not yet share.
+     - Not yet covered. benches/decoder.sp does not read OUT's error during the settling.
+

@@ -101,7 +101,7 @@ Decoupling and settling
 
 A channel change moves about 150 fC onto or off each rail: the new channel's NMOS gates go to VGH and its PMOS gates to VGL, and TG b of the old channel moves from one rail to the other. The gate load of a 16-channel stack is about 0.55 pF on VGH, and 2.4 pF on each rail, about four times that load, keeps the step of a channel change to 51 to 64 mV (design review DR19), where up to 0.9 V would be seen without it. Each rail moves in one direction through its diodes, which conduct exponentially, and in the other only by the 100 nA of its mirror. After a full-range GUARD step the slow rail therefore slews at 100 nA into the decap and the gate load, about VDD − Vd = 0.39 V in 10 µs at tt. tests/after_signoff compares the settling time with C ΔV / I from the decap and a simulated gate load.
 
-While the slow rail settles, the off TG b of the other channels are held at a stale level. The design review (DR14) found that at ff they turn on for several µs after a full-range change and let the guard's error reach OUT. The decoder and its gate drivers must hold them at the supplies for that time.
+While the slow rail settles, the off TG b of the other channels are held at a stale level. The design review (DR14) found that at ff they turn on for several µs after a full-range change and let the guard's error reach OUT. The decoder's gate drivers should hold them at the supplies for that time, and do not yet (design review DR24).
 
 Guard load
 ----------
@@ -113,7 +113,7 @@ Layout
 
 kt_rails is 64.7 µm wide and 54.5 µm high. The two mirrors and the ring of diodes sit in a row along the bottom, each inside its own guard ring, with a routing channel and the supply lines above them. Each diode has its own NWell and n+ tap on its source, 1.8 µm from the next. The two MIM capacitors cover the whole cell, with their Metal5 bottom plates on VSS over the devices. kt_mirror draws its units turned by 90 degrees, so that the 8 µm gates run vertically, in two rows of which the second is the first reversed, with dummies at the row ends and the source tap between the rows.
 
-The compiler places kt_rails 4 µm below tile 0 of the stack. The GUARD bus continues down into the gap and across to the rails' GUARD pin, and the VDD and VSS spines run down to the rails' supply pins. VGH, VGL and IBIAS are block pins of kt_muxN: until the gate drivers exist, the benches tie the channel controls to them.
+The compiler places kt_rails 4 µm below tile 0 of the stack. The GUARD bus continues down into the gap and across to the rails' GUARD pin, and the VDD and VSS spines run down to the rails' supply pins. VGH, VGL and IBIAS are block pins of kt_muxN. The rails and the IBIAS reference node also run up the decoder's corridor to every kt_slice, whose gate drivers switch between them and whose starved devices take their gate from the reference (doc/decoder.rst).
 
 Measured
 --------

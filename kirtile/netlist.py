@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import decap, fingers, gates, mirror_ports, mirror_rows, mirrors
+from kirtile.sizing import decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -56,6 +56,14 @@ def cells(spec):
         w=number(rails["diode_w_um"]), l=number(rails["diode_l_um"]), width=number(width), length=number(length),
         n_supplies=supplies["kt_mirror_n"], p_supplies=supplies["kt_mirror_p"])
     library["kt_rails"] = library["kt_mirror_n"] + library["kt_mirror_p"] + text
+
+    # decoder slice and address inverters, standard cells from the kit
+    if switch["topology"] == "tee":
+        sizes = {key: {name: value if name in ("series", "fingers") else number(value) for name, value in device.items()}
+                 for key, device in drivers().items()}
+        library["kt_slice"] = env.get_template("kt_slice.spice.j2").render(
+            d=sizes["driver"], starve=sizes["starve"], timer=sizes["timer"])
+        library["kt_addr"] = env.get_template("kt_addr.spice.j2").render()
     return library
 
 

@@ -83,3 +83,18 @@ def decap(capacitance_pf):
     """
     length = capacitance_pf * 1e-12 / MIM_AREA_F / DECAP_WIDTH_UM
     return DECAP_WIDTH_UM, round(max(7.0, min(75.0, length)), 1)
+
+
+DRIVER = {"w": 1.0, "l": 0.13}
+STARVE = {"w": 0.15, "l": 12.0, "series": 4}
+TIMER = {"w": 1.5, "l": 2.0, "fingers": 1}
+
+
+def drivers():
+    """Devices of one decoder slice's gate drivers and timer: width and length in um, fingers,
+    and the number of starved devices in series.
+
+    The starved devices mirror the IBIAS reference of kt_rails, so the slow ramp of TG a's
+    PMOS gate and the timer both follow the bias current.
+    """
+    return {"driver": dict(DRIVER), "starve": dict(STARVE), "timer": dict(TIMER)}

@@ -10,6 +10,7 @@ OFF = {"CA": "vss", "CAN": "vdd", "CB": "vgl", "CBN": "vgh", "CS": "vdd", "CSN":
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 TAGS = {"vdlow_plus", "vdlow_minus", "vdhigh_plus", "vdhigh_minus"}
 SIGNS = {"plus", "minus"}
+EDGE = 100e-12
 
 
 @pytest.fixture(scope="module")
@@ -35,19 +36,37 @@ def tag_of(words):
     return found.group(1)
 
 
-def mux_parts(deck, words):
-    """Inputs, guard net, controls and rail nets of one kt_mux8 line, its bias source checked."""
-    assert len(words) == 1 + 8 + 2 + 64 + 5 + 1, words[0]
+def own_rails(text, words):
+    """Rails nets of one kt_mux8 line, named after the instance, and its 1 uA bias source."""
     rails = words[0][1:]
-    assert words[75:78] == [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}"] and words[78:80] == ["vdd", "vss"]
-    assert f"ibias_{rails} vdd ibias_{rails} 1u" in (ROOT / "benches" / deck).read_text()
-    found = re.fullmatch(r"guard_(plus|minus)", words[10])
-    assert found, words[10]
-    return words[1:9], found.group(1), words[11:75], rails
+    assert words[15:18] == [f"vgh_{rails}", f"vgl_{rails}", f"ibias_{rails}"] and words[18:20] == ["vdd", "vss"]
+    assert f"ibias_{rails} vdd ibias_{rails} 1u" in text.splitlines()
+    # the rails' nets reach no other line than the instance and its bias source
+    every = text.split()
+    assert every.count(f"vgh_{rails}") == every.count(f"vgl_{rails}") == 1 and every.count(f"ibias_{rails}") == 3
+    return rails
+
+
+def mux_parts(deck, words):
+    """Inputs, guard net and selected channel of one kt_mux8 line, its rails and bias checked."""
+    assert len(words) == 1 + 8 + 2 + 4 + 5 + 1, words[0]
+    text = (ROOT / "benches" / deck).read_text()
+    own_rails(text, words)
+    address, enable = words[11:14], words[14]
+    assert set(address) <= {"vdd", "vss"} and enable == "vdd", words[0]
+    selected = sum(1 << bit for bit, net in enumerate(address) if net == "vdd")
+    return words[1:9], words[10], selected
+
+
+def sign_of(guard):
+    found = re.fullmatch(r"guard_(plus|minus)", guard)
+    assert found, guard
+    return found.group(1)
 
 
 def test_benches_are_their_generator_output(generator):
-    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp"}
+    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp",
+                                    "decoder.sp", "qinj.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
@@ -57,29 +76,31 @@ def test_ron_bench_selects_each_channel_once_per_offset_and_sign():
     assert len(found) == 8 * 2 * 2
     seen = set()
     for words in found:
-        selected = int(words[0][1:].split("_")[0])
-        inputs, sign, controls, rails = mux_parts("ron.sp", words)
-        assert inputs.count("in") == 1 and inputs[selected] == "in"
-        for channel in range(8):
-            levels = ON if channel == selected else OFF
-            assert controls[8 * channel:8 * channel + 8] == expected(levels, rails), (words[0], channel)
-        seen.add((selected, sign, words[0].rsplit("_", 1)[1]))
-    assert seen == {(selected, sign, offset) for selected in range(8) for sign in SIGNS for offset in ("plus", "minus")}
+        channel = int(words[0][1:].split("_")[0])
+        inputs, guard, selected = mux_parts("ron.sp", words)
+        assert selected == channel, words[0]
+        assert inputs.count("in") == 1 and inputs[channel] == "in"
+        assert set(inputs) == {"in", "vss"}
+        seen.add((channel, sign_of(guard), words[0].rsplit("_", 1)[1]))
+    assert seen == {(channel, sign, offset) for channel in range(8) for sign in SIGNS for offset in ("plus", "minus")}
 
 
 def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
     text = (ROOT / "benches" / "isolation.sp").read_text()
     found = instances("isolation.sp")
     assert len(found) == 4 * 2
+    pairs = set()
     for words in found:
-        selected, neighbour = (int(part) for part in words[0][1:].split("_")[:2])
-        assert abs(selected - neighbour) == 1
-        inputs, _, controls, rails = mux_parts("isolation.sp", words)
-        assert inputs[selected].startswith("selected") and inputs[neighbour].startswith("driven")
+        channel, neighbour = (int(part) for part in words[0][1:].split("_")[:2])
+        assert abs(channel - neighbour) == 1
+        inputs, guard, selected = mux_parts("isolation.sp", words)
+        assert selected == channel, words[0]
+        assert inputs[channel].startswith("selected") and inputs[neighbour].startswith("driven")
         assert sum(net != "vss" for net in inputs) == 2
-        assert controls[8 * selected:8 * selected + 8] == expected(ON, rails)
-        assert f"rselected{selected}_{neighbour} selected{selected}_{neighbour} 0 10k" in text
-        assert f"rsource{selected}_{neighbour} source{selected}_{neighbour} driven{selected}_{neighbour} 10k" in text
+        assert f"rselected{channel}_{neighbour} selected{channel}_{neighbour} 0 10k" in text
+        assert f"rsource{channel}_{neighbour} source{channel}_{neighbour} driven{channel}_{neighbour} 10k" in text
+        pairs.add((channel, neighbour, sign_of(guard)))
+    assert pairs == {(channel, neighbour, sign) for channel, neighbour in ((3, 2), (3, 4), (0, 1), (7, 6)) for sign in SIGNS}
 
 
 def test_leakage_bench_leaves_the_selected_input_open():
@@ -87,13 +108,110 @@ def test_leakage_bench_leaves_the_selected_input_open():
     assert len(found) == 2 * 2
     cases = set()
     for words in found:
-        inputs, sign, controls, rails = mux_parts("mux_leakage.sp", words)
+        inputs, guard, selected = mux_parts("mux_leakage.sp", words)
+        assert selected == 0, words[0]
         assert inputs[0].startswith("open_") and len(set(inputs[1:])) == 1
-        assert controls[:8] == expected(ON, rails)
-        for channel in range(1, 8):
-            assert controls[8 * channel:8 * channel + 8] == expected(OFF, rails)
-        cases.add((inputs[1], sign))
+        cases.add((inputs[1], sign_of(guard)))
     assert cases == {(level, sign) for level in ("vss", "vdd") for sign in SIGNS}
+
+
+def breakpoints(text, source):
+    """(time, level in units of VDD) of a pwl source, each move a full swing within one edge."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [source])
+    words = re.fullmatch(r"\S+ \S+ 0 pwl\((.*)\)", line).group(1).split()
+    points = []
+    for time, level in zip(words[::2], words[1::2]):
+        scaled = re.fullmatch(r"\{([01])\*vdd\}", level)
+        points.append((float(time), float(scaled.group(1)) if scaled else {"0": 0.0, "{vdd}": 1.0}[level]))
+    for (start, before), (end, after) in zip(points, points[1:]):
+        assert before == after or (abs(before - after) == 1 and end - start == pytest.approx(EDGE, rel=1e-3)), line
+    return points
+
+
+def level_at(points, time):
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if start <= time <= end:
+            return before + (after - before) * (time - start) / (end - start) if end > start else after
+    return points[-1][1]
+
+
+def selections(deck):
+    """(time, address, EN) at each edge of the address pins or EN that changes the selection."""
+    text = (ROOT / "benches" / deck).read_text()
+    sources = {name: breakpoints(text, name) for name in ("va0", "va1", "va2", "ven")}
+    times = sorted({time for points in sources.values() for time, _ in points})
+    found = []
+    for time in times:
+        after = {name: level_at(points, time + EDGE) > 0.5 for name, points in sources.items()}
+        state = (sum(after[f"va{bit}"] << bit for bit in range(3)), int(after["ven"]))
+        if not found or found[-1][1:] != state:
+            found.append((time, *state))
+    return found
+
+
+def assert_selections(deck, expected):
+    found = selections(deck)
+    assert [state for _, *state in found] == [state for _, *state in expected]
+    assert [time for time, *_ in found] == pytest.approx([time for time, *_ in expected], abs=1e-12)
+
+
+def test_decoder_bench_moves_the_address_one_bit_at_a_time(generator):
+    expected = [(0, generator.CHANGES[0][1], 1)]
+    for start, old, new, order in generator.CHANGES:
+        address = old
+        for index, bit in enumerate(order):
+            address ^= 1 << bit
+            expected.append((start + generator.SKEW * index, address, 1))
+        assert address == new
+    expected += [(generator.EN_OFF, expected[-1][1], 0), (generator.EN_ON, expected[-1][1], 1)]
+    # the channels the deck's header names, 3 to 4 through 7, 4 to 0, 0 to 7 through 1 and 3
+    assert [address for _, address, _ in expected[:-2]] == [3, 7, 6, 4, 0, 1, 3, 7]
+    assert expected[-1][0] < generator.DECODER_END
+    assert_selections("decoder.sp", expected)
+
+
+def test_decoder_bench_drives_one_mux_with_its_guard_and_pad_load():
+    text = (ROOT / "benches" / "decoder.sp").read_text()
+    lines = text.splitlines()
+    (words,) = instances("decoder.sp")
+    assert words[0] == "xmux" and words[1:9] == ["in0", "mid", "mid", "in3", "in4", "mid", "mid", "in7"]
+    assert words[9:20] == ["out", "guard_out", "a0", "a1", "a2", "en", "vgh", "vgl", "ibias", "vdd", "vss"]
+    for line in ("ibias vdd ibias 1u", "vmid mid 0 {vdd/2}", "vin0 in0 0 {0}", "vin3 in3 0 {0}", "vin4 in4 0 {vdd}",
+                 "vin7 in7 0 {vdd}", "cout out 0 7.8p", "cguard_out guard_out 0 1p",
+                 "bguard_out 0 guard_out i = 1p * 2e+06 * tanh((v(out) - v(guard_out)) / 10m)"):
+        assert line in lines, line
+
+
+def test_qinj_bench_holds_every_input_of_three_muxes_at_one_level(generator):
+    text = (ROOT / "benches" / "qinj.sp").read_text()
+    lines = text.splitlines()
+    found = instances("qinj.sp")
+    assert [words[0] for words in found] == ["x_low", "x_mid", "x_high"]
+    for words, value in zip(found, ("0", "{vdd/2}", "{vdd}")):
+        level = words[0][2:]
+        own_rails(text, words)
+        assert words[1:9] == [f"in_{level}"] * 8
+        assert words[9:15] == [f"out_{level}", f"guard_{level}", "a0", "a1", "a2", "en"]
+        assert f"vin_{level} in_{level} 0 {value}" in lines and f"cout_{level} out_{level} 0 1p" in lines
+        assert f"bguard_{level} 0 guard_{level} i = 1p * 2e+06 * tanh((v(out_{level}) - v(guard_{level})) / 10m)" in lines
+    assert_selections("qinj.sp", [(0, 3, 1), (generator.QINJ_OFF, 3, 0), (generator.QINJ_ON, 3, 1),
+                                  (generator.QINJ_CHANGE, 4, 1)])
+
+
+def test_only_the_transient_benches_use_gear(generator):
+    assert generator.GEAR == ".options method=gear"
+    for deck in generator.DECKS:
+        lines = (ROOT / "benches" / deck).read_text().splitlines()
+        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "qinj.sp")), deck
+
+
+def test_transient_benches_run_past_their_last_reading(generator):
+    text = (ROOT / "benches" / "decoder.sp").read_text()
+    assert f"tran 10n {generator.DECODER_END:g}" in text.splitlines()
+    assert generator.DECODER_END > generator.EN_ON + 2.5e-6
+    text = (ROOT / "benches" / "qinj.sp").read_text()
+    assert f"tran 10n {generator.QINJ_END:g}" in text.splitlines()
+    assert generator.QINJ_END > generator.QINJ_CHANGE + generator.QINJ_READ_HELD
 
 
 def test_channel_bench_holds_on_and_off_instances_at_every_tag():
@@ -138,3 +256,53 @@ def test_worst_picks_either_order(generator, first, second):
         return eval(line.split("=", 1)[1], {"abs": abs}, {"a": first, "b": second})
     assert value(generator.larger("w", "a", "b")) == max(first, second)
     assert value(generator.smaller("w", "a", "b")) == min(first, second)
+
+
+def chain(lines, values):
+    """Names and values of a list of let lines, evaluated in turn."""
+    for line in lines:
+        found = re.fullmatch(r"let (\w+) = (.*)", line)
+        assert found, line
+        values[found.group(1)] = eval(found.group(2), {"abs": abs}, values)
+    return values
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0), (1.0, 3.0, 2.0), (-1.0, -3.0, -2.0)])
+def test_worst_of_takes_every_name_through_numbered_partials(generator, values):
+    names = {f"v{index}": value for index, value in enumerate(values)}
+    for pick, expected in ((generator.larger, max(values)), (generator.smaller, min(values))):
+        lines = generator.worst_of("w", list(names), pick)
+        # each partial is set once, so a line that fails leaves no earlier value in its place
+        assert [line.split()[1] for line in lines] == ["w_0", "w_1", "w_2", "w"]
+        assert lines[-1] == "let w = w_2"
+        assert chain(lines, dict(names))["w"] == expected
+
+
+def test_worst_of_one_name(generator):
+    assert generator.worst_of("w", ["v"]) == ["let w_0 = v", "let w = w_0"]
+
+
+def test_first_keeps_its_hits_apart_and_writes_the_start_in_full(generator):
+    lines = generator.first("on_a", "cond", 33.00005e-6)
+    assert lines == ["let hit_on_a = (cond) * (time gt 3.300005e-05)",
+                     "let on_a = vecmin(time * hit_on_a + (1 - hit_on_a))"]
+
+
+def test_decoder_bench_names_each_delay_and_reads_it_from_the_middle_of_the_edge(generator):
+    lines = (ROOT / "benches" / "decoder.sp").read_text().splitlines()
+    for edge, time, steps in (("off", generator.EN_OFF, ("b", "a", "well", "s")),
+                              ("on", generator.EN_ON, ("s", "b", "a", "a_nmos", "well"))):
+        middle = f"{time + generator.EDGE / 2:.9g}"
+        for step in steps:
+            found = [line for line in lines if line.startswith(f"let delay_{edge}_{step} = ")]
+            assert len(found) == 1 and found[0].endswith(f"({edge}_{step} - {middle})"), (edge, step)
+            assert sum(line.startswith(f"let hit_{edge}_{step} = ") for line in lines) == 1
+            assert f"(time gt {time:.9g})" in next(line for line in lines if line.startswith(f"let hit_{edge}_{step} = "))
+    # no name is set twice in the one transient plot
+    names = [line.split()[1] for line in lines if line.startswith("let ")]
+    assert len(names) == len(set(names))
+
+
+def test_pwl_writes_times_in_full(generator):
+    assert generator.pwl([(0, 0), (33.00005e-6, "{vdd}")]) == "pwl(0 0 3.300005e-05 {vdd})"
+    assert generator.pwl([(1.0000001e-6, 1)]) == "pwl(1.0000001e-06 1)"

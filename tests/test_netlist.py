@@ -20,15 +20,21 @@ LIBRARY = {"kt_channel": ".subckt kt_channel VSS VDD CWN CW CSN CS CBN CB CAN CA
                          ".ends kt_channel\n",
            "kt_rails": ".subckt kt_rails VSS VDD IBIAS VGL VGH GUARD\n"
                        "r0 VGH VGL 1k\n"
-                       ".ends kt_rails\n"}
+                       ".ends kt_rails\n",
+           "kt_slice": ".subckt kt_slice VSS VDD CA CAN CB CBN CS CSN CW CWN VGL VGH NB EN B3 B2 B1 B0\n"
+                       "r0 B0 CA 1k\n"
+                       ".ends kt_slice\n",
+           "kt_addr": ".subckt kt_addr VSS VDD A3N A3 A2N A2 A1N A1 A0N A0\n"
+                      "r0 A0 A0N 1k\n"
+                      ".ends kt_addr\n"}
 
 
-def placement(tmp_path):
+def placement(tmp_path, channels=None):
     cells = tmp_path / "cells"
-    cells.mkdir()
-    shutil.copy(CASES / "planner" / "kt_channel.json", cells)
-    shutil.copy(CASES / "planner" / "kt_rails.json", cells)
-    return planner.plan(specification.load(CASES / "mux2.yaml"), cells)
+    cells.mkdir(exist_ok=True)
+    for name in ("kt_channel", "kt_rails", "kt_slice", "kt_addr"):
+        shutil.copy(CASES / "planner" / f"{name}.json", cells)
+    return planner.plan(specification.load(CASES / "mux2.yaml"), cells, channels)
 
 
 def x_lines(text):
@@ -53,9 +59,13 @@ def test_one_x_line_per_instance_in_port_order(tmp_path, order):
         "x0 VSS VDD CWN0 CW0 CSN0 CS0 CBN0 CB0 CAN0 CA0 GUARD OUT IN0 kt_channel",
         "x1 VSS VDD CWN1 CW1 CSN1 CS1 CBN1 CB1 CAN1 CA1 GUARD OUT IN1 kt_channel",
         "xrails VSS VDD IBIAS VGL VGH GUARD kt_rails",
+        "xd0 VSS VDD CA0 CAN0 CB0 CBN0 CS0 CSN0 CW0 CWN0 VGL VGH IBIAS EN EN EN EN A0N kt_slice",
+        "xd1 VSS VDD CA1 CAN1 CB1 CBN1 CS1 CSN1 CW1 CWN1 VGL VGH IBIAS EN EN EN EN A0 kt_slice",
+        "xaddr VSS VDD A3N EN A2N EN A1N EN A0N A0 kt_addr",
     ]
     assert f".subckt kt_mux2 {' '.join(layout['ports'])}" in text.splitlines()
     assert text.count(".subckt kt_channel ") == 1
+    assert text.count(".subckt kt_slice ") == 1
 
 
 def test_missing_pin_raises(tmp_path):
@@ -125,11 +135,15 @@ def test_cli_writes_block(tmp_path):
 
     assert result.returncode == 0, result.stderr
     text = (out / "kt_mux2.spice").read_text()
-    assert x_lines(text)[-3:] == [
+    assert x_lines(text)[-6:] == [
         "x0 IN0 OUT GUARD CA0 CAN0 CB0 CBN0 CS0 CSN0 CW0 CWN0 VDD VSS kt_channel",
         "x1 IN1 OUT GUARD CA1 CAN1 CB1 CBN1 CS1 CSN1 CW1 CWN1 VDD VSS kt_channel",
         "xrails GUARD VGH VGL IBIAS VDD VSS kt_rails",
+        "xd0 A0N EN EN EN EN IBIAS VGH VGL CA0 CAN0 CB0 CBN0 CS0 CSN0 CW0 CWN0 VDD VSS kt_slice",
+        "xd1 A0 EN EN EN EN IBIAS VGH VGL CA1 CAN1 CB1 CBN1 CS1 CSN1 CW1 CWN1 VDD VSS kt_slice",
+        "xaddr A0 EN EN EN A0N A1N A2N A3N VDD VSS kt_addr",
     ]
+    assert ".subckt kt_mux2 IN0 IN1 OUT GUARD A0 EN VGH VGL IBIAS VDD VSS" in text.splitlines()
     assert text.rstrip().endswith(".ends kt_mux2")
 
 
@@ -204,3 +218,42 @@ def test_mirror_ports_follow_the_ring(style, n_ports, p_ports):
     xbias, xsource = [words for words in devices(library["kt_rails"], "kt_rails") if words[-1].startswith("kt_mirror")]
     assert xbias[1:-1] == ["IBIAS", "PREF", "VGL"] + n_ports[3:]
     assert xsource[1:-1] == ["PREF", "VGH"] + p_ports[2:]
+
+
+@pytest.mark.parametrize("count", [8, 16])
+def test_block_decodes_every_channel(tmp_path, count):
+    library = netlist.cells(specification.load(ROOT / "specs" / "obs8.yaml"))
+    text = netlist.block(placement(tmp_path, count), library)
+    bits = max(1, (count - 1).bit_length())
+    header = next(line for line in text.splitlines() if line.startswith(f".subckt kt_mux{count} "))
+
+    assert header.split()[2:] == ([f"IN{index}" for index in range(count)] + ["OUT", "GUARD"]
+                                  + [f"A{bit}" for bit in range(bits)] + ["EN", "VGH", "VGL", "IBIAS", "VDD", "VSS"])
+    lines = {line.split()[0]: line.split()[1:] for line in x_lines(text.split(header, 1)[1])}
+    assert sorted(lines) == sorted([f"x{index}" for index in range(count)] + [f"xd{index}" for index in range(count)]
+                                   + ["xrails", "xaddr"])
+    for index in range(count):
+        inputs = [(f"A{bit}" if index >> bit & 1 else f"A{bit}N") if bit < bits else "EN" for bit in range(4)]
+        controls = [f"{control}{index}" for control in ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")]
+        assert lines[f"xd{index}"] == inputs + ["EN", "IBIAS", "VGH", "VGL"] + controls + ["VDD", "VSS", "kt_slice"]
+        assert lines[f"x{index}"] == [f"IN{index}", "OUT", "GUARD"] + controls + ["VDD", "VSS", "kt_channel"]
+    address = [f"A{bit}" if bit < bits else "EN" for bit in range(4)] + [f"A{bit}N" for bit in range(4)]
+    assert lines["xaddr"] == address + ["VDD", "VSS", "kt_addr"]
+    assert text.count(".subckt kt_slice ") == 1 and text.count(".subckt kt_addr ") == 1
+
+
+def test_plain_block_has_no_slices(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    data = json.loads((CASES / "planner" / "kt_channel.json").read_text())
+    gone = {"GUARD", "CB", "CBN", "CS", "CSN", "CW", "CWN"}
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] not in gone]
+    (cells / "kt_channel.json").write_text(json.dumps(data))
+    spec = specification.load(CASES / "plain.yaml")
+    text = netlist.block(planner.plan(spec, cells), netlist.cells(spec))
+
+    assert "kt_slice" not in text and "kt_addr" not in text
+    header = next(line for line in text.splitlines() if line.startswith(".subckt kt_mux8 "))
+    assert header.split()[2:] == (
+        [f"IN{index}" for index in range(8)] + ["OUT"]
+        + [f"{control}{index}" for index in range(8) for control in ("CA", "CAN")] + ["VDD", "VSS"])

@@ -47,12 +47,19 @@ class Sketch:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell("top")
 
-    def add(self, name, shape):
-        self.cell.shapes(self.layout.layer(*rings.LAYERS[name])).insert(shape)
+    def add(self, name, shape, cell=None):
+        (cell or self.cell).shapes(self.layout.layer(*rings.LAYERS[name])).insert(shape)
 
-    def mos(self, x, y):
-        self.add("Activ", box(x, y, x + 1.0, y + 0.6))
-        self.add("GatPoly", box(x + 0.44, y - 0.2, x + 0.57, y + 0.8))
+    def mos(self, x, y, cell=None):
+        self.add("Activ", box(x, y, x + 1.0, y + 0.6), cell)
+        self.add("GatPoly", box(x + 0.44, y - 0.2, x + 0.57, y + 0.8), cell)
+
+    def subcell(self, name, parent=None, x=0.0, y=0.0, mirror=False):
+        """A new cell placed in the parent (the top cell by default), mirrored about the x axis if asked."""
+        cell = self.layout.create_cell(name)
+        trans = db.DCplxTrans(1.0, 0.0, mirror, x, y)
+        (parent or self.cell).insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
 
     def ring(self, kind, frame, start=0.5, gap=1.0, cut=False, well="loop"):
         """A 0.40 um tap ring on the frame, contacts 1 um apart but one step of gap after start."""
@@ -109,8 +116,9 @@ def ringed(style, **options):
     return sketch
 
 
-def run_cli(path, style="ptap", pitch=PITCH):
+def run_cli(path, style="ptap", pitch=PITCH, digital=()):
     command = [sys.executable, "-m", "kirtile.checks.rings", str(path), "--style", style, "--pitch", str(pitch)]
+    command += [argument for name in digital for argument in ("--digital", name)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -221,3 +229,88 @@ def test_built_channel_passes(build):
     result = run_cli(path, ring["style"], ring["tap_pitch_um"])
     assert result.returncode == 0, result.stdout
     assert result.stdout.startswith("rings: pass ("), result.stdout
+
+
+def with_logic(unringed=False):
+    """A ringed device, a cell logic of one unringed device at (20, 0) and an empty cell spare at (30, 0)."""
+    sketch = ringed("ptap")
+    sketch.mos(0.0, 0.0, sketch.subcell("logic", x=20.0))
+    sketch.add("Activ", box(0.0, 0.0, 0.4, 0.4), sketch.subcell("spare", x=30.0))
+    if unringed:
+        sketch.mos(12.0, 0.0)
+    return sketch
+
+
+@pytest.mark.parametrize("unringed, expected", [
+    (False, ["rings: pass (1 devices, 1 rings, 1 digital devices left out)"]),
+    (True, ["rings: mos device at (12.505, 0.300) has no closed ptap ring around it", "rings: fail (1 findings)"]),
+])
+def test_device_in_digital_cell_left_out(tmp_path, unringed, expected):
+    result = run_cli(with_logic(unringed).write(tmp_path / "ring.gds"), digital=["logic"])
+    assert result.stdout.splitlines() == expected
+    assert result.returncode == (1 if unringed else 0)
+
+
+@pytest.mark.parametrize("digital", [(), ("spare",)])
+def test_device_outside_named_cells_judged(tmp_path, digital):
+    result = run_cli(with_logic().write(tmp_path / "ring.gds"), digital=digital)
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        "rings: mos device at (20.505, 0.300) has no closed ptap ring around it",
+        "rings: fail (1 findings)",
+    ]
+
+
+def test_digital_cell_not_in_layout_fails(tmp_path):
+    result = run_cli(with_logic().write(tmp_path / "ring.gds"), digital=["logic", "logik"])
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == ["rings: digital cell logik is not in the layout", "rings: fail (1 findings)"]
+
+
+def test_digital_cell_not_placed_fails(tmp_path):
+    sketch = with_logic()
+    sketch.layout.create_cell("orphan")
+    found = rings.check(sketch.write(tmp_path / "ring.gds"), "ptap", PITCH, "top", ["logic", "orphan"])
+    assert found[0] == ["digital cell orphan is not placed in top"]
+
+
+# diffusion from the top cell past the instance edge, or a top cell gate on the cell's diffusion
+@pytest.mark.parametrize("layer, extra", [
+    ("Activ", (20.8, 0.0, 22.0, 0.6)),
+    ("GatPoly", (20.14, -0.2, 20.27, 0.8)),
+], ids=["straddling", "foreign gate"])
+def test_device_partly_drawn_by_digital_cell_judged(tmp_path, layer, extra):
+    sketch = with_logic()
+    sketch.add(layer, box(*extra))
+    found, devices, _, left_out = rings.check(sketch.write(tmp_path / "ring.gds"), "ptap", PITCH, None, ["logic"])
+    assert (devices, left_out) == (2, 0)
+    assert len(found) == 1 and "has no closed ptap ring around it" in found[0]
+
+
+def test_top_cell_named_digital_fails(tmp_path):
+    result = run_cli(with_logic().write(tmp_path / "ring.gds"), digital=["logic", "top"])
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        "rings: digital cell top is the checked cell itself, the whole layout cannot be left out",
+        "rings: fail (1 findings)",
+    ]
+
+
+# the device sits off the x axis in its cell, so a placement taken unmirrored misses it
+@pytest.mark.parametrize("named", ["logic", "column"])
+def test_mirrored_digital_cell_at_depth_two_left_out(tmp_path, named):
+    sketch = ringed("ptap")
+    column = sketch.subcell("column", x=20.0, y=4.0, mirror=True)
+    sketch.mos(0.0, 1.0, sketch.subcell("logic", column, x=2.0, y=3.0))
+    sketch.mos(12.0, 0.0)
+    path = sketch.write(tmp_path / "ring.gds")
+
+    judged = rings.check(path, "ptap", PITCH)[0]
+    assert judged[1] == "mos device at (22.505, -0.300) has no closed ptap ring around it"
+    result = run_cli(path, digital=[named])
+    assert result.stdout.splitlines() == [
+        "rings: mos device at (12.505, 0.300) has no closed ptap ring around it",
+        "rings: fail (1 findings)",
+    ]
+    found, devices, _, left_out = rings.check(path, "ptap", PITCH, None, [named])
+    assert (devices, left_out) == (2, 1)

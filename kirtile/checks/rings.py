@@ -35,6 +35,14 @@ CONT = 0.16
 class Device:
     kind: str
     box: db.Box
+    drawn: dict = field(default_factory=dict)
+
+
+@dataclass(eq=False)
+class Placement:
+    """One instance of a digital cell, its extent and drawn layers in top cell coordinates."""
+    extent: db.Box
+    drawn: dict
 
 
 @dataclass(eq=False)
@@ -78,11 +86,53 @@ def missing(regions, labels, style):
 def mos(regions):
     """One device per connected Activ region carrying gates."""
     gates = regions["GatPoly"] & regions["Activ"]
-    return [Device("mos", gates.inside(db.Region(island)).bbox())
-            for island in regions["Activ"].merged().interacting(gates).each()]
+    devices = []
+    for island in regions["Activ"].merged().interacting(gates).each():
+        own = gates.inside(db.Region(island))
+        devices.append(Device("mos", own.bbox(), {"Activ": db.Region(island), "GatPoly": own}))
+    return devices
 
 
 DEVICES = (mos,)
+
+
+# digital cells
+
+def placements(layout, cell, names):
+    """Findings and every placement of the named cells at any depth below the cell."""
+    findings, found = [], []
+    for name in names:
+        digital = layout.cell(name)
+        if digital is None:
+            findings.append(f"digital cell {name} is not in the layout")
+            continue
+        local = {}
+        for layer in ("Activ", "GatPoly"):
+            index = layout.find_layer(*LAYERS[layer])
+            local[layer] = db.Region() if index is None else db.Region(digital.begin_shapes_rec(index))
+
+        iterator = db.RecursiveInstanceIterator(layout, cell)
+        iterator.targets = [digital.cell_index()]
+        count = 0
+        for each in iterator.each():
+            trans = each.trans() * each.inst_trans()
+            drawn = {layer: region.transformed(trans) for layer, region in local.items()}
+            found.append(Placement(trans * digital.bbox(), drawn))
+            count += 1
+        if not count:
+            findings.append(f"digital cell {name} is not placed in {cell.name}")
+    return findings, found
+
+
+def drawn_by(device, placements):
+    """Whether one placement draws the whole device, every shape of it on each of its layers."""
+    extent = db.Box()
+    for region in device.drawn.values():
+        extent += region.bbox()
+    return bool(device.drawn) and any(
+        extent.inside(placement.extent)
+        and all((region - placement.drawn[layer]).is_empty() for layer, region in device.drawn.items())
+        for placement in placements)
 
 
 # rings
@@ -276,19 +326,29 @@ def tie_findings(used_rings, l2n, conductors, texts, dbu):
     return findings
 
 
-def check(path, style, pitch, cell_name=None):
-    """Findings, device count and ring count for one layout; raises Unusable when it cannot be read."""
+def check(path, style, pitch, cell_name=None, digital_cells=()):
+    """Findings, device, ring and digital device counts for one layout; raises Unusable when it cannot be read."""
     layout, cell = read_layout(path, cell_name)
     dbu = layout.dbu
+    names = list(dict.fromkeys(digital_cells))
+    if cell.name in names:
+        return [f"digital cell {cell.name} is the checked cell itself, the whole layout cannot be left out"], 0, 0, 0
     regions, labels = gather(layout, cell)
     findings = missing(regions, labels, style)
     if findings:
-        return findings, 0, 0
+        return findings, 0, 0, 0
 
     devices = sorted((device for find in DEVICES for device in find(regions)),
                      key=lambda device: (device.box.left, device.box.bottom))
     if not devices:
-        return ["no device: no GatPoly crosses Activ"], 0, 0
+        return ["no device: no GatPoly crosses Activ"], 0, 0, 0
+
+    # devices drawn by digital cells
+    found, placed = placements(layout, cell, names)
+    findings += found
+    judged = [device for device in devices if not drawn_by(device, placed)]
+    left_out = len(devices) - len(judged)
+    devices = judged
 
     # rings around devices
     loops = {kind: [loop for ring in rings(kind, regions) for loop in ring.loops] for kind in STYLES[style]}
@@ -307,7 +367,7 @@ def check(path, style, pitch, cell_name=None):
             used_rings.append(loop.ring)
     l2n, conductors, texts = extract(cell, regions, labels, dbu)
     findings += tie_findings(used_rings, l2n, conductors, texts, dbu)
-    return findings, len(devices), len(used_rings)
+    return findings, len(devices), len(used_rings), left_out
 
 
 def main(argv=None):
@@ -316,12 +376,17 @@ def main(argv=None):
     parser.add_argument("--style", choices=sorted(STYLES), required=True)
     parser.add_argument("--pitch", type=float, required=True, help="largest contact step along a ring, um")
     parser.add_argument("--cell")
+    parser.add_argument("--digital", action="append", default=[], metavar="CELL",
+                        help="leave out devices drawn wholly by one instance of this cell, at any depth; repeatable")
     args = parser.parse_args(argv)
     if not args.pitch > 0:
         parser.error(f"--pitch must be positive, not {args.pitch}")
 
-    return report("rings", lambda: check(args.gds, args.style, args.pitch, args.cell),
-                  lambda result: f" ({result[1]} devices, {result[2]} rings)")
+    def summary(result):
+        digital_part = f", {result[3]} digital devices left out" if args.digital else ""
+        return f" ({result[1]} devices, {result[2]} rings{digital_part})"
+
+    return report("rings", lambda: check(args.gds, args.style, args.pitch, args.cell, args.digital), summary)
 
 if __name__ == "__main__":
     sys.exit(main())

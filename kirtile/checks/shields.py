@@ -20,6 +20,7 @@ METALS = (*RING_METALS, "Metal5")
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 STANDARD_CELL = "sg13g2_"
 SENSITIVE = re.compile(r"IN\d*|OUT|GUARD|PAD|(MID|m)\d+")
+CONTROL = re.compile(r"(CA|CAN|CB|CBN|CS|CSN|CW|CWN)\d*")
 GROUND = "VSS"
 
 
@@ -151,8 +152,50 @@ def crossings(row, name, net, l2n, regions, ground, dbu):
     return findings
 
 
-def check(path, cell_name=None):
-    """Findings, row count and sensitive net count; raises Unusable when it cannot be read."""
+def between_metals(lower, upper):
+    """Metals strictly between two metals, in either order."""
+    first, last = sorted((METALS.index(lower), METALS.index(upper)))
+    return METALS[first + 1:last]
+
+
+def wiring(net, l2n, regions):
+    """The net's shapes on each metal that carries any."""
+    shapes = {metal: l2n.shapes_of_net(net, regions[metal], True) for metal in METALS}
+    return {metal: region for metal, region in shapes.items() if not region.is_empty()}
+
+
+def control_crossings(control, victim, ground, dbu):
+    """Places where a control wire crosses a sensitive wire on another metal with no VSS plate between."""
+    control_name, control_shapes = control
+    victim_name, victim_shapes = victim
+    findings = []
+    for control_metal, control_region in control_shapes.items():
+        for victim_metal, victim_region in victim_shapes.items():
+            if control_metal == victim_metal or not control_region.bbox().overlaps(victim_region.bbox()):
+                continue
+            overlap = control_region & victim_region
+            if overlap.is_empty():
+                continue
+
+            between = between_metals(control_metal, victim_metal)
+            plate = db.Region()
+            for plate_metal in between:
+                plate += ground[plate_metal]
+            uncovered = overlap - plate
+            if uncovered.is_empty():
+                continue
+
+            if between:
+                reason = f"no {GROUND} plate on {' or '.join(between)} covers it"
+            else:
+                reason = f"no metal lies between {control_metal} and {victim_metal}"
+            findings.append(f"{control_name} on {control_metal} crosses {victim_name} on {victim_metal}: "
+                            f"{span(uncovered.bbox(), dbu)} uncovered, {reason}")
+    return findings
+
+
+def check(path, cell_name=None, least_rows=0):
+    """Findings, row count, sensitive and control net counts; raises Unusable when it cannot be read."""
     layout, cell = read_layout(path, cell_name)
     dbu = layout.dbu
     found_rows = rows(layout, cell)
@@ -164,7 +207,13 @@ def check(path, cell_name=None):
                        key=lambda pair: pair[0])
     if not sensitive:
         raise Unusable(f"{path}: no sensitive net is labelled (IN*, OUT, GUARD, PAD, MID*, m*) in {cell.name}")
-    findings = floating(regions, labels, dbu)
+    controls = sorted(((",".join(names), net) for net, names in named
+                       if any(map(CONTROL.fullmatch, names)) and not any(map(SENSITIVE.fullmatch, names))),
+                      key=lambda pair: pair[0])
+    findings = []
+    if len(found_rows) < least_rows:
+        findings.append(f"{len(found_rows)} standard-cell rows found, at least {least_rows} required")
+    findings += floating(regions, labels, dbu)
 
     grounded = [net for net, names in named if GROUND in names]
     ground = {metal: db.Region() for metal in METALS}
@@ -175,17 +224,32 @@ def check(path, cell_name=None):
     for row in found_rows:
         for name, net in sensitive:
             findings += crossings(row, name, net, l2n, regions, ground, dbu)
-    return findings, len(found_rows), len(sensitive)
+
+    victims = [(name, wiring(net, l2n, regions)) for name, net in sensitive]
+    for name, net in controls:
+        control = (name, wiring(net, l2n, regions))
+        for victim in victims:
+            findings += control_crossings(control, victim, ground, dbu)
+    return findings, len(found_rows), len(sensitive), len(controls)
+
+
+def count(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{value} is negative")
+    return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kirtile.checks.shields")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell")
+    parser.add_argument("--rows", type=count, default=0, metavar="N",
+                        help="least number of standard-cell rows the layout must hold")
     args = parser.parse_args(argv)
 
-    return report("shields", lambda: check(args.gds, args.cell),
-                  lambda result: f" ({result[1]} rows, {result[2]} sensitive nets)")
+    return report("shields", lambda: check(args.gds, args.cell, args.rows),
+                  lambda result: f" ({result[1]} rows, {result[2]} sensitive nets, {result[3]} control nets)")
 
 if __name__ == "__main__":
     sys.exit(main())

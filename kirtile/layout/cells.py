@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from kirtile.layout import channel, mirror, primitives, rails  # noqa: E402
+from kirtile.layout import channel, mirror, primitives, rails, slice  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
 from kirtile.sizing import gates, mirrors  # noqa: E402
 
@@ -20,12 +20,15 @@ def new_layout():
 
 def abstract(cell, pins):
     box = cell.bbox()
-    return {
+    found = {
         "cell": cell.name,
         "bbox": [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000],
         "pins": [{"name": net, "layer": layer, "box": [round(value, 4) for value in pin]}
                  for net, (layer, pin) in sorted(pins.items())],
     }
+    if cell.name in slice.TRACKS:
+        found["tracks"] = slice.TRACKS[cell.name]
+    return found
 
 
 def write(layout, cell, out):
@@ -51,6 +54,9 @@ def build(spec, out, only=()):
         makers[name] = lambda layout, name=name, parameters=parameters: mirror.mirror(
             layout, name, *parameters, pitch, spec["ring"]["style"])
     makers["kt_rails"] = lambda layout: rails.rails(layout, spec)
+    if spec["switch"]["topology"] == "tee":
+        makers["kt_slice"] = lambda layout: slice.decoder_slice(layout, spec)
+        makers["kt_addr"] = lambda layout: slice.address(layout, spec)
     for name, maker in makers.items():
         if only and name not in only:
             continue

@@ -1,5 +1,5 @@
 from ..sizing import gates as gate_sizes
-from .geometry import Canvas, snap
+from .geometry import RULE, Canvas, snap
 from .primitives import PAD, PINS, STRAP, ring, ring_extent, tgate, via2_pad, via3_pad, via_pad
 
 RAIL = 0.80
@@ -12,6 +12,8 @@ BUS_PITCH = 2.00
 WELL_LINE_GAP = 0.50
 WELL_LINE_PITCH = 0.70
 SWITCH_GAP = 1.00
+SHIELD_MARGIN = 0.50
+SHIELD_SPACE = 0.30
 CONTROLS = {"tee": ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN"), "plain": ("CA", "CAN")}
 BUSES = {"tee": ("OUT", "GUARD"), "plain": ("OUT",)}
 
@@ -31,7 +33,8 @@ def channel(layout, spec, name="kt_channel"):
 
     TG b and TG s sit in NWells on GUARD. TG a's NWell is switched by a well switch east of
     the buses, to GUARD while CW is high and to VDD while it is low. The plain topology keeps
-    TG a alone, from IN to OUT, with its NWell on VDD.
+    TG a alone, from IN to OUT, with its NWell on VDD. Control tracks pass under the buses on
+    Metal2, beneath a Metal3 plate on VSS.
     """
     switch = spec["switch"]
     pitch = spec["ring"]["tap_pitch_um"]
@@ -114,6 +117,7 @@ def channel(layout, spec, name="kt_channel"):
 
     # control tracks, each from its first drop to the east edge
     tracks = {control: TRACK_BASE + TRACK_PITCH * (len(controls) - 1 - index) for index, control in enumerate(controls)}
+    starts, drops = {}, []
     for key, gate in gates.items():
         for pin, control in GATES[key].items():
             y_track = tracks[control]
@@ -121,9 +125,27 @@ def channel(layout, spec, name="kt_channel"):
             x_drop = (drop[0] + drop[2]) / 2
             canvas.box("Metal2", drop[0], y_track - PAD / 2, drop[2], drop[3])
             via2_pad(canvas, x_drop, y_track)
-            canvas.box("Metal3", x_drop - PAD / 2, y_track - TRACK / 2, width, y_track + TRACK / 2)
+            starts[control] = min(starts.get(control, width), x_drop - PAD / 2)
+            drops.append(x_drop)
+
+    # tracks that pass under the buses dip to Metal2 beneath a VSS plate on Metal3
+    shield_west = snap(min(bus_x.values()) - BUS / 2 - SHIELD_MARGIN)
+    shield_east = snap(max(bus_x.values()) + BUS / 2 + SHIELD_MARGIN)
+    if any(shield_west - SHIELD_SPACE - PAD < x_drop + PAD / 2 and x_drop - PAD / 2 < shield_east + SHIELD_SPACE
+           for x_drop in drops):
+        raise ValueError(f"{name}: a gate drop lies too close to the shield under the buses")
+    crossing = [control for control in controls if starts[control] < shield_west]
     for control, y_track in tracks.items():
+        if control in crossing:
+            shielded_track(canvas, starts[control], width, y_track, shield_west, shield_east)
+        else:
+            canvas.box("Metal3", starts[control], y_track - TRACK / 2, width, y_track + TRACK / 2)
         pins[control] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
+    if crossing:
+        plate_top = snap(max(tracks[control] for control in crossing) + TRACK / 2 + SHIELD_MARGIN)
+        canvas.box("Metal3", shield_west, 0.0, shield_east, plate_top)
+        # one row of cuts on the rail's centre line, clear of those of the mirrored tile below
+        canvas.via_array("Via2", shield_west, (RAIL - PAD) / 2, shield_east, (RAIL + PAD) / 2, size=RULE["via2"])
 
     # input
     a_in = gates["a"]["pins"]["A"]
@@ -224,6 +246,17 @@ def well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height):
     supply = gates["supply_side"]["pins"]["A"]
     x_supply = (supply[0] + supply[2]) / 2
     canvas.box("Metal2", x_supply - PAD / 2, supply[1], x_supply + PAD / 2, height - RAIL / 2)
+
+
+def shielded_track(canvas, x_start, x_end, y_track, shield_west, shield_east):
+    """A Metal3 track that dips to Metal2 under the VSS plate between shield_west and shield_east."""
+    x_west = snap(shield_west - SHIELD_SPACE - PAD / 2)
+    x_east = snap(shield_east + SHIELD_SPACE + PAD / 2)
+    canvas.box("Metal3", x_start, y_track - TRACK / 2, x_west + PAD / 2, y_track + TRACK / 2)
+    via2_pad(canvas, x_west, y_track)
+    canvas.box("Metal2", x_west - PAD / 2, y_track - TRACK / 2, x_east + PAD / 2, y_track + TRACK / 2)
+    via2_pad(canvas, x_east, y_track)
+    canvas.box("Metal3", x_east - PAD / 2, y_track - TRACK / 2, x_end, y_track + TRACK / 2)
 
 
 def rise(canvas, pin, y_top):

@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 from kirtile.layout.geometry import Canvas, db, um  # noqa: E402
 
 VIA_METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+STANDARD_CELL = "sg13g2_"
 
 
 def transform(instance):
@@ -33,6 +34,37 @@ def segment_box(start, end, width, extend_start=False, extend_end=False):
     return (x1 - half, low - half * low_out, x1 + half, high + half * high_out)
 
 
+def same_drawing(layout, first, second):
+    for index in layout.layer_indexes():
+        own = db.Region(first.begin_shapes_rec(index))
+        other = db.Region(second.begin_shapes_rec(index))
+        if not (own ^ other).is_empty():
+            return False
+    return True
+
+
+def merge_standard_cells(layout):
+    """One copy of each kit standard cell: the renamed copies that later files brought are
+    replaced by the first, so that checks find every instance under the kit's name."""
+    for cell in list(layout.each_cell()):
+        name, _, suffix = cell.name.partition("$")
+        original = layout.cell(name) if name.startswith(STANDARD_CELL) and suffix else None
+        if original is None:
+            continue
+        if not same_drawing(layout, original, cell):
+            raise SystemExit(f"tiler: two different drawings of the standard cell {name}")
+        # edits invalidate the instance references of a cell, so the arrays are copied out
+        # first and placed again once the copy and its instances are gone
+        moved = []
+        for parent_index in cell.each_parent_cell():
+            parent = layout.cell(parent_index)
+            moved += [(parent, each.cell_inst) for each in parent.each_inst() if each.cell_index == cell.cell_index()]
+        layout.delete_cell(cell.cell_index())
+        for parent, array in moved:
+            array.cell_index = original.cell_index()
+            parent.insert(array)
+
+
 def tile(placement, cells, out):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -48,6 +80,7 @@ def tile(placement, cells, out):
         if not os.path.exists(path):
             raise SystemExit(f"tiler: {path} is missing")
         layout.read(path, options)
+    merge_standard_cells(layout)
     top = layout.create_cell(placement["name"])
     canvas = Canvas(layout, top)
 

@@ -113,8 +113,9 @@ def test_mux_ron_matches_one_channel():
     mux = signoff_tt("ron_mid", "ohm")
     channel = signoff_tt("channel_ron_mid", "ohm")
 
-    # the stack adds only bus and rail wiring to one channel's path
-    assert 1.0 <= mux / channel <= 1.05, (mux, channel)
+    # the stack adds only bus and rail wiring to one channel's path, but it is extracted with
+    # capacitance only, while kt_channel keeps the resistance of its own wiring
+    assert 0.95 <= mux / channel <= 1.05, (mux, channel)
 
 
 def study_figures(label, temp=27):

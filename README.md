@@ -32,8 +32,8 @@ No named package was replaced.
 | Step | Runs in | Reads | Writes |
 |---|---|---|---|
 | spec | Python 3.11 (`kirtile.spec`) | the YAML specification | build/NAME/spec.json |
-| cells | `klayout -zz -r kirtile/layout/cells.py` | spec.json | build/NAME/cells/CELL.gds and CELL.json (abstract) |
-| plan | Python 3.11 (`kirtile.planner`) | the specification, the kt_channel and kt_rails abstracts | build/NAME/placement.json and abut.json |
+| cells | `klayout -zz -r kirtile/layout/cells.py` | spec.json, the kit's sg13g2_stdcell GDS and LEF | build/NAME/cells/CELL.gds and CELL.json (abstract) |
+| plan | Python 3.11 (`kirtile.planner`) | the specification, the kt_channel, kt_slice, kt_addr and kt_rails abstracts | build/NAME/placement.json and abut.json |
 | tile | `klayout -zz -r kirtile/layout/tiler.py` | a placement, the cell GDS | build/NAME/gds/BLOCK.gds |
 | netlist | Python 3.11 (`kirtile.netlist`, jinja2) | the specification, kirtile/templates, the placements | build/NAME/spice/CELL.spice |
 
@@ -73,13 +73,15 @@ A specification that fails to parse, has an unknown key, gives a key twice, or h
 | kt_mirror_n | NMOS current mirror: the reference holds ratio units and each of its two outputs one unit, in two rows of which the second is the first reversed (common centroid), dummies at the row ends, inside its own ring | IN OUT1 OUT2, and VDD VSS as the ring holds them |
 | kt_mirror_p | PMOS current mirror, ratio 1, one output, drawn in the same way | IN OUT, and VDD VSS as the ring holds them |
 | kt_rails | gate rails: VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd) from two chains of PMOS diodes biased at IBIAS / 10 through kt_mirror_n and kt_mirror_p, a MIM capacitor on each rail (doc/rails.rst) | GUARD VGH VGL IBIAS VDD VSS |
-| kt_mux8 | the stack of eight kt_channel tiles with kt_rails below it (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, CA0 to CWN7, VGH, VGL, IBIAS, VDD, VSS |
+| kt_slice | one channel's decoder slice: the address decode and the sequence in sg13g2_stdcell cells, instanced from the kit's GDS at build time, and the gate drivers and timer drawn by kirtile (doc/decoder.rst) | B0 B1 B2 B3 EN NB VGH VGL CA CAN CB CBN CS CSN CW CWN VDD VSS |
+| kt_addr | four sg13g2_inv_1 that give the address complements on the corridor above the top tile | A0 A1 A2 A3 A0N A1N A2N A3N VDD VSS |
+| kt_mux8 | the stack of eight tiles, each a kt_channel with its kt_slice to the east, kt_addr above the stack and kt_rails below it (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, A0 to A2, EN, VGH, VGL, IBIAS, VDD, VSS |
 | kt_abut | a stack of three tiles, which holds both kinds of tile junction (shared VDD rail and shared VSS rail), with its rails | as kt_mux8, for three channels |
 
 With switch.topology plain, kt_channel holds TG a alone between IN and OUT, with the ports IN OUT CA CAN VDD VSS, and its stack has no GUARD bus.
 
-In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. kt_rails sits below the stack, fed by the GUARD bus and the two spines. Until the decoder and gate drivers exist, every channel control is a block pin, and VGH and VGL are block pins too, so that the benches can tie the controls to the stack's own rails. Until kt_guard exists the benches drive GUARD from behavioural sources, and the benches of kt_channel alone drive VGH and VGL too.
+In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. kt_rails sits below the stack, fed by the GUARD bus and the two spines. A kt_slice east of every kt_channel drives the tile's eight controls by abutment. The address, EN, the IBIAS reference and the two rails run up the stack on twelve Metal4 tracks in the slices' corridor, and each slice input takes its track through a Via3 that the planner places by the channel's index. A block of N channels has address pins A0 up to the bits that N needs, and VGH and VGL stay block pins for the benches to observe. The plain topology has no slices and keeps its per-channel controls as block pins. Until kt_guard exists the benches drive GUARD from behavioural sources, and the benches of kt_channel alone drive VGH and VGL too.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, and it finds no such row until the decoder exists. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles and three switch sizes (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, that a labelled control net crosses no sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
