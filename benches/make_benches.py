@@ -94,42 +94,59 @@ RON_STEP = 0.1
 
 RON_HEAD = """kt_mux8 on-resistance, every channel selected in turn
 * written by benches/make_benches.py; edit that script, not this file
-""" + RAILS_IN + """* each channel is selected in its own pair of instances, held 1 mV above and below the
-* input, so Ron is read small-signal and DC leakage cancels. off inputs sit at VSS.
-* GUARD follows the input, which is swept from 0 to 1.2 V in 0.1 V steps.
+""" + RAILS_IN + """* four instances, held 1 mV above and below the input at both signs of the guard error,
+* so Ron is read small-signal and DC leakage cancels. the control section selects every
+* channel in turn through vchannel, which sets the address and routes the swept input to
+* that channel, whose input is swept from 0 to 1.2 V in 0.1 V steps. off inputs sit at VSS.
+* GUARD follows the input.
 
-""" + SUPPLY + "vin in 0 0\n"
+""" + SUPPLY + "vin in 0 0\nvchannel channel 0 0\n"
 
 
 # KLU solves the DC and AC stack benches' large matrices several times faster than the default
-# solver: benches/ron.sp on the extracted kt_mux8 took 192 s at tt against more than 19 minutes.
+# solver: benches/isolation.sp on the extracted kt_mux8 took 42 s at tt against about 3.5 minutes.
 # the transient benches keep the default, since with KLU the time step collapsed in qinj.sp at
-# ss_hot when the slices' timers ended
+# ss_hot when the slices' timers ended, and so does benches/ron.sp, whose operating point KLU
+# did not find with the ron_quarter fault at ss_hot
 KLU = ".options klu"
 
 
+def selector(bit):
+    """Address bit of the channel that vchannel names."""
+    value = "(v(channel) + 0.5)"
+    return f"ba{bit} a{bit} 0 v = v(vdd) * (floor({value} / {2 ** bit}) - 2 * floor({value} / {2 ** (bit + 1)}))"
+
+
 def ron_deck():
-    lines = [RON_HEAD, KLU]
-    # 0.1 V steps: each point solves 32 stacks of about 1200 devices, and the sweep dominates CI
-    analysis = [".control", "set num_threads=1", f"dc vin 0 1.2 {RON_STEP:g}"]
+    lines = [RON_HEAD]
+    lines += [selector(bit) for bit in range(BITS)]
+    lines += [f"bin{index} in{index} 0 v = v(in) * (abs(v(channel) - {index}) < 0.5)" for index in range(CHANNELS)]
     lines += [guard(sign, "in") for sign in SIGNS]
-    lines += ["* at -40 C the inner nodes of 32 gate rails carry femtoamperes, and the sweep's first",
+    lines += ["* at -40 C the inner nodes of the gate rails carry femtoamperes, and the sweep's first",
               "* point does not converge at ss and 1.08 V without a shunt at every node",
               ".options rshunt=1e12"]
+    inputs = [f"in{index}" for index in range(CHANNELS)]
+    select = [f"a{bit}" for bit in range(BITS)] + ["vdd"]
+    for sign in SIGNS:
+        for offset, value in (("plus", "1m"), ("minus", "-1m")):
+            lines.append(f"v{offset}_{sign} out_{sign}_{offset} in {value}")
+            lines += mux(f"x{sign}_{offset}", inputs, 0, f"out_{sign}_{offset}", sign, select)
+
+    # one sweep a channel, each in its own plot dc1 to dc8
+    analysis = [".control", "set num_threads=1"]
     for selected in range(CHANNELS):
-        for sign in SIGNS:
-            for offset, value in (("plus", "1m"), ("minus", "-1m")):
-                lines.append(f"v{offset}{selected}_{sign} out{selected}_{sign}_{offset} in {value}")
-                inputs = ["in" if index == selected else "vss" for index in range(CHANNELS)]
-                lines += mux(f"x{selected}_{sign}_{offset}", inputs, selected, f"out{selected}_{sign}_{offset}", sign)
-            analysis.append(f"let ron{selected}_{sign} = 2e-3 / abs(i(vplus{selected}_{sign}) - i(vminus{selected}_{sign}))")
+        analysis += [f"alter vchannel = {selected}", f"dc vin 0 1.2 {RON_STEP:g}"]
+        analysis += [f"let ron{selected}_{sign} = 2e-3 / abs(i(vplus_{sign}) - i(vminus_{sign}))" for sign in SIGNS]
 
     # worst over signs and channels
+    def swept(selected, sign):
+        return f"dc{selected + 1}.ron{selected}_{sign}"
+
     for selected in range(CHANNELS):
-        names = [f"ron{selected}_{sign}" for sign in SIGNS]
+        names = [swept(selected, sign) for sign in SIGNS]
         analysis += worst_of(f"channel{selected}", names) + [f"let top{selected} = vecmax(channel{selected})",
                                                              f'echo "channel{selected}_max_ohm = $&top{selected}"']
-    analysis += worst_of("worst", [f"ron{selected}_{sign}" for selected in range(CHANNELS) for sign in SIGNS])
+    analysis += worst_of("worst", [swept(selected, sign) for selected in range(CHANNELS) for sign in SIGNS])
     analysis += ["let ron_max = vecmax(worst)", 'echo "max_ohm = $&ron_max"',
                  f"let ron_mid = worst[{round(0.6 / RON_STEP)}]", 'echo "mid_ohm = $&ron_mid"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"

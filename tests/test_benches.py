@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -71,18 +72,56 @@ def test_benches_are_their_generator_output(generator):
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
 
-def test_ron_bench_selects_each_channel_once_per_offset_and_sign():
+def ron_sources(text):
+    """The B-source expressions of the ron bench's address bits and inputs, by net."""
+    found = {}
+    for line in text.splitlines():
+        matched = re.fullmatch(r"b(a\d|in\d) (\S+) 0 v = (.*)", line)
+        if matched:
+            found[matched.group(2)] = matched.group(3)
+    return found
+
+
+def evaluate(expression, channel, swept=0.7, supply=1.2):
+    """One B-source expression at a channel and input, in Python."""
+    text = expression.replace("v(channel)", repr(float(channel))).replace("v(vdd)", repr(supply))
+    text = text.replace("v(in)", repr(swept)).replace("floor", "math.floor")
+    return eval(text, {"math": math, "abs": abs})
+
+
+def test_ron_bench_sweeps_every_channel_through_four_instances():
+    text = (ROOT / "benches" / "ron.sp").read_text()
     found = instances("ron.sp")
-    assert len(found) == 8 * 2 * 2
+    assert len(found) == 2 * 2
     seen = set()
     for words in found:
-        channel = int(words[0][1:].split("_")[0])
-        inputs, guard, selected = mux_parts("ron.sp", words)
-        assert selected == channel, words[0]
-        assert inputs.count("in") == 1 and inputs[channel] == "in"
-        assert set(inputs) == {"in", "vss"}
-        seen.add((channel, sign_of(guard), words[0].rsplit("_", 1)[1]))
-    assert seen == {(channel, sign, offset) for channel in range(8) for sign in SIGNS for offset in ("plus", "minus")}
+        assert len(words) == 1 + 8 + 2 + 4 + 5 + 1, words[0]
+        own_rails(text, words)
+        assert words[1:9] == [f"in{index}" for index in range(8)]
+        assert words[11:15] == ["a0", "a1", "a2", "vdd"]
+        sign, offset = words[0][1:].split("_")
+        assert words[10] == f"guard_{sign}" and words[9] == f"out_{sign}_{offset}"
+        assert f"v{offset}_{sign} out_{sign}_{offset} in {'1m' if offset == 'plus' else '-1m'}" in text.splitlines()
+        seen.add((sign, offset))
+    assert seen == {(sign, offset) for sign in SIGNS for offset in ("plus", "minus")}
+
+    # each channel in turn: its address on A0 to A2 and the swept input on its own input only
+    sources = ron_sources(text)
+    assert set(sources) == {"a0", "a1", "a2"} | {f"in{index}" for index in range(8)}
+    for channel in range(8):
+        address = sum(1 << bit for bit in range(3) if evaluate(sources[f"a{bit}"], channel) > 0.6)
+        assert address == channel
+        assert all(evaluate(sources[f"a{bit}"], channel) in (0.0, 1.2) for bit in range(3))
+        assert [evaluate(sources[f"in{index}"], channel) for index in range(8)] == \
+            [0.7 if index == channel else 0.0 for index in range(8)]
+
+    # one sweep a channel, read from its own plot
+    control = text[text.index(".control"):].splitlines()
+    alters = [line for line in control if line.startswith(("alter", "dc "))]
+    assert alters == [line for channel in range(8) for line in (f"alter vchannel = {channel}", "dc vin 0 1.2 0.1")]
+    for channel in range(8):
+        assert any(f"dc{channel + 1}.ron{channel}_plus" in line for line in control)
+        assert any(f"dc{channel + 1}.ron{channel}_minus" in line for line in control)
 
 
 def test_isolation_bench_drives_a_neighbour_of_the_selected_channel():
