@@ -27,12 +27,12 @@ CI must end within 60 minutes, install included, on a machine that may have only
      - 513
      - 603
 
-Before the gate rails the same runs, side by side, took 474 s on 6 cores and 637 s on 2 cores. The stack's benches now hold half the kt_mux8 instances, since the Vd window's two ends gave way to the rails, and that saves more than the rails bench adds.
+These totals predate the decoder, and the benches and the whole ``signoff run`` below were measured with it. Before the gate rails the same runs, side by side, took 474 s on 6 cores and 637 s on 2 cores. The stack's benches now hold half the kt_mux8 instances, since the Vd window's two ends gave way to the rails, and that saves more than the rails bench adds.
 
 Benches
 -------
 
-Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signoff sim``, which includes signoff's own extraction and set-up of the run. The stack's benches run both signs of the guard error, each kt_mux8 instance with its own kt_rails. benches/channel.sp runs both signs at both ends of the Vd window on kt_channel alone. Where a corner was not timed the table says so.
+Each bench runs as one ngspice thread. The times below are the wall times of each run within ``signoff run signoff/obs8.toml`` of 2026-12-24 on the tree of commit 3061cdc, which runs eight benches at a time on the 8-core machine, one per core, so they include some sharing of memory bandwidth. They run on the extracted netlists, with kt_mux8 extracted with capacitance only (doc/mux.rst). benches/isolation.sp and mux_leakage.sp use ngspice's KLU solver. The decoder adds about 1000 devices to every kt_mux8 instance, nine in ten of them in the slices.
 
 .. list-table::
    :header-rows: 1
@@ -44,33 +44,43 @@ Each bench was timed on 2026-12-24 on one core with ``taskset`` through ``signof
      - ff_cold (s)
    * - benches/channel.sp
      - one dc sweep of the input (25 points) over 8 kt_channel instances, two dc sweeps of OUT (up to 27 points) over 8 more
-     - 3.3
-     - not timed
-     - not timed
+     - 2
+     - 2
+     - 2
    * - benches/ron.sp
-     - one dc sweep of the input (25 points) over 32 extracted kt_mux8 instances, about 1.2 GB of memory
-     - 54
-     - 54
-     - 158
+     - eight dc sweeps of the input (13 points each), one a channel, over 4 extracted kt_mux8 instances
+     - 284
+     - 257
+     - 190
    * - benches/isolation.sp
      - one ac point at 1 MHz over 8 extracted kt_mux8 instances
-     - 8.0
-     - not timed
-     - not timed
+     - 50
+     - 67
+     - 35
    * - benches/mux_leakage.sp
      - two dc sweeps of OUT (up to 27 points) over 4 extracted kt_mux8 instances, at 27 °C
-     - 7.0
-     - not timed
-     - not timed
+     - 39
+     - 38
+     - 43
    * - benches/rails.sp
      - a dc sweep of GUARD (up to 133 points) and a 92 µs transient of kt_rails with 8 kt_channel instances as its gate load
-     - 50
-     - 43
-     - 48
+     - 25
+     - 24
+     - 24
+   * - benches/decoder.sp
+     - a 43 µs transient of one extracted kt_mux8 with three channel changes and both edges of EN
+     - 152
+     - 136
+     - 149
+   * - benches/qinj.sp
+     - a 21.2 µs transient of three extracted kt_mux8 with both edges of EN and a channel change
+     - 320
+     - 310
+     - 315
 
-benches/ron.sp still dominates, and at ff_cold it takes three times as long as at the other corners. The ron_quarter fault reruns it at the three corners. A whole ``signoff run`` runs benches/rails.sp at the three corners and once more at ff_cold's process and supply at 27 °C, for the high end of the Vd window.
+benches/qinj.sp and benches/ron.sp now dominate. benches/rails.sp also runs at ff_cold's process and supply at 27 °C (23 s). The ron_quarter fault reruns benches/ron.sp at the three corners one after the other, in 207, 419 and 364 s. Before the decoder benches/ron.sp took 54 to 158 s with resistance extracted. With the decoder and 32 instances in one sweep, one run at tt went past 19 minutes and was stopped, and with the wire resistance of the slices the operating point of one stack alone took 171 s, which is why the stacks are extracted with capacitance only and benches/ron.sp now sweeps four instances once for each channel. KLU ran that 32-instance sweep in 192 s, but found no operating point for the ron_quarter fault at ss_hot, and with KLU the time step collapsed in benches/qinj.sp at ss_hot, so only benches/isolation.sp and mux_leakage.sp use it.
 
-Within the whole ``signoff run`` of obs8 in the same CI runs, the spec check took 156 s on 6 cores and 204 s on 2 cores, and the five faults took 154 s and 167 s, most of it the ron_quarter fault's three runs of benches/ron.sp.
+The whole ``signoff run`` of that tree took 939 s on the 8 cores, 343 s of it in the spec check. The benches' runs add up to about 2500 s in the spec check and the ron_quarter fault's to 990 s, which on 2 cores would be about 35 minutes of simulation alone. CI was not run on 2 cores with the decoder.
 
 Build time against channel count
 --------------------------------

@@ -1,7 +1,7 @@
 Channel stack
 =============
 
-kt_mux8 is the stack of eight kt_channel tiles that the array compiler builds from specs/obs8.yaml (kt_muxN for N channels, from 2 to 16), with the gate rails kt_rails below it (doc/rails.rst). Tile k spans k to k + 1 tile heights, and every odd tile is mirrored, so that neighbouring tiles share a VDD or a VSS rail and the OUT and GUARD buses run through the stack by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail through Via2 arrays and run down to the supply pins of kt_rails, 4 µm below tile 0. The GUARD bus continues down into that gap and across to the rails' GUARD pin through a Via3. The decoder and gate drivers do not exist yet, so every channel control is a block pin, and so are VGH and VGL, to which the benches tie the controls.
+kt_mux8 is the stack of eight kt_channel tiles that the array compiler builds from specs/obs8.yaml (kt_muxN for N channels, from 2 to 16), with the gate rails kt_rails below it (doc/rails.rst). Tile k spans k to k + 1 tile heights, and every odd tile is mirrored, so that neighbouring tiles share a VDD or a VSS rail and the OUT and GUARD buses run through the stack by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail through Via2 arrays and run down to the supply pins of kt_rails, 4 µm below tile 0. The GUARD bus continues down into that gap and across to the rails' GUARD pin through a Via3. East of every tile sits its decoder slice kt_slice, and kt_addr sits above the top tile (doc/decoder.rst), so a channel is selected through A0 to A2 and EN.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ kt_mux8 is the stack of eight kt_channel tiles that the array compiler builds fr
    * - OUT, GUARD
      - Metal4, the full height of the stack
      - mux output and guard
-   * - CAk, CANk, CBk, CBNk, CSk, CSNk, CWk, CWNk
-     - Metal3, east edge of tile k
-     - the controls of channel k, as in kt_channel
+   * - A0 to A2, EN
+     - Metal4, top ends of their corridor tracks
+     - channel address and enable
    * - VGH, VGL
      - Metal3, bottom edge of kt_rails
-     - the gate rails, outputs
+     - the gate rails, for observation
    * - IBIAS
      - Metal3, bottom edge of kt_rails
      - 1 µA into the block
@@ -28,12 +28,14 @@ kt_mux8 is the stack of eight kt_channel tiles that the array compiler builds fr
      - Metal3 spines west of the stack
      - supply and substrate
 
-The placement (build/obs8/placement.json) lists every tile and the rails with their origin, orientation and nets, the spine, guard and supply routes and vias, the block pins and the port order. The tiler draws it and the netlister writes one X line per instance from it. kt_abut is the same compiler's stack of three tiles with its rails. It holds both junctions that the compiler makes, a shared VDD rail (a tile below its mirror image) and a shared VSS rail (a mirrored tile below a plain one), and is listed in signoff so that tile abutment is judged in every build.
+The placement (build/obs8/placement.json) lists every tile, slice, kt_addr and the rails with their origin, orientation and nets, the corridor tracks and their vias, the spine, guard and supply routes and vias, the block pins and the port order. The tiler draws it and the netlister writes one X line per instance from it. kt_abut is the same compiler's stack of three tiles with its rails. It holds both junctions that the compiler makes, a shared VDD rail (a tile below its mirror image) and a shared VSS rail (a mirrored tile below a plain one), and is listed in signoff so that tile abutment is judged in every build.
 
 On-resistance
 -------------
 
-benches/ron.sp (written by benches/make_benches.py) selects every channel in turn, each in its own pair of kt_mux8 instances held 1 mV above and below the input, and sweeps the input from 0 to 1.2 V in 50 mV steps. The off inputs sit at VSS. Each instance takes VGH and VGL from its own kt_rails, biased by 1 µA into IBIAS, and GUARD comes from a behavioural source that follows the input at both signs of the guard error table, so each channel runs in four instances. The figures below come from ``signoff run signoff/obs8.toml`` on the extracted (RC) kt_mux8 of commit 62c9b29, run on 2026-12-24.
+benches/ron.sp (written by benches/make_benches.py) holds four kt_mux8 instances, a pair held 1 mV above and below the input at each sign of the guard error table, with GUARD from a behavioural source that follows the input. Its control section selects every channel in turn through A0 to A2, routes the swept input to that channel's input, and sweeps it from 0 to 1.2 V in 0.1 V steps. The off inputs sit at VSS. Each instance has its own kt_rails and decoder, biased by 1 µA into IBIAS. The figures below come from ``signoff run signoff/obs8.toml`` of 2026-12-24 on the tree of commit 3061cdc.
+
+Since the decoder, kt_mux8 and kt_abut are extracted with capacitance only. With the wire resistance of the eight slices' standard cells the extracted stack holds 6584 resistors, and its operating point alone took 171 s against 7 s without them, so benches/ron.sp would have run for well over 20 minutes at every corner. With capacitance only, 32 stacks in one sweep still took more than 19 minutes at tt, and four stacks swept once for each channel take about 4 minutes with the same figures to six digits. kt_channel keeps its wire resistance. The on-resistance row therefore misses the stack's bus and rail resistance: the worst channel at tt read 1120 Ω with resistance at commit a66713a and reads 1067 Ω now, with the analog column unchanged but for the plates under the buses. Every channel now reads the same, since only wiring set them apart.
 
 .. list-table::
    :header-rows: 1
@@ -43,17 +45,17 @@ benches/ron.sp (written by benches/make_benches.py) selects every channel in tur
      - ss_hot
      - ff_cold
    * - worst channel, worst input (Ω)
-     - 1120
-     - 1930
-     - 869
+     - 1067
+     - 1926
+     - 809
    * - worst channel at 0.6 V (Ω)
-     - 823
-     - 1930
-     - 403
+     - 776
+     - 1926
+     - 351
 
-The specification allows 5 kΩ, so the ron row is met with 3.07 kΩ to spare at ss_hot. At tt the end channels (0 and 7) are worst at 1120 Ω and the middle ones best at 1111 Ω, 0.8 % apart. With the bench's rails at the low end of the Vd window the stack gave 1439, 1767 and 1088 Ω. The real rails give a larger Vd than that end at tt and ff_cold, which lowers the figures near the supplies, and at ss_hot the worst input is 0.6 V, where both rails sit in their knee (VGL 19 mV above VSS in this bench), which raises it by 9 %. At tt and 0.6 V the worst channel of the stack is 4.7 % above the lone kt_channel of benches/channel.sp (786 Ω, behavioural rails), which tests/after_signoff compares.
+The specification allows 5 kΩ, so the ron row is met with 3.07 kΩ to spare at ss_hot. With resistance, at commit a66713a, the end channels (0 and 7) were worst at tt at 1120 Ω and the middle ones best at 1111 Ω, 0.8 % apart. With the bench's rails at the low end of the Vd window the stack gave 1439, 1767 and 1088 Ω. The real rails give a larger Vd than that end at tt and ff_cold, which lowers the figures near the supplies, and at ss_hot the worst input is 0.6 V, where both rails sit in their knee (VGL 19 mV above VSS in this bench), which raises it by 9 %. At tt and 0.6 V the worst channel of the stack is now 1.3 % below the lone kt_channel of benches/channel.sp (786 Ω, behavioural rails, with wire resistance), which tests/after_signoff compares.
 
-The fault ron_quarter draws and netlists the NMOS of TG a and TG b at a quarter of their width. Every tile shares one kt_channel cell, so every channel is hit rather than one, and the worst channel that the row reads is the same either way. In the same run signoff measured 2804 Ω at ss_hot for it, inside the row, so the fault survives and is listed as a miss in signoff/pending. doc/switch.rst gives the reason.
+The fault ron_quarter draws and netlists the NMOS of TG a and TG b at a quarter of their width. Every tile shares one kt_channel cell, so every channel is hit rather than one, and the worst channel that the row reads is the same either way. In the same run signoff measured 2834 Ω at ss_hot for it, inside the row, so the fault survives and is listed as a miss in signoff/pending. doc/switch.rst gives the reason.
 
 Adjacent-channel isolation
 --------------------------
@@ -68,21 +70,21 @@ benches/isolation.sp (written by benches/make_benches.py) selects a channel whos
      - ss_hot (dB)
      - ff_cold (dB)
    * - 3 from 2
-     - 142.0
-     - 133.7
-     - 144.1
+     - 142.3
+     - 133.9
+     - 144.6
    * - 3 from 4
-     - 142.1
-     - 133.8
-     - 144.3
+     - 142.3
+     - 133.9
+     - 144.6
    * - 0 from 1
-     - 141.9
-     - 133.7
-     - 144.0
+     - 142.3
+     - 133.9
+     - 144.6
    * - 7 from 6
-     - 142.0
-     - 133.7
-     - 144.1
+     - 142.3
+     - 133.9
+     - 144.6
 
 The specification asks for at least 60 dB. With behavioural rails the stack gave 136.4, 128.0 and 138.6 dB, and the same bench then on the unextracted schematic (``signoff sim signoff/obs8.toml isolation --corner tt --schematic``) gave 174.6 dB at tt, so the extracted figure is set by wiring coupling, not by the off switches. The schematic was not rerun with kt_rails. No independent second calculation of the extracted figure has been made yet.
 
@@ -101,16 +103,16 @@ The specification's leakage row is measured through the pad on kt_obs8, which do
    * - worst magnitude over OUT (nA)
      - 0.181
      - 0.070
-     - 0.508
+     - 0.523
    * - at OUT = 0 V (nA)
      - 0.167
      - 0.057
-     - 0.508
+     - 0.517
    * - at OUT = VDD with GUARD 2 mV below it (nA)
      - 0.181
      - 0.070
-     - 0.508
+     - 0.523
 
-With behavioural rails at the two ends of the Vd window the stack gave 0.464 nA (low end) and 0.680 nA (high end) at ff. The rails give a Vd of 0.714 to 0.727 V on VGH at ff and 27 °C, inside the window, and the figure falls between the two.
+With behavioural rails at the two ends of the Vd window the stack gave 0.464 nA (low end) and 0.680 nA (high end) at ff. The rails give a Vd of 0.714 to 0.727 V on VGH at ff and 27 °C, inside the window, and the figure falls between the two. Before the decoder, with the controls tied to the rails, the stack gave 0.508 nA at ff; the 3 % rise with the decoder was not traced further.
 
 The target for the stack alone is 0.8 nA at ff and 1.32 V, which leaves room in the 1 nA row for the guard buffer's inputs and the pad. The worst case lies at OUT = 0 V, where the two on NMOS of the selected channel tunnel with Vd across their oxide. tests/after_signoff compares the figure with the on path of a schematic channel at the rails' Vd plus seven off channels. The first switch, with full-rail drive, drew 3.39 nA here (studies/tunnelling.sh, output in studies/tunnelling.txt). doc/switch.rst gives the study behind the change and compares the figure with a hand calculation and with the schematic.

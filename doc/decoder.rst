@@ -1,0 +1,164 @@
+Decoder, gate drivers and sequence
+==================================
+
+Every tile of a tee stack holds, east of its kt_channel, a kt_slice: the channel's decoder slice in sg13g2_stdcell cells and the gate drivers of its switch. The standard cells are read from the kit's GDS and LEF by the cells step and are never copied into the repository. kt_addr, four sg13g2_inv_1 above the top tile, gives the address complements. The slice's controls CA to CWN meet kt_channel's control tracks by abutment. Twelve Metal4 tracks run up a corridor in every slice (A0 to A3 with their complements, EN, the IBIAS reference of kt_rails and the two rails), and the planner joins each slice input to its track through a Via3 chosen by the channel's index. A block of N channels uses as many address bits as N needs, and slice inputs of unused bits take EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of kt_mux8
+     - Layer
+     - Description
+   * - IN0 to IN7
+     - Metal2, west edge of each tile
+     - observed nodes
+   * - OUT, GUARD
+     - Metal4, the full height of the stack
+     - mux output and guard
+   * - A0 to A2, EN
+     - Metal4, top ends of their corridor tracks
+     - channel address and enable; EN low turns every channel off
+   * - VGH, VGL
+     - Metal3, bottom edge of kt_rails
+     - the gate rails, for observation
+   * - IBIAS
+     - Metal3, bottom edge of kt_rails
+     - 1 µA into the block
+   * - VDD, VSS
+     - Metal3 spines west of the stack
+     - supply and substrate
+
+Sequence
+--------
+
+A slice decodes SEL = A2·A1·A0 (in the channel's polarities) · EN and delays it through three sg13g2_dlygate4sd3_1 into taps S1 to S3. Every step of the channel follows from these taps, so that a slice turns off at once and turns on only after its input-side gate has ramped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Control
+     - Conducting while
+     - Turn-off
+     - Turn-on
+   * - TG b (CB, CBN)
+     - SEL and S1
+     - first, at SEL
+     - second, at S1
+   * - TG a (CA, CAN)
+     - S1 and S2, PMOS on a ramp, NMOS after the timer
+     - second, at S1
+     - third, the PMOS gate ramping from S2, the NMOS when the timer ends
+   * - TG a's well on GUARD (CW, CWN)
+     - S2 and the timer, one delay cell later
+     - third, at S2
+     - last, after the timer
+   * - TG s (CS, CSN)
+     - neither SEL nor S3
+     - last, at S3
+     - first, at SEL
+
+TG b's drivers swing between VGL and VGH, so that TG b is on at VGH and VGL and held off at VGL and VGH as doc/switch.rst chose. TG a's NMOS driver switches between VSS and VGH and its PMOS driver between VDD and VGL. TG s and the well switch are driven by standard cells at the supplies.
+
+The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. While the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
+
+A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and one delay cell later the well switch moves TG a's well from VDD to GUARD. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
+
+A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
+
+Measured
+--------
+
+benches/decoder.sp (written by benches/make_benches.py) runs one extracted kt_mux8 with 7.8 pF on OUT for the pad and its package pin, and GUARD from a behavioural source that follows OUT at up to 2 V/µs, standing in for kt_guard. IN0 and IN3 sit at VSS, IN4 and IN7 at VDD. The address moves from 3 to 4 with A2 first (through 7), from 4 to 0, and from 0 to 7 with A0 first (through 1 and 3), each bit 2 ns after the one before, and then EN falls and rises. A transmission gate counts as conducting once its NMOS gate lies 0.25 V above the lower of its terminals or its PMOS gate 0.25 V below the higher. The delays run from the middle of EN's edge to channel 7's steps. The figures come from ``signoff run signoff/obs8.toml`` of 2026-12-24 on the tree of commit 3061cdc, with kt_mux8 extracted with capacitance only (doc/mux.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - turn-off: TG b open (ns)
+     - 0.60
+     - 0.97
+     - 0.37
+   * - turn-off: TG a open (ns)
+     - 1.00
+     - 1.58
+     - 0.65
+   * - turn-off: TG a's well on VDD (ns)
+     - 1.14
+     - 1.93
+     - 0.77
+   * - turn-off: TG s closed (ns)
+     - 1.56
+     - 2.52
+     - 1.04
+   * - turn-on: TG s open (ns)
+     - 0.49
+     - 0.87
+     - 0.36
+   * - turn-on: TG b closed (ns)
+     - 1.14
+     - 1.75
+     - 0.85
+   * - turn-on: TG a's PMOS conducting (ns)
+     - 1576
+     - 2423
+     - 882
+   * - turn-on: TG a's NMOS driven, TG a's well on GUARD (µs)
+     - 5.22
+     - 6.95
+     - 3.44
+   * - worst forward bias of a p+ to NWell junction (V)
+     - 0.155
+     - 0.069
+     - 0.100
+   * - most channels conducting at once
+     - 1
+     - 1
+     - 1
+   * - charge drawn from the new input, 3 to 4, 4 to 0, 0 to 7 (pC)
+     - 9.41, 9.00, 9.49
+     - 8.48, 7.88, 8.58
+     - 11.34, 12.58, 11.35
+
+Both orders hold at every corner (rows decoder_order_off and decoder_order_on), each step leading the next by more than 0.1 ns, and every forward bias stays below 0.3 V. TG a's NMOS and its well switch follow the timer within one time step of the bench. The charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
+
+Charge injection
+----------------
+
+benches/qinj.sp runs three extracted kt_mux8 with every input at VSS, VDD/2 and VDD and 1 pF on OUT, each with its own GUARD source as above. Channel 3 is selected, EN falls at 1 µs and rises at 3 µs, and the address moves to channel 4 at 13 µs. After the falling EN, OUT floats, and the step is read 0.5 µs after the edge, with the drift of the next 0.5 µs printed beside it. After the other two edges the selected channel holds OUT, and the figure is OUT less its input 8 µs after the edge, when the slice has finished its sequence, so it shows only what remains, not the kick that the input absorbs. Same run as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step times 1 pF (fC)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - EN falling, inputs at VSS
+     - -0.66
+     - -0.49
+     - -0.67
+   * - EN falling, inputs at VDD/2
+     - 1.46
+     - 0.99
+     - 2.20
+   * - EN falling, inputs at VDD
+     - 4.43
+     - 3.77
+     - 4.54
+   * - drift over the next 0.5 µs, inputs at VDD
+     - 0.03
+     - -0.11
+     - 0.03
+   * - EN rising and channel change, largest
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * - worst magnitude (row qinj, at most 20)
+     - 4.43
+     - 3.77
+     - 4.54
+
+The falling EN opens TG b first, so the charge that reaches OUT is TG b's alone, and its PMOS, which closes on a rising gate, dominates the positive sign. tests/after_signoff compares the step at VDD/2 and tt with a hand calculation and a second simulation. By hand, with the oxide and overlap of the kit's model for extracted devices, the overlap charge alone gives 0.74 fC and the overlap with half the channel charge 5.49 fC, which bound the bench's 1.46 fC. The second simulation (tests/cases/qinj_point.sp) opens TG b with 100 ps edges on 1 pF and TG a's on-resistance and gives 1.93 fC, and the bench lies 24 % below it because OUT's own wiring and the seven off TG b add to the 1 pF.
