@@ -12,6 +12,9 @@ BUS_PITCH = 2.00
 WELL_LINE_GAP = 0.50
 WELL_LINE_PITCH = 0.70
 SWITCH_GAP = 1.00
+# the decoder slice beside a tee tile needs the default tile's height for its two standard-cell
+# rows, its drivers and its starved chains, so smaller switches or rings do not shrink the tile
+TEE_HEIGHT = 21.505
 SHIELD_MARGIN = 0.50
 SHIELD_SPACE = 0.30
 CONTROLS = {"tee": ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN"), "plain": ("CA", "CAN")}
@@ -88,6 +91,8 @@ def channel(layout, spec, name="kt_channel"):
     y_well_line = snap(ring_top + WELL_LINE_GAP)
     y_guard_line = snap(y_well_line + WELL_LINE_PITCH)
     height = snap((y_guard_line if tee else ring_top) + WELL_LINE_GAP + RAIL)
+    if tee:
+        height = max(height, TEE_HEIGHT)
 
     # supply rails
     canvas.box("Metal2", 0.0, 0.0, width, RAIL)
