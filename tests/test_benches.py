@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -12,14 +11,6 @@ CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 TAGS = {"vdlow_plus", "vdlow_minus", "vdhigh_plus", "vdhigh_minus"}
 SIGNS = {"plus", "minus"}
 EDGE = 100e-12
-
-
-@pytest.fixture(scope="module")
-def generator():
-    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def instances(deck, cell="kt_mux8"):

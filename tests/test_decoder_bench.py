@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -39,14 +38,6 @@ bmid mid 0 v = v(GUARD) + v(BUMP)
 .ends kt_stand_in_no_well
 """
 PORTS = [f"IN{index}" for index in range(8)] + "OUT GUARD A0 A1 A2 EN VGH VGL IBIAS VDD VSS".split()
-
-
-@pytest.fixture(scope="module")
-def generator():
-    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def pwl(start, changes, ramp=RAMP):

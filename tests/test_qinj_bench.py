@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -24,14 +23,6 @@ KNOWN = {
     "mid": {"off": -6.0, "drift": -2.0, "on": -4.0, "change": 8.0, "before": -3.0},
     "high": {"off": 4.0, "drift": 0.5, "on": 5.0, "change": -9.0, "before": 1.0},
 }
-
-
-@pytest.fixture(scope="module")
-def generator():
-    spec = importlib.util.spec_from_file_location("make_benches", ROOT / "benches" / "make_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def pwl(start, changes, ramp=1e-9):

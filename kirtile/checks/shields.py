@@ -125,6 +125,14 @@ def floating(regions, labels, dbu):
 
 # crossings
 
+def unshielded(overlap, between, ground):
+    """The part of a crossing that no VSS plate on the metals between covers."""
+    plate = db.Region()
+    for metal in between:
+        plate += ground[metal]
+    return overlap - plate
+
+
 def crossings(row, name, net, l2n, regions, ground, dbu):
     findings = []
     row_region = db.Region(row.box)
@@ -134,10 +142,7 @@ def crossings(row, name, net, l2n, regions, ground, dbu):
             continue
 
         between = METALS[row.top_metal + 1:position]
-        plate = db.Region()
-        for plate_metal in between:
-            plate += ground[plate_metal]
-        uncovered = overlap - plate
+        uncovered = unshielded(overlap, between, ground)
         if uncovered.is_empty():
             continue
 
@@ -178,10 +183,7 @@ def control_crossings(control, victim, ground, dbu):
                 continue
 
             between = between_metals(control_metal, victim_metal)
-            plate = db.Region()
-            for plate_metal in between:
-                plate += ground[plate_metal]
-            uncovered = overlap - plate
+            uncovered = unshielded(overlap, between, ground)
             if uncovered.is_empty():
                 continue
 
