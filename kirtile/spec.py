@@ -17,6 +17,10 @@ class SpecError(Exception):
 
 class Name:
     pattern = re.compile(r"[a-z][a-z0-9_]{0,31}")
+    design = None
+
+    def allowed(self):
+        return f"a name matching ^{self.pattern.pattern}$"
 
     def check(self, key, value):
         if not isinstance(value, str):
@@ -27,9 +31,14 @@ class Name:
 
 
 class Choice:
+    design = None
+
     def __init__(self, options, noun=None):
         self.options = options
         self.noun = noun
+
+    def allowed(self):
+        return "one of " + ", ".join(self.options)
 
     def check(self, key, value):
         if isinstance(value, str) and value in self.options:
@@ -41,13 +50,17 @@ class Choice:
 
 
 class Range:
-    def __init__(self, low, high, kind):
+    def __init__(self, low, high, kind, design=None):
         self.low = low
         self.high = high
         self.kind = kind
+        self.design = design
+
+    def allowed(self):
+        return f"{self.low} to {self.high}"
 
     def check(self, key, value):
-        span = f"{self.low} to {self.high}"
+        span = self.allowed()
         allowed = (int,) if self.kind is int else (int, float)
 
         # yaml true is an int to python
@@ -61,6 +74,8 @@ class Range:
         return self.kind(value)
 
 
+# a key with a design value may be left out; the values are the design point of the
+# Switch drive and Gate rails pages
 SCHEMA = {
     "name": Name(),
     "kit": Choice(KITS, "kit"),
@@ -70,19 +85,19 @@ SCHEMA = {
         "wn_um": Range(0.15, 100, float),
         "wp_um": Range(0.15, 100, float),
         "l_um": Range(0.13, 10, float),
-        "b_wn_um": Range(0.15, 100, float),
-        "b_wp_um": Range(0.15, 100, float),
-        "b_ln_um": Range(0.13, 10, float),
-        "b_lp_um": Range(0.13, 10, float),
+        "b_wn_um": Range(0.15, 100, float, design=9),
+        "b_wp_um": Range(0.15, 100, float, design=12),
+        "b_ln_um": Range(0.13, 10, float, design=0.13),
+        "b_lp_um": Range(0.13, 10, float, design=0.25),
     },
     "rails": {
-        "diode_w_um": Range(0.15, 10, float),
-        "diode_l_um": Range(0.13, 10, float),
-        "mirror_w_um": Range(0.15, 10, float),
-        "mirror_l_um": Range(0.13, 10, float),
-        "mirror_fingers": Range(1, 8, int),
-        "ratio": Range(1, 16, int),
-        "decap_pf": Range(0.1, 8, float),
+        "diode_w_um": Range(0.15, 10, float, design=1),
+        "diode_l_um": Range(0.13, 10, float, design=3.6),
+        "mirror_w_um": Range(0.15, 10, float, design=0.5),
+        "mirror_l_um": Range(0.13, 10, float, design=8),
+        "mirror_fingers": Range(1, 8, int, design=1),
+        "ratio": Range(1, 16, int, design=10),
+        "decap_pf": Range(0.1, 8, float, design=2.4),
     },
     "esd_fingers": Range(1, 12, int),
     "ring": {
@@ -96,9 +111,34 @@ def dotted(prefix, key):
     return f"{prefix}.{key}" if prefix else str(key)
 
 
+def allowed(rule):
+    if isinstance(rule, dict):
+        return "a mapping of " + ", ".join(rule)
+    return rule.allowed()
+
+
+def optional(rule):
+    if isinstance(rule, dict):
+        return all(optional(each) for each in rule.values())
+    return rule.design is not None
+
+
+def design(schema=SCHEMA):
+    """The design value of every key that has one, nested as in a specification."""
+    values = {}
+    for key, rule in schema.items():
+        if isinstance(rule, dict):
+            inner = design(rule)
+            if inner:
+                values[key] = inner
+        elif rule.design is not None:
+            values[key] = rule.design
+    return values
+
+
 def check_mapping(schema, data, prefix):
     if not isinstance(data, dict):
-        raise SpecError(f"{prefix}: {data!r} is not a mapping")
+        raise SpecError(f"{prefix}: {data!r} is not {allowed(schema)}")
 
     for key in data:
         if key not in schema:
@@ -108,29 +148,40 @@ def check_mapping(schema, data, prefix):
     checked = {}
     for key, rule in schema.items():
         where = dotted(prefix, key)
-        if key not in data:
-            raise SpecError(f"{where}: missing")
-        if isinstance(rule, dict):
-            checked[key] = check_mapping(rule, data[key], where)
+        if key in data:
+            value = data[key]
+        elif optional(rule):
+            value = {} if isinstance(rule, dict) else rule.design
         else:
-            checked[key] = rule.check(where, data[key])
+            raise SpecError(f"{where}: missing; allowed {allowed(rule)}")
+
+        if isinstance(rule, dict):
+            checked[key] = check_mapping(rule, value, where)
+        else:
+            checked[key] = rule.check(where, value)
     return checked
 
 
-def repeated(node, prefix=""):
+def repeated(node, prefix="", schema=SCHEMA):
     """Refuse a key given twice in one mapping; yaml keeps the later value silently."""
     if isinstance(node, yaml.MappingNode):
         seen = {}
         for key, value in node.value:
             name = key.value if isinstance(key, yaml.ScalarNode) else str(key.value)
             where = dotted(prefix, name)
+            rule = schema.get(name) if isinstance(schema, dict) else None
             if name in seen:
-                raise SpecError(f"{where}: given twice (lines {seen[name] + 1} and {key.start_mark.line + 1})")
+                lines = f"lines {seen[name] + 1} and {key.start_mark.line + 1}"
+                if isinstance(schema, dict) and rule is None:
+                    raise SpecError(f"{where}: unknown key, given twice ({lines}); known keys: {', '.join(schema)}")
+                if rule is None:
+                    raise SpecError(f"{where}: given twice ({lines})")
+                raise SpecError(f"{where}: given twice ({lines}); allowed once, {allowed(rule)}")
             seen[name] = key.start_mark.line
-            repeated(value, where)
+            repeated(value, where, rule)
     elif isinstance(node, yaml.SequenceNode):
         for index, item in enumerate(node.value):
-            repeated(item, dotted(prefix, index))
+            repeated(item, dotted(prefix, index), None)
 
 
 def load(path):
