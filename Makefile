@@ -55,7 +55,7 @@ $(BUILD)/spice/.done: $(BUILD)/spec.json $(PLACEMENTS) $(SOURCES)
 	touch $@
 
 VARIANTS := tests/cases/mux2.yaml tests/cases/mux16.yaml tests/cases/plain.yaml tests/cases/ring_ptap.yaml tests/cases/ring_nwell.yaml \
-	tests/cases/size_small.yaml tests/cases/size_wide.yaml tests/cases/size_odd.yaml
+	tests/cases/size_small.yaml tests/cases/size_wide.yaml tests/cases/size_odd.yaml tests/cases/short.yaml
 RING_RULE = $(PYTHON) -c "import json, sys; ring = json.load(open(sys.argv[1]))['ring']; print(ring['style'], ring['tap_pitch_um'])"
 BLOCK_NAME = $(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['name'])"
 
