@@ -1,6 +1,6 @@
 from ..sizing import gates as gate_sizes
 from .geometry import RULE, Canvas, snap
-from .primitives import PAD, PINS, STRAP, ring, ring_extent, tgate, via2_pad, via3_pad, via_pad
+from .primitives import LANDING, PAD, PINS, STRAP, ring, ring_extent, tgate, via2_pad, via3_pad, via_pad
 
 RAIL = 0.80
 TRACK = 0.30
@@ -11,6 +11,8 @@ BUS = 0.60
 BUS_PITCH = 2.00
 WELL_LINE_GAP = 0.50
 WELL_LINE_PITCH = 0.70
+# the guard line runs just above the rings so that the well line's plate clears it by more
+GUARD_LINE_GAP = 0.20
 SWITCH_GAP = 1.00
 # the decoder slice beside a tee tile needs the default tile's height for its two standard-cell
 # rows, its drivers and its starved chains, so smaller switches or rings do not shrink the tile
@@ -37,7 +39,7 @@ def channel(layout, spec, name="kt_channel"):
     TG b and TG s sit in NWells on GUARD. TG a's NWell is switched by a well switch east of
     the buses, to GUARD while CW is high and to VDD while it is low. The plain topology keeps
     TG a alone, from IN to OUT, with its NWell on VDD. Control tracks pass under the buses on
-    Metal2, beneath a Metal3 plate on VSS.
+    Metal2, beneath a Metal3 plate on VSS, and so does TG a's well line beneath a second plate.
     """
     switch = spec["switch"]
     pitch = spec["ring"]["tap_pitch_um"]
@@ -88,9 +90,9 @@ def channel(layout, spec, name="kt_channel"):
         x = place(["guard_side", "supply_side"], [small, small], x)
     width = snap(x + 1.20)
     ring_top = max(outer[3] for outer, _ in rings)
-    y_well_line = snap(ring_top + WELL_LINE_GAP)
-    y_guard_line = snap(y_well_line + WELL_LINE_PITCH)
-    height = snap((y_guard_line if tee else ring_top) + WELL_LINE_GAP + RAIL)
+    y_guard_line = snap(ring_top + GUARD_LINE_GAP)
+    y_well_line = snap(ring_top + WELL_LINE_GAP + WELL_LINE_PITCH)
+    height = snap((y_well_line if tee else ring_top) + WELL_LINE_GAP + RAIL)
     if tee:
         height = max(height, TEE_HEIGHT)
 
@@ -146,6 +148,7 @@ def channel(layout, spec, name="kt_channel"):
         else:
             canvas.box("Metal3", starts[control], y_track - TRACK / 2, width, y_track + TRACK / 2)
         pins[control] = ("Metal3", (width - PAD, y_track - TRACK / 2, width, y_track + TRACK / 2))
+    plate_top = None
     if crossing:
         plate_top = snap(max(tracks[control] for control in crossing) + TRACK / 2 + SHIELD_MARGIN)
         canvas.box("Metal3", shield_west, 0.0, shield_east, plate_top)
@@ -159,8 +162,10 @@ def channel(layout, spec, name="kt_channel"):
     pins["IN"] = ("Metal2", (0.0, y_in - STRAP / 2, PAD, y_in + STRAP / 2))
 
     if tee:
+        if plate_top is None:
+            raise ValueError(f"{name}: no control track passes under the buses, so the well line's plate has no tie")
         tee_routes(canvas, gates, bus_x)
-        well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height)
+        well_routes(canvas, gates, bus_x, (y_well_line, y_guard_line), height, (shield_west, shield_east, plate_top))
     else:
         a_out = gates["a"]["pins"]["B"]
         y_out = (a_out[1] + a_out[3]) / 2
@@ -194,6 +199,7 @@ def tee_routes(canvas, gates, bus_x):
     canvas.box("Metal2", x_first_gap - PAD / 2, y_low - STRAP / 2, b_in[2], y_low + STRAP / 2)
     via2_pad(canvas, x_first_gap, y_low)
     canvas.box("Metal3", x_first_gap - PAD / 2, y_low - STRAP / 2, x_second_gap + PAD / 2, y_low + STRAP / 2)
+    canvas.label("Metal3", "MID", snap((x_first_gap + x_second_gap) / 2), y_low)
     via2_pad(canvas, x_second_gap, y_low)
     canvas.box("Metal2", x_second_gap - PAD / 2, min(y_small, y_low) - STRAP / 2, x_second_gap + PAD / 2, max(y_small, y_low) + STRAP / 2)
     canvas.box("Metal2", x_second_gap - PAD / 2, y_small - STRAP / 2, s_in[2], y_small + STRAP / 2)
@@ -222,11 +228,13 @@ def tee_routes(canvas, gates, bus_x):
                max(y_switch, y_guard) + STRAP / 2)
 
 
-def well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height):
+def well_routes(canvas, gates, bus_x, lines, height, shield):
     """NWells: TG b and TG s to GUARD, TG a to the well switch, the well switch's own to VDD."""
     x_guard = bus_x["GUARD"]
+    y_well_line, y_guard_line = lines
+    shield_west, shield_east, plate_top = shield
 
-    # TG b and TG s wells on a Metal3 line to the GUARD bus
+    # TG b and TG s wells on a Metal3 line to the GUARD bus, below the well line
     risers = [rise(canvas, gates[key]["pins"]["W"], y_guard_line) for key in ("b", "s")]
     for x in risers:
         via2_pad(canvas, x, y_guard_line)
@@ -243,7 +251,14 @@ def well_routes(canvas, gates, bus_x, y_well_line, y_guard_line, height):
         via2_pad(canvas, x_end, y_end)
         canvas.box("Metal3", x_end - PAD / 2, y_end - PAD / 2, x_end + PAD / 2, y_well_line + STRAP / 2)
         ends.append(x_end)
-    canvas.box("Metal3", x_well - PAD / 2, y_well_line - STRAP / 2, max(ends) + PAD / 2, y_well_line + STRAP / 2)
+    shielded_track(canvas, x_well - PAD / 2, max(ends) + PAD / 2, y_well_line, shield_west, shield_east)
+    canvas.label("Metal3", "WELL", x_well, y_well_line)
+
+    # the well line moves at every channel change, so it passes under the buses on Metal2 beneath a
+    # VSS plate, which a strip east of the GUARD bus ties to the plate over the control tracks
+    plate_bottom = snap(y_guard_line + LANDING / 2 + SHIELD_SPACE)
+    canvas.box("Metal3", shield_west, plate_bottom, shield_east, snap(y_well_line + TRACK / 2 + SHIELD_MARGIN))
+    canvas.box("Metal3", snap(x_guard + LANDING / 2 + SHIELD_SPACE), plate_top - TRACK, shield_east, plate_bottom + TRACK)
 
     # the well switch's own wells and its supply side on VDD
     for key in ("guard_side", "supply_side"):
