@@ -43,9 +43,9 @@ TG a is kt_tgate and TG b is kt_tgate_b, each of the specified sizes (24/18 µm 
 
 Every gate carries its own p+ tap beside the NMOS and an n+ tap in its PMOS's NWell. That NWell is the gate's port W, a net of its own, and the ring generator keeps it 1.8 µm from any NWell ring on VDD (rule NW.b1). Each tap is contacted at no more than the tap pitch. The ring style of the specification then surrounds each gate group: a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. The tap pitch is limited to 12 µm because the kit allows tap diffusion to extend at most 6 µm beyond a contact (rule LU.d).
 
-Two Metal3 lines run above the rings. The upper one joins the NWells of TG b and TG s to the GUARD bus, and the lower one joins TG a's NWell to the switched side of the well switch. The well switch's own NWells and its supply side rise to the VDD rail on Metal2.
+Two Metal3 lines run above the rings. The lower one joins the NWells of TG b and TG s to the GUARD bus, and the upper one, the well line, joins TG a's NWell to the switched side of the well switch. The well switch's own NWells and its supply side rise to the VDD rail on Metal2.
 
-The control tracks pass under the OUT and GUARD buses without a shield. The shield comes with the decoder.
+The control tracks pass under the OUT and GUARD buses on Metal2, beneath a Metal3 plate that a row of Via2 cuts ties to the VSS rail. The well line moves between GUARD and VDD at every channel change, so it too drops to Metal2 under the buses, beneath a second Metal3 plate. That plate is tied to the first by a Metal3 strip east of the GUARD bus, because the rail above it is VDD. The mid node is labelled MID and the well line WELL (label purpose only, no pin), so that the shield checker judges both in the channel and in every tile of a stack.
 
 Measured figures
 ----------------

@@ -116,3 +116,14 @@ The specification's leakage row is measured through the pad on kt_obs8, which do
 With behavioural rails at the two ends of the Vd window the stack gave 0.464 nA (low end) and 0.680 nA (high end) at ff. The rails give a Vd of 0.714 to 0.727 V on VGH at ff and 27 °C, inside the window, and the figure falls between the two. Before the decoder, with the controls tied to the rails, the stack gave 0.508 nA at ff; the 3 % rise with the decoder was not traced further.
 
 The target for the stack alone is 0.8 nA at ff and 1.32 V, which leaves room in the 1 nA row for the guard buffer's inputs and the pad. The worst case lies at OUT = 0 V, where the two on NMOS of the selected channel tunnel with Vd across their oxide. tests/after_signoff compares the figure with the on path of a schematic channel at the rails' Vd plus seven off channels. The first switch, with full-rail drive, drew 3.39 nA here (studies/tunnelling.sh, output in studies/tunnelling.txt). doc/switch.rst gives the study behind the change and compares the figure with a hand calculation and with the schematic.
+
+Shields
+-------
+
+Every tile passes its eight control tracks and its well line under the OUT and GUARD buses beneath its own two VSS plates (doc/channel.rst). The shield checker extracts the stack through its hierarchy and judges each tile's nets by the names that kt_channel and kt_slice give them, so that a plate missing, shrunk or cut from VSS in one tile is reported with that tile's place. On the build of specs/obs8.yaml at commit cc3dd1d, ``make shields`` printed the following line for kt_mux8 on 2026-12-24.
+
+.. code-block:: text
+
+   shields: pass (17 rows, 11 sensitive nets, 8 mid nodes, 64 control nets, 8 well lines)
+
+The sensitive nets are IN0 to IN7, OUT, GUARD and the net inside kt_rails from OUT1 of kt_mirror_n to IN of kt_mirror_p, which kt_rails leaves unlabelled, so the mirror's own IN names it. The 17 rows are the two rows of each slice and the row of kt_addr.
