@@ -39,26 +39,26 @@ No named package was replaced.
 
 The placement is the single source of both the stacked layout and its netlist. It lists every instance with its origin, orientation and the net on each pin, the routes and vias, the block pins and the port order. The tiler draws exactly what it lists, and the netlister writes one X line per instance from the same pins and never reads the GDS.
 
-A specification must give its name, kit, channels, the switch's topology and TG a's sizes, esd_fingers and the ring. TG b's sizes and the rails block may be left out, whole or a key at a time, and every key left out takes the design value in the table below, the design point of doc/switch.rst and doc/rails.rst. spec.json records every value used, and a key given at its design value builds the same as the key left out. A specification that fails to parse, has an unknown key, gives a key twice, lacks a required key or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
+A specification that fails to parse, has an unknown key, gives a key twice, or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
 
-| Key | Allowed | Left out |
-|---|---|---|
-| name | lower case, digits and underscores, up to 32 characters | refused |
-| kit | ihp-sg13g2 | refused |
-| channels | 2 to 16 | refused |
-| switch.topology | tee or plain | refused |
-| switch.wn_um, switch.wp_um | 0.15 to 100 (TG a, and the plain gate) | refused |
-| switch.l_um | 0.13 to 10 (TG a, both devices) | refused |
-| switch.b_wn_um, switch.b_wp_um | 0.15 to 100 (TG b; read by the tee topology only) | 9 and 12 |
-| switch.b_ln_um, switch.b_lp_um | 0.13 to 10 (TG b's NMOS and PMOS lengths; tee only) | 0.13 and 0.25 |
-| rails.diode_w_um, rails.diode_l_um | 0.15 to 10 and 0.13 to 10 (the four PMOS diodes of kt_rails) | 1 and 3.6 |
-| rails.mirror_w_um, rails.mirror_l_um | 0.15 to 10 and 0.13 to 10 (one unit of the bias mirrors) | 0.5 and 8 |
-| rails.mirror_fingers | 1 to 8 (fingers of one unit) | 1 |
-| rails.ratio | 1 to 16 (reference units per output unit of kt_mirror_n, which divides IBIAS by it) | 10 |
-| rails.decap_pf | 0.1 to 8 (each rail's MIM capacitor to VSS) | 2.4 |
-| esd_fingers | 1 to 12 | refused |
-| ring.style | ptap, nwell or both | refused |
-| ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) | refused |
+| Key | Allowed |
+|---|---|
+| name | lower case, digits and underscores, up to 32 characters |
+| kit | ihp-sg13g2 |
+| channels | 2 to 16 |
+| switch.topology | tee or plain |
+| switch.wn_um, switch.wp_um | 0.15 to 100 (TG a, and the plain gate) |
+| switch.l_um | 0.13 to 10 (TG a, both devices) |
+| switch.b_wn_um, switch.b_wp_um | 0.15 to 100 (TG b; read by the tee topology only) |
+| switch.b_ln_um, switch.b_lp_um | 0.13 to 10 (TG b's NMOS and PMOS lengths; tee only) |
+| rails.diode_w_um, rails.diode_l_um | 0.15 to 10 and 0.13 to 10 (the four PMOS diodes of kt_rails) |
+| rails.mirror_w_um, rails.mirror_l_um | 0.15 to 10 and 0.13 to 10 (one unit of the bias mirrors) |
+| rails.mirror_fingers | 1 to 8 (fingers of one unit) |
+| rails.ratio | 1 to 16 (reference units per output unit of kt_mirror_n, which divides IBIAS by it) |
+| rails.decap_pf | 0.1 to 8 (each rail's MIM capacitor to VSS) |
+| esd_fingers | 1 to 12 |
+| ring.style | ptap, nwell or both |
+| ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) |
 
 ## Cells
 
@@ -84,4 +84,4 @@ In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) in the same way. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes) crosses a standard-cell row unless a VSS plate lies between, that a labelled control net crosses no sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
