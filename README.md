@@ -39,26 +39,26 @@ No named package was replaced.
 
 The placement is the single source of both the stacked layout and its netlist. It lists every instance with its origin, orientation and the net on each pin, the routes and vias, the block pins and the port order. The tiler draws exactly what it lists, and the netlister writes one X line per instance from the same pins and never reads the GDS.
 
-A specification that fails to parse, has an unknown key, gives a key twice, or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
+A specification must give its name, kit, channels, the switch's topology and TG a's sizes, esd_fingers and the ring. TG b's sizes and the rails block may be left out, whole or a key at a time, and every key left out takes the design value in the table below, the design point of doc/switch.rst and doc/rails.rst. spec.json records every value used, and a key given at its design value builds the same as the key left out. A specification that fails to parse, has an unknown key, gives a key twice, lacks a required key or holds a value outside its range stops the build with a message that names the key and the allowed range, and nothing is written.
 
-| Key | Allowed |
-|---|---|
-| name | lower case, digits and underscores, up to 32 characters |
-| kit | ihp-sg13g2 |
-| channels | 2 to 16 |
-| switch.topology | tee or plain |
-| switch.wn_um, switch.wp_um | 0.15 to 100 (TG a, and the plain gate) |
-| switch.l_um | 0.13 to 10 (TG a, both devices) |
-| switch.b_wn_um, switch.b_wp_um | 0.15 to 100 (TG b; read by the tee topology only) |
-| switch.b_ln_um, switch.b_lp_um | 0.13 to 10 (TG b's NMOS and PMOS lengths; tee only) |
-| rails.diode_w_um, rails.diode_l_um | 0.15 to 10 and 0.13 to 10 (the four PMOS diodes of kt_rails) |
-| rails.mirror_w_um, rails.mirror_l_um | 0.15 to 10 and 0.13 to 10 (one unit of the bias mirrors) |
-| rails.mirror_fingers | 1 to 8 (fingers of one unit) |
-| rails.ratio | 1 to 16 (reference units per output unit of kt_mirror_n, which divides IBIAS by it) |
-| rails.decap_pf | 0.1 to 8 (each rail's MIM capacitor to VSS) |
-| esd_fingers | 1 to 12 |
-| ring.style | ptap, nwell or both |
-| ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) |
+| Key | Allowed | Left out |
+|---|---|---|
+| name | lower case, digits and underscores, up to 32 characters | refused |
+| kit | ihp-sg13g2 | refused |
+| channels | 2 to 16 | refused |
+| switch.topology | tee or plain | refused |
+| switch.wn_um, switch.wp_um | 0.15 to 100 (TG a, and the plain gate) | refused |
+| switch.l_um | 0.13 to 10 (TG a, both devices) | refused |
+| switch.b_wn_um, switch.b_wp_um | 0.15 to 100 (TG b; read by the tee topology only) | 9 and 12 |
+| switch.b_ln_um, switch.b_lp_um | 0.13 to 10 (TG b's NMOS and PMOS lengths; tee only) | 0.13 and 0.25 |
+| rails.diode_w_um, rails.diode_l_um | 0.15 to 10 and 0.13 to 10 (the four PMOS diodes of kt_rails) | 1 and 3.6 |
+| rails.mirror_w_um, rails.mirror_l_um | 0.15 to 10 and 0.13 to 10 (one unit of the bias mirrors) | 0.5 and 8 |
+| rails.mirror_fingers | 1 to 8 (fingers of one unit) | 1 |
+| rails.ratio | 1 to 16 (reference units per output unit of kt_mirror_n, which divides IBIAS by it) | 10 |
+| rails.decap_pf | 0.1 to 8 (each rail's MIM capacitor to VSS) | 2.4 |
+| esd_fingers | 1 to 12 | refused |
+| ring.style | ptap, nwell or both | refused |
+| ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) | refused |
 
 ## Cells
 
