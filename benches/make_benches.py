@@ -504,56 +504,122 @@ QINJ_HEAD = """kt_mux8 charge injection into 1 pF
 * written by benches/make_benches.py; edit that script, not this file
 * stand-in until kt_guard exists: each GUARD follows its OUT through a behavioural source
 * whose slew is limited to 2 V/us. IBIAS is 1 uA from an ideal source for each instance.
-* three instances hold every input at VSS, VDD/2 and VDD. channel 3 is selected, EN falls at
-* 1 us and rises at 3 us, and the address moves from 3 to 4 at 13 us. after the falling EN
-* OUT floats, and its step is the change from 10 ns before the edge to 0.5 us after it, with
-* the leakage drift of the next 0.5 us printed beside it. after the other edges the selected
-* channel holds OUT, and the step is OUT less its input 8 us after the edge, once the slice
-* has finished its sequence.
+* three instances hold their inputs at VSS, VDD/2 and VDD, every input on its own source, so
+* that OUT starts at its input and each input's charge is read apart. EN is low at the start
+* with channel 3 addressed, and OUT is set to its input for the operating point only. EN
+* rises at 0.2 us, the address moves to channel 4 at 10 us and EN falls at 20 us.
+* each turn-on is read from 10 ns before its edge to 9 us after it, past the slice's last
+* step (TG a's well to GUARD, 7 us after the edge at ss_hot). over that window the bench
+* reads the charge drawn from the newly selected input, the charge returned into the
+* deselected one, and the largest OUT less its input times 1 pF. a slice whose last step
+* comes later than 8 us after the edge fails its measure. every charge includes the input's
+* DC current (leakage and gate tunnelling) over the window, and the row takes it as drawn.
+* its DC share, the input's mean current over the last 1 us of the window times the window,
+* is printed beside it, and max_less_dc_fc is the worst with that share taken off.
+* after the falling EN OUT floats, and its step is the change from 10 ns before the edge to
+* 0.5 us after it, with the leakage drift of the next 0.5 us printed beside it. max_fc is
+* the largest magnitude of every step, charge and OUT less its input, drifts and DC shares
+* left out.
 """
 
 QINJ_LEVELS = {"low": "0", "mid": "{vdd/2}", "high": "{vdd}"}
-QINJ_OFF = 1e-6
-QINJ_ON = 3e-6
-QINJ_CHANGE = 13e-6
+QINJ_FIRST = 3
+QINJ_SECOND = 4
+QINJ_ON = 0.2e-6
+QINJ_CHANGE = 10e-6
+QINJ_OFF = 20e-6
+QINJ_LEAD = 10e-9
+QINJ_WINDOW = 9e-6
+QINJ_SETTLED = 1e-6
 QINJ_READ_FLOATING = 0.5e-6
-QINJ_READ_HELD = 8e-6
-QINJ_END = 21.2e-6
+QINJ_END = QINJ_OFF + 2 * QINJ_READ_FLOATING + 0.2e-6
 
 
 def qinj_deck():
-    lines = [QINJ_HEAD, SUPPLY.rstrip("\n")]
-    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (QINJ_OFF, "{vdd}"), (QINJ_OFF + EDGE, 0), (QINJ_ON, 0),
-                                    (QINJ_ON + EDGE, "{vdd}")]))
+    lines = [QINJ_HEAD, SUPPLY.rstrip("\n"), "vhalf half 0 {vdd/2}"]
+    lines.append("ven en 0 " + pwl([(0, 0), (QINJ_ON, 0), (QINJ_ON + EDGE, "{vdd}"), (QINJ_OFF, "{vdd}"),
+                                    (QINJ_OFF + EDGE, 0)]))
     for bit in range(BITS):
-        before, after = (3 >> bit) & 1, (4 >> bit) & 1
+        before, after = (QINJ_FIRST >> bit) & 1, (QINJ_SECOND >> bit) & 1
         lines.append(f"va{bit} a{bit} 0 " + pwl([(0, f"{{{before}*vdd}}"), (QINJ_CHANGE, f"{{{before}*vdd}}"),
                                                   (QINJ_CHANGE + EDGE, f"{{{after}*vdd}}")]))
     select = [f"a{bit}" for bit in range(BITS)] + ["en"]
     for level, value in QINJ_LEVELS.items():
-        lines += [f"vin_{level} in_{level} 0 {value}", f"cout_{level} out_{level} 0 1p"]
+        inputs = [f"in_{level}_{channel}" for channel in range(CHANNELS)]
+        lines += [f"vin_{level}_{channel} in_{level}_{channel} 0 {value}" for channel in range(CHANNELS)]
+        lines += [f"cout_{level} out_{level} 0 1p", f".ic v(out_{level})={value}"]
+        # the charge of inputs 3 and 4 accumulates on 1 pF, in mV per fC returned into the source.
+        # integrating the source current afterwards was off by 4 fC across the timer's step,
+        # since the capacitor is integrated by the simulator's own method and the vector is not
+        for channel in (QINJ_FIRST, QINJ_SECOND):
+            node = f"charge_{level}_{channel}"
+            lines += [f"f{node} 0 {node} vin_{level}_{channel} 1", f"c{node} {node} 0 1p", f".ic v({node})=0"]
         lines += slewed_guard(level, f"out_{level}")
-        lines += mux(f"x_{level}", [f"in_{level}"] * CHANNELS, 3, f"out_{level}", level, select, f"guard_{level}")
+        lines += mux(f"x_{level}", inputs, QINJ_FIRST, f"out_{level}", level, select, f"guard_{level}")
 
     analysis = [GEAR, ".control", "set num_threads=1", f"tran 10n {QINJ_END:g}"]
-    steps = []
+    sizes, drawn, shares, peaks, net = [], [], [], [], []
     for level in QINJ_LEVELS:
         out = f"v(out_{level})"
+
+        # turn-on edges, with OUT held by the new channel once it conducts
+        for edge, time, new, old in (("on", QINJ_ON, QINJ_FIRST, None), ("change", QINJ_CHANGE, QINJ_SECOND, QINJ_FIRST)):
+            name = f"{edge}_{level}"
+            start, end = time - QINJ_LEAD, time + QINJ_WINDOW
+            analysis += [f"meas tran {name}_last when v(x_{level}.cw{new})=v(half) rise=1 from={time:g}"
+                         f" to={end - QINJ_SETTLED:g}",
+                         f"let {name}_last_us = 1e6 * ({name}_last - {time:g})",
+                         f'echo "{name}_last_us = $&{name}_last_us"']
+
+            # charge from the sources, positive when drawn from the new input or returned into the old
+            sources = [("drawn", new, -1)] + ([("returned", old, 1)] if old is not None else [])
+            for measure, channel, sense in sources:
+                node = f"v(charge_{level}_{channel})"
+                analysis += [f"meas tran {name}_{measure}_start find {node} at={start:g}",
+                             f"meas tran {name}_{measure}_settled find {node} at={end - QINJ_SETTLED:g}",
+                             f"meas tran {name}_{measure}_end find {node} at={end:g}",
+                             f"let {name}_{measure} = {sense}e3 * ({name}_{measure}_end - {name}_{measure}_start)",
+                             f"let {name}_{measure}_dc = {sense}e3 * ({name}_{measure}_end - {name}_{measure}_settled)"
+                             f" * {(end - start) / QINJ_SETTLED:g}",
+                             f"let {name}_{measure}_less = {name}_{measure} - {name}_{measure}_dc",
+                             f'echo "{name}_{measure}_fc = $&{name}_{measure}"',
+                             f'echo "{name}_{measure}_dc_fc = $&{name}_{measure}_dc"']
+                sizes.append(f"abs({name}_{measure})")
+                net.append(f"abs({name}_{measure}_less)")
+            drawn.append(f"abs({name}_drawn)")
+            shares.append(f"abs({name}_drawn_dc)")
+
+            # OUT less the new input, its extreme of either sign
+            analysis += [f"let {name}_gap = ({out} - v(in_{level}_{new})) * (time ge {start:g}) * (time le {end:g})",
+                         f"let {name}_top = vecmax({name}_gap)",
+                         f"let {name}_bottom = vecmin({name}_gap)",
+                         f"let {name}_peak = 1e3 * ({name}_top * ({name}_top ge -{name}_bottom)"
+                         f" + {name}_bottom * ({name}_top lt -{name}_bottom))",
+                         f'echo "{name}_peak_fc = $&{name}_peak"']
+            sizes.append(f"abs({name}_peak)")
+            net.append(f"abs({name}_peak)")
+            peaks.append(f"abs({name}_peak)")
+
+        # falling EN, OUT floating
         read = QINJ_OFF + QINJ_READ_FLOATING
-        analysis += [f"meas tran before_{level} find {out} at={QINJ_OFF - 10e-9:g}",
+        analysis += [f"meas tran before_{level} find {out} at={QINJ_OFF - QINJ_LEAD:g}",
                      f"meas tran read_{level} find {out} at={read:g}",
                      f"meas tran later_{level} find {out} at={read + QINJ_READ_FLOATING:g}",
                      f"let off_{level} = 1e3 * (read_{level} - before_{level})",
                      f"let drift_{level} = 1e3 * (later_{level} - read_{level})",
                      f'echo "off_{level}_fc = $&off_{level}"', f'echo "drift_{level}_fc = $&drift_{level}"']
-        for edge, time in (("on", QINJ_ON), ("change", QINJ_CHANGE)):
-            analysis += [f"meas tran {edge}_{level}_out find {out} at={time + QINJ_READ_HELD:g}",
-                         f"meas tran {edge}_{level}_in find v(in_{level}) at={time + QINJ_READ_HELD:g}",
-                         f"let {edge}_{level} = 1e3 * ({edge}_{level}_out - {edge}_{level}_in)",
-                         f'echo "{edge}_{level}_fc = $&{edge}_{level}"']
-        steps += [f"off_{level}", f"on_{level}", f"change_{level}"]
-    analysis += [f"let size_{step} = abs({step})" for step in steps]
-    analysis += worst_of("largest", [f"size_{step}" for step in steps]) + ['echo "max_fc = $&largest"', ".endc", ".end"]
+        sizes.append(f"abs(off_{level})")
+        net.append(f"abs(off_{level})")
+
+    # TG a's PMOS gate level on the turn-on at VDD, for the hand calculation
+    analysis += [f"meas tran vgl_high find v(vgl__high) at={QINJ_ON + QINJ_WINDOW:g}", 'echo "vgl_high_v = $&vgl_high"']
+
+    for result, names in (("largest", sizes), ("drawn_max", drawn), ("dc_max", shares), ("peak_max", peaks),
+                          ("less_dc", net)):
+        analysis += [f"let {result}_size{index} = {name}" for index, name in enumerate(names)]
+        analysis += worst_of(result, [f"{result}_size{index}" for index in range(len(names))])
+    analysis += ['echo "max_fc = $&largest"', 'echo "drawn_max_fc = $&drawn_max"', 'echo "dc_max_fc = $&dc_max"',
+                 'echo "peak_max_fc = $&peak_max"', 'echo "max_less_dc_fc = $&less_dc"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 

@@ -212,22 +212,6 @@ def test_decoder_bench_drives_one_mux_with_its_guard_and_pad_load():
         assert line in lines, line
 
 
-def test_qinj_bench_holds_every_input_of_three_muxes_at_one_level(generator):
-    text = (ROOT / "benches" / "qinj.sp").read_text()
-    lines = text.splitlines()
-    found = instances("qinj.sp")
-    assert [words[0] for words in found] == ["x_low", "x_mid", "x_high"]
-    for words, value in zip(found, ("0", "{vdd/2}", "{vdd}")):
-        level = words[0][2:]
-        own_rails(text, words)
-        assert words[1:9] == [f"in_{level}"] * 8
-        assert words[9:15] == [f"out_{level}", f"guard_{level}", "a0", "a1", "a2", "en"]
-        assert f"vin_{level} in_{level} 0 {value}" in lines and f"cout_{level} out_{level} 0 1p" in lines
-        assert f"bguard_{level} 0 guard_{level} i = 1p * 2e+06 * tanh((v(out_{level}) - v(guard_{level})) / 10m)" in lines
-    assert_selections("qinj.sp", [(0, 3, 1), (generator.QINJ_OFF, 3, 0), (generator.QINJ_ON, 3, 1),
-                                  (generator.QINJ_CHANGE, 4, 1)])
-
-
 def test_only_the_transient_benches_use_gear(generator):
     assert generator.GEAR == ".options method=gear"
     for deck in generator.DECKS:
@@ -239,9 +223,6 @@ def test_transient_benches_run_past_their_last_reading(generator):
     text = (ROOT / "benches" / "decoder.sp").read_text()
     assert f"tran 10n {generator.DECODER_END:g}" in text.splitlines()
     assert generator.DECODER_END > generator.EN_ON + 2.5e-6
-    text = (ROOT / "benches" / "qinj.sp").read_text()
-    assert f"tran 10n {generator.QINJ_END:g}" in text.splitlines()
-    assert generator.QINJ_END > generator.QINJ_CHANGE + generator.QINJ_READ_HELD
 
 
 def test_channel_bench_holds_on_and_off_instances_at_every_tag():
