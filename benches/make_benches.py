@@ -515,7 +515,8 @@ QINJ_HEAD = """kt_mux8 charge injection into 1 pF
 * comes later than 8 us after the edge fails its measure. every charge includes the input's
 * DC current (leakage and gate tunnelling) over the window, and the row takes it as drawn.
 * its DC share, the input's mean current over the last 1 us of the window times the window,
-* is printed beside it, and max_less_dc_fc is the worst with that share taken off.
+* is printed beside it, and max_less_dc_fc is the worst with that share taken off. the
+* charge drawn from 0.2 us before the last step to 0.2 us after it is printed as the step.
 * after the falling EN OUT floats, and its step is the change from 10 ns before the edge to
 * 0.5 us after it, with the leakage drift of the next 0.5 us printed beside it. max_fc is
 * the largest magnitude of every step, charge and OUT less its input, drifts and DC shares
@@ -531,6 +532,7 @@ QINJ_OFF = 20e-6
 QINJ_LEAD = 10e-9
 QINJ_WINDOW = 9e-6
 QINJ_SETTLED = 1e-6
+QINJ_STEP = 0.2e-6
 QINJ_READ_FLOATING = 0.5e-6
 QINJ_END = QINJ_OFF + 2 * QINJ_READ_FLOATING + 0.2e-6
 
@@ -586,6 +588,14 @@ def qinj_deck():
                              f'echo "{name}_{measure}_dc_fc = $&{name}_{measure}_dc"']
                 sizes.append(f"abs({name}_{measure})")
                 net.append(f"abs({name}_{measure}_less)")
+            # across TG a's NMOS step at the timer and the well switch after it
+            node = f"v(charge_{level}_{new})"
+            analysis += [f"let {name}_step_from = {name}_last - {QINJ_STEP:g}",
+                         f"let {name}_step_to = {name}_last + {QINJ_STEP:g}",
+                         f"meas tran {name}_step_start find {node} at=$&{name}_step_from",
+                         f"meas tran {name}_step_end find {node} at=$&{name}_step_to",
+                         f"let {name}_step = -1e3 * ({name}_step_end - {name}_step_start)",
+                         f'echo "{name}_step_fc = $&{name}_step"']
             drawn.append(f"abs({name}_drawn)")
             shares.append(f"abs({name}_drawn_dc)")
 

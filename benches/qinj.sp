@@ -13,7 +13,8 @@ kt_mux8 charge injection into 1 pF
 * comes later than 8 us after the edge fails its measure. every charge includes the input's
 * DC current (leakage and gate tunnelling) over the window, and the row takes it as drawn.
 * its DC share, the input's mean current over the last 1 us of the window times the window,
-* is printed beside it, and max_less_dc_fc is the worst with that share taken off.
+* is printed beside it, and max_less_dc_fc is the worst with that share taken off. the
+* charge drawn from 0.2 us before the last step to 0.2 us after it is printed as the step.
 * after the falling EN OUT floats, and its step is the change from 10 ns before the edge to
 * 0.5 us after it, with the leakage drift of the next 0.5 us printed beside it. max_fc is
 * the largest magnitude of every step, charge and OUT less its input, drifts and DC shares
@@ -102,6 +103,12 @@ let on_low_drawn_dc = -1e3 * (on_low_drawn_end - on_low_drawn_settled) * 9.01
 let on_low_drawn_less = on_low_drawn - on_low_drawn_dc
 echo "on_low_drawn_fc = $&on_low_drawn"
 echo "on_low_drawn_dc_fc = $&on_low_drawn_dc"
+let on_low_step_from = on_low_last - 2e-07
+let on_low_step_to = on_low_last + 2e-07
+meas tran on_low_step_start find v(charge_low_3) at=$&on_low_step_from
+meas tran on_low_step_end find v(charge_low_3) at=$&on_low_step_to
+let on_low_step = -1e3 * (on_low_step_end - on_low_step_start)
+echo "on_low_step_fc = $&on_low_step"
 let on_low_gap = (v(out_low) - v(in_low_3)) * (time ge 1.9e-07) * (time le 9.2e-06)
 let on_low_top = vecmax(on_low_gap)
 let on_low_bottom = vecmin(on_low_gap)
@@ -126,6 +133,12 @@ let change_low_returned_dc = 1e3 * (change_low_returned_end - change_low_returne
 let change_low_returned_less = change_low_returned - change_low_returned_dc
 echo "change_low_returned_fc = $&change_low_returned"
 echo "change_low_returned_dc_fc = $&change_low_returned_dc"
+let change_low_step_from = change_low_last - 2e-07
+let change_low_step_to = change_low_last + 2e-07
+meas tran change_low_step_start find v(charge_low_4) at=$&change_low_step_from
+meas tran change_low_step_end find v(charge_low_4) at=$&change_low_step_to
+let change_low_step = -1e3 * (change_low_step_end - change_low_step_start)
+echo "change_low_step_fc = $&change_low_step"
 let change_low_gap = (v(out_low) - v(in_low_4)) * (time ge 9.99e-06) * (time le 1.9e-05)
 let change_low_top = vecmax(change_low_gap)
 let change_low_bottom = vecmin(change_low_gap)
@@ -149,6 +162,12 @@ let on_mid_drawn_dc = -1e3 * (on_mid_drawn_end - on_mid_drawn_settled) * 9.01
 let on_mid_drawn_less = on_mid_drawn - on_mid_drawn_dc
 echo "on_mid_drawn_fc = $&on_mid_drawn"
 echo "on_mid_drawn_dc_fc = $&on_mid_drawn_dc"
+let on_mid_step_from = on_mid_last - 2e-07
+let on_mid_step_to = on_mid_last + 2e-07
+meas tran on_mid_step_start find v(charge_mid_3) at=$&on_mid_step_from
+meas tran on_mid_step_end find v(charge_mid_3) at=$&on_mid_step_to
+let on_mid_step = -1e3 * (on_mid_step_end - on_mid_step_start)
+echo "on_mid_step_fc = $&on_mid_step"
 let on_mid_gap = (v(out_mid) - v(in_mid_3)) * (time ge 1.9e-07) * (time le 9.2e-06)
 let on_mid_top = vecmax(on_mid_gap)
 let on_mid_bottom = vecmin(on_mid_gap)
@@ -173,6 +192,12 @@ let change_mid_returned_dc = 1e3 * (change_mid_returned_end - change_mid_returne
 let change_mid_returned_less = change_mid_returned - change_mid_returned_dc
 echo "change_mid_returned_fc = $&change_mid_returned"
 echo "change_mid_returned_dc_fc = $&change_mid_returned_dc"
+let change_mid_step_from = change_mid_last - 2e-07
+let change_mid_step_to = change_mid_last + 2e-07
+meas tran change_mid_step_start find v(charge_mid_4) at=$&change_mid_step_from
+meas tran change_mid_step_end find v(charge_mid_4) at=$&change_mid_step_to
+let change_mid_step = -1e3 * (change_mid_step_end - change_mid_step_start)
+echo "change_mid_step_fc = $&change_mid_step"
 let change_mid_gap = (v(out_mid) - v(in_mid_4)) * (time ge 9.99e-06) * (time le 1.9e-05)
 let change_mid_top = vecmax(change_mid_gap)
 let change_mid_bottom = vecmin(change_mid_gap)
@@ -196,6 +221,12 @@ let on_high_drawn_dc = -1e3 * (on_high_drawn_end - on_high_drawn_settled) * 9.01
 let on_high_drawn_less = on_high_drawn - on_high_drawn_dc
 echo "on_high_drawn_fc = $&on_high_drawn"
 echo "on_high_drawn_dc_fc = $&on_high_drawn_dc"
+let on_high_step_from = on_high_last - 2e-07
+let on_high_step_to = on_high_last + 2e-07
+meas tran on_high_step_start find v(charge_high_3) at=$&on_high_step_from
+meas tran on_high_step_end find v(charge_high_3) at=$&on_high_step_to
+let on_high_step = -1e3 * (on_high_step_end - on_high_step_start)
+echo "on_high_step_fc = $&on_high_step"
 let on_high_gap = (v(out_high) - v(in_high_3)) * (time ge 1.9e-07) * (time le 9.2e-06)
 let on_high_top = vecmax(on_high_gap)
 let on_high_bottom = vecmin(on_high_gap)
@@ -220,6 +251,12 @@ let change_high_returned_dc = 1e3 * (change_high_returned_end - change_high_retu
 let change_high_returned_less = change_high_returned - change_high_returned_dc
 echo "change_high_returned_fc = $&change_high_returned"
 echo "change_high_returned_dc_fc = $&change_high_returned_dc"
+let change_high_step_from = change_high_last - 2e-07
+let change_high_step_to = change_high_last + 2e-07
+meas tran change_high_step_start find v(charge_high_4) at=$&change_high_step_from
+meas tran change_high_step_end find v(charge_high_4) at=$&change_high_step_to
+let change_high_step = -1e3 * (change_high_step_end - change_high_step_start)
+echo "change_high_step_fc = $&change_high_step"
 let change_high_gap = (v(out_high) - v(in_high_4)) * (time ge 9.99e-06) * (time le 1.9e-05)
 let change_high_top = vecmax(change_high_gap)
 let change_high_bottom = vecmin(change_high_gap)

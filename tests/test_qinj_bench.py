@@ -14,8 +14,8 @@ DECK = ROOT / "benches" / "qinj.sp"
 LEVELS = ("low", "mid", "high")
 VALUES = {"low": "0", "mid": "{vdd/2}", "high": "{vdd}"}
 MEASURES = ("off", "on_drawn", "on_peak", "change_drawn", "change_returned", "change_peak")
-FIGURES = ("off", "drift", "on_drawn", "on_drawn_dc", "on_peak", "change_drawn", "change_drawn_dc", "change_returned",
-           "change_returned_dc", "change_peak")
+FIGURES = ("off", "drift", "on_drawn", "on_drawn_dc", "on_peak", "on_step", "change_drawn", "change_drawn_dc",
+           "change_returned", "change_returned_dc", "change_peak", "change_step")
 
 
 def name(figure, level, unit="fc"):
@@ -38,13 +38,13 @@ WHICH = {"low": "(v(IN3) < 0.3)", "mid": "(v(IN3) > 0.3) * (v(IN3) < 0.9)", "hig
 KNOWN = {
     "low": {"off": 10.0, "drift": 1.0, "on_drawn": 3.0, "on_peak": -6.0, "change_drawn": -7.0,
             "change_returned": 2.0, "change_peak": 4.0, "current_old": 0.1, "current_new": -0.2,
-            "on_last_us": 5.0, "change_last_us": 6.0},
+            "on_last_us": 5.0, "change_last_us": 6.0, "on_step": -2.0, "change_step": 1.0},
     "mid": {"off": -6.0, "drift": -2.0, "on_drawn": -4.0, "on_peak": 5.0, "change_drawn": 7.0,
             "change_returned": -1.0, "change_peak": -3.0, "current_old": -0.3, "current_new": 0.2,
-            "on_last_us": 4.0, "change_last_us": 7.0},
+            "on_last_us": 4.0, "change_last_us": 7.0, "on_step": 1.5, "change_step": -1.0},
     "high": {"off": 4.0, "drift": 0.5, "on_drawn": 5.0, "on_peak": 7.0, "change_drawn": 5.0,
              "change_returned": -2.5, "change_peak": -8.0, "current_old": 0.4, "current_new": 0.3,
-             "on_last_us": 6.5, "change_last_us": 3.5},
+             "on_last_us": 6.5, "change_last_us": 3.5, "on_step": -3.0, "change_step": 0.5},
 }
 
 
@@ -86,10 +86,12 @@ def stand_in(generator, known, ports=None, switch=True, wells=("cw3", "cw4")):
         lines.append(f"vold_{level} old_{level} 0 "
                      + pwl(steps["current_old"], [(time, value + steps["current_old"]) for time, value in
                                                   pulse(on + 0.5e-6, steps["on_drawn"])
+                                                  + pulse(on + steps["on_last_us"] * 1e-6, steps["on_step"])
                                                   + pulse(change + 0.5e-6, -steps["change_returned"])]))
         lines.append(f"vnew_{level} new_{level} 0 "
                      + pwl(steps["current_new"], [(time, value + steps["current_new"]) for time, value in
-                                                  pulse(change + 0.5e-6, steps["change_drawn"])]))
+                                                  pulse(change + 0.5e-6, steps["change_drawn"])
+                                                  + pulse(change + steps["change_last_us"] * 1e-6, steps["change_step"])]))
         for control, edge, time in (("cw3", "on", on), ("cw4", "change", change)):
             if control in wells:
                 rise = time + steps[f"{edge}_last_us"] * 1e-6
@@ -145,7 +147,8 @@ def printing(generator, changes):
     pulses = {}
     for (level, measure), value in dict(changes).items():
         current, sense = shares.get(measure, (None, 0))
-        pulses[level, measure] = value - sense * KNOWN[level][current] * span if current else value
+        step = KNOWN[level][measure.replace("drawn", "step")] if measure.endswith("drawn") else 0
+        pulses[level, measure] = value - sense * KNOWN[level][current] * span - step if current else value
     return known(pulses)
 
 
@@ -155,16 +158,22 @@ def expected(generator, table):
     figures = {}
     for level, steps in table.items():
         old, new = steps["current_old"] * span, steps["current_new"] * span
+        near = 2 * generator.QINJ_STEP / 1e-6
         figures.update({
+            f"on_{level}_step_fc": steps["on_step"] + steps["current_old"] * near,
+            f"change_{level}_step_fc": steps["change_step"] + steps["current_new"] * near,
             f"off_{level}_fc": steps["off"], f"drift_{level}_fc": steps["drift"],
             f"on_{level}_last_us": steps["on_last_us"], f"change_{level}_last_us": steps["change_last_us"],
-            f"on_{level}_drawn_fc": steps["on_drawn"] + old, f"on_{level}_drawn_dc_fc": old,
-            f"change_{level}_drawn_fc": steps["change_drawn"] + new, f"change_{level}_drawn_dc_fc": new,
+            f"on_{level}_drawn_fc": steps["on_drawn"] + steps["on_step"] + old, f"on_{level}_drawn_dc_fc": old,
+            f"change_{level}_drawn_fc": steps["change_drawn"] + steps["change_step"] + new,
+            f"change_{level}_drawn_dc_fc": new,
             f"change_{level}_returned_fc": steps["change_returned"] - old,
             f"change_{level}_returned_dc_fc": -old,
             f"on_{level}_peak_fc": steps["on_peak"], f"change_{level}_peak_fc": steps["change_peak"]})
     worst = {measure: max(abs(figures[name(measure, level)]) for level in table) for measure in MEASURES}
-    less = {measure: max(abs(table[level][measure]) for level in table) for measure in MEASURES}
+    less = {measure: max(abs(table[level][measure] + table[level].get(measure.replace("drawn", "step"), 0)
+                             if measure.endswith("drawn") else table[level][measure]) for level in table)
+            for measure in MEASURES}
     figures["max_fc"] = max(worst.values())
     figures["max_less_dc_fc"] = max(less.values())
     figures["drawn_max_fc"] = max(worst["on_drawn"], worst["change_drawn"])

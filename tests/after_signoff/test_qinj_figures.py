@@ -15,9 +15,17 @@ EPSILON_OX = 3.9 * 8.854e-12
 NMOS = {"tox": 2.2404e-9, "lov": 2.9423e-8 - 9e-9, "vth": 0.503}
 PMOS = {"tox": 1.9704e-9, "lov": 2.5254e-8 - 8.85e-9, "vth": 0.386}
 
+# outer fringe of the kit's NMOS model, 2e-16 F per um of width divided by ng. the extraction
+# writes every finger as a device of its own with ng=1, so each finger carries it in full
+FRINGE_N = 2e-16 / 1e-6
+
+
+def tgate(cell="kt_tgate_b"):
+    return gates(specification.load(ROOT / "specs" / "obs8.yaml"))[cell]
+
 
 def tgate_b():
-    return gates(specification.load(ROOT / "specs" / "obs8.yaml"))["kt_tgate_b"]
+    return tgate()
 
 
 @pytest.fixture(scope="module")
@@ -56,3 +64,22 @@ def test_second_simulation_matches_the_bench(second):
     extracted = signoff_tt("qinj_off_mid", "fC")
     assert second["step_fc"] > 0
     assert 0.65 <= extracted / second["step_fc"] <= 1.3, (extracted, second["step_fc"])
+
+
+def timer_step_by_hand():
+    """Charge drawn from the selected input at VDD when the slice's timer ends: TG a's NMOS
+    gate rises from VSS to VGH, which is VDD at this level, across its overlap and outer
+    fringe on both sides. Returns fC."""
+    wn = tgate("kt_tgate")[0]
+    per_metre = EPSILON_OX * NMOS["lov"] / NMOS["tox"] + FRINGE_N
+    return -2 * wn * 1e-6 * per_metre * VDD * 1e15
+
+
+def test_hand_calculation_holds_the_timer_step_at_turn_on():
+    by_hand = timer_step_by_hand()
+    assert -35 < by_hand < -25, by_hand
+
+    # the bench lies a little nearer zero, since TG a's PMOS finishes its ramp across the same
+    # step and the NMOS overlap is depleted while its gate sits below its diffusions
+    extracted = signoff_tt("qinj_on_step_high", "fC")
+    assert 0.6 <= extracted / by_hand <= 1.05, (extracted, by_hand)
