@@ -127,38 +127,156 @@ Both orders hold at every corner (rows decoder_order_off and decoder_order_on), 
 Charge injection
 ----------------
 
-benches/qinj.sp runs three extracted kt_mux8 with every input at VSS, VDD/2 and VDD and 1 pF on OUT, each with its own GUARD source as above. Channel 3 is selected, EN falls at 1 µs and rises at 3 µs, and the address moves to channel 4 at 13 µs. After the falling EN, OUT floats, and the step is read 0.5 µs after the edge, with the drift of the next 0.5 µs printed beside it. After the other two edges the selected channel holds OUT, and the figure is OUT less its input 8 µs after the edge, when the slice has finished its sequence, so it shows only what remains, not the kick that the input absorbs. Same run as above.
+benches/qinj.sp runs three extracted kt_mux8 with 1 pF on OUT, each with its own GUARD source as above and every input on a source of its own. The inputs of one instance all sit at one level (VSS, VDD/2 or VDD), so that no charge is shared with OUT and the charge of each input can be read apart. EN is low at the start with channel 3 addressed, and OUT is set to its input for the operating point only. EN rises at 0.2 µs, the address moves to channel 4 at 10 µs and EN falls at 20 µs.
+
+Each turn-on is read over a fixed window from 10 ns before the edge to 9 µs after it, the same at every corner. The slice's last step (TG a's well to GUARD) came 6.9 µs after the edge at ss_hot, and a slice that has not taken it 8 µs after the edge fails its measure. Over the window the bench reads the charge drawn from the newly selected input, the charge returned into the deselected one, and the largest magnitude of OUT less the selected input times 1 pF. The charge of inputs 3 and 4 accumulates on a 1 pF capacitor fed by a current-controlled source. Integrating the source current after the run gave results up to 4 fC apart from run to run across the timer's step, because the simulator integrates the capacitor with its own method but the saved vector is integrated separately. The charge across the last step is the part drawn from 0.2 µs before it to 0.2 µs after it. After the falling EN, OUT floats, and the step is read 0.5 µs after the edge, with the drift of the next 0.5 µs printed beside it.
+
+Every charge includes the input's DC current (leakage and on-gate tunnelling of the selected path) over the window. The bench prints a DC share beside it, the input's mean current over the last 1 µs of the window times the window. qinj.max_fc, the row's figure, is the largest magnitude of every step, charge and OUT less its input, with the charges taken as drawn. The DC share is not subtracted, because the current in the last microsecond is not the current during the sequence. TG a's well sits on VDD until the last step, and at ss_hot its junctions leak into a low input and into the floating mid node and OUT until then, which the settled current does not show. max_less_dc_fc (row qinj_less_dc) gives the worst figure with the shares taken off.
+
+The figures come from ``taskset -c 0 signoff sim signoff/obs8.toml qinj --corner tt`` and the same at ss_hot and ff_cold, one corner to a core, on 2026-12-24. tt ran on the tree of commit 248469d, and ss_hot and ff_cold ran on commit 2e85b8b, whose deck differs only in leaving out the charge across the last step (empty cells). kt_mux8 was extracted with capacitance only (doc/mux.rst).
 
 .. list-table::
    :header-rows: 1
 
-   * - Step times 1 pF (fC)
+   * - Figure (fC, times 1 pF where a voltage)
      - tt
      - ss_hot
      - ff_cold
-   * - EN falling, inputs at VSS
+   * - EN rising, inputs at VSS: charge drawn
+     - -2.02
+     - -27.09
+     - -1.35
+   * - EN rising, inputs at VSS: its DC share
+     - -2.49
+     - -1.72
+     - -3.26
+   * - EN rising, inputs at VSS: OUT less input
+     - -5.45
+     - 9.21
+     - -5.93
+   * - EN rising, inputs at VDD/2: charge drawn
+     - -3.78
+     - -15.55
+     - -4.21
+   * - EN rising, inputs at VDD/2: its DC share
+     - -0.58
+     - -0.80
+     - 0.09
+   * - EN rising, inputs at VDD/2: OUT less input
+     - -6.55
+     - -2.29
+     - -8.14
+   * - EN rising, inputs at VDD: charge drawn
+     - -4.01
+     - -0.91
+     - -6.43
+   * - EN rising, inputs at VDD: its DC share
+     - 1.00
+     - 1.78
+     - 2.38
+   * - EN rising, inputs at VDD: OUT less input
+     - -7.89
+     - -7.01
+     - -8.01
+   * - channel 3 to 4, inputs at VSS: charge drawn from input 4
+     - -1.27
+     - -26.60
+     - -0.52
+   * - channel 3 to 4, inputs at VSS: its DC share
+     - -2.74
+     - -2.07
+     - -3.37
+   * - channel 3 to 4, inputs at VSS: charge returned into input 3
+     - -3.55
+     - 15.48
+     - -2.56
+   * - channel 3 to 4, inputs at VSS: its DC share
+     - 0.14
+     - 16.89
+     - 0.26
+   * - channel 3 to 4, inputs at VSS: OUT less input
+     - -5.46
+     - 8.63
+     - -7.04
+   * - channel 3 to 4, inputs at VDD/2: charge drawn from input 4
+     - -5.43
+     - -16.79
+     - -6.60
+   * - channel 3 to 4, inputs at VDD/2: its DC share
+     - -0.60
+     - -0.83
+     - 0.08
+   * - channel 3 to 4, inputs at VDD/2: charge returned into input 3
+     - -1.15
+     - 7.86
+     - -1.41
+   * - channel 3 to 4, inputs at VDD/2: its DC share
+     - 0.01
+     - 8.53
+     - 0.02
+   * - channel 3 to 4, inputs at VDD/2: OUT less input
+     - -5.09
+     - -2.05
+     - -6.01
+   * - channel 3 to 4, inputs at VDD: charge drawn from input 4
+     - -8.96
+     - -5.35
+     - -11.39
+   * - channel 3 to 4, inputs at VDD: its DC share
+     - 1.20
+     - 2.00
+     - 2.50
+   * - channel 3 to 4, inputs at VDD: charge returned into input 3
+     - -3.78
+     - -3.20
+     - -3.91
+   * - channel 3 to 4, inputs at VDD: its DC share
+     - -0.20
+     - -0.40
+     - -0.46
+   * - channel 3 to 4, inputs at VDD: OUT less input
+     - 5.83
+     - 5.08
+     - 6.07
+   * - EN falling, inputs at VSS: step
+     - -0.63
+     - -0.45
      - -0.66
-     - -0.49
-     - -0.67
-   * - EN falling, inputs at VDD/2
+   * - EN falling, inputs at VDD/2: step
      - 1.46
      - 0.99
-     - 2.20
-   * - EN falling, inputs at VDD
-     - 4.43
-     - 3.77
-     - 4.54
-   * - drift over the next 0.5 µs, inputs at VDD
+     - 2.21
+   * - EN falling, inputs at VDD: step
+     - 4.39
+     - 3.73
+     - 4.52
+   * - EN falling, inputs at VDD: drift over the next 0.5 µs
      - 0.03
      - -0.11
      - 0.03
-   * - EN rising and channel change, largest
-     - below 0.001
-     - below 0.001
-     - below 0.001
+   * - charge across the last step, EN rising, inputs at VDD
+     - -22.28
+     -
+     -
+   * - last step after EN rises, slowest level (µs)
+     - 5.22
+     - 6.88
+     - 3.44
+   * - last step after the channel change, slowest level (µs)
+     - 5.24
+     - 6.92
+     - 3.45
+   * - worst with the DC shares taken off (row qinj_less_dc)
+     - 10.16
+     - 25.37
+     - 13.89
    * - worst magnitude (row qinj, at most 20)
-     - 4.43
-     - 3.77
-     - 4.54
+     - 8.96
+     - 27.09
+     - 11.39
 
-The falling EN opens TG b first, so the charge that reaches OUT is TG b's alone, and its PMOS, which closes on a rising gate, dominates the positive sign. tests/after_signoff compares the step at VDD/2 and tt with a hand calculation and a second simulation. By hand, with the oxide and overlap of the kit's model for extracted devices, the overlap charge alone gives 0.74 fC and the overlap with half the channel charge 5.49 fC, which bound the bench's 1.46 fC. The second simulation (tests/cases/qinj_point.sp) opens TG b with 100 ps edges on 1 pF and TG a's on-resistance and gives 1.93 fC, and the bench lies 24 % below it because OUT's own wiring and the seven off TG b add to the 1 pF.
+The charges are positive when drawn from the input's source (returned: when they flow back into the deselected input), and OUT less its input is signed. The qinj row holds at tt and ff_cold and fails at ss_hot, where the turn-on with every input at VSS returns 27.1 fC into the input. That charge is leakage rather than injection. The deselected input at VSS takes 1.87 nA at ss_hot from the junctions of TG a's PMOS, whose well is on VDD, and the selected one takes about as much for the 6.9 µs until its well moves to GUARD. Over the same time the mid node and OUT float behind TG b and rise by 9.2 mV, and that charge also returns into the input once TG a conducts.
+
+The falling EN opens TG b first, so the charge that reaches OUT is TG b's alone, and its PMOS, which closes on a rising gate, dominates the positive sign. tests/after_signoff compares the step at VDD/2 and tt with a hand calculation and a second simulation. By hand, with the oxide and overlap of the kit's model for extracted devices, the overlap charge alone gives 0.74 fC and the overlap with half the channel charge 5.49 fC, which bound the bench's step. The second simulation (tests/cases/qinj_point.sp) opens TG b with 100 ps edges on 1 pF and TG a's on-resistance and gives 1.93 fC. The bench lies below it because OUT's own wiring and the seven off TG b add to the 1 pF.
+
+The turn-on at VDD is compared at its last step, where TG a's NMOS gate rises from VSS to VGH (VDD at this level) while its diffusions sit at VDD. By hand its overlap and the model's outer fringe on both sides give -29.7 fC. The fringe is 2e-16 F per µm of width divided by ng, and the extraction writes every finger as a device of its own with ng=1, so the fringe counts in full on each finger. The bench gives -22.28 fC across the step at tt (row qinj_on_step_high). It lies nearer zero because TG a's PMOS finishes its ramp across the same step and the NMOS overlap is depleted while the gate sits below the diffusions. The whole turn-on was not compared by hand, since at every level it is a small difference between the overlap charge of the NMOS and that of the PMOS with its channel.
