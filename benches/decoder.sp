@@ -8,8 +8,11 @@ kt_mux8 decoder timing, channel changes and junction forward bias
 * rises again. a transmission gate conducts once its NMOS gate lies 0.25 V above the lower of
 * its terminals or its PMOS gate 0.25 V below the higher. every p+ to NWell junction of the
 * switches is watched: TG a's diffusions against its switched well, TG b's and TG s's against
-* GUARD, and the well switch's against VDD. each step of the sequence must lead the next by
-* more than 0.1 ns.
+* GUARD, and the well switch's against VDD. each step of the sequence is timed where it
+* crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
+* TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
+* must lead the next by more than 0.1 ns, and each crossing must lie in a time step shorter
+* than 50 ps.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,6 +32,7 @@ bguard_out 0 guard_out i = 1p * 2e+06 * tanh((v(out) - v(guard_out)) / 10m)
 xmux in0 mid mid in3 in4 mid mid in7 out guard_out a0 a1 a2 en vgh vgl ibias vdd vss kt_mux8
 
 .options method=gear
+.options chgtol=1e-16
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -103,7 +107,7 @@ let forward_32 = (forward_31 + junction32 + abs(forward_31 - junction32)) / 2
 let forward_33 = (forward_32 + junction33 + abs(forward_32 - junction33)) / 2
 let forward = forward_33
 echo "fwd_max_v = $&forward"
-let count = (((v(xmux.ca0) - ((v(in0) + v(xmux.x0.mid) - abs(v(in0) - v(xmux.x0.mid))) / 2)) gt 0.25) or ((((v(in0) + v(xmux.x0.mid) + abs(v(in0) - v(xmux.x0.mid))) / 2) - v(xmux.can0)) gt 0.25)) * (((v(xmux.cb0) - ((v(xmux.x0.mid) + v(out) - abs(v(xmux.x0.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x0.mid) + v(out) + abs(v(xmux.x0.mid) - v(out))) / 2) - v(xmux.cbn0)) gt 0.25)) + (((v(xmux.ca1) - ((v(mid) + v(xmux.x1.mid) - abs(v(mid) - v(xmux.x1.mid))) / 2)) gt 0.25) or ((((v(mid) + v(xmux.x1.mid) + abs(v(mid) - v(xmux.x1.mid))) / 2) - v(xmux.can1)) gt 0.25)) * (((v(xmux.cb1) - ((v(xmux.x1.mid) + v(out) - abs(v(xmux.x1.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x1.mid) + v(out) + abs(v(xmux.x1.mid) - v(out))) / 2) - v(xmux.cbn1)) gt 0.25)) + (((v(xmux.ca2) - ((v(mid) + v(xmux.x2.mid) - abs(v(mid) - v(xmux.x2.mid))) / 2)) gt 0.25) or ((((v(mid) + v(xmux.x2.mid) + abs(v(mid) - v(xmux.x2.mid))) / 2) - v(xmux.can2)) gt 0.25)) * (((v(xmux.cb2) - ((v(xmux.x2.mid) + v(out) - abs(v(xmux.x2.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x2.mid) + v(out) + abs(v(xmux.x2.mid) - v(out))) / 2) - v(xmux.cbn2)) gt 0.25)) + (((v(xmux.ca3) - ((v(in3) + v(xmux.x3.mid) - abs(v(in3) - v(xmux.x3.mid))) / 2)) gt 0.25) or ((((v(in3) + v(xmux.x3.mid) + abs(v(in3) - v(xmux.x3.mid))) / 2) - v(xmux.can3)) gt 0.25)) * (((v(xmux.cb3) - ((v(xmux.x3.mid) + v(out) - abs(v(xmux.x3.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x3.mid) + v(out) + abs(v(xmux.x3.mid) - v(out))) / 2) - v(xmux.cbn3)) gt 0.25)) + (((v(xmux.ca4) - ((v(in4) + v(xmux.x4.mid) - abs(v(in4) - v(xmux.x4.mid))) / 2)) gt 0.25) or ((((v(in4) + v(xmux.x4.mid) + abs(v(in4) - v(xmux.x4.mid))) / 2) - v(xmux.can4)) gt 0.25)) * (((v(xmux.cb4) - ((v(xmux.x4.mid) + v(out) - abs(v(xmux.x4.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x4.mid) + v(out) + abs(v(xmux.x4.mid) - v(out))) / 2) - v(xmux.cbn4)) gt 0.25)) + (((v(xmux.ca5) - ((v(mid) + v(xmux.x5.mid) - abs(v(mid) - v(xmux.x5.mid))) / 2)) gt 0.25) or ((((v(mid) + v(xmux.x5.mid) + abs(v(mid) - v(xmux.x5.mid))) / 2) - v(xmux.can5)) gt 0.25)) * (((v(xmux.cb5) - ((v(xmux.x5.mid) + v(out) - abs(v(xmux.x5.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x5.mid) + v(out) + abs(v(xmux.x5.mid) - v(out))) / 2) - v(xmux.cbn5)) gt 0.25)) + (((v(xmux.ca6) - ((v(mid) + v(xmux.x6.mid) - abs(v(mid) - v(xmux.x6.mid))) / 2)) gt 0.25) or ((((v(mid) + v(xmux.x6.mid) + abs(v(mid) - v(xmux.x6.mid))) / 2) - v(xmux.can6)) gt 0.25)) * (((v(xmux.cb6) - ((v(xmux.x6.mid) + v(out) - abs(v(xmux.x6.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x6.mid) + v(out) + abs(v(xmux.x6.mid) - v(out))) / 2) - v(xmux.cbn6)) gt 0.25)) + (((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2)) gt 0.25) or ((((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7)) gt 0.25)) * (((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7)) gt 0.25))
+let count = (((v(xmux.ca0) - ((v(in0) + v(xmux.x0.mid) - abs(v(in0) - v(xmux.x0.mid))) / 2) + ((v(in0) + v(xmux.x0.mid) + abs(v(in0) - v(xmux.x0.mid))) / 2) - v(xmux.can0) + abs(v(xmux.ca0) - ((v(in0) + v(xmux.x0.mid) - abs(v(in0) - v(xmux.x0.mid))) / 2) - ((v(in0) + v(xmux.x0.mid) + abs(v(in0) - v(xmux.x0.mid))) / 2) + v(xmux.can0))) / 2 - 0.25) gt 0) * (((v(xmux.cb0) - ((v(xmux.x0.mid) + v(out) - abs(v(xmux.x0.mid) - v(out))) / 2) + ((v(xmux.x0.mid) + v(out) + abs(v(xmux.x0.mid) - v(out))) / 2) - v(xmux.cbn0) + abs(v(xmux.cb0) - ((v(xmux.x0.mid) + v(out) - abs(v(xmux.x0.mid) - v(out))) / 2) - ((v(xmux.x0.mid) + v(out) + abs(v(xmux.x0.mid) - v(out))) / 2) + v(xmux.cbn0))) / 2 - 0.25) gt 0) + (((v(xmux.ca1) - ((v(mid) + v(xmux.x1.mid) - abs(v(mid) - v(xmux.x1.mid))) / 2) + ((v(mid) + v(xmux.x1.mid) + abs(v(mid) - v(xmux.x1.mid))) / 2) - v(xmux.can1) + abs(v(xmux.ca1) - ((v(mid) + v(xmux.x1.mid) - abs(v(mid) - v(xmux.x1.mid))) / 2) - ((v(mid) + v(xmux.x1.mid) + abs(v(mid) - v(xmux.x1.mid))) / 2) + v(xmux.can1))) / 2 - 0.25) gt 0) * (((v(xmux.cb1) - ((v(xmux.x1.mid) + v(out) - abs(v(xmux.x1.mid) - v(out))) / 2) + ((v(xmux.x1.mid) + v(out) + abs(v(xmux.x1.mid) - v(out))) / 2) - v(xmux.cbn1) + abs(v(xmux.cb1) - ((v(xmux.x1.mid) + v(out) - abs(v(xmux.x1.mid) - v(out))) / 2) - ((v(xmux.x1.mid) + v(out) + abs(v(xmux.x1.mid) - v(out))) / 2) + v(xmux.cbn1))) / 2 - 0.25) gt 0) + (((v(xmux.ca2) - ((v(mid) + v(xmux.x2.mid) - abs(v(mid) - v(xmux.x2.mid))) / 2) + ((v(mid) + v(xmux.x2.mid) + abs(v(mid) - v(xmux.x2.mid))) / 2) - v(xmux.can2) + abs(v(xmux.ca2) - ((v(mid) + v(xmux.x2.mid) - abs(v(mid) - v(xmux.x2.mid))) / 2) - ((v(mid) + v(xmux.x2.mid) + abs(v(mid) - v(xmux.x2.mid))) / 2) + v(xmux.can2))) / 2 - 0.25) gt 0) * (((v(xmux.cb2) - ((v(xmux.x2.mid) + v(out) - abs(v(xmux.x2.mid) - v(out))) / 2) + ((v(xmux.x2.mid) + v(out) + abs(v(xmux.x2.mid) - v(out))) / 2) - v(xmux.cbn2) + abs(v(xmux.cb2) - ((v(xmux.x2.mid) + v(out) - abs(v(xmux.x2.mid) - v(out))) / 2) - ((v(xmux.x2.mid) + v(out) + abs(v(xmux.x2.mid) - v(out))) / 2) + v(xmux.cbn2))) / 2 - 0.25) gt 0) + (((v(xmux.ca3) - ((v(in3) + v(xmux.x3.mid) - abs(v(in3) - v(xmux.x3.mid))) / 2) + ((v(in3) + v(xmux.x3.mid) + abs(v(in3) - v(xmux.x3.mid))) / 2) - v(xmux.can3) + abs(v(xmux.ca3) - ((v(in3) + v(xmux.x3.mid) - abs(v(in3) - v(xmux.x3.mid))) / 2) - ((v(in3) + v(xmux.x3.mid) + abs(v(in3) - v(xmux.x3.mid))) / 2) + v(xmux.can3))) / 2 - 0.25) gt 0) * (((v(xmux.cb3) - ((v(xmux.x3.mid) + v(out) - abs(v(xmux.x3.mid) - v(out))) / 2) + ((v(xmux.x3.mid) + v(out) + abs(v(xmux.x3.mid) - v(out))) / 2) - v(xmux.cbn3) + abs(v(xmux.cb3) - ((v(xmux.x3.mid) + v(out) - abs(v(xmux.x3.mid) - v(out))) / 2) - ((v(xmux.x3.mid) + v(out) + abs(v(xmux.x3.mid) - v(out))) / 2) + v(xmux.cbn3))) / 2 - 0.25) gt 0) + (((v(xmux.ca4) - ((v(in4) + v(xmux.x4.mid) - abs(v(in4) - v(xmux.x4.mid))) / 2) + ((v(in4) + v(xmux.x4.mid) + abs(v(in4) - v(xmux.x4.mid))) / 2) - v(xmux.can4) + abs(v(xmux.ca4) - ((v(in4) + v(xmux.x4.mid) - abs(v(in4) - v(xmux.x4.mid))) / 2) - ((v(in4) + v(xmux.x4.mid) + abs(v(in4) - v(xmux.x4.mid))) / 2) + v(xmux.can4))) / 2 - 0.25) gt 0) * (((v(xmux.cb4) - ((v(xmux.x4.mid) + v(out) - abs(v(xmux.x4.mid) - v(out))) / 2) + ((v(xmux.x4.mid) + v(out) + abs(v(xmux.x4.mid) - v(out))) / 2) - v(xmux.cbn4) + abs(v(xmux.cb4) - ((v(xmux.x4.mid) + v(out) - abs(v(xmux.x4.mid) - v(out))) / 2) - ((v(xmux.x4.mid) + v(out) + abs(v(xmux.x4.mid) - v(out))) / 2) + v(xmux.cbn4))) / 2 - 0.25) gt 0) + (((v(xmux.ca5) - ((v(mid) + v(xmux.x5.mid) - abs(v(mid) - v(xmux.x5.mid))) / 2) + ((v(mid) + v(xmux.x5.mid) + abs(v(mid) - v(xmux.x5.mid))) / 2) - v(xmux.can5) + abs(v(xmux.ca5) - ((v(mid) + v(xmux.x5.mid) - abs(v(mid) - v(xmux.x5.mid))) / 2) - ((v(mid) + v(xmux.x5.mid) + abs(v(mid) - v(xmux.x5.mid))) / 2) + v(xmux.can5))) / 2 - 0.25) gt 0) * (((v(xmux.cb5) - ((v(xmux.x5.mid) + v(out) - abs(v(xmux.x5.mid) - v(out))) / 2) + ((v(xmux.x5.mid) + v(out) + abs(v(xmux.x5.mid) - v(out))) / 2) - v(xmux.cbn5) + abs(v(xmux.cb5) - ((v(xmux.x5.mid) + v(out) - abs(v(xmux.x5.mid) - v(out))) / 2) - ((v(xmux.x5.mid) + v(out) + abs(v(xmux.x5.mid) - v(out))) / 2) + v(xmux.cbn5))) / 2 - 0.25) gt 0) + (((v(xmux.ca6) - ((v(mid) + v(xmux.x6.mid) - abs(v(mid) - v(xmux.x6.mid))) / 2) + ((v(mid) + v(xmux.x6.mid) + abs(v(mid) - v(xmux.x6.mid))) / 2) - v(xmux.can6) + abs(v(xmux.ca6) - ((v(mid) + v(xmux.x6.mid) - abs(v(mid) - v(xmux.x6.mid))) / 2) - ((v(mid) + v(xmux.x6.mid) + abs(v(mid) - v(xmux.x6.mid))) / 2) + v(xmux.can6))) / 2 - 0.25) gt 0) * (((v(xmux.cb6) - ((v(xmux.x6.mid) + v(out) - abs(v(xmux.x6.mid) - v(out))) / 2) + ((v(xmux.x6.mid) + v(out) + abs(v(xmux.x6.mid) - v(out))) / 2) - v(xmux.cbn6) + abs(v(xmux.cb6) - ((v(xmux.x6.mid) + v(out) - abs(v(xmux.x6.mid) - v(out))) / 2) - ((v(xmux.x6.mid) + v(out) + abs(v(xmux.x6.mid) - v(out))) / 2) + v(xmux.cbn6))) / 2 - 0.25) gt 0) + (((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) + ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7) + abs(v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) - ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) + v(xmux.can7))) / 2 - 0.25) gt 0) * (((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) + ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7) + abs(v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) - ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) + v(xmux.cbn7))) / 2 - 0.25) gt 0)
 let most = vecmax(count)
 echo "overlap_channels = $&most"
 meas tran charge3_4 integ i(vin4) from=1e-06 to=1.1e-05
@@ -120,46 +124,111 @@ let charge_1 = (charge_0 + charge4_0_pc + abs(charge_0 - charge4_0_pc)) / 2
 let charge_2 = (charge_1 + charge0_7_pc + abs(charge_1 - charge0_7_pc)) / 2
 let charge = charge_2
 echo "charge_pc = $&charge"
-let hit_off_b = ((1 - (((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7)) gt 0.25)))) * (time gt 3.1e-05)
-let off_b = vecmin(time * hit_off_b + (1 - hit_off_b))
+let level_off_b = ((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) + ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7) + abs(v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) - ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) + v(xmux.cbn7))) / 2 - 0.25)
+let past_off_b = (level_off_b lt 0) * (time gt 3.1e-05) * (time lt 3.3e-05)
+let after_off_b = vecmin(time * past_off_b + (1 - past_off_b))
+let before_off_b = vecmax(time * (time lt after_off_b))
+let late_off_b = mean(level_off_b * (time eq after_off_b)) / mean(time eq after_off_b)
+let early_off_b = mean(level_off_b * (time eq before_off_b)) / mean(time eq before_off_b)
+let span_off_b = after_off_b - before_off_b
+let off_b = before_off_b + span_off_b * early_off_b / (early_off_b - late_off_b) / (early_off_b ge 0)
 let delay_off_b = 1e+09 * (off_b - 3.100005e-05)
 echo "off_b_ns = $&delay_off_b"
-let hit_off_a = ((1 - (((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2)) gt 0.25) or ((((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7)) gt 0.25)))) * (time gt 3.1e-05)
-let off_a = vecmin(time * hit_off_a + (1 - hit_off_a))
+let level_off_a = ((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) + ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7) + abs(v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) - ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) + v(xmux.can7))) / 2 - 0.25)
+let past_off_a = (level_off_a lt 0) * (time gt 3.1e-05) * (time lt 3.3e-05)
+let after_off_a = vecmin(time * past_off_a + (1 - past_off_a))
+let before_off_a = vecmax(time * (time lt after_off_a))
+let late_off_a = mean(level_off_a * (time eq after_off_a)) / mean(time eq after_off_a)
+let early_off_a = mean(level_off_a * (time eq before_off_a)) / mean(time eq before_off_a)
+let span_off_a = after_off_a - before_off_a
+let off_a = before_off_a + span_off_a * early_off_a / (early_off_a - late_off_a) / (early_off_a ge 0)
 let delay_off_a = 1e+09 * (off_a - 3.100005e-05)
 echo "off_a_ns = $&delay_off_a"
-let hit_off_well = ((v(xmux.cw7) lt (supply / 2))) * (time gt 3.1e-05)
-let off_well = vecmin(time * hit_off_well + (1 - hit_off_well))
+let level_off_well = v(xmux.cw7) - supply / 2
+let past_off_well = (level_off_well lt 0) * (time gt 3.1e-05) * (time lt 3.3e-05)
+let after_off_well = vecmin(time * past_off_well + (1 - past_off_well))
+let before_off_well = vecmax(time * (time lt after_off_well))
+let late_off_well = mean(level_off_well * (time eq after_off_well)) / mean(time eq after_off_well)
+let early_off_well = mean(level_off_well * (time eq before_off_well)) / mean(time eq before_off_well)
+let span_off_well = after_off_well - before_off_well
+let off_well = before_off_well + span_off_well * early_off_well / (early_off_well - late_off_well) / (early_off_well ge 0)
 let delay_off_well = 1e+09 * (off_well - 3.100005e-05)
 echo "off_well_ns = $&delay_off_well"
-let hit_off_s = ((((v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2)) gt 0.25) or ((((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) - v(xmux.csn7)) gt 0.25))) * (time gt 3.1e-05)
-let off_s = vecmin(time * hit_off_s + (1 - hit_off_s))
+let level_off_s = ((v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2) + ((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) - v(xmux.csn7) + abs(v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2) - ((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) + v(xmux.csn7))) / 2 - 0.25)
+let past_off_s = (level_off_s gt 0) * (time gt 3.1e-05) * (time lt 3.3e-05)
+let after_off_s = vecmin(time * past_off_s + (1 - past_off_s))
+let before_off_s = vecmax(time * (time lt after_off_s))
+let late_off_s = mean(level_off_s * (time eq after_off_s)) / mean(time eq after_off_s)
+let early_off_s = mean(level_off_s * (time eq before_off_s)) / mean(time eq before_off_s)
+let span_off_s = after_off_s - before_off_s
+let off_s = before_off_s + span_off_s * early_off_s / (early_off_s - late_off_s) / (early_off_s le 0)
 let delay_off_s = 1e+09 * (off_s - 3.100005e-05)
 echo "off_s_ns = $&delay_off_s"
-let hit_on_s = ((1 - (((v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2)) gt 0.25) or ((((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) - v(xmux.csn7)) gt 0.25)))) * (time gt 3.3e-05)
-let on_s = vecmin(time * hit_on_s + (1 - hit_on_s))
+let level_on_s = ((v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2) + ((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) - v(xmux.csn7) + abs(v(xmux.cs7) - ((v(xmux.x7.mid) + v(guard_out) - abs(v(xmux.x7.mid) - v(guard_out))) / 2) - ((v(xmux.x7.mid) + v(guard_out) + abs(v(xmux.x7.mid) - v(guard_out))) / 2) + v(xmux.csn7))) / 2 - 0.25)
+let past_on_s = (level_on_s lt 0) * (time gt 3.3e-05) * (time lt 4.3e-05)
+let after_on_s = vecmin(time * past_on_s + (1 - past_on_s))
+let before_on_s = vecmax(time * (time lt after_on_s))
+let late_on_s = mean(level_on_s * (time eq after_on_s)) / mean(time eq after_on_s)
+let early_on_s = mean(level_on_s * (time eq before_on_s)) / mean(time eq before_on_s)
+let span_on_s = after_on_s - before_on_s
+let on_s = before_on_s + span_on_s * early_on_s / (early_on_s - late_on_s) / (early_on_s ge 0)
 let delay_on_s = 1e+09 * (on_s - 3.300005e-05)
 echo "on_s_ns = $&delay_on_s"
-let hit_on_b = ((((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2)) gt 0.25) or ((((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7)) gt 0.25))) * (time gt 3.3e-05)
-let on_b = vecmin(time * hit_on_b + (1 - hit_on_b))
+let level_on_b = ((v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) + ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) - v(xmux.cbn7) + abs(v(xmux.cb7) - ((v(xmux.x7.mid) + v(out) - abs(v(xmux.x7.mid) - v(out))) / 2) - ((v(xmux.x7.mid) + v(out) + abs(v(xmux.x7.mid) - v(out))) / 2) + v(xmux.cbn7))) / 2 - 0.25)
+let past_on_b = (level_on_b gt 0) * (time gt 3.3e-05) * (time lt 4.3e-05)
+let after_on_b = vecmin(time * past_on_b + (1 - past_on_b))
+let before_on_b = vecmax(time * (time lt after_on_b))
+let late_on_b = mean(level_on_b * (time eq after_on_b)) / mean(time eq after_on_b)
+let early_on_b = mean(level_on_b * (time eq before_on_b)) / mean(time eq before_on_b)
+let span_on_b = after_on_b - before_on_b
+let on_b = before_on_b + span_on_b * early_on_b / (early_on_b - late_on_b) / (early_on_b le 0)
 let delay_on_b = 1e+09 * (on_b - 3.300005e-05)
 echo "on_b_ns = $&delay_on_b"
-let hit_on_a = ((((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2)) gt 0.25) or ((((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7)) gt 0.25))) * (time gt 3.3e-05)
-let on_a = vecmin(time * hit_on_a + (1 - hit_on_a))
+let level_on_a = ((v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) + ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) - v(xmux.can7) + abs(v(xmux.ca7) - ((v(in7) + v(xmux.x7.mid) - abs(v(in7) - v(xmux.x7.mid))) / 2) - ((v(in7) + v(xmux.x7.mid) + abs(v(in7) - v(xmux.x7.mid))) / 2) + v(xmux.can7))) / 2 - 0.25)
+let past_on_a = (level_on_a gt 0) * (time gt 3.3e-05) * (time lt 4.3e-05)
+let after_on_a = vecmin(time * past_on_a + (1 - past_on_a))
+let before_on_a = vecmax(time * (time lt after_on_a))
+let late_on_a = mean(level_on_a * (time eq after_on_a)) / mean(time eq after_on_a)
+let early_on_a = mean(level_on_a * (time eq before_on_a)) / mean(time eq before_on_a)
+let span_on_a = after_on_a - before_on_a
+let on_a = before_on_a + span_on_a * early_on_a / (early_on_a - late_on_a) / (early_on_a le 0)
 let delay_on_a = 1e+09 * (on_a - 3.300005e-05)
 echo "on_a_ns = $&delay_on_a"
-let hit_on_a_nmos = ((v(xmux.ca7) gt (v(vgh) / 2))) * (time gt 3.3e-05)
-let on_a_nmos = vecmin(time * hit_on_a_nmos + (1 - hit_on_a_nmos))
+let level_on_a_nmos = v(xmux.ca7) - v(vgh) / 2
+let past_on_a_nmos = (level_on_a_nmos gt 0) * (time gt 3.3e-05) * (time lt 4.3e-05)
+let after_on_a_nmos = vecmin(time * past_on_a_nmos + (1 - past_on_a_nmos))
+let before_on_a_nmos = vecmax(time * (time lt after_on_a_nmos))
+let late_on_a_nmos = mean(level_on_a_nmos * (time eq after_on_a_nmos)) / mean(time eq after_on_a_nmos)
+let early_on_a_nmos = mean(level_on_a_nmos * (time eq before_on_a_nmos)) / mean(time eq before_on_a_nmos)
+let span_on_a_nmos = after_on_a_nmos - before_on_a_nmos
+let on_a_nmos = before_on_a_nmos + span_on_a_nmos * early_on_a_nmos / (early_on_a_nmos - late_on_a_nmos) / (early_on_a_nmos le 0)
 let delay_on_a_nmos = 1e+06 * (on_a_nmos - 3.300005e-05)
 echo "on_a_nmos_us = $&delay_on_a_nmos"
-let hit_on_well = ((v(xmux.cw7) gt (supply / 2))) * (time gt 3.3e-05)
-let on_well = vecmin(time * hit_on_well + (1 - hit_on_well))
+let level_on_well = v(xmux.cw7) - supply / 2
+let past_on_well = (level_on_well gt 0) * (time gt 3.3e-05) * (time lt 4.3e-05)
+let after_on_well = vecmin(time * past_on_well + (1 - past_on_well))
+let before_on_well = vecmax(time * (time lt after_on_well))
+let late_on_well = mean(level_on_well * (time eq after_on_well)) / mean(time eq after_on_well)
+let early_on_well = mean(level_on_well * (time eq before_on_well)) / mean(time eq before_on_well)
+let span_on_well = after_on_well - before_on_well
+let on_well = before_on_well + span_on_well * early_on_well / (early_on_well - late_on_well) / (early_on_well le 0)
 let delay_on_well = 1e+06 * (on_well - 3.300005e-05)
 echo "on_well_us = $&delay_on_well"
-let order_off = ((off_a - off_b) gt 1e-10) * ((off_well - off_a) gt 1e-10) * ((off_s - off_well) gt 1e-10) * (off_s lt 1)
+let span_0 = span_off_b
+let span_1 = (span_0 + span_off_a + abs(span_0 - span_off_a)) / 2
+let span_2 = (span_1 + span_off_well + abs(span_1 - span_off_well)) / 2
+let span_3 = (span_2 + span_off_s + abs(span_2 - span_off_s)) / 2
+let span_4 = (span_3 + span_on_s + abs(span_3 - span_on_s)) / 2
+let span_5 = (span_4 + span_on_b + abs(span_4 - span_on_b)) / 2
+let span_6 = (span_5 + span_on_a + abs(span_5 - span_on_a)) / 2
+let span_7 = (span_6 + span_on_a_nmos + abs(span_6 - span_on_a_nmos)) / 2
+let span_8 = (span_7 + span_on_well + abs(span_7 - span_on_well)) / 2
+let span = span_8
+let span_ps = 1e12 * span
+echo "crossing_step_ps = $&span_ps"
+let order_off = ((off_a - off_b) gt 1e-10) * ((off_well - off_a) gt 1e-10) * ((off_s - off_well) gt 1e-10) * (span_off_b lt 5e-11) * (span_off_a lt 5e-11) * (span_off_well lt 5e-11) * (span_off_s lt 5e-11)
 echo "order_off = $&order_off"
-* TG a's NMOS and the well switch follow the timer within a nanosecond, inside one time step
-let order_on = ((on_b - on_s) gt 1e-10) * ((on_a - on_b) gt 1e-10) * ((on_a_nmos - on_a) gt 1e-10) * (on_a_nmos le on_well) * (on_well lt 1)
+let order_on = ((on_b - on_s) gt 1e-10) * ((on_a - on_b) gt 1e-10) * ((on_a_nmos - on_a) gt 1e-10) * ((on_well - on_a_nmos) gt 1e-10) * (span_on_s lt 5e-11) * (span_on_b lt 5e-11) * (span_on_a lt 5e-11) * (span_on_a_nmos lt 5e-11) * (span_on_well lt 5e-11)
 echo "order_on = $&order_on"
 .endc
 .end

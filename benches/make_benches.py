@@ -345,10 +345,21 @@ def rails_deck():
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
-def first(result, condition, start):
-    """Time of the first point after start where condition holds, 1 s where it never does."""
-    return [f"let hit_{result} = ({condition}) * (time gt {start:.9g})",
-            f"let {result} = vecmin(time * hit_{result} + (1 - hit_{result}))"]
+def crossing(result, level, sense, start, end):
+    """Time at which level first crosses zero in sense (rise or fall) between start and end,
+    interpolated between the time points on either side, and the time step between them. a
+    level that lies past zero already before start, or never gets there, divides by zero,
+    which fails the line and every line that reads the result."""
+    past, before_past = ("gt", "le") if sense == "rise" else ("lt", "ge")
+    return [f"let level_{result} = {level}",
+            f"let past_{result} = (level_{result} {past} 0) * (time gt {start:.9g}) * (time lt {end:.9g})",
+            f"let after_{result} = vecmin(time * past_{result} + (1 - past_{result}))",
+            f"let before_{result} = vecmax(time * (time lt after_{result}))",
+            f"let late_{result} = mean(level_{result} * (time eq after_{result})) / mean(time eq after_{result})",
+            f"let early_{result} = mean(level_{result} * (time eq before_{result})) / mean(time eq before_{result})",
+            f"let span_{result} = after_{result} - before_{result}",
+            f"let {result} = before_{result} + span_{result} * early_{result} / (early_{result} - late_{result})"
+            f" / (early_{result} {before_past} 0)"]
 
 
 def slewed_guard(tag, out):
@@ -357,13 +368,20 @@ def slewed_guard(tag, out):
             f"bguard_{tag} 0 guard_{tag} i = 1p * {GUARD_SLEW:g} * tanh((v({out}) - v(guard_{tag})) / 10m)"]
 
 
-def conducts(channel, gate, first_node, second_node, prefix="xmux."):
-    """1 while a transmission gate of a channel conducts at all: its NMOS gate lies more than
-    0.25 V above the lower of its two terminals, or its PMOS gate as far below the higher."""
+def overdrive(channel, gate, first_node, second_node, prefix="xmux."):
+    """How far a transmission gate of a channel lies past conducting at all: the larger of its
+    NMOS gate over the lower of its two terminals and the higher terminal over its PMOS gate,
+    less 0.25 V. it is positive while the gate conducts."""
     low = f"(({first_node} + {second_node} - abs({first_node} - {second_node})) / 2)"
     high = f"(({first_node} + {second_node} + abs({first_node} - {second_node})) / 2)"
     nmos, pmos = (f"v({prefix}{control.lower()}{channel})" for control in GATE_PAIRS[gate])
-    return f"((({nmos} - {low}) gt {ON_LEVEL}) or (({high} - {pmos}) gt {ON_LEVEL}))"
+    return (f"(({nmos} - {low} + {high} - {pmos} + abs({nmos} - {low} - {high} + {pmos})) / 2"
+            f" - {ON_LEVEL})")
+
+
+def conducts(channel, gate, first_node, second_node, prefix="xmux."):
+    """1 while a transmission gate of a channel conducts at all."""
+    return f"({overdrive(channel, gate, first_node, second_node, prefix)} gt 0)"
 
 
 def terminals(channel, source, guard_net, out="v(out)", prefix="xmux."):
@@ -402,8 +420,11 @@ DECODER_HEAD = """kt_mux8 decoder timing, channel changes and junction forward b
 * rises again. a transmission gate conducts once its NMOS gate lies 0.25 V above the lower of
 * its terminals or its PMOS gate 0.25 V below the higher. every p+ to NWell junction of the
 * switches is watched: TG a's diffusions against its switched well, TG b's and TG s's against
-* GUARD, and the well switch's against VDD. each step of the sequence must lead the next by
-* more than 0.1 ns.
+* GUARD, and the well switch's against VDD. each step of the sequence is timed where it
+* crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
+* TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
+* must lead the next by more than 0.1 ns, and each crossing must lie in a time step shorter
+* than 50 ps.
 """
 
 # start, old channel, new channel, order of the address bits
@@ -412,6 +433,10 @@ EN_OFF = 31e-6
 EN_ON = 33e-6
 DECODER_END = 43e-6
 DECODER_INPUTS = {0: "vss", 3: "vss", 4: "vdd", 7: "vdd"}
+# the slice's logic nodes hold about a femtocoulomb each, and with the default chgtol of 1e-14
+# (and still at 3e-16) the time step crossed the timer's last edges, TG a's NMOS gate and the
+# well switch, in one step of 4 ns at tt
+DECODER_CHARGE = ".options chgtol=1e-16"
 
 
 def decoder_deck():
@@ -438,7 +463,8 @@ def decoder_deck():
     lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
     lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
 
-    analysis = [GEAR, ".control", "set num_threads=1", "let supply = @vdd[dc]", f"tran 10n {DECODER_END:g}"]
+    analysis = [GEAR, DECODER_CHARGE, ".control", "set num_threads=1", "let supply = @vdd[dc]",
+                f"tran 10n {DECODER_END:g}"]
 
     # forward bias of every p+ to NWell junction
     junctions = ["v(out) - v(guard_out)", "v(guard_out) - v(vdd)"]
@@ -473,30 +499,32 @@ def decoder_deck():
     # step delays of the last channel, from the EN edges
     channel = CHANGES[-1][2]
     nodes = terminals(channel, sources[channel], "guard_out")
-    state = {gate: conducts(channel, gate, *nodes[gate]) for gate in GATE_PAIRS}
+    drive = {gate: overdrive(channel, gate, *nodes[gate]) for gate in GATE_PAIRS}
     # TG a's NMOS joins at the top of the range too, where it cannot conduct, so its drive is read
-    nmos_a = f"(v(xmux.ca{channel}) gt (v(vgh) / 2))"
-    well = f"v(xmux.cw{channel})"
-    off = {"b": f"(1 - {state['b']})", "a": f"(1 - {state['a']})", "well": f"({well} lt (supply / 2))",
-           "s": state["s"]}
-    on = {"s": f"(1 - {state['s']})", "b": state["b"], "a": state["a"], "a_nmos": nmos_a,
-          "well": f"({well} gt (supply / 2))"}
-    for edge, steps, time in (("off", off, EN_OFF), ("on", on, EN_ON)):
-        for step, condition in steps.items():
-            analysis += first(f"{edge}_{step}", condition, time)
+    nmos_a = f"v(xmux.ca{channel}) - v(vgh) / 2"
+    well = f"v(xmux.cw{channel}) - supply / 2"
+    off = {"b": (drive["b"], "fall"), "a": (drive["a"], "fall"), "well": (well, "fall"), "s": (drive["s"], "rise")}
+    on = {"s": (drive["s"], "fall"), "b": (drive["b"], "rise"), "a": (drive["a"], "rise"), "a_nmos": (nmos_a, "rise"),
+          "well": (well, "rise")}
+    spans = []
+    for edge, steps, time, end in (("off", off, EN_OFF, EN_ON), ("on", on, EN_ON, DECODER_END)):
+        for step, (level, sense) in steps.items():
+            analysis += crossing(f"{edge}_{step}", level, sense, time, end)
             unit, scale = ("us", 1e6) if step in ("well", "a_nmos") and edge == "on" else ("ns", 1e9)
             analysis += [f"let delay_{edge}_{step} = {scale:g} * ({edge}_{step} - {time + EDGE / 2:.9g})",
                          f'echo "{edge}_{step}_{unit} = $&delay_{edge}_{step}"']
-    # each step must lead the next by more than a tenth of a nanosecond, which the slice's
-    # gate delays exceed several times
-    analysis += [f"let order_off = ((off_a - off_b) gt {LEAD:g}) * ((off_well - off_a) gt {LEAD:g})"
-                 f" * ((off_s - off_well) gt {LEAD:g}) * (off_s lt 1)",
-                 'echo "order_off = $&order_off"',
-                 "* TG a's NMOS and the well switch follow the timer within a nanosecond, inside one time step",
-                 f"let order_on = ((on_b - on_s) gt {LEAD:g}) * ((on_a - on_b) gt {LEAD:g})"
-                 f" * ((on_a_nmos - on_a) gt {LEAD:g}) * (on_a_nmos le on_well)"
-                 " * (on_well lt 1)",
-                 'echo "order_on = $&order_on"', ".endc", ".end"]
+            spans.append(f"span_{edge}_{step}")
+    analysis += worst_of("span", spans) + ["let span_ps = 1e12 * span", 'echo "crossing_step_ps = $&span_ps"']
+
+    # each step must lead the next by the margin, and every crossing must lie in a time step
+    # shorter than half of it, so that the order holds even if each interpolated time were off
+    # by its whole step
+    for edge, steps in (("off", off), ("on", on)):
+        names = [f"{edge}_{step}" for step in steps]
+        terms = [f"(({later} - {earlier}) gt {LEAD:g})" for earlier, later in zip(names, names[1:])]
+        terms += [f"(span_{name} lt {LEAD / 2:g})" for name in names]
+        analysis += [f"let order_{edge} = " + " * ".join(terms), f'echo "order_{edge} = $&order_{edge}"']
+    analysis += [".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 

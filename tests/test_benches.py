@@ -312,10 +312,44 @@ def test_worst_of_one_name(generator):
     assert generator.worst_of("w", ["v"]) == ["let w_0 = v", "let w = w_0"]
 
 
-def test_first_keeps_its_hits_apart_and_writes_the_start_in_full(generator):
-    lines = generator.first("on_a", "cond", 33.00005e-6)
-    assert lines == ["let hit_on_a = (cond) * (time gt 3.300005e-05)",
-                     "let on_a = vecmin(time * hit_on_a + (1 - hit_on_a))"]
+@pytest.mark.parametrize("sense, past, before", [("rise", "gt", "le"), ("fall", "lt", "ge")])
+def test_crossing_keeps_its_names_apart_and_writes_the_window_in_full(generator, sense, past, before):
+    lines = generator.crossing("on_a", "level", sense, 33.00005e-6, 43e-6)
+    assert lines[:2] == ["let level_on_a = level",
+                         f"let past_on_a = (level_on_a {past} 0) * (time gt 3.300005e-05) * (time lt 4.3e-05)"]
+    assert lines[-1].endswith(f"/ (early_on_a {before} 0)")
+    assert all(line.split()[1].endswith("on_a") for line in lines)
+
+
+# a level sampled at points of a made-up time axis, with the deck's vector arithmetic in numpy
+def crossing_value(generator, sense, times, levels, start, end):
+    import numpy
+    values = {"time": numpy.array(times), "level": numpy.array(levels)}
+    functions = {"vecmin": numpy.min, "vecmax": numpy.max, "mean": numpy.mean}
+    for line in generator.crossing("x", "level", sense, start, end):
+        name, expression = re.fullmatch(r"let (\w+) = (.*)", line).groups()
+        for word, operator in ((" gt ", " > "), (" lt ", " < "), (" le ", " <= "), (" ge ", " >= "), (" eq ", " == ")):
+            expression = expression.replace(word, operator)
+        with numpy.errstate(divide="raise", invalid="raise"):
+            values[name] = eval(expression, functions, values) * 1.0
+    return values["x"], values["span_x"]
+
+
+@pytest.mark.parametrize("sense, levels, expected, span", [
+    ("rise", [-1.0, -1.0, -0.6, 0.2, 1.0, 1.0], 3.5, 2.0),
+    ("fall", [1.0, 1.0, 0.5, -1.5, -1.0, -1.0], 2.5, 2.0),
+])
+def test_crossing_interpolates_between_the_points_around_it(generator, sense, levels, expected, span):
+    times = [0.0, 1e-6, 2e-6, 4e-6, 5e-6, 9e-6]
+    assert crossing_value(generator, sense, times, levels, 0.5e-6, 8e-6) == pytest.approx((expected * 1e-6, span * 1e-6))
+
+
+@pytest.mark.parametrize("levels", [[1.0] * 6, [-1.0] * 6, [-1.0] * 5 + [1.0]])
+def test_crossing_fails_a_level_already_past_or_never_there(generator, levels):
+    times = [0.0, 1e-6, 2e-6, 4e-6, 5e-6, 9e-6]
+    with pytest.raises(FloatingPointError):
+        # the last case rises only after the window closes at 8 us
+        crossing_value(generator, "rise", times, levels, 3e-6, 8e-6)
 
 
 def test_decoder_bench_names_each_delay_and_reads_it_from_the_middle_of_the_edge(generator):
@@ -326,8 +360,8 @@ def test_decoder_bench_names_each_delay_and_reads_it_from_the_middle_of_the_edge
         for step in steps:
             found = [line for line in lines if line.startswith(f"let delay_{edge}_{step} = ")]
             assert len(found) == 1 and found[0].endswith(f"({edge}_{step} - {middle})"), (edge, step)
-            assert sum(line.startswith(f"let hit_{edge}_{step} = ") for line in lines) == 1
-            assert f"(time gt {time:.9g})" in next(line for line in lines if line.startswith(f"let hit_{edge}_{step} = "))
+            (past,) = [line for line in lines if line.startswith(f"let past_{edge}_{step} = ")]
+            assert f"(time gt {time:.9g})" in past
     # no name is set twice in the one transient plot
     names = [line.split()[1] for line in lines if line.startswith("let ")]
     assert len(names) == len(set(names))

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -12,7 +13,7 @@ DECK = ROOT / "benches" / "decoder.sp"
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 NAMES = ("fwd_max_v", "overlap_channels", "charge_3_to_4_pc", "charge_4_to_0_pc", "charge_0_to_7_pc", "charge_pc",
          "off_b_ns", "off_a_ns", "off_well_ns", "off_s_ns", "on_s_ns", "on_b_ns", "on_a_ns", "on_a_nmos_us", "on_well_us",
-         "order_off", "order_on")
+         "crossing_step_ps", "order_off", "order_on")
 VDD = 1.2
 RAMP = 10e-12
 FORWARD_LIMIT = 0.3
@@ -28,6 +29,19 @@ ON_STEPS = {"s": ("CS", "CSN"), "b": ("CB", "CBN"), "a": ("CAN",), "a_nmos": ("C
 OFF_DELAYS = {"b": 5e-9, "a": 15e-9, "well": 25e-9, "s": 35e-9}
 ON_DELAYS = {"s": 5e-9, "b": 15e-9, "a": 25e-9, "a_nmos": 1.5e-6, "well": 2.5e-6}
 MISSING = [("off", step) for step in OFF_STEPS] + [("on", step) for step in ON_STEPS]
+PAIRS = [("off", first, second) for first, second in zip(OFF_STEPS, list(OFF_STEPS)[1:])]
+PAIRS += [("on", first, second) for first, second in zip(ON_STEPS, list(ON_STEPS)[1:])]
+
+# how far into its ramp each step crosses its threshold, by hand. GUARD, OUT and every MID sit
+# at VDD/2 and IN7 at VDD, and the gates of a step ramp together between the tables' levels:
+# TG b crosses where 0.6 V - 1.2 V x reaches 0.25 V, or 1.2 V x - 0.6 V does; TG a off where
+# 1.2 V - 1.2 V x, its PMOS gate below IN7, reaches 0.25 V and on where 1.2 V x, CAN alone
+# falling, does; TG s as TG b; TG a's NMOS at half of VGH and the well switch at half the supply
+FRACTIONS = {("off", "b"): 0.35 / 1.2, ("off", "a"): 0.95 / 1.2, ("off", "well"): 0.5, ("off", "s"): 0.85 / 1.2,
+             ("on", "s"): 0.35 / 1.2, ("on", "b"): 0.85 / 1.2, ("on", "a"): 0.25 / 1.2, ("on", "a_nmos"): 0.5,
+             ("on", "well"): 0.5}
+# the stand-in's gate ramps move in pieces no longer than this, as a simulator would resolve them
+PIECE = 10e-12
 
 CHANNEL = """.subckt kt_stand_in_channel GUARD VDD BUMP DIP
 bmid mid 0 v = v(GUARD) + v(BUMP)
@@ -40,11 +54,14 @@ bmid mid 0 v = v(GUARD) + v(BUMP)
 PORTS = [f"IN{index}" for index in range(8)] + "OUT GUARD A0 A1 A2 EN VGH VGL IBIAS VDD VSS".split()
 
 
-def pwl(start, changes, ramp=RAMP):
-    """A level that starts at start and moves to each (time, level) within ramp."""
+def pwl(start, changes, ramp=RAMP, pieces=1):
+    """A level that starts at start and moves to each (time, level) within ramp, in as many
+    straight pieces."""
     points = [(0.0, start)]
     for time, level in sorted(changes):
-        points += [(time, points[-1][1]), (time + ramp, level)]
+        before = points[-1][1]
+        points += [(time + ramp * index / pieces, before + (level - before) * index / pieces)
+                   for index in range(pieces + 1)]
     return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
@@ -80,6 +97,7 @@ class StandIn:
         self.hold, self.hold_moves = VDD / 2, []
         self.vgh = vgh
         self.ramp = RAMP
+        self.coarse = set()
         self.no_well = set()
         self.missing = set()
         self.ports = PORTS
@@ -116,7 +134,8 @@ class StandIn:
         for (channel, control), changes in self.gates.items():
             if (channel, control) not in self.missing:
                 net = f"{control.lower()}{channel}"
-                lines.append(f"v{net} {net} 0 {pwl(self.start[channel, control], changes, self.ramp)}")
+                pieces = 1 if (channel, control) in self.coarse else math.ceil(self.ramp / PIECE - 1e-9)
+                lines.append(f"v{net} {net} 0 {pwl(self.start[channel, control], changes, self.ramp, pieces)}")
         for channel, spans in self.charges.items():
             changes = [change for start, stop, amperes in spans for change in ((start, amperes), (stop, 0.0))]
             lines.append(f"idraw{channel} IN{channel} VSS {pwl(0.0, changes, 1e-9)}")
@@ -149,9 +168,17 @@ def run(tmp_path, stand_in, errors_fail=True, names=NAMES):
     return compare.printed_figures(result.stdout, names)
 
 
-def delay(generator, seconds):
-    # a step is found at the end of its gates' ramp, and read from the middle of the EN edge
-    return seconds + RAMP - generator.EDGE / 2
+def delay(generator, edge, step, seconds, ramp=RAMP):
+    # a step is found where it crosses its threshold inside its ramp, and read from the middle
+    # of the EN edge
+    return seconds + FRACTIONS[edge, step] * ramp - generator.EDGE / 2
+
+
+def spaced(edge, first, second, gap):
+    """Step delays of both edges with second crossing its threshold gap after first."""
+    delays = {"off": dict(OFF_DELAYS), "on": dict(ON_DELAYS)}
+    delays[edge][second] = delays[edge][first] + gap + (FRACTIONS[edge, first] - FRACTIONS[edge, second]) * RAMP
+    return delays
 
 
 def forward(stand_in, junction, volts, start=5e-6, stop=6e-6):
@@ -182,19 +209,26 @@ def test_decoder_bench_reads_known_steps_and_charges(tmp_path, generator, amount
         assert found[name] == pytest.approx(charge, abs=1e-4), name
     assert found["charge_pc"] == pytest.approx(3.0, abs=1e-4)
 
+    # to a tenth of a picosecond, so that a reading at either end of a 10 ps ramp is caught
     for step, seconds in OFF_DELAYS.items():
-        assert found[f"off_{step}_ns"] == pytest.approx(1e9 * delay(generator, seconds), abs=0.01), step
+        assert found[f"off_{step}_ns"] == pytest.approx(1e9 * delay(generator, "off", step, seconds), abs=1e-4), step
     for step in ("s", "b", "a"):
-        assert found[f"on_{step}_ns"] == pytest.approx(1e9 * delay(generator, ON_DELAYS[step]), abs=0.01), step
+        expected = 1e9 * delay(generator, "on", step, ON_DELAYS[step])
+        assert found[f"on_{step}_ns"] == pytest.approx(expected, abs=1e-4), step
     for step in ("a_nmos", "well"):
-        assert found[f"on_{step}_us"] == pytest.approx(1e6 * delay(generator, ON_DELAYS[step]), abs=1e-5), step
+        expected = 1e6 * delay(generator, "on", step, ON_DELAYS[step])
+        assert found[f"on_{step}_us"] == pytest.approx(expected, abs=6e-6), step
+    assert 0 < found["crossing_step_ps"] <= 1e12 * PIECE * 1.001
     assert found["order_off"] == 1 and found["order_on"] == 1
 
 
 @pytest.mark.parametrize("junction", ["input_well", "mid_well", "mid_guard", "well_vdd", "guard_vdd"])
 @pytest.mark.parametrize("volts", [FORWARD_LIMIT - 0.01, FORWARD_LIMIT + 0.01])
 def test_decoder_bench_reads_each_junction_either_side_of_the_limit(tmp_path, generator, junction, volts):
-    found = run(tmp_path, forward(StandIn(generator), junction, volts))
+    # with OUT above VDD, TG b's PMOS gate at VDD lies more than 0.25 V below OUT, so TG b never
+    # counts as open and the step times fail; the junction is read all the same
+    voided = junction == "guard_vdd"
+    found = run(tmp_path, forward(StandIn(generator), junction, volts), errors_fail=not voided, names=("fwd_max_v",))
     assert found["fwd_max_v"] == pytest.approx(volts, abs=1e-4)
 
 
@@ -249,10 +283,7 @@ def test_decoder_bench_counts_a_gate_from_either_side_of_its_threshold(tmp_path,
     assert run(tmp_path, stand_in)["overlap_channels"] == overlap
 
 
-@pytest.mark.parametrize("edge, first, second", [
-    ("off", "b", "a"), ("off", "a", "well"), ("off", "well", "s"),
-    ("on", "s", "b"), ("on", "b", "a"), ("on", "a", "a_nmos"), ("on", "a_nmos", "well"),
-])
+@pytest.mark.parametrize("edge, first, second", PAIRS)
 def test_decoder_bench_sees_two_steps_swapped(tmp_path, generator, edge, first, second):
     delays = {"off": dict(OFF_DELAYS), "on": dict(ON_DELAYS)}
     delays[edge][first], delays[edge][second] = delays[edge][second], delays[edge][first]
@@ -261,11 +292,18 @@ def test_decoder_bench_sees_two_steps_swapped(tmp_path, generator, edge, first, 
     assert found[f"order_{edge}"] == 0 and found[f"order_{other}"] == 1
 
 
-# two steps that move together, over an edge of 1 ns as a gate driver's, count as swapped.
-# which of the two is found first depends on where each gate crosses its threshold, and
-# the deck takes any lead at all for the right order
-TOGETHER = ("the order flags take any lead for the right order, and here the first step crosses its threshold "
-            "earlier within the same edge; the flags need a least gap between steps")
+@pytest.mark.parametrize("edge, first, second", PAIRS)
+@pytest.mark.parametrize("offset, order", [(2e-12, 1), (-2e-12, 0)])
+def test_decoder_bench_holds_each_step_to_the_margin(tmp_path, generator, edge, first, second, offset, order):
+    delays = spaced(edge, first, second, generator.LEAD + offset)
+    found = run(tmp_path, StandIn(generator, off_delays=delays["off"], on_delays=delays["on"]))
+    other = "on" if edge == "off" else "off"
+    assert found[f"order_{edge}"] == order and found[f"order_{other}"] == 1
+
+
+# two steps whose gates move on one edge of 1 ns, as a driver's, should count as out of order
+TOGETHER = ("on one 1 ns edge the two gates cross their own thresholds 0.2 to 0.5 ns apart, more than the 0.1 ns "
+            "margin, and the flags judge the crossings, not the drivers' edges")
 
 
 @pytest.mark.parametrize("edge, first, second", [
@@ -275,6 +313,7 @@ TOGETHER = ("the order flags take any lead for the right order, and here the fir
     pytest.param("on", "s", "b", marks=pytest.mark.xfail(strict=True, reason=TOGETHER)),
     ("on", "b", "a"),
     pytest.param("on", "a", "a_nmos", marks=pytest.mark.xfail(strict=True, reason=TOGETHER)),
+    ("on", "a_nmos", "well"),
 ])
 def test_decoder_bench_sees_two_steps_move_together(tmp_path, generator, edge, first, second):
     delays = {"off": dict(OFF_DELAYS), "on": dict(ON_DELAYS)}
@@ -286,39 +325,95 @@ def test_decoder_bench_sees_two_steps_move_together(tmp_path, generator, edge, f
     assert found[f"order_{edge}"] == 0 and found[f"order_{other}"] == 1
 
 
-def test_decoder_bench_lets_the_nmos_of_tg_a_rise_with_the_well_switch(tmp_path, generator):
-    delays = dict(ON_DELAYS, a_nmos=ON_DELAYS["well"])
+def test_decoder_bench_fails_the_well_switch_moving_before_the_nmos_of_tg_a(tmp_path, generator):
+    # 2 ns early, inside one 10 ns step of the deck's output
+    delays = dict(ON_DELAYS, well=ON_DELAYS["a_nmos"] - 2e-9)
     found = run(tmp_path, StandIn(generator, on_delays=delays))
-    assert found["on_a_nmos_us"] == found["on_well_us"]
+    assert found["on_well_us"] < found["on_a_nmos_us"]
+    assert found["order_on"] == 0 and found["order_off"] == 1
+
+
+# TG a's NMOS gate and the well switch ramp over 1 ns, the well switch 0.3 ns later, either
+# resolved in 10 ps pieces or each in one straight piece that the simulator crosses in a few
+# long steps
+@pytest.mark.parametrize("coarse, order", [(False, 1), (True, 0)])
+def test_decoder_bench_fails_a_crossing_in_a_long_time_step(tmp_path, generator, coarse, order):
+    delays = dict(ON_DELAYS, well=ON_DELAYS["a_nmos"] + 0.3e-9)
+    stand_in = StandIn(generator, on_delays=delays)
+    stand_in.ramp = 1e-9
+    if coarse:
+        stand_in.coarse = {(7, "CA"), (7, "CW"), (7, "CWN")}
+    found = run(tmp_path, stand_in)
+    assert found["on_well_us"] - found["on_a_nmos_us"] == pytest.approx(0.3e-3, abs=2e-6)
+    assert (found["crossing_step_ps"] > 50) == coarse
+    # the well switch's off step moves in one piece too
+    assert found["order_on"] == order and found["order_off"] == order
+
+
+def order_line(generator, edge):
+    lines = (ROOT / "benches" / "decoder.sp").read_text().splitlines()
+    (line,) = [line for line in lines if line.startswith(f"let order_{edge} = ")]
+    return line.split("=", 1)[1].replace(" gt ", " > ").replace(" lt ", " < ")
+
+
+# the flag's own arithmetic, with the times and steps set here
+@pytest.mark.parametrize("edge", ["off", "on"])
+@pytest.mark.parametrize("span, order", [(49e-12, 1), (51e-12, 0)])
+def test_decoder_bench_order_takes_a_step_shorter_than_half_the_margin(generator, edge, span, order):
+    steps = OFF_STEPS if edge == "off" else ON_STEPS
+    for step in steps:
+        values = {f"{edge}_{name}": index * 1e-9 for index, name in enumerate(steps)}
+        values.update({f"span_{edge}_{name}": 1e-12 for name in steps}, **{f"span_{edge}_{step}": span})
+        assert eval(order_line(generator, edge), {}, values) == order, step
+
+
+@pytest.mark.parametrize("edge, first, second", PAIRS)
+@pytest.mark.parametrize("gap, order", [(100.5e-12, 1), (99.5e-12, 0), (-100.5e-12, 0)])
+def test_decoder_bench_order_takes_each_lead_past_the_margin(generator, edge, first, second, gap, order):
+    steps = list(OFF_STEPS if edge == "off" else ON_STEPS)
+    values = {f"{edge}_{name}": index * 1e-9 for index, name in enumerate(steps)}
+    values[f"{edge}_{second}"] = values[f"{edge}_{first}"] + gap
+    values.update({f"span_{edge}_{name}": 1e-12 for name in steps})
+    assert eval(order_line(generator, edge), {}, values) == order
+
+
+# VGH at 1 V sets half of it apart from half the supply; below it the step never comes
+def test_decoder_bench_reads_the_nmos_of_tg_a_against_half_of_vgh(tmp_path, generator):
+    found = run(tmp_path, StandIn(generator, vgh=1.0, on_levels={"CA": 0.51}))
     assert found["order_on"] == 1 and found["order_off"] == 1
-
-
-# VGH at 1 V sets half of it apart from half the supply
-@pytest.mark.parametrize("level, order", [(0.49, 0), (0.51, 1)])
-def test_decoder_bench_reads_the_nmos_of_tg_a_against_half_of_vgh(tmp_path, generator, level, order):
-    found = run(tmp_path, StandIn(generator, vgh=1.0, on_levels={"CA": level}))
-    assert found["order_on"] == order and found["order_off"] == 1
+    with pytest.raises(BenchFailed, match="on_a_nmos"):
+        run(tmp_path, StandIn(generator, vgh=1.0, on_levels={"CA": 0.49}))
 
 
 def test_decoder_bench_fails_a_decoder_that_never_switches(tmp_path, generator):
     stand_in = StandIn(generator)
     stand_in.start = {key: OFF[key[1]] for key in stand_in.start}
     stand_in.gates = {key: [] for key in stand_in.gates}
-    found = run(tmp_path, stand_in)
-    assert found["overlap_channels"] == 0
-    assert found["order_off"] == 0 and found["order_on"] == 0
-    # the off steps find the gates off at once, the on steps never come
-    assert max(abs(found[name]) for name in NAMES if name.startswith("off_")) < 0.1
-    assert min(found[name] for name in NAMES if name.startswith("on_")) > 1e5
+    with pytest.raises(BenchFailed, match="off_b"):
+        run(tmp_path, stand_in)
+    assert run(tmp_path, stand_in, errors_fail=False, names=("overlap_channels",))["overlap_channels"] == 0
+    for flag in ("order_off", "order_on"):
+        with pytest.raises(compare.CompareError, match=flag):
+            run(tmp_path, stand_in, errors_fail=False, names=(flag,))
 
 
+# a step that never comes voids its time, and the run with it. without its PMOS ramp TG a
+# conducts only once its NMOS gate rises, which the flag finds too late
 @pytest.mark.parametrize("edge, step", MISSING)
 def test_decoder_bench_order_fails_when_a_step_never_comes(tmp_path, generator, edge, step):
-    found = run(tmp_path, StandIn(generator, skipped=[(edge, step)]))
-    assert found[f"order_{edge}"] == 0
+    stand_in = StandIn(generator, skipped=[(edge, step)])
+    if (edge, step) == ("on", "a"):
+        found = run(tmp_path, stand_in)
+        assert 1e-3 * found["on_a_ns"] == pytest.approx(found["on_a_nmos_us"], abs=1e-4)
+        assert found["order_on"] == 0 and found["order_off"] == 1
+        return
+    with pytest.raises(BenchFailed, match=f"{edge}_{step}"):
+        run(tmp_path, stand_in)
+    with pytest.raises(compare.CompareError, match=f"order_{edge}"):
+        run(tmp_path, stand_in, errors_fail=False, names=(f"order_{edge}",))
     # a missing off step leaves its gates on, and the on edge finds them so at once
     if edge == "on":
-        assert found["order_off"] == 1
+        assert run(tmp_path, stand_in, errors_fail=False, names=("order_off",))["order_off"] == 1
 
 
 @pytest.mark.parametrize("change, complaint", [("no_well", "xmux.x3.well"), ("no_control", "xmux.cw7"),
