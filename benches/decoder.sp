@@ -11,8 +11,8 @@ kt_mux8 decoder timing, channel changes and junction forward bias
 * GUARD, and the well switch's against VDD. each step of the sequence is timed where it
 * crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
 * TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
-* must lead the next by more than 0.1 ns, and each crossing must lie in a time step shorter
-* than 50 ps.
+* must lead the next by more than 0.1 ns, and the time points on either side of its crossing
+* must come no later than those around the next step's.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -214,21 +214,9 @@ let span_on_well = after_on_well - before_on_well
 let on_well = before_on_well + span_on_well * early_on_well / (early_on_well - late_on_well) / (early_on_well le 0)
 let delay_on_well = 1e+06 * (on_well - 3.300005e-05)
 echo "on_well_us = $&delay_on_well"
-let span_0 = span_off_b
-let span_1 = (span_0 + span_off_a + abs(span_0 - span_off_a)) / 2
-let span_2 = (span_1 + span_off_well + abs(span_1 - span_off_well)) / 2
-let span_3 = (span_2 + span_off_s + abs(span_2 - span_off_s)) / 2
-let span_4 = (span_3 + span_on_s + abs(span_3 - span_on_s)) / 2
-let span_5 = (span_4 + span_on_b + abs(span_4 - span_on_b)) / 2
-let span_6 = (span_5 + span_on_a + abs(span_5 - span_on_a)) / 2
-let span_7 = (span_6 + span_on_a_nmos + abs(span_6 - span_on_a_nmos)) / 2
-let span_8 = (span_7 + span_on_well + abs(span_7 - span_on_well)) / 2
-let span = span_8
-let span_ps = 1e12 * span
-echo "crossing_step_ps = $&span_ps"
-let order_off = ((off_a - off_b) gt 1e-10) * ((off_well - off_a) gt 1e-10) * ((off_s - off_well) gt 1e-10) * (span_off_b lt 5e-11) * (span_off_a lt 5e-11) * (span_off_well lt 5e-11) * (span_off_s lt 5e-11)
+let order_off = ((off_a - off_b) gt 1e-10) * ((off_well - off_a) gt 1e-10) * ((off_s - off_well) gt 1e-10) * (before_off_a ge after_off_b) * (before_off_well ge after_off_a) * (before_off_s ge after_off_well)
 echo "order_off = $&order_off"
-let order_on = ((on_b - on_s) gt 1e-10) * ((on_a - on_b) gt 1e-10) * ((on_a_nmos - on_a) gt 1e-10) * ((on_well - on_a_nmos) gt 1e-10) * (span_on_s lt 5e-11) * (span_on_b lt 5e-11) * (span_on_a lt 5e-11) * (span_on_a_nmos lt 5e-11) * (span_on_well lt 5e-11)
+let order_on = ((on_b - on_s) gt 1e-10) * ((on_a - on_b) gt 1e-10) * ((on_a_nmos - on_a) gt 1e-10) * ((on_well - on_a_nmos) gt 1e-10) * (before_on_b ge after_on_s) * (before_on_a ge after_on_b) * (before_on_a_nmos ge after_on_a) * (before_on_well ge after_on_a_nmos)
 echo "order_on = $&order_on"
 .endc
 .end

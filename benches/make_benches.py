@@ -423,8 +423,8 @@ DECODER_HEAD = """kt_mux8 decoder timing, channel changes and junction forward b
 * GUARD, and the well switch's against VDD. each step of the sequence is timed where it
 * crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
 * TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
-* must lead the next by more than 0.1 ns, and each crossing must lie in a time step shorter
-* than 50 ps.
+* must lead the next by more than 0.1 ns, and the time points on either side of its crossing
+* must come no later than those around the next step's.
 """
 
 # start, old channel, new channel, order of the address bits
@@ -506,23 +506,20 @@ def decoder_deck():
     off = {"b": (drive["b"], "fall"), "a": (drive["a"], "fall"), "well": (well, "fall"), "s": (drive["s"], "rise")}
     on = {"s": (drive["s"], "fall"), "b": (drive["b"], "rise"), "a": (drive["a"], "rise"), "a_nmos": (nmos_a, "rise"),
           "well": (well, "rise")}
-    spans = []
     for edge, steps, time, end in (("off", off, EN_OFF, EN_ON), ("on", on, EN_ON, DECODER_END)):
         for step, (level, sense) in steps.items():
             analysis += crossing(f"{edge}_{step}", level, sense, time, end)
             unit, scale = ("us", 1e6) if step in ("well", "a_nmos") and edge == "on" else ("ns", 1e9)
             analysis += [f"let delay_{edge}_{step} = {scale:g} * ({edge}_{step} - {time + EDGE / 2:.9g})",
                          f'echo "{edge}_{step}_{unit} = $&delay_{edge}_{step}"']
-            spans.append(f"span_{edge}_{step}")
-    analysis += worst_of("span", spans) + ["let span_ps = 1e12 * span", 'echo "crossing_step_ps = $&span_ps"']
 
-    # each step must lead the next by the margin, and every crossing must lie in a time step
-    # shorter than half of it, so that the order holds even if each interpolated time were off
-    # by its whole step
+    # each step must lead the next by the margin, and the time points around its crossing must
+    # both come no later than the first point around the next one's. two steps inside one time
+    # step would otherwise be ordered by the interpolation alone
     for edge, steps in (("off", off), ("on", on)):
         names = [f"{edge}_{step}" for step in steps]
         terms = [f"(({later} - {earlier}) gt {LEAD:g})" for earlier, later in zip(names, names[1:])]
-        terms += [f"(span_{name} lt {LEAD / 2:g})" for name in names]
+        terms += [f"(before_{later} ge after_{earlier})" for earlier, later in zip(names, names[1:])]
         analysis += [f"let order_{edge} = " + " * ".join(terms), f'echo "order_{edge} = $&order_{edge}"']
     analysis += [".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"

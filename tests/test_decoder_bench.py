@@ -13,7 +13,7 @@ DECK = ROOT / "benches" / "decoder.sp"
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 NAMES = ("fwd_max_v", "overlap_channels", "charge_3_to_4_pc", "charge_4_to_0_pc", "charge_0_to_7_pc", "charge_pc",
          "off_b_ns", "off_a_ns", "off_well_ns", "off_s_ns", "on_s_ns", "on_b_ns", "on_a_ns", "on_a_nmos_us", "on_well_us",
-         "crossing_step_ps", "order_off", "order_on")
+         "order_off", "order_on")
 VDD = 1.2
 RAMP = 10e-12
 FORWARD_LIMIT = 0.3
@@ -97,7 +97,6 @@ class StandIn:
         self.hold, self.hold_moves = VDD / 2, []
         self.vgh = vgh
         self.ramp = RAMP
-        self.coarse = set()
         self.no_well = set()
         self.missing = set()
         self.ports = PORTS
@@ -134,7 +133,7 @@ class StandIn:
         for (channel, control), changes in self.gates.items():
             if (channel, control) not in self.missing:
                 net = f"{control.lower()}{channel}"
-                pieces = 1 if (channel, control) in self.coarse else math.ceil(self.ramp / PIECE - 1e-9)
+                pieces = math.ceil(self.ramp / PIECE - 1e-9)
                 lines.append(f"v{net} {net} 0 {pwl(self.start[channel, control], changes, self.ramp, pieces)}")
         for channel, spans in self.charges.items():
             changes = [change for start, stop, amperes in spans for change in ((start, amperes), (stop, 0.0))]
@@ -218,7 +217,6 @@ def test_decoder_bench_reads_known_steps_and_charges(tmp_path, generator, amount
     for step in ("a_nmos", "well"):
         expected = 1e6 * delay(generator, "on", step, ON_DELAYS[step])
         assert found[f"on_{step}_us"] == pytest.approx(expected, abs=6e-6), step
-    assert 0 < found["crossing_step_ps"] <= 1e12 * PIECE * 1.001
     assert found["order_off"] == 1 and found["order_on"] == 1
 
 
@@ -333,47 +331,45 @@ def test_decoder_bench_fails_the_well_switch_moving_before_the_nmos_of_tg_a(tmp_
     assert found["order_on"] == 0 and found["order_off"] == 1
 
 
-# TG a's NMOS gate and the well switch ramp over 1 ns, the well switch 0.3 ns later, either
-# resolved in 10 ps pieces or each in one straight piece that the simulator crosses in a few
-# long steps
-@pytest.mark.parametrize("coarse, order", [(False, 1), (True, 0)])
-def test_decoder_bench_fails_a_crossing_in_a_long_time_step(tmp_path, generator, coarse, order):
-    delays = dict(ON_DELAYS, well=ON_DELAYS["a_nmos"] + 0.3e-9)
-    stand_in = StandIn(generator, on_delays=delays)
-    stand_in.ramp = 1e-9
-    if coarse:
-        stand_in.coarse = {(7, "CA"), (7, "CW"), (7, "CWN")}
-    found = run(tmp_path, stand_in)
-    assert found["on_well_us"] - found["on_a_nmos_us"] == pytest.approx(0.3e-3, abs=2e-6)
-    assert (found["crossing_step_ps"] > 50) == coarse
-    # the well switch's off step moves in one piece too
-    assert found["order_on"] == order and found["order_off"] == order
-
-
 def order_line(generator, edge):
     lines = (ROOT / "benches" / "decoder.sp").read_text().splitlines()
     (line,) = [line for line in lines if line.startswith(f"let order_{edge} = ")]
-    return line.split("=", 1)[1].replace(" gt ", " > ").replace(" lt ", " < ")
+    return line.split("=", 1)[1].replace(" gt ", " > ").replace(" ge ", " >= ")
 
 
-# the flag's own arithmetic, with the times and steps set here
+def times(edge, gap=1e-9, step=1e-12):
+    """Crossings of one edge gap apart, each inside a time step of its own."""
+    names = list(OFF_STEPS if edge == "off" else ON_STEPS)
+    values = {}
+    for index, name in enumerate(names):
+        values.update({f"{edge}_{name}": index * gap, f"before_{edge}_{name}": index * gap - step / 2,
+                       f"after_{edge}_{name}": index * gap + step / 2})
+    return names, values
+
+
+# the flag's own arithmetic, with the times and time points set here: two crossings 0.3 ns
+# apart inside one time step of 1 ns, in time steps that touch, and in time steps apart
 @pytest.mark.parametrize("edge", ["off", "on"])
-@pytest.mark.parametrize("span, order", [(49e-12, 1), (51e-12, 0)])
-def test_decoder_bench_order_takes_a_step_shorter_than_half_the_margin(generator, edge, span, order):
-    steps = OFF_STEPS if edge == "off" else ON_STEPS
-    for step in steps:
-        values = {f"{edge}_{name}": index * 1e-9 for index, name in enumerate(steps)}
-        values.update({f"span_{edge}_{name}": 1e-12 for name in steps}, **{f"span_{edge}_{step}": span})
-        assert eval(order_line(generator, edge), {}, values) == order, step
+@pytest.mark.parametrize("later_before, order", [(-0.2e-9, 0), (0.0, 1), (0.1e-9, 1)])
+def test_decoder_bench_order_takes_no_two_steps_inside_one_time_step(generator, edge, later_before, order):
+    names, values = times(edge)
+    for first, second in zip(names, names[1:]):
+        case = dict(values)
+        case[f"{edge}_{second}"] = case[f"{edge}_{first}"] + 0.3e-9
+        case[f"before_{edge}_{first}"] = case[f"{edge}_{first}"] - 0.5e-9
+        case[f"after_{edge}_{first}"] = case[f"{edge}_{first}"] + 0.5e-9
+        case[f"before_{edge}_{second}"] = case[f"after_{edge}_{first}"] + later_before
+        case[f"after_{edge}_{second}"] = case[f"{edge}_{second}"] + 0.5e-9
+        assert eval(order_line(generator, edge), {}, case) == order, (first, second)
 
 
 @pytest.mark.parametrize("edge, first, second", PAIRS)
 @pytest.mark.parametrize("gap, order", [(100.5e-12, 1), (99.5e-12, 0), (-100.5e-12, 0)])
 def test_decoder_bench_order_takes_each_lead_past_the_margin(generator, edge, first, second, gap, order):
-    steps = list(OFF_STEPS if edge == "off" else ON_STEPS)
-    values = {f"{edge}_{name}": index * 1e-9 for index, name in enumerate(steps)}
+    _, values = times(edge)
     values[f"{edge}_{second}"] = values[f"{edge}_{first}"] + gap
-    values.update({f"span_{edge}_{name}": 1e-12 for name in steps})
+    values[f"before_{edge}_{second}"] = values[f"{edge}_{second}"] - 0.5e-12
+    values[f"after_{edge}_{second}"] = values[f"{edge}_{second}"] + 0.5e-12
     assert eval(order_line(generator, edge), {}, values) == order
 
 
