@@ -61,14 +61,20 @@ TG b's drivers swing between VGL and VGH, so that TG b is on at VGH and VGL and 
 
 The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. While the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
 
-A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and one delay cell later the well switch moves TG a's well from VDD to GUARD. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
+A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and one delay cell later the well switch moves TG a's well from VDD to GUARD. The delay cell (xsettle) starts from the squared timer output TQ, beside the NAND and the driver that raise CA, so the well switch lags TG a's NMOS gate by the delay cell and its AND gate less CA's own rise. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
 
 A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
 
 Measured
 --------
 
-benches/decoder.sp (written by benches/make_benches.py) runs one extracted kt_mux8 with 7.8 pF on OUT for the pad and its package pin, and GUARD from a behavioural source that follows OUT at up to 2 V/µs, standing in for kt_guard. IN0 and IN3 sit at VSS, IN4 and IN7 at VDD. The address moves from 3 to 4 with A2 first (through 7), from 4 to 0, and from 0 to 7 with A0 first (through 1 and 3), each bit 2 ns after the one before, and then EN falls and rises. A transmission gate counts as conducting once its NMOS gate lies 0.25 V above the lower of its terminals or its PMOS gate 0.25 V below the higher. The delays run from the middle of EN's edge to channel 7's steps. The figures come from ``signoff run signoff/obs8.toml`` of 2026-12-24 on the tree of commit 3061cdc, with kt_mux8 extracted with capacitance only (doc/mux.rst).
+benches/decoder.sp (written by benches/make_benches.py) runs one extracted kt_mux8 with 7.8 pF on OUT for the pad and its package pin, and GUARD from a behavioural source that follows OUT at up to 2 V/µs, standing in for kt_guard. IN0 and IN3 sit at VSS, IN4 and IN7 at VDD. The address moves from 3 to 4 with A2 first (through 7), from 4 to 0, and from 0 to 7 with A0 first (through 1 and 3), each bit 2 ns after the one before, and then EN falls and rises. A transmission gate counts as conducting once its NMOS gate lies 0.25 V above the lower of its terminals or its PMOS gate 0.25 V below the higher.
+
+Each step of channel 7 is timed where a level crosses zero, interpolated between the time points on either side. For a transmission gate the level is its overdrive, the larger of its NMOS gate over the lower terminal and the higher terminal over its PMOS gate, less 0.25 V. TG a's NMOS step is read where CA crosses half of VGH, and the well switch where CW crosses half the supply. A step that never comes, or whose level is already past zero at the EN edge, fails its line and voids the run. The delays run from the middle of EN's edge.
+
+Rows decoder_order_off and decoder_order_on require each step to lead the next by more than 0.1 ns. They also require the time points around each crossing to come no later than the first time point around the next step's crossing, so that two steps inside one time step are never ordered by the interpolation alone. The bench sets chgtol to 1e-16, because the slice's logic nodes hold about a femtocoulomb each. With the default, and still at 3e-16, the simulator crossed the timer's last edges in one step of 4 ns at tt, and both steps read the same time. At 1e-16 the steps there are 10 to 20 ps. The bench does its own interpolation because ngspice's meas rounds the time it finds to seven significant digits, which is 10 ps at the EN edges.
+
+The figures come from ``taskset -c 2,3 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit 387fe6d, with kt_mux8 extracted with capacitance only (doc/mux.rst).
 
 .. list-table::
    :header-rows: 1
@@ -78,51 +84,59 @@ benches/decoder.sp (written by benches/make_benches.py) runs one extracted kt_mu
      - ss_hot
      - ff_cold
    * - turn-off: TG b open (ns)
-     - 0.60
-     - 0.97
-     - 0.37
+     - 0.514
+     - 0.811
+     - 0.343
    * - turn-off: TG a open (ns)
-     - 1.00
-     - 1.58
-     - 0.65
+     - 0.938
+     - 1.499
+     - 0.613
    * - turn-off: TG a's well on VDD (ns)
-     - 1.14
-     - 1.93
-     - 0.77
+     - 1.087
+     - 1.743
+     - 0.724
    * - turn-off: TG s closed (ns)
-     - 1.56
-     - 2.52
-     - 1.04
+     - 1.490
+     - 2.399
+     - 0.988
    * - turn-on: TG s open (ns)
-     - 0.49
-     - 0.87
-     - 0.36
+     - 0.442
+     - 0.697
+     - 0.297
    * - turn-on: TG b closed (ns)
-     - 1.14
-     - 1.75
-     - 0.85
+     - 1.065
+     - 1.629
+     - 0.804
    * - turn-on: TG a's PMOS conducting (ns)
-     - 1576
-     - 2423
-     - 882
-   * - turn-on: TG a's NMOS driven, TG a's well on GUARD (µs)
-     - 5.22
-     - 6.95
-     - 3.44
+     - 1627
+     - 2468
+     - 904
+   * - turn-on: TG a's NMOS driven (µs)
+     - 5.22968
+     - 6.95449
+     - 3.44033
+   * - turn-on: TG a's well on GUARD (µs)
+     - 5.22990
+     - 6.95440
+     - 3.44029
+   * - order rows, turn-off and turn-on
+     - 1, 1
+     - 1, 0
+     - 1, 0
    * - worst forward bias of a p+ to NWell junction (V)
-     - 0.155
-     - 0.069
+     - 0.160
+     - 0.068
      - 0.100
    * - most channels conducting at once
      - 1
      - 1
      - 1
    * - charge drawn from the new input, 3 to 4, 4 to 0, 0 to 7 (pC)
-     - 9.41, 9.00, 9.49
-     - 8.48, 7.88, 8.58
-     - 11.34, 12.58, 11.35
+     - 9.56, 9.13, 9.54
+     - 8.57, 7.71, 8.58
+     - 11.41, 11.95, 11.35
 
-Both orders hold at every corner (rows decoder_order_off and decoder_order_on), each step leading the next by more than 0.1 ns, and every forward bias stays below 0.3 V. TG a's NMOS and its well switch follow the timer within one time step of the bench. The charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
+The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.149 ns at tt, 0.245 ns at ss_hot and 0.112 ns at ff_cold. The turn-on order holds at tt only. TG a's well switch follows its NMOS gate by 0.22 ns at tt, but moves 0.09 ns before it at ss_hot and 0.04 ns before it at ff_cold (differences of the printed figures, which resolve 10 ps). At those corners the delay cell and its AND gate are faster than CA's rise into TG a's NMOS gate, and row decoder_order_on reads 0. Every forward bias stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
 
 Charge injection
 ----------------
