@@ -159,8 +159,8 @@ These findings came from the schematic simulations of the decoder slice with kt_
    * - DR23
      - TG a's well line, a Metal3 wire that the well switch moves between GUARD and VDD at every channel change, crosses OUT and GUARD in every kt_channel with no plate between. It carries no label, so the shield checker's control-crossing rule does not see it.
      - low
-     - Not fixed. The line moves once per channel change with the channel's own switching, and couples into the OUT bus through the crossing's few femtofarads against the pad's 7.8 pF.
-     - Not yet covered.
+     - Fixed after the review of the tree at 6ff17f8 (DR26). The well line passes under the OUT and GUARD buses on Metal2, beneath a VSS plate on Metal3 that is tied to the control tracks' plate by a Metal3 strip east of the GUARD bus. The line is labelled WELL, and the shield checker judges it as a control net.
+     - tests/test_shields.py deletes the well line's plate in one tile of kt_mux2 and requires two findings. ``make shields`` judges every tile's WELL in each build.
    * - DR24
      - DR14 asks the drivers to hold the off TG b at VSS and VDD while the rails settle after a channel change. The slice's TG b drivers swing between VGL and VGH at every time, so for the rails' 10 to 15 µs of settling the off TG b of the other channels sit at stale levels.
      - high
