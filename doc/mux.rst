@@ -35,7 +35,7 @@ On-resistance
 
 benches/ron.sp (written by benches/make_benches.py) holds four kt_mux8 instances, a pair held 1 mV above and below the input at each sign of the guard error table, with GUARD from a behavioural source that follows the input. Its control section selects every channel in turn through A0 to A2, routes the swept input to that channel's input, and sweeps it from 0 to 1.2 V in 0.1 V steps. The off inputs sit at VSS. Each instance has its own kt_rails and decoder, biased by 1 µA into IBIAS. The figures below come from ``signoff run signoff/obs8.toml`` of 2026-12-24 on the tree of commit 3061cdc.
 
-Since the decoder, kt_mux8 and kt_abut are extracted with capacitance only. With the wire resistance of the eight slices' standard cells the extracted stack holds 6584 resistors, and its operating point alone took 171 s against 7 s without them, so benches/ron.sp would have run for well over 20 minutes at every corner. With capacitance only, 32 stacks in one sweep still took more than 19 minutes at tt, and four stacks swept once for each channel take about 4 minutes with the same figures to six digits. kt_channel keeps its wire resistance. The on-resistance row therefore misses the stack's bus and rail resistance: the worst channel at tt read 1120 Ω with resistance at commit a66713a and reads 1067 Ω now, with the analog column unchanged but for the plates under the buses. Every channel now reads the same, since only wiring set them apart.
+kt_mux8 and kt_abut are extracted with capacitance only, while every other cell, kt_channel among them, keeps its wire resistance. The ron row therefore leaves out the wiring of the stack, which tests/after_signoff measures (see below). Every channel reads the same in the row, since only wiring sets them apart. With capacitance only, 32 stacks in one sweep took more than 19 minutes at tt, and four stacks swept once for each channel take about 4 minutes with the same figures to six digits.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,44 @@ Since the decoder, kt_mux8 and kt_abut are extracted with capacitance only. With
      - 1926
      - 351
 
-The specification allows 5 kΩ, so the ron row is met with 3.07 kΩ to spare at ss_hot. With resistance, at commit a66713a, the end channels (0 and 7) were worst at tt at 1120 Ω and the middle ones best at 1111 Ω, 0.8 % apart. With the bench's rails at the low end of the Vd window the stack gave 1439, 1767 and 1088 Ω. The real rails give a larger Vd than that end at tt and ff_cold, which lowers the figures near the supplies, and at ss_hot the worst input is 0.6 V, where both rails sit in their knee (VGL 19 mV above VSS in this bench), which raises it by 9 %. At tt and 0.6 V the worst channel of the stack is now 1.3 % below the lone kt_channel of benches/channel.sp (786 Ω, behavioural rails, with wire resistance), which tests/after_signoff compares.
+The specification allows 5 kΩ, so the ron row is met with 3.07 kΩ to spare at ss_hot, and with 3.02 kΩ once the wiring of the stack is added. With the bench's rails at the low end of the Vd window the stack gave 1439, 1767 and 1088 Ω. The real rails give a larger Vd than that end at tt and ff_cold, which lowers the figures near the supplies, and at ss_hot the worst input is 0.6 V, where both rails sit in their knee (VGL 19 mV above VSS in this bench), which raises it by 9 %. At tt and 0.6 V the worst channel of the stack is now 1.3 % below the lone kt_channel of benches/channel.sp (786 Ω, behavioural rails, with wire resistance), which tests/after_signoff compares.
 
 The fault ron_quarter draws and netlists the NMOS of TG a and TG b at a quarter of their width. Every tile shares one kt_channel cell, so every channel is hit rather than one, and the worst channel that the row reads is the same either way. In the same run signoff measured 2834 Ω at ss_hot for it, inside the row, so the fault survives and is listed as a miss in signoff/pending. doc/switch.rst gives the reason.
+
+Wire resistance of the stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With wire resistance the extracted kt_mux8 holds 6584 resistors, most of them on the VDD and VSS nets of the slices' standard cells, and its operating point is hard to find. With ``parasitics = "rc"`` on kt_mux8, ``taskset -c 4 signoff sim signoff/obs8.toml ron --corner ss_hot`` took about 18 minutes for the sweep of channel 0. The sweep of channel 1 had found no operating point 9.7 minutes later, and the run was stopped after 1661 s. A copy of the same deck with ``.options klu``, run by ngspice alone on core 5, found no operating point for channel 0 (gmin stepping, source stepping and the transient start all failed), and was stopped after 8 minutes. Both ran on 2026-12-24 on the tree of commit 6ff17f8. benches/ron.sp runs at three corners in the spec check and at three more in the ron_quarter fault, against 190 to 284 s a corner with capacitance only, so the stacks stay on capacitance only.
+
+tests/after_signoff/test_stack_resistance.py measures what the wiring adds. It extracts kt_mux8 twice with ``signoff extract tests/cases/mux_rc.toml kt_mux8``, with ``-D parasitics=c`` and with resistance, and picks the channel with the most series wiring in the resistive netlist. tests/cases/ron_rc_point.sp then reads that channel's on-resistance at ss_hot from 0 to 1.2 V in 0.1 V steps by the method of benches/ron.sp (both signs of the guard error, OUT 1 mV either side of the input, each stack on its own kt_rails), on two instances in place of four. It runs on the capacitance-only stack first. KLU finds the resistive stack's operating point from nodesets that put every piece of a net at the voltage of that net in the first run. Without the nodesets KLU failed at ss_hot, and the default solver had found no operating point after 5 minutes even with them.
+
+The hand sum is the resistance of the IN wire, the mid node and the OUT bus between each port and the fingers of TG a and TG b. It is solved from the resistors of the resistive netlist, with the current of each gate spread evenly over its fingers, or sent through one device type alone. The test fails if the resistive figure exceeds the 5 kΩ row, if the capacitance-only figure lies more than 0.5 % from the ron row at ss_hot, or if the resistive figure exceeds the row by less than 0.8 times the even hand sum or by more than 1.2 times the largest one-type sum. The band covers the share of the NMOS and PMOS, which moves with the input, and catches a factor of 2 either way. At 0 V only the NMOS conduct, and there the difference of the two stacks must lie within 5 % of the NMOS hand sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot
+     - Ω
+   * - ron row, capacitance only (signoff)
+     - 1926.3
+   * - channel 0, capacitance only, worst input (0.6 V)
+     - 1926.3
+   * - channel 0, with resistance, worst input (0.6 V)
+     - 1980.9
+   * - difference from the ron row
+     - 54.7
+   * - difference at 0 V, NMOS alone
+     - 61.6
+   * - hand sum, even (IN wire 3.6, mid node 8.9, OUT bus 37.9)
+     - 50.4
+   * - hand sum, NMOS alone
+     - 61.6
+   * - hand sum, largest with one device type in each gate
+     - 63.4
+
+The figures come from ``taskset -c 4 .venv/bin/python -m pytest -q tests/after_signoff/test_stack_resistance.py`` of 2026-12-24 at commit 6319805, read from its sweep tables. The ron row's figure came from ``signoff sim signoff/obs8.toml ron --corner ss_hot --out build/signoff/obs8`` on the same tree, since a run limited with ``--items`` writes no values.csv, and ``signoff run signoff/obs8.toml --only spec --items=ron`` gave the same 1926.25 Ω. The test took 228 s on one core. Wiring adds 54.7 Ω (2.8 %) to the worst channel at ss_hot. The end channels carry the most, 50.4 Ω by the even hand sum against 42.2 Ω for channels 3 and 4, since the OUT port of the extraction lies at the middle of the bus, as the symmetry of the sums shows. At commit a66713a, before the decoder, the end channels read 1120 Ω at tt with resistance and the middle ones 1111 Ω.
+
+Two effects are left out. Magic extracts the wiring with the kit's typical sheet and via resistances at every corner, and the resistors carry no temperature coefficient, so at ss_hot the true figure is higher. The high-resistance variant of the kit's extraction rules has 17 to 23 % more metal sheet resistance and 2.2 times the via resistance. And kt_obs8 will take OUT from one point of the bus rather than its middle. Between the OUT fingers of channels 0 and 7 the bus measures 75.7 Ω, so a tap at one end adds about 38 Ω to the far channel.
 
 Adjacent-channel isolation
 --------------------------
