@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,48 @@ These findings came from the schematic simulations of the decoder slice with kt_
      - Not fixed. A settling window needs a signal common to the stack that starts at every change and lasts about 20 µs, which the slices do not yet share.
      - Not yet covered. benches/decoder.sp does not read OUT's error during the settling.
 
+
+Review of the tree at 6ff17f8
+-----------------------------
+
+A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signoff's report, ran the turn-on edges of the extracted kt_mux8 with one source for each input, drew 40 breaking and 20 neutral mutants of kt_mux8's layout for the shield checker (seed 20261224), and read the specification reader, the decoder bench and the stack's extraction. It raised six findings (DR25 to DR30).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - benches/qinj.sp read the EN rising edge and the channel change as OUT less its input 8 µs later, against ideal input sources. That figure is near zero by construction, so the qinj row's worst edge rested on the falling edge alone. With one source for each input the review read up to 8.49 fC drawn from the new input at tt.
+     - high
+     - Every input has its own source, and all inputs of an instance sit at one level. Each turn-on is read over a fixed window from 10 ns before the edge to 9 µs after it, past the slice's last step at every corner: the charge drawn from the new input, the charge returned into the old one, and the largest OUT less its input times 1 pF. qinj.max_fc takes the worst of every edge, level and measure, with the input's DC share printed beside each charge and not taken off.
+     - benches/qinj.sp (row qinj, stretch rows qinj_drawn, qinj_drawn_dc, qinj_peak, qinj_less_dc and qinj_on_step_high), tests/test_qinj_bench.py, and tests/after_signoff/test_qinj_figures.py, which compares the charge across TG a's last step at VDD with a hand calculation of its NMOS gate's overlap and fringe charge. The row now fails at ss_hot (27.09 fC, doc/decoder.rst), where TG a's well leaks into a low input and the floating mid node until the slice's last step, and stands in signoff/pending. A multiplexer that never conducts reads no charge in this bench (a listed strict xfail); benches/ron.sp catches it.
+   * - DR26
+     - The shield checker found nets from the top cell's own labels. kt_mux8's top carries none, so the block's control-crossing rule judged no control net, and 21 of 40 breaking mutants survived (a plate under the buses deleted, shrunk or cut from VSS in one tile). No mid node was labelled, and TG a's well line carried no label (DR23).
+     - medium
+     - Nets are extracted through the hierarchy and named by the labels of the outermost cell that labels them, so every tile's controls, mid node and well line are judged in the block with the tile named in the message. kt_channel labels MID and WELL as text without a pin, so LVS keeps its ports. The well line passes under the buses beneath a VSS plate. A switch cell's crossing of its own terminals on Metal1 and Metal2 (TG a's B strap over its body tap, the well switch's A strap over its fingers) is left out, because no plate fits between those metals, while a wire of the cell above that reaches past it is judged.
+     - tests/test_shields.py edits one tile of the compiled kt_mux2: the control plate deleted, its VSS ties cut, the well line's plate deleted, the plate shrunk to half of OUT and to none of it, a labelled PAD wire over a row on Metal1 and on Metal3, and a CA wire across OUT. Each fails, and the block as built passes. ``make shields`` on kt_mux8 judges 17 rows, 11 sensitive nets, 8 mid nodes, 64 control nets and 8 well lines.
+   * - DR27
+     - A specification with only the user's keys was refused, since TG b's sizes and the rails block were required, and a bad value such as an ESD finger count of 0 was reported as a missing TG b key.
+     - medium
+     - TG b's sizes and the rails block are optional, each key taking the design value, and spec.json records every value used. A missing required key names its allowed range.
+     - tests/test_spec.py refuses the short form with each bad value by that key's name with nothing written (through the reader, the command line and the Makefile's spec step). tests/cases/short.yaml, a four-channel stack in the short form, is built by ``make test``, passes the ring and shield checkers and is signed off for DRC and LVS.
+   * - DR28
+     - decoder_order_on accepted TG a's NMOS drive and the well's move to GUARD at the same instant. Both read 5.21975 µs at tt, because each step was the first sampled point past its threshold and the simulator crossed the timer's last edges in one 4 ns step, so a well that moved first would also have passed.
+     - medium
+     - Every step of both orders is timed at its threshold crossing, interpolated between time points, and must lead the next by 0.1 ns, with the time points around each crossing no later than those around the next. chgtol of 1e-16 resolves the slice's logic nodes. Measured so, the well led TG a's NMOS by 0.09 ns at ss_hot and 0.04 ns at ff_cold, because the slice's delay cell ran beside CA's driver.
+     - benches/decoder.sp (rows decoder_order_off and decoder_order_on) and tests/test_decoder_bench.py, with each pair of steps just past the margin in both directions, a well that moves before the NMOS and steps that never come.
+   * - DR29
+     - kt_mux8 and kt_abut are extracted with capacitance only, so the ron row misses the buses' and rails' wire resistance.
+     - medium
+     - Capacitance only is kept. With wire resistance benches/ron.sp had done one of its eight sweeps at ss_hot after 28 minutes, and with KLU it found no operating point.
+     - tests/after_signoff/test_stack_resistance.py extracts kt_mux8 with resistance and measures the worst channel at ss_hot with the ron row's method: 1980.9 Ω against the row's 1926.3 Ω, a difference of 54.7 Ω against a hand sum of the path's wiring of 50.4 to 63.4 Ω (doc/mux.rst). signoff extracts with the kit's typical wiring rules at every corner, so the wiring at ss_hot is understated (doc/mux.rst).
+   * - DR30
+     - CI had not been run on 2 cores since the decoder joined, and the bench times in doc/ci_budget.rst predated it.
+     - low
+     - CI is run on a clean clone under ``taskset -c 0,1`` at every issue that adds cost.
+     - doc/ci_budget.rst.
