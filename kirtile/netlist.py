@@ -6,7 +6,8 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors
+from kirtile.sizing import (GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, decap, drivers, fingers, gates, mirror_ports,
+                            mirror_rows, mirrors)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -85,6 +86,20 @@ def mirror(env, name, style, kind, ratio, outputs, width, length, unit_fingers):
             units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": rail})
     return env.get_template("kt_mirror.spice.j2").render(
         name=name, ports=ports, units=units, kind=kind, w=number(width), l=number(length), fingers=unit_fingers)
+
+
+def guard(style="both", sizes=None):
+    """Subcircuit of the guard buffer kt_guard with its bias mirrors."""
+    env = environment()
+    sizes = sizes or GUARD
+    text = ""
+    supplies = {}
+    for name, (kind, ratio, outputs) in GUARD_MIRRORS.items():
+        text += mirror(env, name, style, kind, ratio, outputs, *GUARD_MIRROR_UNIT)
+        supplies[name.rsplit("_", 1)[1] + str(outputs)] = mirror_ports(kind, outputs, style)[1 + outputs:]
+    devices = {name: {key: number(value) if key != "ng" else value for key, value in device.items()}
+               for name, device in sizes.items()}
+    return text + env.get_template("kt_guard.spice.j2").render(supplies=supplies, **devices)
 
 
 def port_order(text, name):

@@ -98,3 +98,35 @@ def drivers():
     PMOS gate and the timer both follow the bias current.
     """
     return {"driver": dict(DRIVER), "starve": dict(STARVE), "timer": dict(TIMER)}
+
+
+# guard buffer devices: width and length in um, fingers; the mirrors are kt_mirror cells of unit 0.5 / 8 um
+GUARD = {
+    "r": {"w": 0.5, "l": 43},
+    "pair_p": {"w": 4, "l": 20, "ng": 2},
+    "pair_n": {"w": 50, "l": 40, "ng": 5},
+    "tap": {"w": 12.5, "l": 40, "ng": 1},
+    "top": {"w": 8, "l": 40, "ng": 2},
+    "pc": {"w": 4, "l": 1, "ng": 1},
+    "bot": {"w": 6, "l": 50, "ng": 2},
+    "nc": {"w": 4, "l": 1, "ng": 1},
+    "abp": {"w": 1, "l": 2},
+    "abn": {"w": 1, "l": 2},
+    "op": {"w": 90, "l": 0.45, "ng": 6},
+    "on": {"w": 45, "l": 0.45, "ng": 3},
+    "cc": {"w": 18, "l": 18},
+    "dpc": {"w": 1, "l": 10},
+    "dnc": {"w": 0.5, "l": 10},
+    "dnb": {"w": 4.8, "l": 50, "ng": 2},
+    "rop": {"w": 18, "l": 0.45, "ng": 2},
+    "rap": {"w": 2, "l": 2},
+    "ron": {"w": 9, "l": 0.45, "ng": 1},
+    "ran": {"w": 2, "l": 2},
+}
+GUARD_MIRRORS = {
+    "kt_guard_mirror_n": ("n", 10, 4),
+    "kt_guard_mirror_p": ("p", 1, 4),
+    "kt_guard_mirror_q": ("p", 1, 2),
+    "kt_guard_mirror_t": ("n", 1, 4),
+}
+GUARD_MIRROR_UNIT = (0.5, 8, 1)
