@@ -1,0 +1,243 @@
+Guard buffer
+============
+
+kt_guard drives GUARD to the voltage of OUT for the whole stack. It is a two-stage follower with complementary inputs and a class-AB output. OUT reaches the inputs through R in, an rppd resistor, so that pad ESD never reaches a gate, and GUARD returns to the other inputs through an equal resistor, R fb. Only the gates on the OUT side draw current from OUT, and that current counts in the leakage row. The cell is biased by 1 µA into its own IBIAS pin, like kt_rails, so the block must provide 2 µA in all or split one input between the two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - OUT
+     - the mux output, sensed through R in
+   * - GUARD
+     - the guard, 0 to VDD
+   * - IBIAS
+     - 1 µA into the cell
+   * - VDD, VSS
+     - supply and substrate
+
+Circuit
+-------
+
+The input stage has two pairs in parallel. An sg13_lv PMOS pair covers OUT from VSS to about VDD − 0.4 V, and an sg13_hv NMOS pair covers OUT from about 0.5 V to VDD. Between the two, both conduct. Near VSS the PMOS pair alone sets the offset and near VDD the NMOS pair alone. The PMOS pair runs in weak inversion with about 0.4 V across its oxide, where its tunnelling is small, and the thick-oxide NMOS pair has no gate current in the kit's model. Both pairs feed a folded summing stage (a cascoded PMOS mirror at the top, cascoded NMOS sources at the bottom) whose two outputs drive the gates of the output devices GP and GN. A floating class-AB control (xabp, xabn) between GP and GN holds the quiescent current of the output, and the floating source xflp, xfln in the other branch is its copy. The output devices are thick-oxide, since a thin-oxide gate driven near a rail would tunnel several nanoamperes into the high-impedance nodes GP and GN, which by estimate appears at the input as an offset of about 1 mV. Miller capacitors from GUARD to GP and to GN set the dominant pole.
+
+Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xtap, diode-connected at the feedback input INN, shares the tail of the NMOS pair and draws about 5 % of it through R fb, so GUARD settles I·R above OUT. The current exists only while the NMOS pair conducts, so the offset is present near VDD and mid-range and absent near VSS, where the table is symmetric. It tracks IBIAS and the rppd sheet resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (µm), fingers
+     - Drawn as
+   * - xrin, xrfb
+     - rppd
+     - 0.5 / 43, about 22.5 kΩ each
+     - matched pair of resistors
+   * - xipa, xipb
+     - sg13_lv_pmos, well on the tail TP
+     - 4 / 20, 2
+     - kt_pair, type p
+   * - xina, xinb
+     - sg13_hv_nmos
+     - 300 / 10, 10
+     - kt_pair, type hv n
+   * - xtap
+     - sg13_hv_nmos
+     - 33 / 10, 1
+     - beside the pair, same orientation
+   * - xtopa, xtopb
+     - sg13_lv_pmos, gates on A
+     - 8 / 40, 2
+     - kt_pair, type p
+   * - xpca, xpcb
+     - sg13_lv_pmos cascodes
+     - 4 / 1, 1
+     - kt_pair, type p
+   * - xbota, xbotb
+     - sg13_lv_nmos, gates on NB
+     - 12 / 100, 4
+     - kt_pair, type n
+   * - xnca, xncb
+     - sg13_lv_nmos cascodes
+     - 4 / 1, 1
+     - kt_pair, type n
+   * - xflp, xabp
+     - sg13_lv_pmos
+     - 1 / 2, 1
+     - kt_pair, type p
+   * - xfln, xabn
+     - sg13_lv_nmos
+     - 1 / 2, 1
+     - kt_pair, type n
+   * - xop
+     - sg13_hv_pmos
+     - 90 / 0.45, 6
+     - plain device
+   * - xon
+     - sg13_hv_nmos
+     - 90 / 0.45, 6
+     - plain device
+   * - xccp, xccn
+     - cap_cmim
+     - 26 × 26, about 1.0 pF each
+     - two MIM plates
+   * - xrop, xrap
+     - hv PMOS and lv PMOS diodes, the ABP chain
+     - 18 / 0.45, 2 and 2 / 2, 1
+     - plain devices
+   * - xron, xran
+     - hv NMOS and lv NMOS diodes, the ABN chain
+     - 18 / 0.45, 2 and 2 / 2, 1
+     - plain devices
+   * - xdpc, xdnc
+     - lv PMOS and lv NMOS diodes for the cascode gates
+     - 1 / 10 and 0.5 / 10
+     - plain devices
+   * - xdnb
+     - lv NMOS diode for NB
+     - 9.6 / 100, 4
+     - beside xbota and xbotb
+
+The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). The cell is not yet placed in any block netlist.
+
+Bias
+----
+
+IBIAS feeds the reference of kt_guard_mirror_n (ratio 10, four outputs of 100 nA), which sinks the references of two PMOS mirrors, the PC diode and the ABP chain. kt_guard_mirror_p (ratio 1, four outputs) gives the PMOS tail of 200 nA, the NB diode and the ABN chain. kt_guard_mirror_q (ratio 1, two outputs) feeds the NC diode and the reference of kt_guard_mirror_t (ratio 1, four outputs), which sinks 400 nA from the NMOS tail. Every mirror uses the 0.5 / 8 µm unit of kt_rails and is drawn with kt_mirror. The bottom sources carry about 150 nA each, the top mirror up to about 380 nA and the output about 0.5 µA at rest. The cell draws 2.7 to 3.7 µA from VDD besides IBIAS, 4.0 to 6.2 µW with IBIAS over the four corners.
+
+Load
+----
+
+The DC load is ten times the input-side leakage of seven off channels plus 150 nA for kt_rails (design review DR17), applied as a current source at GUARD in both directions. The input-side leakage of one off kt_channel into GUARD, its input at VSS or VDD and GUARD from 0 to VDD, is dominated by the off TG a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - one off channel (nA)
+     - DC load (nA)
+     - load capacitance at 100 kHz, OUT low / mid / high (pF)
+   * - tt
+     - 1.57
+     - 260
+     - 1.10 / 0.47 / 1.01
+   * - ss_hot
+     - 12.99
+     - 1060
+     - 0.91 / 0.49 / 0.82
+   * - ff_cold
+     - 0.48
+     - 184
+     - 1.30 / 0.52 / 1.23
+   * - ff, 27 °C
+     - 12.94
+     - 1056
+     - 1.12 / 0.66 / 1.06
+
+The loop, step and start-up runs load GUARD with the schematic kt_rails and eight schematic kt_channel of specs/obs8.yaml (seven off with inputs at VSS and VDD, one selected), 0.1 pF for the GUARD bus and the DC load. Their capacitance is in the table. Near the supplies it includes the rails' decoupling seen through their diodes.
+
+Measured
+--------
+
+The figures come from studies/guard.py (output in studies/guard.txt) on the tree of commit 2ee5aa0, on schematic devices with the kit's models. The error is GUARD − OUT over OUT from 0 to VDD in 5 mV steps, worst of no load and the DC load in either direction. The high band ends one step short of VDD, and the point OUT = VDD, where GUARD is clipped, is listed apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff, 27 °C
+   * - error, OUT ≤ 0.1 V (mV)
+     - −0.13 to 0.06
+     - −0.33 to 0.30
+     - −0.13 to 0.04
+     - −0.20 to 0.10
+   * - error, VDD − 0.1 V ≤ OUT < VDD (mV)
+     - 0.82 to 0.87
+     - 0.79 to 1.08
+     - 0.82 to 0.84
+     - 1.10 to 1.20
+   * - error, elsewhere (mV)
+     - −0.13 to 0.87
+     - −0.24 to 1.08
+     - −0.13 to 0.84
+     - −0.19 to 1.19
+   * - error at OUT = VDD (mV)
+     - −0.07 to 0.06
+     - −0.47 to 1.06
+     - −0.03 to 0.02
+     - −0.17 to 0.17
+   * - gate current out of OUT, worst (pA)
+     - 38
+     - 18
+     - 53
+     - 77
+   * - phase margin, worst (deg)
+     - 37.4
+     - 30.8
+     - 38.6
+     - 37.8
+   * - unity-gain frequency there (kHz)
+     - 212
+     - 145
+     - 291
+     - 183
+   * - DC loop gain, smallest (dB)
+     - 74.5
+     - 64.5
+     - 80.1
+     - 73.5
+   * - slew rising / falling (V/µs)
+     - 0.052 / 0.17
+     - 0.054 / 0.15
+     - 0.056 / 0.17
+     - 0.051 / 0.16
+   * - settling within 1 mV after a step up / down (µs)
+     - 21.5 / 8.6
+     - 35.7 / 9.2
+     - 29.6 / 6.5
+     - 35.6 / 7.7
+   * - supply current, IBIAS excluded (µA)
+     - 2.93
+     - 2.72
+     - 3.47
+     - 3.69
+
+The input gate current at ff, 1.32 V and 27 °C is 76.6 pA at OUT = 0, against the 0.1 nA allowed, and falls to 13 pA at VDD. All of it is the tunnelling of the OUT-side PMOS xipa.
+
+Ten mismatch samples at tt (kit mismatch sections for both oxides and rppd, seed 21, DC load in both directions) give a worst error of −1.23 to 0.79 mV near VSS and 0.05 to 1.70 mV near VDD, so every sample meets the table. The sample sigma of the offset is 0.556 mV at OUT = 0.05 V and 0.265 mV at VDD − 0.05 V. The nominal corners widened by three of these sigmas give −2.00 to 1.97 mV near VSS and −0.005 to 1.99 mV near VDD.
+
+Start-up was run with GUARD held at either supply by its initial condition, every other node at VSS and the supplies present, with OUT at 0.05 V, VDD/2 and VDD − 0.05 V and the load pulling GUARD towards the supply it starts at. GUARD leaves the supply and reaches OUT at every corner. It comes within 1 mV of its value at 60 µs in 36 to 43 µs with OUT near VDD and in 48 to 59 µs with OUT at 0.05 V or mid-range. With OUT at 0.05 V it is still moving at 60 µs, 3.0 mV above OUT at ss_hot against 0.3 mV in the DC sweep.
+
+Comparisons
+-----------
+
+The study compares two figures with a second calculation.
+
+- Offset. The Pelgrom estimate takes each pair's threshold sigma, √2 A / √(WL) with the kit's coefficients (3.9 mV µm for sg13_lv_nmos, 2.2 for sg13_lv_pmos, 7.0 for sg13_hv_nmos), and scales it by the pair's transconductance over that of the inputs at the tt operating point. Near VSS it gives 0.436 mV (xipa 0.348, bottom sources 0.251, top 0.075) against 0.556 mV from the samples, a ratio of 0.78. Near VDD it gives 0.200 mV (xina 0.181, top 0.064, bottom 0.057) against 0.265 mV, a ratio of 0.75. The estimate leaves out the tails, cascodes, class-AB devices and the factor mismatch.
+- Gate current. The switch study's gate current per µm of an on sg13_lv_pmos at 0.6 and 0.7 V and at two lengths splits into a channel part (10.7 and 20.8 pA/µm²) and an edge part. Each is taken to grow exponentially with the oxide voltage, and the channel potential of xipa to run linearly from its source (0.392 V above its gate at OUT = 0) to its drain (0.180 V). This gives 113 pA for the channel and 5 pA for the edges, 118 pA against 76.6 pA simulated, a ratio of 1.55. The extrapolation below 0.6 V ignores that xipa is only weakly inverted, which is why it comes out high.
+
+Failing and marginal
+--------------------
+
+- Near VDD the lower bound is met with no margin. The nominal error there is 0.79 mV at worst (ss_hot), and three sample sigmas are 0.80 mV, so the 3σ estimate reaches −0.005 mV. Ten samples give a sigma known to about ±25 %. More margin needs a larger NMOS pair or smaller gm in the fold (the pair gives 0.181 mV of the 0.200 mV estimate).
+- At OUT = VDD the guard cannot rise above its supply. With the load pulling 1.06 µA out of GUARD at ss_hot it sits 0.47 mV below OUT, set by the on-resistance of xop. The physical load at that point does pull current out of GUARD (VGL's diodes and the off TG a with their inputs at VSS), so this case is real. It is about a quarter of the 2 mV case of design review DR12.
+- Near VSS the 3σ estimate is −2.00 to 1.97 mV, inside ±2 mV by 2 µV on the low side. The PMOS pair (0.348 mV) and the bottom sources (0.251 mV) share the offset.
+- Phase margin is 30.8 to 42.7 degrees at mid-range and 36.4 to 56.5 degrees at VDD − 0.05 V, where the NMOS pair is active, and 52 to 62 degrees near VSS. A margin of 45 degrees everywhere needs a faster fold or a lower unity-gain frequency.
+- The rising slew is about 0.05 V/µs, set by the bottom sources' current into both Miller capacitors, so a full-range step takes 20 to 36 µs to come within 1 mV. The decoder bench lets GUARD slew at 2 V/µs (Decoder). TG a's well timer of kt_slice must cover this time.
+- Start-up leaves a slow tail when OUT is low. It was not traced further. kt_rails, whose decaps move at the 100 nA of its mirrors (Gate rails, Decoupling and settling), is the likely source.
+- The NMOS pair holds 3000 µm² a device. Its gate capacitance of about 14 pF loads OUT through R in, outside the loop's bandwidth, and the bandwidth bench of kt_obs8 must include kt_guard.
+
+Layout
+------
+
+- xina and xinb in one kt_pair with dummies, common centroid, inside a p+ ring. xtap beside them, away from the pair's centroid, since its match to the pair does not matter.
+- xipa and xipb in one kt_pair in an NWell of their own on TP, not on VDD.
+- xtopa and xtopb, xbota and xbotb each in their own kt_pair, common centroid. Their match sets a third of the offset near VDD and more than half of it near VSS.
+- xrin and xrfb of equal geometry, side by side, with the same contact heads, since R fb sets the offset near VDD.
+- INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it.
+- The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch.
