@@ -12,7 +12,8 @@ kt_mux8 decoder timing, channel changes and junction forward bias
 * crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
 * TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
 * must lead the next by more than 0.1 ns, and the time points on either side of its crossing
-* must come no later than those around the next step's.
+* must come no later than those around the next step's. chgtol and trtol are tightened so
+* that the time step resolves the slice's last steps.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -33,6 +34,7 @@ xmux in0 mid mid in3 in4 mid mid in7 out guard_out a0 a1 a2 en vgh vgl ibias vdd
 
 .options method=gear
 .options chgtol=1e-16
+.options trtol=1
 .control
 set num_threads=1
 let supply = @vdd[dc]

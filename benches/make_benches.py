@@ -424,7 +424,8 @@ DECODER_HEAD = """kt_mux8 decoder timing, channel changes and junction forward b
 * crosses its threshold, interpolated between time points: a gate's overdrive past 0.25 V,
 * TG a's NMOS gate at half of VGH and the well switch's control at half the supply. each step
 * must lead the next by more than 0.1 ns, and the time points on either side of its crossing
-* must come no later than those around the next step's.
+* must come no later than those around the next step's. chgtol and trtol are tightened so
+* that the time step resolves the slice's last steps.
 """
 
 # start, old channel, new channel, order of the address bits
@@ -437,6 +438,10 @@ DECODER_INPUTS = {0: "vss", 3: "vss", 4: "vdd", 7: "vdd"}
 # (and still at 3e-16) the time step crossed the timer's last edges, TG a's NMOS gate and the
 # well switch, in one step of 4 ns at tt
 DECODER_CHARGE = ".options chgtol=1e-16"
+# even so, at ff_cold it crossed the squaring inverters, both delay cells, CA and CW in one step
+# of 4 ns, and the interpolated crossings put the well switch 40 to 50 ps before TG a's NMOS gate.
+# with trtol at 1 rather than 7 the steps there are 10 ps or less and the well follows by 0.5 ns
+DECODER_STEP = ".options trtol=1"
 
 
 def decoder_deck():
@@ -463,7 +468,7 @@ def decoder_deck():
     lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
     lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
 
-    analysis = [GEAR, DECODER_CHARGE, ".control", "set num_threads=1", "let supply = @vdd[dc]",
+    analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, ".control", "set num_threads=1", "let supply = @vdd[dc]",
                 f"tran 10n {DECODER_END:g}"]
 
     # forward bias of every p+ to NWell junction
@@ -545,7 +550,7 @@ QINJ_HEAD = """kt_mux8 charge injection into 1 pF
 * after the falling EN OUT floats, and its step is the change from 10 ns before the edge to
 * 0.5 us after it, with the leakage drift of the next 0.5 us printed beside it. max_fc is
 * the largest magnitude of every step, charge and OUT less its input, drifts and DC shares
-* left out.
+* left out. trtol is tightened as in benches/decoder.sp.
 """
 
 QINJ_LEVELS = {"low": "0", "mid": "{vdd/2}", "high": "{vdd}"}
@@ -584,7 +589,9 @@ def qinj_deck():
         lines += slewed_guard(level, f"out_{level}")
         lines += mux(f"x_{level}", inputs, QINJ_FIRST, f"out_{level}", level, select, f"guard_{level}")
 
-    analysis = [GEAR, ".control", "set num_threads=1", f"tran 10n {QINJ_END:g}"]
+    # at ff_cold, once two delay cells followed channel 4's squaring inverter, the default trtol
+    # ended the run on a time step too small at 13.54 us
+    analysis = [GEAR, DECODER_STEP, ".control", "set num_threads=1", f"tran 10n {QINJ_END:g}"]
     sizes, drawn, shares, peaks, net = [], [], [], [], []
     for level in QINJ_LEVELS:
         out = f"v(out_{level})"

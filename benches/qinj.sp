@@ -18,7 +18,7 @@ kt_mux8 charge injection into 1 pF
 * after the falling EN OUT floats, and its step is the change from 10 ns before the edge to
 * 0.5 us after it, with the leakage drift of the next 0.5 us printed beside it. max_fc is
 * the largest magnitude of every step, charge and OUT less its input, drifts and DC shares
-* left out.
+* left out. trtol is tightened as in benches/decoder.sp.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -89,6 +89,7 @@ ibias__high vdd ibias__high 1u
 x_high in_high_0 in_high_1 in_high_2 in_high_3 in_high_4 in_high_5 in_high_6 in_high_7 out_high guard_high a0 a1 a2 en vgh__high vgl__high ibias__high vdd vss kt_mux8
 
 .options method=gear
+.options trtol=1
 .control
 set num_threads=1
 tran 10n 2.12e-05

@@ -49,7 +49,7 @@ A slice decodes SEL = A2·A1·A0 (in the channel's polarities) · EN and delays 
      - second, at S1
      - third, the PMOS gate ramping from S2, the NMOS when the timer ends
    * - TG a's well on GUARD (CW, CWN)
-     - S2 and the timer, one delay cell later
+     - S2 and the timer, two delay cells later
      - third, at S2
      - last, after the timer
    * - TG s (CS, CSN)
@@ -61,7 +61,7 @@ TG b's drivers swing between VGL and VGH, so that TG b is on at VGH and VGL and 
 
 The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. While the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
 
-A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and one delay cell later the well switch moves TG a's well from VDD to GUARD. The delay cell (xsettle) starts from the squared timer output TQ, beside the NAND and the driver that raise CA, so the well switch lags TG a's NMOS gate by the delay cell and its AND gate less CA's own rise. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
+A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2 and the delay cells play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
 
 A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
 
@@ -72,7 +72,7 @@ benches/decoder.sp (written by benches/make_benches.py) runs one extracted kt_mu
 
 Each step of channel 7 is timed where a level crosses zero, interpolated between the time points on either side. For a transmission gate the level is its overdrive, the larger of its NMOS gate over the lower terminal and the higher terminal over its PMOS gate, less 0.25 V. TG a's NMOS step is read where CA crosses half of VGH, and the well switch where CW crosses half the supply. A step that never comes, or whose level is already past zero at the EN edge, fails its line and voids the run. The delays run from the middle of EN's edge.
 
-Rows decoder_order_off and decoder_order_on require each step to lead the next by more than 0.1 ns. They also require the time points around each crossing to come no later than the first time point around the next step's crossing, so that two steps inside one time step are never ordered by the interpolation alone. The bench sets chgtol to 1e-16, because the slice's logic nodes hold about a femtocoulomb each. With the default, and still at 3e-16, the simulator crossed the timer's last edges in one step of 4 ns at tt, and both steps read the same time. At 1e-16 the steps there are 10 to 20 ps. The bench does its own interpolation because ngspice's meas rounds the time it finds to seven significant digits, which is 10 ps at the EN edges.
+Rows decoder_order_off and decoder_order_on require each step to lead the next by more than 0.1 ns. They also require the time points around each crossing to come no later than the first time point around the next step's crossing, so that two steps inside one time step are never ordered by the interpolation alone. The bench sets chgtol to 1e-16, because the slice's logic nodes hold about a femtocoulomb each. With the default, and still at 3e-16, the simulator crossed the timer's last edges in one step of 4 ns at tt, and both steps read the same time. At 1e-16 the steps there are 10 to 20 ps at tt. At ff_cold the simulator still crossed the squaring inverters, both delay cells, CA and CW in one step of 4 ns, and the interpolation put the well 40 to 50 ps before TG a's NMOS gate. The bench therefore also sets trtol to 1 (the default is 7), which holds the steps there to 10 ps or less, and the well then follows the NMOS gate by 0.5 ns. It costs about a third more time. The bench does its own interpolation because ngspice's meas rounds the time it finds to seven significant digits, which is 10 ps at the EN edges.
 
 The figures come from ``taskset -c 2,3 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit 387fe6d, with kt_mux8 extracted with capacitance only (doc/mux.rst).
 

@@ -64,7 +64,7 @@ TRACKS = {}
 # corridor, where only Metal2 runs east and west, sit the decode gates and the first tap.
 ROWS = (
     ("xwelln", "xwell", "xshuntn", "xshunt", "xtimer", "xtimerp", "xtimerq", "xramp", "xfirstn", "xfirst", "xtap1"),
-    ("xsettle", "xtap3", "xtap2", "xfirsto", "xsecond", "xsecondp", "xenable", "xdecode"),
+    ("xsettle", "xsettle2", "xtap3", "xtap2", "xfirsto", "xsecond", "xsecondp", "xenable", "xdecode"),
 )
 # driver slots, west to east, as (PMOS, NMOS); a pair shares its gate contact and drain column
 SLOTS = (("xcanp", None), (None, "xcanr"), (None, "xcanh"), ("xcap", "xcan"), ("xcbp", "xcbn"),

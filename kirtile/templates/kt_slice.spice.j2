@@ -26,7 +26,8 @@ xtimerq TQ TX VDD VSS sg13g2_inv_1
 xramp SL AP TX VDD VSS sg13g2_and2_1
 xfirstn AN TQ AP VDD VSS sg13g2_nand2_1
 xfirsto AO AN VDD VSS sg13g2_inv_1
-xsettle TD TQ VDD VSS sg13g2_dlygate4sd3_1
+xsettle TS AO VDD VSS sg13g2_dlygate4sd3_1
+xsettle2 TD TS VDD VSS sg13g2_dlygate4sd3_1
 xwell CW TD S2 VDD VSS sg13g2_and2_1
 xwelln CWN CW VDD VSS sg13g2_inv_1
 
