@@ -74,7 +74,7 @@ Each step of channel 7 is timed where a level crosses zero, interpolated between
 
 Rows decoder_order_off and decoder_order_on require each step to lead the next by more than 0.1 ns. They also require the time points around each crossing to come no later than the first time point around the next step's crossing, so that two steps inside one time step are never ordered by the interpolation alone. The bench sets chgtol to 1e-16, because the slice's logic nodes hold about a femtocoulomb each. With the default, and still at 3e-16, the simulator crossed the timer's last edges in one step of 4 ns at tt, and both steps read the same time. At 1e-16 the steps there are 10 to 20 ps at tt. At ff_cold the simulator still crossed the squaring inverters, both delay cells, CA and CW in one step of 4 ns, and the interpolation put the well 40 to 50 ps before TG a's NMOS gate. The bench therefore also sets trtol to 1 (the default is 7), which holds the steps there to 10 ps or less, and the well then follows the NMOS gate by 0.5 ns. It costs about a third more time. The bench does its own interpolation because ngspice's meas rounds the time it finds to seven significant digits, which is 10 ps at the EN edges.
 
-The figures come from ``taskset -c 2,3 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit 387fe6d, with kt_mux8 extracted with capacitance only (doc/mux.rst).
+The figures come from ``taskset -c 2,7 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit d3180b2, with kt_mux8 extracted with capacitance only (doc/mux.rst). One corner took 6 to 7 minutes on one core.
 
 .. list-table::
    :header-rows: 1
@@ -84,70 +84,72 @@ The figures come from ``taskset -c 2,3 signoff sim signoff/obs8.toml decoder`` o
      - ss_hot
      - ff_cold
    * - turn-off: TG b open (ns)
-     - 0.514
-     - 0.811
-     - 0.343
+     - 0.531
+     - 0.836
+     - 0.353
    * - turn-off: TG a open (ns)
-     - 0.938
-     - 1.499
-     - 0.613
+     - 0.929
+     - 1.485
+     - 0.607
    * - turn-off: TG a's well on VDD (ns)
-     - 1.087
-     - 1.743
-     - 0.724
+     - 1.067
+     - 1.709
+     - 0.712
    * - turn-off: TG s closed (ns)
-     - 1.490
-     - 2.399
-     - 0.988
+     - 1.477
+     - 2.376
+     - 0.980
    * - turn-on: TG s open (ns)
-     - 0.442
-     - 0.697
-     - 0.297
+     - 0.428
+     - 0.673
+     - 0.289
    * - turn-on: TG b closed (ns)
-     - 1.065
-     - 1.629
-     - 0.804
+     - 1.068
+     - 1.633
+     - 0.812
    * - turn-on: TG a's PMOS conducting (ns)
-     - 1627
-     - 2468
-     - 904
+     - 1722
+     - 2616
+     - 969
    * - turn-on: TG a's NMOS driven (µs)
-     - 5.22968
-     - 6.95449
-     - 3.44033
+     - 5.44138
+     - 7.2705
+     - 3.5678
    * - turn-on: TG a's well on GUARD (µs)
-     - 5.22990
-     - 6.95440
-     - 3.44029
+     - 5.44213
+     - 7.2717
+     - 3.5683
    * - order rows, turn-off and turn-on
      - 1, 1
-     - 1, 0
-     - 1, 0
+     - 1, 1
+     - 1, 1
    * - worst forward bias of a p+ to NWell junction (V)
-     - 0.160
-     - 0.068
-     - 0.100
+     - 0.128
+     - 0.043
+     - 0.099
    * - most channels conducting at once
      - 1
      - 1
      - 1
    * - charge drawn from the new input, 3 to 4, 4 to 0, 0 to 7 (pC)
-     - 9.56, 9.13, 9.54
-     - 8.57, 7.71, 8.58
-     - 11.41, 11.95, 11.35
+     - 9.64, 9.99, 9.55
+     - 8.58, 8.72, 8.58
+     - 11.50, 12.64, 11.35
 
-The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.149 ns at tt, 0.245 ns at ss_hot and 0.112 ns at ff_cold. The turn-on order holds at tt only. TG a's well switch follows its NMOS gate by 0.22 ns at tt, but moves 0.09 ns before it at ss_hot and 0.04 ns before it at ff_cold (differences of the printed figures, which resolve 10 ps). At those corners the delay cell and its AND gate are faster than CA's rise into TG a's NMOS gate, and row decoder_order_on reads 0. Every forward bias stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
+The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.138 ns at tt, 0.224 ns at ss_hot and 0.105 ns at ff_cold. The turn-on order holds at every corner as well. TG a's well switch follows its NMOS gate by 0.75 ns at tt, 1.2 ns at ss_hot and 0.5 ns at ff_cold (differences of the printed figures, which resolve 0.1 ns at ss_hot and ff_cold). Every forward bias stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
+
+The run of commit 387fe6d, with one delay cell started from TQ and the default trtol, read the well switch 0.09 ns before TG a's NMOS gate at ss_hot and 0.04 ns before it at ff_cold, and row decoder_order_on read 0 there. With two delay cells started from AO and the default trtol, ff_cold still read the well 40 to 50 ps early, inside one time step of 4 ns, and the order row read 0. At trtol 1 the same slice gives the leads above.
 
 Charge injection
 ----------------
 
 benches/qinj.sp runs three extracted kt_mux8 with 1 pF on OUT, each with its own GUARD source as above and every input on a source of its own. The inputs of one instance all sit at one level (VSS, VDD/2 or VDD), so that no charge is shared with OUT and the charge of each input can be read apart. EN is low at the start with channel 3 addressed, and OUT is set to its input for the operating point only. EN rises at 0.2 µs, the address moves to channel 4 at 10 µs and EN falls at 20 µs.
 
-Each turn-on is read over a fixed window from 10 ns before the edge to 9 µs after it, the same at every corner. The slice's last step (TG a's well to GUARD) came 6.9 µs after the edge at ss_hot, and a slice that has not taken it 8 µs after the edge fails its measure. Over the window the bench reads the charge drawn from the newly selected input, the charge returned into the deselected one, and the largest magnitude of OUT less the selected input times 1 pF. The charge of inputs 3 and 4 accumulates on a 1 pF capacitor fed by a current-controlled source. Integrating the source current after the run gave results up to 4 fC apart from run to run across the timer's step, because the simulator integrates the capacitor with its own method but the saved vector is integrated separately. The charge across the last step is the part drawn from 0.2 µs before it to 0.2 µs after it. After the falling EN, OUT floats, and the step is read 0.5 µs after the edge, with the drift of the next 0.5 µs printed beside it.
+Each turn-on is read over a fixed window from 10 ns before the edge to 9 µs after it, the same at every corner. The slice's last step (TG a's well to GUARD) came 7.2 µs after the edge at ss_hot, and a slice that has not taken it 8 µs after the edge fails its measure. Over the window the bench reads the charge drawn from the newly selected input, the charge returned into the deselected one, and the largest magnitude of OUT less the selected input times 1 pF. The charge of inputs 3 and 4 accumulates on a 1 pF capacitor fed by a current-controlled source. Integrating the source current after the run gave results up to 4 fC apart from run to run across the timer's step, because the simulator integrates the capacitor with its own method but the saved vector is integrated separately. The charge across the last step is the part drawn from 0.2 µs before it to 0.2 µs after it. After the falling EN, OUT floats, and the step is read 0.5 µs after the edge, with the drift of the next 0.5 µs printed beside it.
 
 Every charge includes the input's DC current (leakage and on-gate tunnelling of the selected path) over the window. The bench prints a DC share beside it, the input's mean current over the last 1 µs of the window times the window. qinj.max_fc, the row's figure, is the largest magnitude of every step, charge and OUT less its input, with the charges taken as drawn. The DC share is not subtracted, because the current in the last microsecond is not the current during the sequence. TG a's well sits on VDD until the last step, and at ss_hot its junctions leak into a low input and into the floating mid node and OUT until then, which the settled current does not show. max_less_dc_fc (row qinj_less_dc) gives the worst figure with the shares taken off.
 
-The figures come from ``taskset -c 0 signoff sim signoff/obs8.toml qinj --corner tt`` and the same at ss_hot and ff_cold, one corner to a core, on 2026-12-24. tt ran on the tree of commit 248469d, and ss_hot and ff_cold ran on commit 2e85b8b, whose deck differs only in leaving out the charge across the last step (empty cells). kt_mux8 was extracted with capacitance only (doc/mux.rst).
+The figures come from ``taskset -c 0,1,3 signoff sim signoff/obs8.toml qinj`` of 2026-12-24 on the tree of commit d3180b2, one corner to a core, each in about 6 minutes. kt_mux8 was extracted with capacitance only (doc/mux.rst).
 
 .. list-table::
    :header-rows: 1
@@ -157,140 +159,148 @@ The figures come from ``taskset -c 0 signoff sim signoff/obs8.toml qinj --corner
      - ss_hot
      - ff_cold
    * - EN rising, inputs at VSS: charge drawn
-     - -2.02
-     - -27.09
-     - -1.35
+     - -2.27
+     - -28.52
+     - -1.64
    * - EN rising, inputs at VSS: its DC share
-     - -2.49
-     - -1.72
-     - -3.26
+     - -2.51
+     - -1.63
+     - -3.27
    * - EN rising, inputs at VSS: OUT less input
-     - -5.45
-     - 9.21
-     - -5.93
+     - -5.36
+     - 10.35
+     - -6.36
    * - EN rising, inputs at VDD/2: charge drawn
-     - -3.78
-     - -15.55
-     - -4.21
+     - -3.91
+     - -16.25
+     - -4.36
    * - EN rising, inputs at VDD/2: its DC share
-     - -0.58
-     - -0.80
-     - 0.09
+     - -0.64
+     - -0.92
+     - 0.07
    * - EN rising, inputs at VDD/2: OUT less input
-     - -6.55
-     - -2.29
-     - -8.14
+     - -6.69
+     - 2.75
+     - -8.16
    * - EN rising, inputs at VDD: charge drawn
-     - -4.01
-     - -0.91
-     - -6.43
+     - -4.00
+     - -0.89
+     - -6.42
    * - EN rising, inputs at VDD: its DC share
-     - 1.00
-     - 1.78
-     - 2.38
+     - 0.89
+     - 1.59
+     - 2.36
    * - EN rising, inputs at VDD: OUT less input
      - -7.89
-     - -7.01
-     - -8.01
+     - -6.98
+     - -8.02
    * - channel 3 to 4, inputs at VSS: charge drawn from input 4
-     - -1.27
-     - -26.60
-     - -0.52
+     - -1.22
+     - -27.67
+     - -0.45
    * - channel 3 to 4, inputs at VSS: its DC share
-     - -2.74
-     - -2.07
-     - -3.37
+     - -2.77
+     - -1.98
+     - -3.42
    * - channel 3 to 4, inputs at VSS: charge returned into input 3
-     - -3.55
-     - 15.48
-     - -2.56
+     - -4.12
+     - 15.05
+     - -3.12
    * - channel 3 to 4, inputs at VSS: its DC share
      - 0.14
      - 16.89
      - 0.26
    * - channel 3 to 4, inputs at VSS: OUT less input
-     - -5.46
-     - 8.63
-     - -7.04
+     - -5.86
+     - 8.78
+     - -7.59
    * - channel 3 to 4, inputs at VDD/2: charge drawn from input 4
      - -5.43
-     - -16.79
-     - -6.60
+     - -17.34
+     - -6.63
    * - channel 3 to 4, inputs at VDD/2: its DC share
-     - -0.60
-     - -0.83
-     - 0.08
+     - -0.67
+     - -0.92
+     - 0.07
    * - channel 3 to 4, inputs at VDD/2: charge returned into input 3
-     - -1.15
-     - 7.86
-     - -1.41
+     - -0.90
+     - 8.26
+     - -1.33
    * - channel 3 to 4, inputs at VDD/2: its DC share
      - 0.01
-     - 8.53
+     - 8.52
      - 0.02
    * - channel 3 to 4, inputs at VDD/2: OUT less input
-     - -5.09
-     - -2.05
-     - -6.01
+     - -5.24
+     - 5.70
+     - -6.15
    * - channel 3 to 4, inputs at VDD: charge drawn from input 4
-     - -8.96
-     - -5.35
-     - -11.39
+     - -8.99
+     - -5.38
+     - -11.45
    * - channel 3 to 4, inputs at VDD: its DC share
-     - 1.20
-     - 2.00
-     - 2.50
+     - 1.11
+     - 1.80
+     - 2.43
    * - channel 3 to 4, inputs at VDD: charge returned into input 3
-     - -3.78
-     - -3.20
-     - -3.91
+     - -3.69
+     - -3.31
+     - -3.29
    * - channel 3 to 4, inputs at VDD: its DC share
      - -0.20
      - -0.40
      - -0.46
    * - channel 3 to 4, inputs at VDD: OUT less input
-     - 5.83
-     - 5.08
-     - 6.07
+     - 5.92
+     - 5.15
+     - 6.22
    * - EN falling, inputs at VSS: step
-     - -0.63
-     - -0.45
-     - -0.66
+     - -0.88
+     - -0.69
+     - -0.92
    * - EN falling, inputs at VDD/2: step
-     - 1.46
-     - 0.99
-     - 2.21
+     - 1.39
+     - 0.90
+     - 2.11
    * - EN falling, inputs at VDD: step
-     - 4.39
-     - 3.73
-     - 4.52
+     - 4.46
+     - 3.79
+     - 4.55
    * - EN falling, inputs at VDD: drift over the next 0.5 µs
      - 0.03
      - -0.11
      - 0.03
+   * - charge across the last step, EN rising, inputs at VSS
+     - -4.36
+     - -16.43
+     - -2.57
+   * - charge across the last step, EN rising, inputs at VDD/2
+     - -7.31
+     - -12.95
+     - -7.79
    * - charge across the last step, EN rising, inputs at VDD
-     - -22.28
-     -
-     -
+     - -22.45
+     - -19.06
+     - -26.58
    * - last step after EN rises, slowest level (µs)
-     - 5.22
-     - 6.88
-     - 3.44
+     - 5.43
+     - 7.21
+     - 3.56
    * - last step after the channel change, slowest level (µs)
-     - 5.24
-     - 6.92
-     - 3.45
+     - 5.45
+     - 7.23
+     - 3.58
    * - worst with the DC shares taken off (row qinj_less_dc)
-     - 10.16
-     - 25.37
-     - 13.89
+     - 10.10
+     - 26.89
+     - 13.87
    * - worst magnitude (row qinj, at most 20)
-     - 8.96
-     - 27.09
-     - 11.39
+     - 8.99
+     - 28.52
+     - 11.45
 
-The charges are positive when drawn from the input's source (returned: when they flow back into the deselected input), and OUT less its input is signed. The qinj row holds at tt and ff_cold and fails at ss_hot, where the turn-on with every input at VSS returns 27.1 fC into the input. That charge is leakage rather than injection. The deselected input at VSS takes 1.87 nA at ss_hot from the junctions of TG a's PMOS, whose well is on VDD, and the selected one takes about as much for the 6.9 µs until its well moves to GUARD. Over the same time the mid node and OUT float behind TG b and rise by 9.2 mV, and that charge also returns into the input once TG a conducts.
+The charges are positive when drawn from the input's source (returned: when they flow back into the deselected input), and OUT less its input is signed. The qinj row holds at tt and ff_cold and fails at ss_hot, where the turn-on with every input at VSS returns 28.5 fC into the input. That charge is leakage rather than injection. The deselected input at VSS takes 1.87 nA at ss_hot from the junctions of TG a's PMOS, whose well is on VDD, and the selected one takes about as much for the 7.2 µs until its well moves to GUARD. Over the same time the mid node and OUT float behind TG b and rise by 10.3 mV, and that charge also returns into the input once TG a conducts.
 
 The falling EN opens TG b first, so the charge that reaches OUT is TG b's alone, and its PMOS, which closes on a rising gate, dominates the positive sign. tests/after_signoff compares the step at VDD/2 and tt with a hand calculation and a second simulation. By hand, with the oxide and overlap of the kit's model for extracted devices, the overlap charge alone gives 0.74 fC and the overlap with half the channel charge 5.49 fC, which bound the bench's step. The second simulation (tests/cases/qinj_point.sp) opens TG b with 100 ps edges on 1 pF and TG a's on-resistance and gives 1.93 fC. The bench lies below it because OUT's own wiring and the seven off TG b add to the 1 pF.
 
-The turn-on at VDD is compared at its last step, where TG a's NMOS gate rises from VSS to VGH (VDD at this level) while its diffusions sit at VDD. By hand its overlap and the model's outer fringe on both sides give -29.7 fC. The fringe is 2e-16 F per µm of width divided by ng, and the extraction writes every finger as a device of its own with ng=1, so the fringe counts in full on each finger. The bench gives -22.28 fC across the step at tt (row qinj_on_step_high). It lies nearer zero because TG a's PMOS finishes its ramp across the same step and the NMOS overlap is depleted while the gate sits below the diffusions. The whole turn-on was not compared by hand, since at every level it is a small difference between the overlap charge of the NMOS and that of the PMOS with its channel.
+The turn-on at VDD is compared at its last step, where TG a's NMOS gate rises from VSS to VGH (VDD at this level) while its diffusions sit at VDD. By hand its overlap and the model's outer fringe on both sides give -29.7 fC. The fringe is 2e-16 F per µm of width divided by ng, and the extraction writes every finger as a device of its own with ng=1, so the fringe counts in full on each finger. The bench gives -22.45 fC across the step at tt (row qinj_on_step_high). It lies nearer zero because TG a's PMOS finishes its ramp across the same step and the NMOS overlap is depleted while the gate sits below the diffusions. The whole turn-on was not compared by hand, since at every level it is a small difference between the overlap charge of the NMOS and that of the PMOS with its channel.
