@@ -186,7 +186,7 @@ A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signof
      - benches/qinj.sp read the EN rising edge and the channel change as OUT less its input 8 µs later, against ideal input sources. That figure is near zero by construction, so the qinj row's worst edge rested on the falling edge alone. With one source for each input the review read up to 8.49 fC drawn from the new input at tt.
      - high
      - Every input has its own source, and all inputs of an instance sit at one level. Each turn-on is read over a fixed window from 10 ns before the edge to 9 µs after it, past the slice's last step at every corner: the charge drawn from the new input, the charge returned into the old one, and the largest OUT less its input times 1 pF. qinj.max_fc takes the worst of every edge, level and measure, with the input's DC share printed beside each charge and not taken off.
-     - benches/qinj.sp (row qinj, stretch rows qinj_drawn, qinj_drawn_dc, qinj_peak, qinj_less_dc and qinj_on_step_high), tests/test_qinj_bench.py, and tests/after_signoff/test_qinj_figures.py, which compares the charge across TG a's last step at VDD with a hand calculation of its NMOS gate's overlap and fringe charge. The row now fails at ss_hot (27.09 fC, doc/decoder.rst), where TG a's well leaks into a low input and the floating mid node until the slice's last step, and stands in signoff/pending. A multiplexer that never conducts reads no charge in this bench (a listed strict xfail); benches/ron.sp catches it.
+     - benches/qinj.sp (row qinj, stretch rows qinj_drawn, qinj_drawn_dc, qinj_peak, qinj_less_dc and qinj_on_step_high), tests/test_qinj_bench.py, and tests/after_signoff/test_qinj_figures.py, which compares the charge across TG a's last step at VDD with a hand calculation of its NMOS gate's overlap and fringe charge. The row now fails at ss_hot (28.52 fC with the slice of DR28, doc/decoder.rst), where TG a's well leaks into a low input and the floating mid node until the slice's last step, and stands in signoff/pending. A multiplexer that never conducts reads no charge in this bench (a listed strict xfail); benches/ron.sp catches it.
    * - DR26
      - The shield checker found nets from the top cell's own labels. kt_mux8's top carries none, so the block's control-crossing rule judged no control net, and 21 of 40 breaking mutants survived (a plate under the buses deleted, shrunk or cut from VSS in one tile). No mid node was labelled, and TG a's well line carried no label (DR23).
      - medium
@@ -200,7 +200,7 @@ A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signof
    * - DR28
      - decoder_order_on accepted TG a's NMOS drive and the well's move to GUARD at the same instant. Both read 5.21975 µs at tt, because each step was the first sampled point past its threshold and the simulator crossed the timer's last edges in one 4 ns step, so a well that moved first would also have passed.
      - medium
-     - Every step of both orders is timed at its threshold crossing, interpolated between time points, and must lead the next by 0.1 ns, with the time points around each crossing no later than those around the next. chgtol of 1e-16 resolves the slice's logic nodes. Measured so, the well led TG a's NMOS by 0.09 ns at ss_hot and 0.04 ns at ff_cold, because the slice's delay cell ran beside CA's driver.
+     - Every step of both orders is timed at its threshold crossing, interpolated between time points, and must lead the next by 0.1 ns, with the time points around each crossing no later than those around the next. chgtol of 1e-16 resolves the slice's logic nodes. Measured so, the well led TG a's NMOS by 0.09 ns at ss_hot and 0.04 ns at ff_cold, because the slice's delay cell ran beside CA's driver. The well switch now starts two delay cells after AO, the node that also raises CA, and the benches set trtol to 1, since with the default the simulator still crossed the last two steps in one 4 ns step at ff_cold. The well then follows the NMOS by 0.75 ns at tt, 1.2 ns at ss_hot and 0.5 ns at ff_cold (doc/decoder.rst).
      - benches/decoder.sp (rows decoder_order_off and decoder_order_on) and tests/test_decoder_bench.py, with each pair of steps just past the margin in both directions, a well that moves before the NMOS and steps that never come.
    * - DR29
      - kt_mux8 and kt_abut are extracted with capacitance only, so the ron row misses the buses' and rails' wire resistance.
