@@ -56,6 +56,9 @@ $(BUILD)/spice/.done: $(BUILD)/spec.json $(PLACEMENTS) $(SOURCES)
 
 VARIANTS := tests/cases/mux2.yaml tests/cases/mux16.yaml tests/cases/plain.yaml tests/cases/ring_ptap.yaml tests/cases/ring_nwell.yaml \
 	tests/cases/size_small.yaml tests/cases/size_wide.yaml tests/cases/size_odd.yaml tests/cases/short.yaml
+# the matched pairs are signed off as cells alone, as no block places them yet
+PAIR := tests/cases/pair.yaml
+PAIR_CONFIG := tests/cases/pair.toml
 RING_RULE = $(PYTHON) -c "import json, sys; ring = json.load(open(sys.argv[1]))['ring']; print(ring['style'], ring['tap_pitch_um'])"
 BLOCK_NAME = $(PYTHON) -c "import json, sys; print(json.load(open(sys.argv[1]))['name'])"
 
@@ -65,7 +68,8 @@ LAID_OUT = $(PYTHON) -c "import json, sys; plan = json.load(open(sys.argv[1])); 
 # the decoder's standard cells, drivers and timer are no switches and have no rings of their own
 rings: all
 	set -- $$($(RING_RULE) $(BUILD)/spec.json); \
-	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds; do \
+	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds \
+		$(wildcard $(BUILD)/cells/kt_pair_*.gds); do \
 		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
 	done; \
 	digital=$$($(DIGITAL_CELLS) $(BUILD)/placement.json) || exit 1; \
@@ -86,12 +90,14 @@ shields: all
 
 test: rings shields
 	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings shields || exit 1; done
+	$(MAKE) --no-print-directory SPEC=$(PAIR) rings
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
 		build=$$(basename $$variant .yaml); \
 		signoff run $(CONFIG) --only drc,lvs -D build=$$build -D mux=$$($(BLOCK_NAME) build/$$build/placement.json) \
 			$$($(LAID_OUT) build/$$build/placement.json) || exit 1; \
 	done
+	signoff run $(PAIR_CONFIG) --only drc,lvs
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests/after_signoff
 

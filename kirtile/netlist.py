@@ -6,7 +6,8 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors
+from kirtile.sizing import (decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors, pair_finger, pair_ports,
+                            pair_row, pairs)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -64,6 +65,9 @@ def cells(spec):
         library["kt_slice"] = env.get_template("kt_slice.spice.j2").render(
             d=sizes["driver"], starve=sizes["starve"], timer=sizes["timer"])
         library["kt_addr"] = env.get_template("kt_addr.spice.j2").render()
+
+    for name, parameters in pairs(spec).items():
+        library[name] = pair(env, name, style, *parameters)
     return library
 
 
@@ -85,6 +89,23 @@ def mirror(env, name, style, kind, ratio, outputs, width, length, unit_fingers):
             units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": rail})
     return env.get_template("kt_mirror.spice.j2").render(
         name=name, ports=ports, units=units, kind=kind, w=number(width), l=number(length), fingers=unit_fingers)
+
+
+def pair(env, name, style, kind, width, length, unit_fingers):
+    """Subcircuit of one matched pair, a device line per unit in the order of its row."""
+    body = "VSS" if kind == "n" else "B"
+    units = []
+    counts = {}
+    for label in pair_row(unit_fingers):
+        counts[label] = counts.get(label, 0) + 1
+        if label == "D":
+            drain = gate = source = body
+        else:
+            drain, gate, source = f"D{label}", f"G{label}", "S"
+        units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": source})
+    return env.get_template("kt_pair.spice.j2").render(
+        name=name, ports=pair_ports(kind, style), units=units, kind=kind, body=body,
+        w=number(pair_finger(width, length, unit_fingers)), l=number(length))
 
 
 def port_order(text, name):

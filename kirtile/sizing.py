@@ -72,6 +72,74 @@ def mirror_ports(kind, outputs, style):
     return ["IN"] + names + supplies
 
 
+PAIR_WIDTH = (0.6, 100)
+PAIR_LENGTH = (0.13, 10)
+PAIR_FINGERS = (2, 16)
+PAIR_UNIT = (0.3, 10)
+PAIR_GRID = 0.005
+PAIR_SHORTFALL = 0.005
+
+
+class PairError(ValueError):
+    """A pair size outside its range. The message begins with the key, so that a caller can name its place."""
+
+
+def pair_row(fingers):
+    """Unit order of a matched pair: ABBA repeated, one finger a unit, a dummy D at each end."""
+    size_check("fingers", fingers, PAIR_FINGERS, int)
+    if fingers % 2:
+        raise PairError(f"fingers: {fingers} is odd; allowed an even count {PAIR_FINGERS[0]} to {PAIR_FINGERS[1]}")
+    return ["D"] + ["A", "B", "B", "A"] * (fingers // 2) + ["D"]
+
+
+def pair_finger(width, length, fingers):
+    """Width of one unit in um, each device being width um in fingers units of length um."""
+    pair_row(fingers)
+    size_check("w_um", width, PAIR_WIDTH, float)
+    size_check("l_um", length, PAIR_LENGTH, float)
+
+    # the kit's PCells draw on a 5 nm grid
+    if abs(length / PAIR_GRID - round(length / PAIR_GRID)) > 1e-6:
+        raise PairError(f"l_um: {length:g} is off the {PAIR_GRID * 1000:g} nm grid")
+    finger = int(width / fingers / PAIR_GRID + 1e-6) * PAIR_GRID
+    low, high = PAIR_UNIT
+    if not low - 1e-9 <= finger <= high + 1e-9:
+        raise PairError(f"w_um: {width:g} in {fingers} fingers gives units of {finger:.3f} um, outside {low:g} to {high:g}")
+    if finger * fingers < width * (1 - PAIR_SHORTFALL) - 1e-9:
+        raise PairError(f"w_um: {width:g} in {fingers} units of {finger:.3f} um on the {PAIR_GRID * 1000:g} nm grid "
+                        f"is {finger * fingers:g} um, more than {PAIR_SHORTFALL:.1%} short")
+    return round(finger, 3)
+
+
+def size_check(key, value, limits, kind):
+    low, high = limits
+    allowed = (int,) if kind is int else (int, float)
+    what = "an int" if kind is int else "a number"
+    if isinstance(value, bool) or not isinstance(value, allowed):
+        raise PairError(f"{key}: {value!r} is not {what} {low} to {high}")
+    if not low <= value <= high:
+        raise PairError(f"{key}: {value} is outside {low} to {high}")
+
+
+def pairs(spec):
+    """The pair cells that a specification asks for: kind, width, length and fingers of each device."""
+    given = spec.get("pair", {})
+    return {f"kt_pair_{kind}": (kind, given[kind]["w_um"], given[kind]["l_um"], given[kind]["fingers"])
+            for kind in ("n", "p") if kind in given}
+
+
+def pair_ports(kind, style):
+    """Port order of a pair cell: drains, gates, common source, the well of a p pair, then the supplies."""
+    ports = ["DA", "DB", "GA", "GB", "S"]
+    if kind == "p":
+        ports.append("B")
+    if style in ("nwell", "both"):
+        ports.append("VDD")
+    if kind == "n" or style in ("ptap", "both"):
+        ports.append("VSS")
+    return ports
+
+
 MIM_AREA_F = 1.5e-15
 DECAP_WIDTH_UM = 30.0
 

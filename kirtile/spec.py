@@ -8,6 +8,8 @@ from pathlib import Path
 
 import yaml
 
+from kirtile.sizing import PAIR_FINGERS, PAIR_LENGTH, PAIR_WIDTH, PairError, pair_finger
+
 KITS = ("ihp-sg13g2",)
 
 
@@ -47,6 +49,10 @@ class Choice:
         if self.noun:
             raise SpecError(f"{key}: unknown {self.noun} {value!r}; known {self.noun}s: {known}")
         raise SpecError(f"{key}: {value!r} is not one of {known}")
+
+
+class Given(dict):
+    """A section that is left out entirely unless the specification gives it."""
 
 
 class Range:
@@ -104,6 +110,12 @@ SCHEMA = {
         "style": Choice(("ptap", "nwell", "both")),
         "tap_pitch_um": Range(0.68, 12, float),
     },
+    # matched pairs drawn beside the block's cells, of the types given
+    "pair": Given({kind: Given({
+        "w_um": Range(*PAIR_WIDTH, float),
+        "l_um": Range(*PAIR_LENGTH, float),
+        "fingers": Range(*PAIR_FINGERS, int),
+    }) for kind in ("n", "p")}),
 }
 
 
@@ -127,6 +139,8 @@ def design(schema=SCHEMA):
     """The design value of every key that has one, nested as in a specification."""
     values = {}
     for key, rule in schema.items():
+        if isinstance(rule, Given):
+            continue
         if isinstance(rule, dict):
             inner = design(rule)
             if inner:
@@ -150,6 +164,8 @@ def check_mapping(schema, data, prefix):
         where = dotted(prefix, key)
         if key in data:
             value = data[key]
+        elif isinstance(rule, Given):
+            continue
         elif optional(rule):
             value = {} if isinstance(rule, dict) else rule.design
         else:
@@ -204,7 +220,15 @@ def load(path):
 
     if not isinstance(data, dict):
         raise SpecError(f"{path}: top level is {type(data).__name__}, not a mapping")
-    return check_mapping(SCHEMA, data, "")
+    checked = check_mapping(SCHEMA, data, "")
+
+    # sizes that are in range one by one may still not make a pair
+    for kind, sizes in checked.get("pair", {}).items():
+        try:
+            pair_finger(sizes["w_um"], sizes["l_um"], sizes["fingers"])
+        except PairError as error:
+            raise SpecError(f"pair.{kind}.{error}") from None
+    return checked
 
 
 def write_atomic(path, text):

@@ -4,9 +4,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from kirtile.layout import channel, mirror, primitives, rails, slice  # noqa: E402
+from kirtile.layout import channel, mirror, pair, primitives, rails, slice  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
-from kirtile.sizing import gates, mirrors  # noqa: E402
+from kirtile.sizing import gates, mirrors, pairs  # noqa: E402
 
 STRIP_LENGTH = 10.0
 
@@ -57,6 +57,9 @@ def build(spec, out, only=()):
     if spec["switch"]["topology"] == "tee":
         makers["kt_slice"] = lambda layout: slice.decoder_slice(layout, spec)
         makers["kt_addr"] = lambda layout: slice.address(layout, spec)
+    for name, parameters in pairs(spec).items():
+        makers[name] = lambda layout, name=name, parameters=parameters: pair.pair(
+            layout, name, *parameters, pitch, spec["ring"]["style"])
     for name, maker in makers.items():
         if only and name not in only:
             continue

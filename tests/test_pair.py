@@ -1,0 +1,289 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from kirtile import netlist
+from kirtile import spec as specification
+from kirtile.sizing import PairError, pair_finger, pair_ports, pair_row, pairs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "pair.yaml"
+DEFAULT = ROOT / "specs" / "obs8.yaml"
+CELLS = ("kt_pair_n", "kt_pair_p")
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+}
+TEXTS = {"Metal2": (10, 25), "Metal3": (30, 25)}
+LABELS = {"GA": "A", "GB": "B"}
+
+
+@pytest.mark.parametrize("fingers", range(2, 17, 2))
+def test_row_is_abba_between_dummies(fingers):
+    row = pair_row(fingers)
+    assert row[0] == row[-1] == "D"
+    assert "".join(row[1:-1]) == "ABBA" * (fingers // 2)
+
+    # both devices centred on the row
+    middle = (len(row) - 1) / 2
+    for label in "AB":
+        places = [index for index, each in enumerate(row) if each == label]
+        assert len(places) == fingers
+        assert sum(places) / fingers == pytest.approx(middle), label
+
+
+@pytest.mark.parametrize("fingers, expected", [
+    (3, "fingers: 3 is odd"),
+    (0, "fingers: 0 is outside 2 to 16"),
+    (18, "fingers: 18 is outside 2 to 16"),
+    (4.0, "fingers: 4.0 is not an int"),
+    (True, "fingers: True is not an int"),
+])
+def test_row_refused(fingers, expected):
+    with pytest.raises(PairError) as error:
+        pair_row(fingers)
+    assert str(error.value).startswith(expected)
+
+
+@pytest.mark.parametrize("width, length, fingers, unit", [
+    (2, 0.13, 4, 0.5),
+    (12, 1, 6, 2.0),
+    (0.6, 0.13, 2, 0.3),
+    (100, 10, 10, 10.0),
+    (3.3, 0.455, 6, 0.55),
+])
+def test_unit_width(width, length, fingers, unit):
+    assert pair_finger(width, length, fingers) == pytest.approx(unit)
+
+
+# a unit under 0.3 um, a unit over 10 um, a length off the 5 nm grid, units more than 0.5 % short
+@pytest.mark.parametrize("width, length, fingers, expected", [
+    (1.0, 0.13, 4, "w_um: 1 in 4 fingers gives units of 0.250 um"),
+    (40, 0.13, 2, "w_um: 40 in 2 fingers gives units of 20.000 um"),
+    (2, 0.1333, 4, "l_um: 0.1333 is off the 5 nm grid"),
+    (0.999, 0.13, 2, "w_um: 0.999 in 2 units of 0.495 um"),
+    (0.5, 0.13, 2, "w_um: 0.5 is outside 0.6 to 100"),
+    (2, 12, 2, "l_um: 12 is outside 0.13 to 10"),
+])
+def test_unit_width_refused(width, length, fingers, expected):
+    with pytest.raises(PairError) as error:
+        pair_finger(width, length, fingers)
+    assert str(error.value).startswith(expected)
+
+
+def test_obs8_has_no_pair():
+    loaded = specification.load(DEFAULT)
+    assert "pair" not in loaded
+    assert pairs(loaded) == {}
+    assert not any(name.startswith("kt_pair") for name in netlist.cells(loaded))
+
+
+def test_case_loads_both_types():
+    loaded = specification.load(CASE)
+    assert loaded["pair"] == {"n": {"w_um": 2, "l_um": 0.13, "fingers": 4},
+                              "p": {"w_um": 12, "l_um": 1, "fingers": 6}}
+    assert pairs(loaded) == {"kt_pair_n": ("n", 2, 0.13, 4), "kt_pair_p": ("p", 12, 1, 6)}
+
+
+def devices(text):
+    """Device lines of a subcircuit as (drain, gate, source, body, model, w, l)."""
+    found = []
+    for words in map(str.split, text.splitlines()):
+        if words and words[0].startswith("x"):
+            sizes = dict(word.split("=") for word in words[6:])
+            found.append((*words[1:6], sizes["w"], sizes["l"]))
+    return found
+
+
+def test_netlist_devices_and_sizes():
+    loaded = specification.load(CASE)
+    library = netlist.cells(loaded)
+    for name, (kind, width, length, fingers) in pairs(loaded).items():
+        text = library[name]
+        assert text.splitlines()[0].split()[2:] == pair_ports(kind, "both")
+        model = f"sg13_lv_{'nmos' if kind == 'n' else 'pmos'}"
+        body = "VSS" if kind == "n" else "B"
+        unit = f"{pair_finger(width, length, fingers):g}u"
+        expected = [(body, body, body, body) if label == "D" else (f"D{label}", f"G{label}", "S", body)
+                    for label in pair_row(fingers)]
+        lines = devices(text)
+        assert len(lines) == 2 * fingers + 2
+        assert [line[:4] for line in lines] == expected
+        assert {line[4:] for line in lines} == {(model, unit, f"{length:g}u")}
+
+
+@pytest.mark.parametrize("style, n_ports, p_ports", [
+    ("ptap", ["DA", "DB", "GA", "GB", "S", "VSS"], ["DA", "DB", "GA", "GB", "S", "B", "VSS"]),
+    ("nwell", ["DA", "DB", "GA", "GB", "S", "VDD", "VSS"], ["DA", "DB", "GA", "GB", "S", "B", "VDD"]),
+    ("both", ["DA", "DB", "GA", "GB", "S", "VDD", "VSS"], ["DA", "DB", "GA", "GB", "S", "B", "VDD", "VSS"]),
+])
+def test_ports_follow_the_ring(style, n_ports, p_ports):
+    assert pair_ports("n", style) == n_ports
+    assert pair_ports("p", style) == p_ports
+
+
+def variant(tmp_path, kind, key, value):
+    data = yaml.safe_load(CASE.read_text())
+    data["pair"][kind][key] = value
+    path = tmp_path / "input" / "pair.yaml"
+    path.parent.mkdir()
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def make_cells(case, build):
+    """The Makefile's spec and cells steps, into a build folder of the test's own."""
+    command = ["make", "--no-print-directory", "-o", ".venv/ready", f"PYTHON={sys.executable}", f"SPEC={case}",
+               f"BUILD={build}", f"{build}/cells/.done"]
+
+    # under make test the outer make's flags and variables would reach this one
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("kind, key, value, expected", [
+    ("n", "fingers", 5, "pair.n.fingers: 5 is odd"),
+    ("p", "fingers", 18, "pair.p.fingers: 18 is outside 2 to 16"),
+    ("n", "w_um", 1.0, "pair.n.w_um: 1 in 4 fingers gives units of 0.250 um, outside 0.3 to 10"),
+    ("p", "l_um", 1.0025, "pair.p.l_um: 1.0025 is off the 5 nm grid"),
+    ("p", "l_um", 0.1, "pair.p.l_um: 0.1 is outside 0.13 to 10"),
+    ("n", "size", 2, "pair.n.size: unknown key"),
+])
+def test_out_of_range_stops_the_build(tmp_path, kind, key, value, expected):
+    case = variant(tmp_path, kind, key, value)
+    with pytest.raises(specification.SpecError) as error:
+        specification.load(case)
+    assert str(error.value).startswith(expected)
+
+    build = tmp_path / "build" / "pair"
+    result = make_cells(case, build)
+    assert result.returncode != 0
+    assert f"spec: {expected}" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_layout_refuses_odd_fingers(tmp_path):
+    loaded = specification.load(CASE)
+    loaded["pair"]["p"]["fingers"] = 5
+    result = draw(tmp_path, loaded, "kt_pair_p", check=False)
+    assert result.returncode != 0
+    assert "fingers: 5 is odd" in result.stdout + result.stderr
+    assert not list(tmp_path.glob("kt_pair_p.*"))
+
+
+def draw(folder, loaded, only, check=True):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    spec_path = folder / "spec.json"
+    spec_path.write_text(json.dumps(loaded))
+    scratch = folder / "scratch"
+    scratch.mkdir()
+    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(scratch))
+    command = ["klayout", "-zz", "-rd", f"spec_path={spec_path}", "-rd", f"out={folder}", "-rd", f"only={only}",
+               "-r", str(ROOT / "kirtile" / "layout" / "cells.py")]
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    if check:
+        assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    loaded = specification.load(CASE)
+    draw(folder, loaded, ",".join(CELLS))
+    return loaded, folder
+
+
+def extracted(gds, name):
+    """Devices of the layout from west to east as (terminal nets, W, L), the two diffusion nets as a set."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    l2n = db.LayoutToNetlist(name, layout.dbu)
+    regions = {key: db.Region(cell.begin_shapes_rec(layout.find_layer(*numbers))) for key, numbers in LAYERS.items()}
+    regions["gate"] = regions["Activ"] & regions["GatPoly"]
+    regions["diffusion"] = regions["Activ"] - regions["GatPoly"]
+    for key, region in regions.items():
+        l2n.register(region, key)
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                        {"SD": regions["diffusion"], "G": regions["gate"], "P": regions["GatPoly"]})
+    stack = ["diffusion", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    for key in stack + ["GatPoly"]:
+        l2n.connect(regions[key])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(regions[lower], regions[upper])
+    l2n.connect(regions["GatPoly"], regions["Cont"])
+    for metal, numbers in TEXTS.items():
+        texts = db.Texts(cell.begin_shapes_rec(layout.find_layer(*numbers)))
+        l2n.register(texts, metal + ".text")
+        l2n.connect(regions[metal], texts)
+    l2n.extract_netlist()
+
+    found = []
+    for device in l2n.netlist().circuit_by_name(name).each_device():
+        source, gate, drain = (device.net_for_terminal(terminal).name for terminal in (0, 1, 2))
+        found.append((device.trans.disp.x, gate, frozenset((source, drain)), device.parameter("W"),
+                      device.parameter("L")))
+    return [each[1:] for each in sorted(found)]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_row_matches_netlist(built, name):
+    loaded, folder = built
+    kind, width, length, fingers = pairs(loaded)[name]
+    body = "VSS" if kind == "n" else "B"
+    found = extracted(folder / f"{name}.gds", name)
+
+    row = [LABELS.get(gate, "D" if gate == body else gate) for gate, *_ in found]
+    assert row == pair_row(fingers)
+    for (gate, diffusion, _, _), label in zip(found, row):
+        assert diffusion == ({body} if label == "D" else {"S", f"D{label}"}), label
+
+    # sizes as the netlist gives them
+    text = netlist.pair(netlist.environment(), name, loaded["ring"]["style"], *pairs(loaded)[name])
+    lines = devices(text)
+    assert len(found) == len(lines) == 2 * fingers + 2
+    unit = pair_finger(width, length, fingers)
+    for _, _, w, l in found:
+        assert (w, l) == (pytest.approx(unit), pytest.approx(length))
+    assert Counter(line[1] for line in lines) == Counter(gate for gate, *_ in found)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_abstract(built, name):
+    loaded, folder = built
+    kind = pairs(loaded)[name][0]
+    abstract = json.loads((folder / f"{name}.json").read_text())
+    assert abstract["cell"] == name
+    left, bottom, right, top = abstract["bbox"]
+    assert (left, bottom) == (0.0, 0.0)
+
+    pins = {pin["name"]: pin for pin in abstract["pins"]}
+    assert sorted(pins) == sorted(pair_ports(kind, loaded["ring"]["style"]))
+    for net, pin in pins.items():
+        x0, y0, x1, y1 = pin["box"]
+        assert pin["layer"] == ("Metal2" if net in ("B", "VDD", "VSS") else "Metal3"), net
+        assert x0 == pytest.approx(0.0), net
+        assert bottom < y0 < y1 < top, net
+
+    # pins on one layer stand apart
+    for layer in ("Metal2", "Metal3"):
+        spans = sorted(pin["box"][1::2] for pin in pins.values() if pin["layer"] == layer)
+        assert all(low[1] < high[0] for low, high in zip(spans, spans[1:])), layer
