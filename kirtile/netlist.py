@@ -6,8 +6,8 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import (decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors, pair_finger, pair_ports,
-                            pair_row, pairs)
+from kirtile.sizing import (decap, drivers, fingers, gates, mirror_ports, mirror_rows, mirrors, pair_device, pair_finger,
+                            pair_ports, pair_row, pairs)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -93,7 +93,7 @@ def mirror(env, name, style, kind, ratio, outputs, width, length, unit_fingers):
 
 def pair(env, name, style, kind, width, length, unit_fingers):
     """Subcircuit of one matched pair, a device line per unit in the order of its row."""
-    body = "VSS" if kind == "n" else "B"
+    body = "VSS" if kind.startswith("n") else "B"
     units = []
     counts = {}
     for label in pair_row(unit_fingers):
@@ -104,8 +104,8 @@ def pair(env, name, style, kind, width, length, unit_fingers):
             drain, gate, source = f"D{label}", f"G{label}", "S"
         units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": source})
     return env.get_template("kt_pair.spice.j2").render(
-        name=name, ports=pair_ports(kind, style), units=units, kind=kind, body=body,
-        w=number(pair_finger(width, length, unit_fingers)), l=number(length))
+        name=name, ports=pair_ports(kind, style), units=units, model=pair_device(kind), body=body,
+        w=number(pair_finger(width, length, unit_fingers, kind)), l=number(length))
 
 
 def port_order(text, name):

@@ -72,10 +72,13 @@ def mirror_ports(kind, outputs, style):
     return ["IN"] + names + supplies
 
 
-PAIR_WIDTH = (0.6, 100)
-PAIR_LENGTH = (0.13, 10)
+PAIR_KINDS = ("n", "p", "n_hv", "p_hv")
+PAIR_WIDTH = (0.6, 400)
+PAIR_LENGTH = (0.13, 100)
+# the kit's shortest thick-oxide gates
+PAIR_LENGTH_HV = {"n_hv": 0.45, "p_hv": 0.40}
 PAIR_FINGERS = (2, 16)
-PAIR_UNIT = (0.3, 10)
+PAIR_UNIT = (0.3, 30)
 PAIR_GRID = 0.005
 PAIR_SHORTFALL = 0.005
 
@@ -92,11 +95,14 @@ def pair_row(fingers):
     return ["D"] + ["A", "B", "B", "A"] * (fingers // 2) + ["D"]
 
 
-def pair_finger(width, length, fingers):
+def pair_finger(width, length, fingers, kind="n"):
     """Width of one unit in um, each device being width um in fingers units of length um."""
     pair_row(fingers)
     size_check("w_um", width, PAIR_WIDTH, float)
     size_check("l_um", length, PAIR_LENGTH, float)
+    shortest = PAIR_LENGTH_HV.get(kind)
+    if shortest and length < shortest - 1e-9:
+        raise PairError(f"l_um: {length:g} is shorter than the {shortest:g} um of a thick-oxide gate")
 
     # the kit's PCells draw on a 5 nm grid
     if abs(length / PAIR_GRID - round(length / PAIR_GRID)) > 1e-6:
@@ -125,17 +131,23 @@ def pairs(spec):
     """The pair cells that a specification asks for: kind, width, length and fingers of each device."""
     given = spec.get("pair", {})
     return {f"kt_pair_{kind}": (kind, given[kind]["w_um"], given[kind]["l_um"], given[kind]["fingers"])
-            for kind in ("n", "p") if kind in given}
+            for kind in PAIR_KINDS if kind in given}
+
+
+def pair_device(kind):
+    """Model of a pair type's devices."""
+    oxide = "hv" if kind.endswith("_hv") else "lv"
+    return f"sg13_{oxide}_{'nmos' if kind.startswith('n') else 'pmos'}"
 
 
 def pair_ports(kind, style):
     """Port order of a pair cell: drains, gates, common source, the well of a p pair, then the supplies."""
     ports = ["DA", "DB", "GA", "GB", "S"]
-    if kind == "p":
+    if kind.startswith("p"):
         ports.append("B")
     if style in ("nwell", "both"):
         ports.append("VDD")
-    if kind == "n" or style in ("ptap", "both"):
+    if kind.startswith("n") or style in ("ptap", "both"):
         ports.append("VSS")
     return ports
 

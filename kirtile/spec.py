@@ -8,7 +8,7 @@ from pathlib import Path
 
 import yaml
 
-from kirtile.sizing import PAIR_FINGERS, PAIR_LENGTH, PAIR_WIDTH, PairError, pair_finger
+from kirtile.sizing import PAIR_FINGERS, PAIR_KINDS, PAIR_LENGTH, PAIR_WIDTH, PairError, pair_finger
 
 KITS = ("ihp-sg13g2",)
 
@@ -115,7 +115,7 @@ SCHEMA = {
         "w_um": Range(*PAIR_WIDTH, float),
         "l_um": Range(*PAIR_LENGTH, float),
         "fingers": Range(*PAIR_FINGERS, int),
-    }) for kind in ("n", "p")}),
+    }) for kind in PAIR_KINDS}),
 }
 
 
@@ -225,7 +225,7 @@ def load(path):
     # sizes that are in range one by one may still not make a pair
     for kind, sizes in checked.get("pair", {}).items():
         try:
-            pair_finger(sizes["w_um"], sizes["l_um"], sizes["fingers"])
+            pair_finger(sizes["w_um"], sizes["l_um"], sizes["fingers"], kind)
         except PairError as error:
             raise SpecError(f"pair.{kind}.{error}") from None
     return checked

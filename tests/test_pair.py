@@ -12,12 +12,12 @@ import yaml
 
 from kirtile import netlist
 from kirtile import spec as specification
-from kirtile.sizing import PairError, pair_finger, pair_ports, pair_row, pairs
+from kirtile.sizing import PairError, pair_device, pair_finger, pair_ports, pair_row, pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "pair.yaml"
 DEFAULT = ROOT / "specs" / "obs8.yaml"
-CELLS = ("kt_pair_n", "kt_pair_p")
+CELLS = ("kt_pair_n", "kt_pair_p", "kt_pair_n_hv", "kt_pair_p_hv")
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -65,24 +65,50 @@ def test_row_refused(fingers, expected):
     (0.6, 0.13, 2, 0.3),
     (100, 10, 10, 10.0),
     (3.3, 0.455, 6, 0.55),
+    (300, 10, 10, 30.0),
+    (12, 100, 4, 3.0),
 ])
 def test_unit_width(width, length, fingers, unit):
     assert pair_finger(width, length, fingers) == pytest.approx(unit)
 
 
-# a unit under 0.3 um, a unit over 10 um, a length off the 5 nm grid, units more than 0.5 % short
+# a unit under 0.3 um, a unit over 30 um, a length off the 5 nm grid, units more than 0.5 % short
 @pytest.mark.parametrize("width, length, fingers, expected", [
     (1.0, 0.13, 4, "w_um: 1 in 4 fingers gives units of 0.250 um"),
-    (40, 0.13, 2, "w_um: 40 in 2 fingers gives units of 20.000 um"),
+    (61, 0.13, 2, "w_um: 61 in 2 fingers gives units of 30.500 um"),
     (2, 0.1333, 4, "l_um: 0.1333 is off the 5 nm grid"),
     (0.999, 0.13, 2, "w_um: 0.999 in 2 units of 0.495 um"),
-    (0.5, 0.13, 2, "w_um: 0.5 is outside 0.6 to 100"),
-    (2, 12, 2, "l_um: 12 is outside 0.13 to 10"),
+    (0.5, 0.13, 2, "w_um: 0.5 is outside 0.6 to 400"),
+    (401, 100, 16, "w_um: 401 is outside 0.6 to 400"),
+    (2, 100.5, 2, "l_um: 100.5 is outside 0.13 to 100"),
 ])
 def test_unit_width_refused(width, length, fingers, expected):
     with pytest.raises(PairError) as error:
         pair_finger(width, length, fingers)
     assert str(error.value).startswith(expected)
+
+
+# thick-oxide gates just under and at the kit's shortest, thin oxide at the thick minimum
+@pytest.mark.parametrize("kind, length, expected", [
+    ("n_hv", 0.445, "l_um: 0.445 is shorter than the 0.45 um of a thick-oxide gate"),
+    ("p_hv", 0.395, "l_um: 0.395 is shorter than the 0.4 um of a thick-oxide gate"),
+    ("n_hv", 0.45, None),
+    ("p_hv", 0.4, None),
+    ("n", 0.395, None),
+])
+def test_thick_oxide_length(kind, length, expected):
+    if expected is None:
+        assert pair_finger(2, length, 2, kind) == pytest.approx(1.0)
+        return
+    with pytest.raises(PairError) as error:
+        pair_finger(2, length, 2, kind)
+    assert str(error.value).startswith(expected)
+
+
+@pytest.mark.parametrize("kind, model", [
+    ("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos"), ("n_hv", "sg13_hv_nmos"), ("p_hv", "sg13_hv_pmos")])
+def test_device_model(kind, model):
+    assert pair_device(kind) == model
 
 
 def test_obs8_has_no_pair():
@@ -92,11 +118,14 @@ def test_obs8_has_no_pair():
     assert not any(name.startswith("kt_pair") for name in netlist.cells(loaded))
 
 
-def test_case_loads_both_types():
+def test_case_loads_every_type():
     loaded = specification.load(CASE)
     assert loaded["pair"] == {"n": {"w_um": 2, "l_um": 0.13, "fingers": 4},
-                              "p": {"w_um": 12, "l_um": 1, "fingers": 6}}
-    assert pairs(loaded) == {"kt_pair_n": ("n", 2, 0.13, 4), "kt_pair_p": ("p", 12, 1, 6)}
+                              "p": {"w_um": 12, "l_um": 1, "fingers": 6},
+                              "n_hv": {"w_um": 60, "l_um": 2, "fingers": 4},
+                              "p_hv": {"w_um": 8, "l_um": 0.4, "fingers": 2}}
+    assert pairs(loaded) == {"kt_pair_n": ("n", 2, 0.13, 4), "kt_pair_p": ("p", 12, 1, 6),
+                             "kt_pair_n_hv": ("n_hv", 60, 2, 4), "kt_pair_p_hv": ("p_hv", 8, 0.4, 2)}
 
 
 def devices(text):
@@ -115,9 +144,9 @@ def test_netlist_devices_and_sizes():
     for name, (kind, width, length, fingers) in pairs(loaded).items():
         text = library[name]
         assert text.splitlines()[0].split()[2:] == pair_ports(kind, "both")
-        model = f"sg13_lv_{'nmos' if kind == 'n' else 'pmos'}"
-        body = "VSS" if kind == "n" else "B"
-        unit = f"{pair_finger(width, length, fingers):g}u"
+        model = pair_device(kind)
+        body = "VSS" if kind.startswith("n") else "B"
+        unit = f"{pair_finger(width, length, fingers, kind):g}u"
         expected = [(body, body, body, body) if label == "D" else (f"D{label}", f"G{label}", "S", body)
                     for label in pair_row(fingers)]
         lines = devices(text)
@@ -132,8 +161,8 @@ def test_netlist_devices_and_sizes():
     ("both", ["DA", "DB", "GA", "GB", "S", "VDD", "VSS"], ["DA", "DB", "GA", "GB", "S", "B", "VDD", "VSS"]),
 ])
 def test_ports_follow_the_ring(style, n_ports, p_ports):
-    assert pair_ports("n", style) == n_ports
-    assert pair_ports("p", style) == p_ports
+    assert pair_ports("n", style) == pair_ports("n_hv", style) == n_ports
+    assert pair_ports("p", style) == pair_ports("p_hv", style) == p_ports
 
 
 def variant(tmp_path, kind, key, value):
@@ -158,9 +187,10 @@ def make_cells(case, build):
 @pytest.mark.parametrize("kind, key, value, expected", [
     ("n", "fingers", 5, "pair.n.fingers: 5 is odd"),
     ("p", "fingers", 18, "pair.p.fingers: 18 is outside 2 to 16"),
-    ("n", "w_um", 1.0, "pair.n.w_um: 1 in 4 fingers gives units of 0.250 um, outside 0.3 to 10"),
+    ("n", "w_um", 1.0, "pair.n.w_um: 1 in 4 fingers gives units of 0.250 um, outside 0.3 to 30"),
     ("p", "l_um", 1.0025, "pair.p.l_um: 1.0025 is off the 5 nm grid"),
-    ("p", "l_um", 0.1, "pair.p.l_um: 0.1 is outside 0.13 to 10"),
+    ("p", "l_um", 0.1, "pair.p.l_um: 0.1 is outside 0.13 to 100"),
+    ("p_hv", "l_um", 0.35, "pair.p_hv.l_um: 0.35 is shorter than the 0.4 um of a thick-oxide gate"),
     ("n", "size", 2, "pair.n.size: unknown key"),
 ])
 def test_out_of_range_stops_the_build(tmp_path, kind, key, value, expected):
@@ -248,7 +278,7 @@ def extracted(gds, name):
 def test_built_row_matches_netlist(built, name):
     loaded, folder = built
     kind, width, length, fingers = pairs(loaded)[name]
-    body = "VSS" if kind == "n" else "B"
+    body = "VSS" if kind.startswith("n") else "B"
     found = extracted(folder / f"{name}.gds", name)
 
     row = [LABELS.get(gate, "D" if gate == body else gate) for gate, *_ in found]
@@ -260,7 +290,7 @@ def test_built_row_matches_netlist(built, name):
     text = netlist.pair(netlist.environment(), name, loaded["ring"]["style"], *pairs(loaded)[name])
     lines = devices(text)
     assert len(found) == len(lines) == 2 * fingers + 2
-    unit = pair_finger(width, length, fingers)
+    unit = pair_finger(width, length, fingers, kind)
     for _, _, w, l in found:
         assert (w, l) == (pytest.approx(unit), pytest.approx(length))
     assert Counter(line[1] for line in lines) == Counter(gate for gate, *_ in found)
@@ -287,3 +317,21 @@ def test_built_abstract(built, name):
     for layer in ("Metal2", "Metal3"):
         spans = sorted(pin["box"][1::2] for pin in pins.values() if pin["layer"] == layer)
         assert all(low[1] < high[0] for low, high in zip(spans, spans[1:])), layer
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_thick_oxide_over_every_gate(built, name):
+    loaded, folder = built
+    layout = db.Layout()
+    layout.read(str(folder / f"{name}.gds"))
+    cell = layout.cell(name)
+    region = {}
+    for key, numbers in {"Activ": (1, 0), "GatPoly": (5, 0), "ThickGateOx": (44, 0)}.items():
+        index = layout.find_layer(*numbers)
+        region[key] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    gates = region["Activ"] & region["GatPoly"]
+    assert not gates.is_empty()
+    if pairs(loaded)[name][0].endswith("_hv"):
+        assert (gates - region["ThickGateOx"]).is_empty()
+    else:
+        assert region["ThickGateOx"].is_empty()

@@ -25,6 +25,7 @@ LAYERS = {
     "NWell": (31, 0),
     "NWell.pin": (31, 2),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),

@@ -27,6 +27,9 @@ SUPPLY_GAP = 1.20
 PIN_LENGTH = 0.50
 # a supply line that ends on the outermost ring still has the Metal2 minimum area
 SUPPLY_LENGTH = 0.80
+TGO_MARGIN = 0.30
+# the well's enclosure of its tap inside thick oxide (NW.e1)
+NWELL_MARGIN_HV = 0.62
 NORTH = ("DA", "DB", "GA")
 SOUTH = ("S", "GB")
 
@@ -40,8 +43,11 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
     below the row are on VSS in an n pair and on the well B in a p pair.
     """
     row = pair_row(fingers)
-    finger = pair_finger(width, length, fingers)
-    unit = pcell(layout, "nmos" if kind == "n" else "pmos", w=f"{finger}u", l=f"{length}u", ng=1)
+    finger = pair_finger(width, length, fingers, kind)
+    channel = kind[0]
+    thick = kind.endswith("_hv")
+    device = ("nmos" if channel == "n" else "pmos") + ("HV" if thick else "")
+    unit = pcell(layout, device, w=f"{finger}u", l=f"{length}u", ng=1)
     geometry = device_geometry(layout, unit)
     height = geometry["height"]
     span = geometry["width"]
@@ -49,7 +55,7 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
     gate_left, gate_right = geometry["fingers"][0]
     gate_middle = snap((gate_left + gate_right) / 2)
     landing = strip_landing(height)
-    body = "VSS" if kind == "n" else "B"
+    body = "VSS" if channel == "n" else "B"
     ports = pair_ports(kind, style)
 
     cell = layout.create_cell(name)
@@ -102,14 +108,20 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
 
     # implants and the well of a p pair
     head_end = GATE_REACH + CONTACT / 2 + RULE["cont_in_poly"]
-    if kind == "n":
+    if channel == "n":
         margin = RULE["psd_over_activ"]
         canvas.box("pSD", row_left - margin, tap_bottom - margin, row_right + margin, tap_top + margin)
     else:
         canvas.box("pSD", row_left - PSD_MARGIN, -head_end - PSD_OVER_HEAD, row_right + PSD_MARGIN,
                    height + head_end + PSD_OVER_HEAD)
-        canvas.box("NWell", row_left - NWELL_MARGIN, tap_bottom - NWELL_MARGIN, row_right + NWELL_MARGIN,
-                   height + head_end + NWELL_MARGIN)
+        margin = NWELL_MARGIN_HV if thick else NWELL_MARGIN
+        canvas.box("NWell", row_left - margin, tap_bottom - margin, row_right + margin, height + head_end + margin)
+
+    # one thick-oxide field over the row, its heads and tap, so that no Activ edge crosses it
+    if thick:
+        content = cell.dbbox()
+        canvas.box("ThickGateOx", content.left - TGO_MARGIN, content.bottom - TGO_MARGIN,
+                   content.right + TGO_MARGIN, content.top + TGO_MARGIN)
 
     # guard ring around everything drawn so far
     content = cell.dbbox()

@@ -5,6 +5,6 @@ name = "pair"
 build = "pair"
 
 [library]
-cells = ["kt_pair_n", "kt_pair_p"]
+cells = ["kt_pair_n", "kt_pair_p", "kt_pair_n_hv", "kt_pair_p_hv"]
 layout = "build/$build/cells/{cell}.gds"
 schematic = "build/$build/spice/{cell}.spice"

@@ -19,3 +19,11 @@ pair:
     w_um: 12
     l_um: 1
     fingers: 6
+  n_hv:
+    w_um: 60
+    l_um: 2
+    fingers: 4
+  p_hv:
+    w_um: 8
+    l_um: 0.4
+    fingers: 2

@@ -60,13 +60,13 @@ A specification must give its name, kit, channels, the switch's topology and TG 
 | ring.style | ptap, nwell or both | refused |
 | ring.tap_pitch_um | 0.68 to 12 (at least twice the contact pitch, so that any tap length can be contacted at a step between the kit's minimum and the tap pitch; at most 12 because the kit allows tap Activ 6 µm beyond a contact, rule LU.d) | refused |
 
-The pair section is optional. Each type, n or p, that it gives asks for a matched pair cell, kt_pair_n or kt_pair_p, and must then give all three keys. The sizes are also checked together, so a width that splits into units outside 0.3 to 10 µm or leaves them more than 0.5 % short on the 5 nm grid is refused in the same way as a value out of range.
+The pair section is optional. Each type that it gives (n and p for sg13_lv devices, n_hv and p_hv for thick-oxide sg13_hv devices) asks for a matched pair cell, kt_pair_n, kt_pair_p, kt_pair_n_hv or kt_pair_p_hv, and must then give all three keys. The sizes are also checked together, so a width that splits into units outside 0.3 to 30 µm or leaves them more than 0.5 % short on the 5 nm grid is refused in the same way as a value out of range, and so is a thick-oxide gate shorter than the kit allows.
 
 | Key | Allowed |
 |---|---|
-| pair.n.w_um, pair.p.w_um | 0.6 to 100 (each device of the pair, split evenly into its units) |
-| pair.n.l_um, pair.p.l_um | 0.13 to 10, on the 5 nm grid |
-| pair.n.fingers, pair.p.fingers | an even count from 2 to 16 (units of each device, two to each A B B A group) |
+| pair.TYPE.w_um | 0.6 to 400 (each device of the pair, split evenly into its units) |
+| pair.TYPE.l_um | 0.13 to 100, on the 5 nm grid, and at least 0.45 for n_hv and 0.4 for p_hv |
+| pair.TYPE.fingers | an even count from 2 to 16 (units of each device, two to each A B B A group) |
 
 ## Cells
 
@@ -82,6 +82,7 @@ The pair section is optional. Each type, n or p, that it gives asks for a matche
 | kt_mirror_p | PMOS current mirror, ratio 1, one output, drawn in the same way | IN OUT, and VDD VSS as the ring holds them |
 | kt_pair_n | NMOS matched pair: devices A and B of fingers units each, in one row ordered A B B A and repeated, a dummy at each end, the body tap along the row, inside its own ring. The dummies and the body are on VSS, and every unit has its source on the same side | DA DB GA GB S, and VDD VSS as the ring holds them |
 | kt_pair_p | PMOS matched pair drawn in the same way, with the dummies and the NWell on the well pin B | DA DB GA GB S B, and VDD VSS as the ring holds them |
+| kt_pair_n_hv, kt_pair_p_hv | the same pairs of thick-oxide devices, with one ThickGateOx field over the row, its gate heads and its tap | as kt_pair_n and kt_pair_p |
 | kt_rails | gate rails: VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd) from two chains of PMOS diodes biased at IBIAS / 10 through kt_mirror_n and kt_mirror_p, a MIM capacitor on each rail (doc/rails.rst) | GUARD VGH VGL IBIAS VDD VSS |
 | kt_slice | one channel's decoder slice: the address decode and the sequence in sg13g2_stdcell cells, instanced from the kit's GDS at build time, and the gate drivers and timer drawn by kirtile (doc/decoder.rst) | B0 B1 B2 B3 EN NB VGH VGL CA CAN CB CBN CS CSN CW CWN VDD VSS |
 | kt_addr | four sg13g2_inv_1 that give the address complements on the corridor above the top tile | A0 A1 A2 A3 A0N A1N A2N A3N VDD VSS |
@@ -94,4 +95,4 @@ In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its kt_pair_n and kt_pair_p alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its four pair cells alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
