@@ -7,7 +7,7 @@ import jinja2
 
 from kirtile import spec as specification
 from kirtile.sizing import (GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, decap, drivers, fingers, gates, mirror_ports,
-                            mirror_rows, mirrors)
+                            mirror_rows, mirrors, pair_device, pair_finger, pair_ports, pair_row, pairs)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -65,6 +65,9 @@ def cells(spec):
         library["kt_slice"] = env.get_template("kt_slice.spice.j2").render(
             d=sizes["driver"], starve=sizes["starve"], timer=sizes["timer"])
         library["kt_addr"] = env.get_template("kt_addr.spice.j2").render()
+
+    for name, parameters in pairs(spec).items():
+        library[name] = pair(env, name, style, *parameters)
     return library
 
 
@@ -100,6 +103,23 @@ def guard(style="both", sizes=None):
     devices = {name: {key: number(value) if key != "ng" else value for key, value in device.items()}
                for name, device in sizes.items()}
     return text + env.get_template("kt_guard.spice.j2").render(supplies=supplies, **devices)
+
+
+def pair(env, name, style, kind, width, length, unit_fingers):
+    """Subcircuit of one matched pair, a device line per unit in the order of its row."""
+    body = "VSS" if kind.startswith("n") else "B"
+    units = []
+    counts = {}
+    for label in pair_row(unit_fingers):
+        counts[label] = counts.get(label, 0) + 1
+        if label == "D":
+            drain = gate = source = body
+        else:
+            drain, gate, source = f"D{label}", f"G{label}", "S"
+        units.append({"name": f"{label.lower()}_{counts[label]}", "drain": drain, "gate": gate, "source": source})
+    return env.get_template("kt_pair.spice.j2").render(
+        name=name, ports=pair_ports(kind, style), units=units, model=pair_device(kind), body=body,
+        w=number(pair_finger(width, length, unit_fingers, kind)), l=number(length))
 
 
 def port_order(text, name):
