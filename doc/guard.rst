@@ -42,7 +42,7 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
    * - xina, xinb
      - sg13_hv_nmos
      - 300 / 10, 10
-     - kt_pair, type hv n
+     - kt_pair, type n_hv
    * - xtap
      - sg13_hv_nmos
      - 33 / 10, 1
@@ -54,7 +54,7 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
    * - xpca, xpcb
      - sg13_lv_pmos cascodes
      - 4 / 1, 1
-     - kt_pair, type p
+     - plain devices, side by side
    * - xbota, xbotb
      - sg13_lv_nmos, gates on NB
      - 12 / 100, 4
@@ -62,15 +62,15 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
    * - xnca, xncb
      - sg13_lv_nmos cascodes
      - 4 / 1, 1
-     - kt_pair, type n
+     - plain devices, side by side
    * - xflp, xabp
      - sg13_lv_pmos
      - 1 / 2, 1
-     - kt_pair, type p
+     - plain devices, side by side
    * - xfln, xabn
      - sg13_lv_nmos
      - 1 / 2, 1
-     - kt_pair, type n
+     - plain devices, side by side
    * - xop
      - sg13_hv_pmos
      - 90 / 0.45, 6
@@ -101,6 +101,8 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - beside xbota and xbotb
 
 The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). The cell is not yet placed in any block netlist.
+
+The four matched pairs are instances of pair subcircuits, as the layout draws them: kt_guard_pair_ip (xipa, xipb), kt_guard_pair_in (xina, xinb), kt_guard_pair_top (xtopa, xtopb) and kt_guard_pair_bot (xbota, xbotb). Each holds its two devices as units of one finger in an A B B A row, as kt_pair does, with a dummy at each end of the row. Every terminal of a dummy is on the pair's body, which is VSS for the two NMOS pairs, TP for the input PMOS pair and VDD for the top pair, so the dummies add only capacitance to that net and the circuit is otherwise unchanged. Sizes that split into units outside the ranges of the pair section are refused, and the message names the GUARD entry.
 
 Bias
 ----

@@ -6,8 +6,8 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import (GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, decap, drivers, fingers, gates, mirror_ports,
-                            mirror_rows, mirrors, pair_device, pair_finger, pair_ports, pair_row, pairs)
+from kirtile.sizing import (GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, decap, drivers, fingers, gates, guard_pairs,
+                            mirror_ports, mirror_rows, mirrors, pair_device, pair_finger, pair_ports, pair_row, pairs)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -92,7 +92,7 @@ def mirror(env, name, style, kind, ratio, outputs, width, length, unit_fingers):
 
 
 def guard(style="both", sizes=None):
-    """Subcircuit of the guard buffer kt_guard with its bias mirrors."""
+    """Subcircuit of the guard buffer kt_guard with its bias mirrors and matched pairs."""
     env = environment()
     sizes = sizes or GUARD
     text = ""
@@ -100,6 +100,9 @@ def guard(style="both", sizes=None):
     for name, (kind, ratio, outputs) in GUARD_MIRRORS.items():
         text += mirror(env, name, style, kind, ratio, outputs, *GUARD_MIRROR_UNIT)
         supplies[name.rsplit("_", 1)[1] + str(outputs)] = mirror_ports(kind, outputs, style)[1 + outputs:]
+    for name, (kind, width, length, unit_fingers) in guard_pairs(sizes).items():
+        text += pair(env, name, style, kind, width, length, unit_fingers)
+        supplies[name.rsplit("_", 1)[1]] = [port for port in pair_ports(kind, style) if port in ("VDD", "VSS")]
     devices = {name: {key: number(value) if key != "ng" else value for key, value in device.items()}
                for name, device in sizes.items()}
     return text + env.get_template("kt_guard.spice.j2").render(supplies=supplies, **devices)

@@ -210,3 +210,24 @@ GUARD_MIRRORS = {
     "kt_guard_mirror_t": ("n", 1, 4),
 }
 GUARD_MIRROR_UNIT = (0.5, 8, 1)
+# matched pairs of the guard buffer: cell, pair type and the GUARD entry that sizes each device
+GUARD_PAIRS = {
+    "kt_guard_pair_ip": ("p", "pair_p"),
+    "kt_guard_pair_in": ("n_hv", "pair_n"),
+    "kt_guard_pair_top": ("p", "top"),
+    "kt_guard_pair_bot": ("n", "bot"),
+}
+
+
+def guard_pairs(sizes=None):
+    """The guard buffer's pair cells: kind, width, length and fingers of each device, checked as a pair section is."""
+    sizes = sizes or GUARD
+    found = {}
+    for name, (kind, key) in GUARD_PAIRS.items():
+        device = sizes[key]
+        try:
+            pair_finger(device["w"], device["l"], device["ng"], kind)
+        except PairError as error:
+            raise PairError(f"guard {key}.{error}") from None
+        found[name] = (kind, device["w"], device["l"], device["ng"])
+    return found

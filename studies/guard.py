@@ -282,10 +282,13 @@ def pelgrom_deck(corner):
             continue
         lines += [f"vout_{level} out_{level} 0 {value}", f"ib_{level} vb ib_{level} {IBIAS}",
                   f"xg_{level} out_{level} g_{level} ib_{level} vdd 0 kt_guard"]
+    # each device of a pair is its units in parallel, all at one operating point
+    units = {"xipa": ("xip", "pair_p"), "xina": ("xin", "pair_n"), "xtopa": ("xtop", "top"), "xbota": ("xbot", "bot")}
     analysis.append("op")
     for level in ("low", "high"):
         for name, model in devices.items():
-            analysis += [f"let gm = @n.xg_{level}.{name}.nsg13_{model}[gm]",
+            instance, key = units[name]
+            analysis += [f"let gm = {sizing.GUARD[key]['ng']} * @n.xg_{level}.{instance}.xa_1.nsg13_{model}[gm]",
                          f'echo "figure gm_{level}_{name} $&gm"']
     return lines + control(analysis), devices
 

@@ -2,18 +2,14 @@
 xrin OUT INP VSS rppd w={{ r.w }}u l={{ r.l }}u
 xrfb GUARD INN VSS rppd w={{ r.w }}u l={{ r.l }}u
 
-xipa BN2 INP TP TP sg13_lv_pmos w={{ pair_p.w }}u l={{ pair_p.l }}u ng={{ pair_p.ng }}
-xipb BN1 INN TP TP sg13_lv_pmos w={{ pair_p.w }}u l={{ pair_p.l }}u ng={{ pair_p.ng }}
-xina TP2 INP TN VSS sg13_hv_nmos w={{ pair_n.w }}u l={{ pair_n.l }}u ng={{ pair_n.ng }}
-xinb TP1 INN TN VSS sg13_hv_nmos w={{ pair_n.w }}u l={{ pair_n.l }}u ng={{ pair_n.ng }}
+xip BN2 BN1 INP INN TP TP {{ supplies.ip | join(" ") }} kt_guard_pair_ip
+xin TP2 TP1 INP INN TN {{ supplies.in | join(" ") }} kt_guard_pair_in
 xtap INN INN TN VSS sg13_hv_nmos w={{ tap.w }}u l={{ tap.l }}u ng={{ tap.ng }}
 
-xtopa TP1 A VDD VDD sg13_lv_pmos w={{ top.w }}u l={{ top.l }}u ng={{ top.ng }}
-xtopb TP2 A VDD VDD sg13_lv_pmos w={{ top.w }}u l={{ top.l }}u ng={{ top.ng }}
+xtop TP1 TP2 A A VDD VDD {{ supplies.top | join(" ") }} kt_guard_pair_top
 xpca A PC TP1 VDD sg13_lv_pmos w={{ pc.w }}u l={{ pc.l }}u ng={{ pc.ng }}
 xpcb GP PC TP2 VDD sg13_lv_pmos w={{ pc.w }}u l={{ pc.l }}u ng={{ pc.ng }}
-xbota BN1 NB VSS VSS sg13_lv_nmos w={{ bot.w }}u l={{ bot.l }}u ng={{ bot.ng }}
-xbotb BN2 NB VSS VSS sg13_lv_nmos w={{ bot.w }}u l={{ bot.l }}u ng={{ bot.ng }}
+xbot BN1 BN2 NB NB VSS {{ supplies.bot | join(" ") }} kt_guard_pair_bot
 xnca C NC BN1 VSS sg13_lv_nmos w={{ nc.w }}u l={{ nc.l }}u ng={{ nc.ng }}
 xncb GN NC BN2 VSS sg13_lv_nmos w={{ nc.w }}u l={{ nc.l }}u ng={{ nc.ng }}
 
