@@ -57,12 +57,16 @@ def contact_line(canvas, left, bottom, right, top, pitch):
     horizontal = (right - left) >= (top - bottom)
     length = (right - left) if horizontal else (top - bottom)
     span = length - size
-    intervals = max(1, math.ceil(span / max(pitch, step_min) - 1e-9)) if span > 1e-9 else 0
-    while intervals and span / intervals < step_min - 1e-9:
+    grid = 0.005
+    intervals = max(1, math.ceil(span / max(pitch - grid, step_min) - 1e-9)) if span > 1e-9 else 0
+    while intervals and span / intervals < step_min + grid - 1e-9:
         intervals -= 1
-    step = int(span / intervals / 0.005 + 1e-9) * 0.005 if intervals else 0.0
-    start = snap((span - step * intervals) / 2)
-    positions = [snap(start + step * index) for index in range(intervals + 1)]
+
+    # steps differ by a grid step at most, so that a long line loses no length to rounding at its ends
+    if intervals:
+        positions = [int(span * index / intervals / grid + 1e-6) * grid for index in range(intervals + 1)]
+    else:
+        positions = [snap(span / 2)]
     for offset in positions:
         if horizontal:
             x = snap(left + offset)
