@@ -69,7 +69,7 @@ LAID_OUT = $(PYTHON) -c "import json, sys; plan = json.load(open(sys.argv[1])); 
 rings: all
 	set -- $$($(RING_RULE) $(BUILD)/spec.json); \
 	for gds in $(BUILD)/cells/kt_channel.gds $(BUILD)/cells/kt_mirror_n.gds $(BUILD)/cells/kt_mirror_p.gds $(BUILD)/cells/kt_rails.gds \
-		$(wildcard $(BUILD)/cells/kt_pair_*.gds); do \
+		$(BUILD)/cells/kt_guard.gds $(wildcard $(BUILD)/cells/kt_pair_*.gds); do \
 		$(PYTHON) -m kirtile.checks.rings $$gds --style $$1 --pitch $$2 || exit 1; \
 	done; \
 	digital=$$($(DIGITAL_CELLS) $(BUILD)/placement.json) || exit 1; \

@@ -68,6 +68,7 @@ def cells(spec):
 
     for name, parameters in pairs(spec).items():
         library[name] = pair(env, name, style, *parameters)
+    library["kt_guard"] = guard(style)
     return library
 
 

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from kirtile.layout import channel, mirror, pair, primitives, rails, slice  # noqa: E402
+from kirtile.layout import channel, guard, mirror, pair, primitives, rails, slice  # noqa: E402
 from kirtile.layout.geometry import db  # noqa: E402
 from kirtile.sizing import gates, mirrors, pairs  # noqa: E402
 
@@ -60,6 +60,7 @@ def build(spec, out, only=()):
     for name, parameters in pairs(spec).items():
         makers[name] = lambda layout, name=name, parameters=parameters: pair.pair(
             layout, name, *parameters, pitch, spec["ring"]["style"])
+    makers["kt_guard"] = lambda layout: guard.kt_guard(layout, spec)
     for name, maker in makers.items():
         if only and name not in only:
             continue
