@@ -102,7 +102,7 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
 
 The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). The cell is not yet placed in any block netlist.
 
-The four matched pairs are instances of pair subcircuits, as the layout draws them: kt_guard_pair_ip (xipa, xipb), kt_guard_pair_in (xina, xinb), kt_guard_pair_top (xtopa, xtopb) and kt_guard_pair_bot (xbota, xbotb). Each holds its two devices as units of one finger in an A B B A row, as kt_pair does, with a dummy at each end of the row. Every terminal of a dummy is on the pair's body, which is VSS for the two NMOS pairs, TP for the input PMOS pair and VDD for the top pair, so the dummies add only capacitance to that net and the circuit is otherwise unchanged. Sizes that split into units outside the ranges of the pair section are refused, and the message names the GUARD entry.
+The four matched pairs are instances of pair subcircuits, as the layout draws them: kt_guard_pair_ip (xipa, xipb), kt_guard_pair_in (xina, xinb), kt_guard_pair_top (xtopa, xtopb) and kt_guard_pair_bot (xbota, xbotb). Each holds its two devices as units of one finger in an A B B A row, as kt_pair does, with a dummy at each end of the row. Every terminal of a dummy is on the pair's body, which is VSS for the two NMOS pairs, TP for the input PMOS pair and VDD for the top pair, so the dummies add only capacitance to that net and the circuit is otherwise unchanged. Sizes that split into units outside the ranges of the pair section are refused, and the message names the GUARD entry. The gm of each pair at tt from the operating point of the study's Pelgrom estimate, rerun with the pair subcircuits on the tree of commit 75641b8, gives the contributions of the table under Comparisons to three decimal places (0.348, 0.251 and 0.075 mV near VSS, 0.181, 0.064 and 0.057 mV near VDD). The rest of the study was not rerun.
 
 Bias
 ----
@@ -237,9 +237,39 @@ Failing and marginal
 Layout
 ------
 
-- xina and xinb in one kt_pair with dummies, common centroid, inside a p+ ring. xtap beside them, away from the pair's centroid, since its match to the pair does not matter.
+kt_guard is drawn by kirtile.layout.guard from kirtile.sizing.GUARD, so a size changed after review redraws the cell without other edits. At the design sizes and the ring of specs/obs8.yaml the cell is 1278.5 × 109.8 µm with its origin at the lower left corner. The blocks stand on two rows either side of one routing channel that runs east to west.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, west to east
+     - Blocks
+   * - south (y from 3.0 µm)
+     - kt_guard_mirror_n, kt_guard_mirror_p, kt_guard_mirror_q and kt_guard_mirror_t (x 7.6 to 77.4 µm); the fold ring with xpca, xpcb, xflp, xabp, xdpc and xrap, then xnca, xncb, xfln, xabn, xdnc and xran (x 82.0 to 157.5 µm); the output ring with xrop, xop, xon and xron under one ThickGateOx field (x 162.1 to 191.8 µm); the MIM capacitors xccp and xccn (x 194.8 to 252.2 µm); kt_guard_pair_bot (x 260.8 to 1276.5 µm)
+   * - north (y from 61.5 µm, blocks mirrored so that their pins face the channel)
+     - xrin and xrfb (x 6.0 to 9.9 µm); kt_guard_pair_ip (x 19.3 to 151.3 µm); xtap in a ring of its own under one ThickGateOx field (x 155.9 to 173.4 µm); kt_guard_pair_in (x 182.0 to 430.3 µm); kt_guard_pair_top (x 439.7 to 691.7 µm); xdnb in its ring (x 696.3 to 1103.7 µm), across the channel from the bottom pair
+
+Each pair is a kt_pair cell of its type and each mirror a kt_mirror cell, both with their own rings. The plain devices are the kit's PCells. Within a ring their sources join on one Metal2 strap and their drains on another, their gates on a poly bar below the device, and each PMOS has an n+ tap on VDD in its NWell beside it. With the nwell ring style, which has no p+ ring, every plain NMOS also takes an L-shaped p+ tap on VSS along its west side and under its gate bar. xrin and xrfb are vertical, 2.5 µm apart, with the same heads and the same wiring at each end. The top plates of the MIM capacitors reach GUARD through a TopMetal1 tab to a Metal5 island, and the bottom plates reach GP and GN through Via4 under their north edge.
+
+The channel holds one Metal4 track for each net, 0.8 µm apart. The south row reaches it on Metal3 and the north row on Metal5. Pins on a block's west edge run out on their own metal to columns in the gap west of the block, taken in an order that keeps every column clear of the other pins' lines. VSS and VDD run on Metal2 rails along the bottom and top edges, VSS outermost, and are joined at the west end by two Metal3 columns that also meet the VDD and VSS tracks. Every ring tie reaches its rail on Metal3, because the ring checker follows a ring to its supply label through Metal4 at most. The device terminals on VDD and VSS use the channel's supply tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - OUT, GUARD, IBIAS
+     - Metal4, the west ends of their tracks
+   * - VDD, VSS
+     - Metal2, the west ends of the bottom rails
+
+The layout notes below are followed as drawn.
+
+- xina and xinb in one kt_pair with dummies, common centroid, inside a p+ ring. xtap beside them, away from the pair's centroid, since its match to the pair does not matter. It sits in its own ring just west of kt_guard_pair_in.
 - xipa and xipb in one kt_pair in an NWell of their own on TP, not on VDD.
 - xtopa and xtopb, xbota and xbotb each in their own kt_pair, common centroid. Their match sets a third of the offset near VDD and more than half of it near VSS.
 - xrin and xrfb of equal geometry, side by side, with the same contact heads, since R fb sets the offset near VDD.
-- INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it.
-- The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch.
+- INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it. INP carries only those gates and the poly head of xrin. The tracks of INP and INN are the two northmost of the channel, next to the input blocks, and those of GP and GN lie just above the supply tracks, next to the output stage. Each keeps an empty track to either side. At the design sizes INP runs 175 µm, INN 169 µm, GP 127 µm and GN 146 µm.
+- The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch. Its n+ tap runs the height of the device, contacted at no more than the tap pitch.
+
+``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the benches still drive GUARD from behavioural sources.

@@ -84,6 +84,7 @@ The pair section is optional. Each type that it gives (n and p for sg13_lv devic
 | kt_pair_p | PMOS matched pair drawn in the same way, with the dummies and the NWell on the well pin B | DA DB GA GB S B, and VDD VSS as the ring holds them |
 | kt_pair_n_hv, kt_pair_p_hv | the same pairs of thick-oxide devices, with one ThickGateOx field over the row, its gate heads and its tap | as kt_pair_n and kt_pair_p |
 | kt_rails | gate rails: VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd) from two chains of PMOS diodes biased at IBIAS / 10 through kt_mirror_n and kt_mirror_p, a MIM capacitor on each rail (doc/rails.rst) | GUARD VGH VGL IBIAS VDD VSS |
+| kt_guard | guard buffer that drives GUARD to the voltage of OUT: complementary input pairs behind R in and R fb, a folded summing stage and a class-AB thick-oxide output, sized from kirtile.sizing.GUARD. Its four matched pairs are kt_pair cells, its four bias mirrors kt_mirror cells, and its plain devices sit in rings of their own, on two rows either side of a routing channel (doc/guard.rst). It is not yet placed in a block | OUT GUARD IBIAS VDD VSS |
 | kt_slice | one channel's decoder slice: the address decode and the sequence in sg13g2_stdcell cells, instanced from the kit's GDS at build time, and the gate drivers and timer drawn by kirtile (doc/decoder.rst) | B0 B1 B2 B3 EN NB VGH VGL CA CAN CB CBN CS CSN CW CWN VDD VSS |
 | kt_addr | four sg13g2_inv_1 that give the address complements on the corridor above the top tile | A0 A1 A2 A3 A0N A1N A2N A3N VDD VSS |
 | kt_mux8 | the stack of eight tiles, each a kt_channel with its kt_slice to the east, kt_addr above the stack and kt_rails below it (kt_muxN for N channels) | IN0 to IN7, OUT, GUARD, A0 to A2, EN, VGH, VGL, IBIAS, VDD, VSS |
@@ -91,8 +92,8 @@ The pair section is optional. Each type that it gives (n and p for sg13_lv devic
 
 With switch.topology plain, kt_channel holds TG a alone between IN and OUT, with the ports IN OUT CA CAN VDD VSS, and its stack has no GUARD bus.
 
-In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. kt_rails sits below the stack, fed by the GUARD bus and the two spines. A kt_slice east of every kt_channel drives the tile's eight controls by abutment. The address, EN, the IBIAS reference and the two rails run up the stack on twelve Metal4 tracks in the slices' corridor, and each slice input takes its track through a Via3 that the planner places by the channel's index. A block of N channels has address pins A0 up to the bits that N needs, and VGH and VGL stay block pins for the benches to observe. The plain topology has no slices and keeps its per-channel controls as block pins. Until kt_guard exists the benches drive GUARD from behavioural sources, and the benches of kt_channel alone drive VGH and VGL too.
+In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and TG b take their on levels from VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd); TG b is held off at VGL and VGH, TG a at VSS and VDD, and TG s and the well switch use the rails. TG b and TG s sit in NWells on GUARD, and the well switch puts TG a's NWell on GUARD while CW is high and on VDD while it is low. doc/switch.rst gives the levels, the Vd window and the reasons for the sizes. TG s and the well switch are minimum-size gates (0.15/0.13 µm). The ring generator draws a p+ ring tied to VSS, an NWell ring with n+ tap tied to VDD, or both with the p+ ring inside. IN is on Metal2 at the west edge, OUT and GUARD are vertical Metal4 buses, the controls are Metal3 tracks ending at the east edge, and VDD and VSS are Metal2 rails along the top and bottom edges. In a stack every other tile is mirrored, so that neighbours share a rail and the OUT and GUARD buses join by abutment. Two Metal3 spines west of the stack join every VDD rail and every VSS rail. kt_rails sits below the stack, fed by the GUARD bus and the two spines. A kt_slice east of every kt_channel drives the tile's eight controls by abutment. The address, EN, the IBIAS reference and the two rails run up the stack on twelve Metal4 tracks in the slices' corridor, and each slice input takes its track through a Via3 that the planner places by the channel's index. A block of N channels has address pins A0 up to the bits that N needs, and VGH and VGL stay block pins for the benches to observe. The plain topology has no slices and keeps its per-channel controls as block pins. kt_guard is drawn but not yet placed in a block, so the benches drive GUARD from behavioural sources, and the benches of kt_channel alone drive VGH and VGL too.
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its four pair cells alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its four pair cells alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, kt_guard, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
