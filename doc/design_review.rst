@@ -210,5 +210,5 @@ A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signof
    * - DR30
      - CI had not been run on 2 cores since the decoder joined, and the bench times in doc/ci_budget.rst predated it.
      - low
-     - CI is run on a clean clone under ``taskset -c 0,1`` at every issue that adds cost.
-     - doc/ci_budget.rst.
+     - CI is run on a clean clone under ``taskset -c 0,1`` at every issue that adds cost. At commit 8ecae72 it took 3299 s (55 minutes) and ended green.
+     - doc/ci_budget.rst, with the run and each bench's time.
