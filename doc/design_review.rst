@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading, and the review of the guard buffer before its layout ten more (DR31 to DR40), with DR41 from the guard's own study, listed under Guard buffer. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,77 @@ A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signof
      - low
      - CI is run on a clean clone under ``taskset -c 0,1`` at every issue that adds cost. At commit 8ecae72 it took 3299 s (55 minutes) and ended green.
      - doc/ci_budget.rst, with the run and each bench's time.
+
+Guard buffer
+------------
+
+The review of kt_guard before its layout ran the circuit of commit 21e1d25 on schematic devices with the kit's models, through the netlists and decks of studies/guard.py, with kt_rails and eight kt_channel of specs/obs8.yaml as the load. Its scripts and reports are in studies/guard_review/, committed as they were run apart from their paths, which were made relative afterwards and not run again. It swept OUT in 1 mV steps at the four corners of the study and at eight more combinations of process, supply and temperature, with IBIAS at 0.7, 1.0 and 1.3 µA. It ran 25 mismatch samples at each of tt, ss_hot, ff_cold and ff at 27 °C (seeds 7 to 10), the loop gain with the GUARD bus raised to 20 pF, 10 mV steps of OUT, supply ramps of 1 and 20 µs, a reversal of the DC load in 10 ns, IBIAS absent, the admittance that the guard's input adds at OUT, and ff at 125 °C. It raised ten findings (DR31 to DR40). DR41 comes from the designer's own study (studies/guard.py) and is listed here because it touches DR13. studies/guard_margin.py (output in studies/guard_margin.txt) tried the first fixes for DR36 at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - Near VDD the 3σ error falls below zero. 25 samples a corner give a sigma of 0.205 to 0.309 mV at VDD − 0.05 V, larger than the 0.265 mV of the study's ten samples at tt, and mean − 3σ of −0.194 mV at tt and −0.010 mV at ff_cold. No single sample of 125 went below zero (least 0.074 mV).
+     - high
+     - Not fixed. A larger NMOS input pair, which sets most of the sigma near VDD, or a larger deliberate offset with a narrower spread over corners. The 3σ figure is taken from at least 25 samples at each corner.
+     - Not yet covered. benches/guard.sp with its mismatch samples is not written.
+   * - DR32
+     - Near VDD the 3σ error exceeds +2 mV at ff and 27 °C. The nominal 1.197 mV with the load sourcing plus three sigmas of 0.309 mV gives 2.12 mV. The 0.79 to 1.20 mV corner spread of the tap offset, up to 0.3 mV from the load's direction and ±0.9 mV of 3σ do not fit in 2 mV together.
+     - high
+     - Not fixed. The same as DR31: a smaller sigma and a tap offset that varies less over corners.
+     - Not yet covered.
+   * - DR33
+     - The offset near VDD is xtap's current through R fb, so it follows IBIAS. At VDD − 5 mV it moves from 0.60 to 0.98 mV at ss_hot and from 0.90 to 1.29 mV at ff and 27 °C for IBIAS from 0.7 to 1.3 µA, and 25 samples at ss_hot with 0.7 µA give mean − 3σ of −0.106 mV. No IBIAS tolerance is stated.
+     - high
+     - Not fixed. State the block's IBIAS tolerance and meet the table over it, or make the offset independent of the bias (a tap current that does not scale with the tail, or set by a resistor matched to R fb).
+     - Not yet covered.
+   * - DR34
+     - The study's high band ends at VDD − 5 mV. On a 1 mV grid at ss_hot with the load sinking the error falls from 0.791 mV at VDD − 5 mV to 0.711 mV at VDD − 2 mV and 0.407 mV at VDD − 1 mV, where three sigmas reach −0.21 mV. GUARD lies below OUT for OUT within about 0.5 mV of VDD.
+     - medium
+     - Not fixed. The sweep reaches VDD − 1 mV, and the drop across xop at the full load (0.47 mV at 1.06 µA) is taken out of the deliberate offset.
+     - Not yet covered.
+   * - DR35
+     - The input gate current rises with IBIAS, from 76.6 pA at 1.0 µA to 94.0 pA at 1.3 µA (ff, 1.32 V, 27 °C), against 0.1 nA, because the tail raises TP and with it the oxide voltage of xipa.
+     - medium
+     - Not fixed. A lower PMOS tail voltage (less tail current or a wider pair at the same area), or an IBIAS bound of about 1.2 µA.
+     - Not yet covered.
+   * - DR36
+     - Phase margin. At ss_hot mid-range with the load sourcing it is 30.8 degrees with 0.1 pF of GUARD bus, 25.8 with 5 pF and 11.8 with 20 pF, and a 10 mV step overshoots by 53 % there. The extracted GUARD bus is not known yet.
+     - high
+     - Not fixed. A target of 45 degrees with the extracted load and its capacitance doubled. studies/guard_margin.py shows that a larger Miller capacitance alone gains little (35.5 degrees with 2 pF a side). The gates of the top mirror (4.5 pF on node A) and R fb with the 14 pF of xinb set the poles that limit it. Top devices of 2/10 µm with R fb of 0.5/4 µm give 42.2 degrees and with 2 pF a side 54.6, but the shorter R fb takes the tap offset near VDD down to 0.08 to 0.36 mV, so the offset must then be set another way (DR33).
+     - studies/guard_margin.py at ss_hot. benches/guard.sp is not written.
+   * - DR37
+     - A supply ramp of 1 or 20 µs with OUT at 0.05 V lifts GUARD to 0.45 to 0.62 V before it returns, and it settles within 1 mV 50 to 66 µs after the ramp. Mid-range the error reaches 88 mV at ss_hot 35 µs after the ramp.
+     - medium
+     - Not fixed. A power-on settling time of about 70 µs in the datasheet, with every channel held off until then (DR20).
+     - Not yet covered.
+   * - DR38
+     - The DC load reversed in 10 ns moves GUARD by up to ±45 mV mid-range and −77 mV near VDD at ss_hot, for 20 to 33 µs. A channel change pushes peaks of 1.8 to 3.6 µA through GUARD (DR17), the same order.
+     - medium
+     - Not fixed. The table is a DC requirement, so the benches that read OUT after a channel change must wait for GUARD, and the guard's recovery is printed beside them.
+     - Not yet covered.
+   * - DR39
+     - The guard's input adds 3 to 4.5 pF at OUT below 100 kHz (the 14 pF of the NMOS pair, partly bootstrapped by the loop) and about 22 kΩ through R in above 2 MHz. A quiet node on 1 MΩ sees 38 to 58 % more load than OUT's 7.8 pF.
+     - medium
+     - Not fixed. The bandwidth bench includes kt_guard, and the observed node's load names this capacitance.
+     - Not yet covered.
+   * - DR40
+     - At ff and 125 °C, a crossing outside the corners, the error near VSS is −5.26 mV unloaded and −6.11 mV with the load sinking, 3.06 mV near VDD, and the gate current is 138 pA. The cause was not traced.
+     - low
+     - Listed with the crossings (kirtile:crossings:corners).
+     - Not yet covered.
+   * - DR41
+     - GUARD rises at about 0.05 V/µs (the bottom sources' current into both Miller capacitors), while the slice lets OUT rise at the current of its chain over TG a's gate-drain capacitance and the decoder bench stands in for the guard with 2 V/µs. With the real guard the OUT-side junctions of the TG b wells on GUARD would be forward-biased for tens of microseconds after a change to a higher input.
+     - high
+     - Not fixed. More slewing current or smaller Miller capacitors in kt_guard (studies/guard_margin.py: 0.105 V/µs with 0.5 pF a side, at a phase margin of 28.1 degrees), or a slower ramp in the slice. The decoder bench must then run on kt_guard.
+     - Not yet covered.
+
+These cases passed. The nominal error near VSS and mid-range stays within −0.60 to +1.39 mV at every combination that was swept, IBIAS from 0.7 to 1.3 µA included, and the handover between the two input pairs moves the error by at most 0.053 mV per 1 mV step. Over 125 samples the worst error is −1.31 to +1.32 mV near VSS and −1.30 to +1.97 mV mid-range. Without IBIAS GUARD still follows OUT within 38 mV at ss_hot and 5 mV elsewhere, nothing is forward-biased and nothing latches. GUARD started and reached its DC error after every supply ramp.
+
+These cases were not run in the review. The decoder's own channel change with the slice driving kt_channel, OUT on a 1 MΩ node in a transient, large-step overshoot and GUARD below VSS after a full step down, mismatch at the IBIAS ends other than ss_hot with 0.7 µA, mismatch of the gate current and of the loop gain, the thin-oxide gate leakage of GP, GN, A and C at ff hot on its own, the slow tail at start-up with OUT low, and anything extracted. The ff_cold mismatch run printed gmin stepping warnings at its operating point, which the study's run() treats as a failure, and its table was read without that check.
