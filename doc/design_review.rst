@@ -255,7 +255,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
    * - DR36
      - Phase margin. At ss_hot mid-range with the load sourcing it is 30.8 degrees with 0.1 pF of GUARD bus, 25.8 with 5 pF and 11.8 with 20 pF, and a 10 mV step overshoots by 53 % there. The extracted GUARD bus is not known yet.
      - high
-     - Not fixed. A target of 45 degrees with the extracted load and its capacitance doubled. studies/guard_margin.py shows that a larger Miller capacitance alone gains little (35.5 degrees with 2 pF a side). The gates of the top mirror (4.5 pF on node A) and R fb with the 14 pF of xinb set the poles that limit it. Top devices of 2/10 µm with R fb of 0.5/4 µm give 42.2 degrees and with 2 pF a side 54.6, but the shorter R fb takes the tap offset near VDD down to 0.08 to 0.36 mV, so the offset must then be set another way (DR33).
+     - Not fixed. A target of 45 degrees with the extracted load and its capacitance doubled. studies/guard_margin.py, run on the netlist that holds the pairs' dummies, gives 27.4 degrees as designed (the dummies cost 3.4 degrees against the review's flat netlist) and shows that a larger Miller capacitance alone gains little (33.1 degrees with 2 pF a side). The gates of the top mirror (4.5 pF on node A) and R fb with the 14 pF of xinb set the poles that limit it. Top devices of 2/10 µm in two units with R fb of 0.5/4 µm give 37.7 degrees and with 2 pF a side 53.4, but the shorter R fb takes the tap offset near VDD down to 0.08 to 0.35 mV, so the offset must then be set another way (DR33).
      - studies/guard_margin.py at ss_hot. benches/guard.sp is not written.
    * - DR37
      - A supply ramp of 1 or 20 µs with OUT at 0.05 V lifts GUARD to 0.45 to 0.62 V before it returns, and it settles within 1 mV 50 to 66 µs after the ramp. Mid-range the error reaches 88 mV at ss_hot 35 µs after the ramp.
@@ -280,7 +280,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
    * - DR41
      - GUARD rises at about 0.05 V/µs (the bottom sources' current into both Miller capacitors), while the slice lets OUT rise at the current of its chain over TG a's gate-drain capacitance and the decoder bench stands in for the guard with 2 V/µs. With the real guard the OUT-side junctions of the TG b wells on GUARD would be forward-biased for tens of microseconds after a change to a higher input.
      - high
-     - Not fixed. More slewing current or smaller Miller capacitors in kt_guard (studies/guard_margin.py: 0.105 V/µs with 0.5 pF a side, at a phase margin of 28.1 degrees), or a slower ramp in the slice. The decoder bench must then run on kt_guard.
+     - Not fixed. More slewing current or smaller Miller capacitors in kt_guard (studies/guard_margin.py: 0.105 V/µs with 0.5 pF a side, at a phase margin of 25.0 degrees), or a slower ramp in the slice. The decoder bench must then run on kt_guard.
      - Not yet covered.
 
 These cases passed. The nominal error near VSS and mid-range stays within −0.60 to +1.39 mV at every combination that was swept, IBIAS from 0.7 to 1.3 µA included, and the handover between the two input pairs moves the error by at most 0.053 mV per 1 mV step. Over 125 samples the worst error is −1.31 to +1.32 mV near VSS and −1.30 to +1.97 mV mid-range. Without IBIAS GUARD still follows OUT within 38 mV at ss_hot and 5 mV elsewhere, nothing is forward-biased and nothing latches. GUARD started and reached its DC error after every supply ramp.

@@ -226,7 +226,7 @@ The study compares two figures with a second calculation.
 Failing and marginal
 --------------------
 
-The circuit does not yet meet its requirements, and it is drawn so that its sizes can change. The review before layout (design review DR31 to DR41, scripts and reports in studies/guard_review/) found with 25 mismatch samples a corner that the 3σ error near VDD leaves the 0 to +2 mV band at tt and ff_cold below and at ff and 27 °C above, that the offset near VDD follows IBIAS, that the error falls towards zero within 5 mV of VDD, that the phase margin falls to 25.8 degrees with 5 pF of GUARD bus, and that GUARD rises far slower than the 2 V/µs that the decoder bench assumes. studies/guard_margin.py (output in studies/guard_margin.txt) traces the phase margin to the top mirror's gates on node A and to R fb with the gates of xinb. The list below is the study's own.
+The circuit does not yet meet its requirements, and it is drawn so that its sizes can change. The review before layout (design review DR31 to DR41, scripts and reports in studies/guard_review/) found with 25 mismatch samples a corner that the 3σ error near VDD leaves the 0 to +2 mV band at tt and ff_cold below and at ff and 27 °C above, that the offset near VDD follows IBIAS, that the error falls towards zero within 5 mV of VDD, that the phase margin falls to 25.8 degrees with 5 pF of GUARD bus, and that GUARD rises far slower than the 2 V/µs that the decoder bench assumes. studies/guard_margin.py (output in studies/guard_margin.txt) traces the phase margin to the top mirror's gates on node A and to R fb with the gates of xinb. It runs the netlist with the pairs' dummies, which lowers the worst margin at ss_hot from the 30.8 degrees below to 27.4 degrees. The list below is the study's own, on the netlist before the dummies.
 
 - Near VDD the lower bound is met with no margin. The nominal error there is 0.79 mV at worst (ss_hot), and three sample sigmas are 0.80 mV, so the 3σ estimate reaches −0.005 mV. Ten samples give a sigma known to about ±25 %. More margin needs a larger NMOS pair or smaller gm in the fold (the pair gives 0.181 mV of the 0.200 mV estimate).
 - At OUT = VDD the guard cannot rise above its supply. With the load pulling 1.06 µA out of GUARD at ss_hot it sits 0.47 mV below OUT, set by the on-resistance of xop. The physical load at that point does pull current out of GUARD (VGL's diodes and the off TG a with their inputs at VSS), so this case is real. It is about a quarter of the 2 mV case of design review DR12.

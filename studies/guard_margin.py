@@ -21,9 +21,9 @@ TOP = 1.08
 # name: size changes, R fb length (um) or None for R in's
 VARIANTS = {
     "as_designed": ({}, None),
-    "top_2_10": ({"top": {"w": 2, "l": 10, "ng": 1}}, None),
-    "top_2_10_rfb_4": ({"top": {"w": 2, "l": 10, "ng": 1}}, 4),
-    "top_2_10_rfb_4_cc_2pf": ({"top": {"w": 2, "l": 10, "ng": 1}, "cc": {"w": 37, "l": 37}}, 4),
+    "top_2_10": ({"top": {"w": 2, "l": 10, "ng": 2}}, None),
+    "top_2_10_rfb_4": ({"top": {"w": 2, "l": 10, "ng": 2}}, 4),
+    "top_2_10_rfb_4_cc_2pf": ({"top": {"w": 2, "l": 10, "ng": 2}, "cc": {"w": 37, "l": 37}}, 4),
     "cc_0p5pf": ({"cc": {"w": 18, "l": 18}}, None),
     "cc_2pf": ({"cc": {"w": 37, "l": 37}}, None),
 }
