@@ -1,6 +1,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kirtile.models import package  # noqa: E402
+
 CHANNELS = 8
 BITS = 3
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
@@ -221,6 +225,109 @@ def leakage_deck():
     minus = [f"leak_{case}" for case, _, sign in leakage_cases() if sign == "minus"]
     analysis += worst_of("below", minus) + ["let below_na = 1e9 * vecmax(below)",
                                             'echo "top_guard_below_na = $&below_na"', ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
+def least_with(result, names, companions):
+    """The least of names, through numbered partials as in worst_of, and for each companion
+    (label and one value a name) the value that belongs to the least. a tie keeps the earlier."""
+    lines = [f"let {result}_0 = {names[0]}"] + [f"let {label}_0 = {values[0]}" for label, values in companions.items()]
+    for index, name in enumerate(names[1:], 1):
+        take, before = f"{result}_take{index}", index - 1
+        lines += [f"let {take} = {name} lt {result}_{before}",
+                  f"let {result}_{index} = {take} * {name} + (1 - {take}) * {result}_{before}"]
+        lines += [f"let {label}_{index} = {take} * {values[index]} + (1 - {take}) * {label}_{before}"
+                  for label, values in companions.items()]
+    last = len(names) - 1
+    return lines + [f"let {result} = {result}_{last}"] + [f"let {label} = {label}_{last}" for label in companions]
+
+
+BANDWIDTH_LEVELS = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
+BANDWIDTH_CHANNEL = 0
+BONDWIRE_MM = 5.0
+BOARD_LOAD_PF = 2.0
+# R sec of the pad cell, about 500 ohm at tt, until kt_pad12 draws its own
+R_SEC = {"w": "2e-6", "l": "3.6e-6"}
+# the path's resistance and capacitance are read where the load still draws little current
+BANDWIDTH_SWEEP = "ac dec 20 100k 100meg"
+BANDWIDTH_READ = 1e5
+
+
+def ac_guard(tag, sign, source, out):
+    """GUARD at the DC level of source plus or minus the error bound, and with the ac part of out."""
+    return (f"bguard_{tag} guard_{tag} 0 v = max(0, min(v(vdd), v({source}) {SIGNS[sign]} {error(source)}))"
+            f" + v({out}) - v({source})")
+
+
+def package_pin():
+    return package.largest_shunt(package.read_pins())
+
+
+def bandwidth_cases():
+    return [(f"{level}_{sign}", level, sign) for level in BANDWIDTH_LEVELS for sign in SIGNS]
+
+
+def bandwidth_head():
+    pin = package_pin()
+    return """kt_mux8 -3 dB bandwidth through R sec and a package pin into 2 pF
+* written by benches/make_benches.py; edit that script, not this file
+""" + RAILS_IN + f"""* here GUARD follows OUT. nothing loads OUT at DC, so it sits at the input, and GUARD
+* takes its DC level and error bound from the input and its ac part from OUT. read from
+* OUT alone, the bound's step at 0.1 V lay at the low level's operating point, which was
+* then not found. channel {BANDWIDTH_CHANNEL} is selected, its input driven by an ideal source at 0.1 V,
+* VDD/2 or VDD - 0.1 V with 1 V of ac, one instance for each level and sign of the guard
+* error. the off inputs sit at VSS. OUT reaches the pad through R sec, a kit rppd resistor
+* of {float(R_SEC['w']) * 1e6:g} by {float(R_SEC['l']) * 1e6:g} um (about 500 ohm at tt) standing in for the pad cell's, then a {BONDWIRE_MM:g} mm
+* bondwire at 1 nH/mm and the PGA132 pin with the largest C1 + C2, pins
+* {' '.join(map(str, pin.pins))} of Table A-3 in "Substrate Noise Coupling Analysis in 0.18 um
+* Silicon Germanium (SiGe) and Silicon on Insulator (SOI) Processes", and {BOARD_LOAD_PF:g} pF at the
+* board end. the pad cell's ESD devices and the guard buffer's input are left out. f3db is
+* read where the board end lies 3 dB below the input. at {BANDWIDTH_READ / 1e3:g} kHz the real part
+* of the input less OUT over the input current gives Ron, OUT less PAD over the current
+* into the pin gives R sec, and the imaginary part of the input current gives the
+* capacitance that the input charges.
+
+""" + SUPPLY
+
+
+def bandwidth_deck():
+    pin = package_pin()
+    lines = [bandwidth_head(), KLU, package.pin_subcircuit("pga132_pin", pin, BONDWIRE_MM).rstrip("\n")]
+    for case, level, sign in bandwidth_cases():
+        inputs = ["vss"] * CHANNELS
+        inputs[BANDWIDTH_CHANNEL] = f"in_{case}"
+        lines += [f"vin_{case} in_{case} 0 dc {BANDWIDTH_LEVELS[level]} ac 1",
+                  ac_guard(case, sign, f"in_{case}", f"out_{case}")]
+        lines += mux(f"x_{case}", inputs, BANDWIDTH_CHANNEL, f"out_{case}", sign, guard_net=f"guard_{case}")
+        lines += [f"xrsec_{case} out_{case} pad_{case} vss rppd w={R_SEC['w']} l={R_SEC['l']} b=0",
+                  f"vpad_{case} pad_{case} die_{case} 0",
+                  f"xpin_{case} die_{case} board_{case} 0 pga132_pin",
+                  f"cboard_{case} board_{case} 0 {BOARD_LOAD_PF:g}p"]
+
+    # the sweep's first point lies at BANDWIDTH_READ
+    analysis = [".control", "set num_threads=1", BANDWIDTH_SWEEP]
+    for case, _, _ in bandwidth_cases():
+        current = f"(-i(vin_{case}))"
+        analysis += [f"meas ac f3db_{case} when vdb(board_{case})=-3 fall=1",
+                     f"let switch_{case} = (v(in_{case}) - v(out_{case})) / {current}",
+                     f"let secondary_{case} = (v(out_{case}) - v(pad_{case})) / i(vpad_{case})",
+                     f"let admittance_{case} = {current} / v(in_{case})",
+                     f"let ron_{case} = real(switch_{case}[0])",
+                     f"let rsec_{case} = real(secondary_{case}[0])",
+                     f"let path_{case} = ron_{case} + rsec_{case}",
+                     f"let cap_{case} = imag(admittance_{case}[0]) / (2 * pi * {BANDWIDTH_READ:g})"]
+
+    # worst over signs at each level, then over levels
+    for level in BANDWIDTH_LEVELS:
+        cases = [case for case, each, _ in bandwidth_cases() if each == level]
+        analysis += worst_of(f"f3db_{level}", [f"f3db_{case}" for case in cases], smaller)
+        analysis += [f"let f3db_{level}_mhz = 1e-6 * f3db_{level}", f'echo "f3db_{level}_mhz = $&f3db_{level}_mhz"']
+    cases = [case for case, _, _ in bandwidth_cases()]
+    analysis += least_with("least", [f"f3db_{case}" for case in cases],
+                           {f"{kind}_at": [f"{kind}_{case}" for case in cases] for kind in ("path", "ron", "rsec", "cap")})
+    analysis += ["let f3db_mhz = 1e-6 * least", 'echo "f3db_mhz = $&f3db_mhz"',
+                 'echo "path_ohm = $&path_at"', 'echo "ron_ohm = $&ron_at"', 'echo "rsec_ohm = $&rsec_at"',
+                 "let cap_pf = 1e12 * cap_at", 'echo "cap_pf = $&cap_pf"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
@@ -666,7 +773,7 @@ def qinj_deck():
 
 
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
-         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck}
+         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")

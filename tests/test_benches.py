@@ -58,7 +58,7 @@ def sign_of(guard):
 
 def test_benches_are_their_generator_output(generator):
     assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp",
-                                    "decoder.sp", "qinj.sp"}
+                                    "decoder.sp", "qinj.sp", "mux_bandwidth.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
@@ -143,6 +143,60 @@ def test_leakage_bench_leaves_the_selected_input_open():
         assert inputs[0].startswith("open_") and len(set(inputs[1:])) == 1
         cases.add((inputs[1], sign_of(guard)))
     assert cases == {(level, sign) for level in ("vss", "vdd") for sign in SIGNS}
+
+
+def test_bandwidth_bench_drives_channel_0_through_r_sec_and_the_widest_pin(generator):
+    from kirtile.models import package
+
+    text = (ROOT / "benches" / "mux_bandwidth.sp").read_text()
+    lines = text.splitlines()
+    found = instances("mux_bandwidth.sp")
+    assert len(found) == 3 * 2
+    levels = {"low": "0.1", "mid": "{vdd/2}", "high": "{vdd-0.1}"}
+    cases = set()
+    for words in found:
+        inputs, guard, selected = mux_parts("mux_bandwidth.sp", words)
+        case = words[0][2:]
+        level, sign = case.split("_")
+        assert selected == 0 and inputs == [f"in_{case}"] + ["vss"] * 7 and words[9] == f"out_{case}"
+        assert guard == f"guard_{case}"
+        assert f"vin_{case} in_{case} 0 dc {levels[level]} ac 1" in lines
+        # GUARD at the input's DC level and bound, and with OUT's ac part
+        bound = f"(2m + 48m*(v(in_{case}) > 0.1001)*(v(in_{case}) < v(vdd) - 0.1001))"
+        operator = "+" if sign == "plus" else "-"
+        assert (f"bguard_{case} guard_{case} 0 v = max(0, min(v(vdd), v(in_{case}) {operator} {bound}))"
+                f" + v(out_{case}) - v(in_{case})") in lines
+        # R sec is the kit's rppd, then the pin and 2 pF, with nothing else on OUT or the pad
+        assert f"xrsec_{case} out_{case} pad_{case} vss rppd w=2e-6 l=3.6e-6 b=0" in lines
+        assert f"vpad_{case} pad_{case} die_{case} 0" in lines
+        assert f"xpin_{case} die_{case} board_{case} 0 pga132_pin" in lines
+        assert f"cboard_{case} board_{case} 0 2p" in lines
+        for net, count in ((f"out_{case}", 2), (f"pad_{case}", 2), (f"die_{case}", 2), (f"board_{case}", 2)):
+            elements = [line for line in lines if not line.startswith(("*", "let", "meas", "echo"))]
+            assert sum(line.split().count(net) for line in elements) == count, net
+        assert f"meas ac f3db_{case} when vdb(board_{case})=-3 fall=1" in lines
+        cases.add((level, sign))
+    assert cases == {(level, sign) for level in levels for sign in SIGNS}
+
+    pin = package.largest_shunt(package.read_pins())
+    assert pin.pins == (4, 31, 37, 64, 70, 97, 103, 130)
+    assert package.pin_subcircuit("pga132_pin", pin, 5.0) in text + "\n"
+    assert "ac dec 20 100k 100meg" in lines and lines.count(".options klu") == 1
+    for name in ("f3db_low_mhz", "f3db_mid_mhz", "f3db_high_mhz", "f3db_mhz", "path_ohm", "ron_ohm", "rsec_ohm",
+                 "cap_pf"):
+        assert sum(line.startswith(f'echo "{name} = ') for line in lines) == 1, name
+
+
+@pytest.mark.parametrize("values", [(3.0, 2.0, 1.0), (1.0, 2.0, 3.0), (2.0, 1.0, 3.0), (2.0, 2.0, 5.0)])
+def test_least_with_carries_the_companions_of_the_least(generator, values):
+    names = {f"f{index}": value for index, value in enumerate(values)}
+    companions = {"path": {f"p{index}": 10.0 * (index + 1) for index in range(3)}}
+    lines = generator.least_with("least", list(names), {"path_at": list(companions["path"])})
+    found = chain(lines, {**names, **companions["path"]})
+    # a tie keeps the earlier
+    picked = values.index(min(values))
+    assert found["least"] == min(values) and found["path_at"] == 10.0 * (picked + 1)
+    assert lines[-2:] == ["let least = least_2", "let path_at = path_at_2"]
 
 
 def breakpoints(text, source):
@@ -274,7 +328,8 @@ def chain(lines, values):
     for line in lines:
         found = re.fullmatch(r"let (\w+) = (.*)", line)
         assert found, line
-        values[found.group(1)] = eval(found.group(2), {"abs": abs}, values)
+        expression = found.group(2).replace(" lt ", " < ")
+        values[found.group(1)] = eval(expression, {"abs": abs}, values)
     return values
 
 
