@@ -62,6 +62,11 @@ Each bench runs as one ngspice thread. The times below are the wall times of eac
      - 39
      - 38
      - 43
+   * - benches/mux_bandwidth.sp
+     - one ac sweep from 100 kHz to 100 MHz (61 points) over 6 extracted kt_mux8 instances, each with R sec and a package pin
+     - 48
+     - 48
+     - 63
    * - benches/rails.sp
      - a dc sweep of GUARD (up to 133 points) and a 92 µs transient of kt_rails with 8 kt_channel instances as its gate load
      - 25
@@ -78,7 +83,7 @@ Each bench runs as one ngspice thread. The times below are the wall times of eac
      - 310
      - 315
 
-benches/qinj.sp and benches/ron.sp now dominate. benches/rails.sp also runs at ff_cold's process and supply at 27 °C (23 s). The ron_quarter fault reruns benches/ron.sp at the three corners one after the other, in 207, 419 and 364 s. Before the decoder benches/ron.sp took 54 to 158 s with resistance extracted. With the decoder and 32 instances in one sweep, one run at tt went past 19 minutes and was stopped, and with the wire resistance of the slices the operating point of one stack alone took 171 s, which is why the stacks are extracted with capacitance only and benches/ron.sp now sweeps four instances once for each channel. KLU ran that 32-instance sweep in 192 s, but found no operating point for the ron_quarter fault at ss_hot, and with KLU the time step collapsed in benches/qinj.sp at ss_hot, so only benches/isolation.sp and mux_leakage.sp use it.
+benches/mux_bandwidth.sp was timed apart from the run above, on 2026-12-24 on the tree of commit 0fb1737: the deck that ``signoff sim signoff/obs8.toml mux_bandwidth --corner CORNER`` had written was rerun by ngspice alone with the kit's .spiceinit, tt under ``taskset -c 6`` beside ss_hot under ``taskset -c 7``, then ff_cold under ``taskset -c 6``. Each ``signoff sim`` of one corner, extraction included, took 63 to 69 s. The bench adds about 2.7 CPU-minutes to the spec check, and no fault reruns it. benches/qinj.sp and benches/ron.sp now dominate. benches/rails.sp also runs at ff_cold's process and supply at 27 °C (23 s). The ron_quarter fault reruns benches/ron.sp at the three corners one after the other, in 207, 419 and 364 s. Before the decoder benches/ron.sp took 54 to 158 s with resistance extracted. With the decoder and 32 instances in one sweep, one run at tt went past 19 minutes and was stopped, and with the wire resistance of the slices the operating point of one stack alone took 171 s, which is why the stacks are extracted with capacitance only and benches/ron.sp now sweeps four instances once for each channel. KLU ran that 32-instance sweep in 192 s, but found no operating point for the ron_quarter fault at ss_hot, and with KLU the time step collapsed in benches/qinj.sp at ss_hot, so only benches/isolation.sp and mux_leakage.sp use it.
 
 The whole ``signoff run`` of that tree took 939 s on the 8 cores, 343 s of it in the spec check. The benches' runs add up to about 2500 s in the spec check and the ron_quarter fault's to 990 s, which on 2 cores would be about 35 minutes of simulation alone. CI was not run on 2 cores with the decoder.
 

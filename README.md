@@ -94,4 +94,4 @@ In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its kt_pair_n and kt_pair_p alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its kt_pair_n and kt_pair_p alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the package model, its pin data and the early bandwidth bench of kt_mux8 in doc/package.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
