@@ -199,6 +199,16 @@ def test_least_with_carries_the_companions_of_the_least(generator, values):
     assert lines[-2:] == ["let least = least_2", "let path_at = path_at_2"]
 
 
+@pytest.mark.parametrize("missing", ["f1", "p2"])
+def test_least_with_fails_when_a_figure_or_companion_is_missing(generator, missing):
+    values = {"f0": 2.0, "f1": 1.0, "f2": 3.0, "p0": 10.0, "p1": 20.0, "p2": 30.0}
+    del values[missing]
+    lines = generator.least_with("least", ["f0", "f1", "f2"], {"path_at": ["p0", "p1", "p2"]})
+    # every partial reads its own name, so a failed measure leaves no earlier value as the result
+    with pytest.raises(NameError):
+        chain(lines, values)
+
+
 def breakpoints(text, source):
     """(time, level in units of VDD) of a pwl source, each move a full swing within one edge."""
     line = next(line for line in text.splitlines() if line.split()[:1] == [source])
