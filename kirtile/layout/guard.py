@@ -382,8 +382,12 @@ def group(layout, name, devices, pitch, style, thick):
         substrate_tap = not p_type and style == "nwell"
         if p_type:
             x = snap(x + margin)
+        # a tap's riser keeps the riser spacing from the device's outer columns, however close the tap
+        first, last = min(geometry["columns"]), max(geometry["columns"])
+        west_gap = max(TAP_SPACING, RISER_SPACE - TAP_WIDTH / 2 - first)
+        east_gap = max(TAP_SPACING, RISER_SPACE - TAP_WIDTH / 2 - (geometry["width"] - last))
         if substrate_tap:
-            x = snap(x + TAP_WIDTH + TAP_SPACING)
+            x = snap(x + TAP_WIDTH + west_gap)
         canvas.place(unit, x, 0.0)
         columns = [snap(x + column) for column in sorted(geometry["columns"])]
 
@@ -413,11 +417,11 @@ def group(layout, name, devices, pitch, style, thick):
 
         # without a p+ ring an NMOS takes its own substrate tap, along its west side and under its gate bar
         if substrate_tap:
-            risers.append(substrate(canvas, x, right, geometry["height"], bar_bottom, pitch, entry["name"]))
+            risers.append(substrate(canvas, x, right, geometry["height"], bar_bottom, pitch, entry["name"], west_gap))
 
         # well tap
         if p_type:
-            x_tap = snap(right + TAP_SPACING)
+            x_tap = snap(right + east_gap)
             height = geometry["height"]
             inset = RULE["cont_in_activ"]
             canvas.box("Activ", x_tap, bar_bottom, x_tap + TAP_WIDTH, height)
@@ -463,9 +467,9 @@ def group(layout, name, devices, pitch, style, thick):
     return finish(cell, pins), nets
 
 
-def substrate(canvas, x, right, height, bar_bottom, pitch, name):
+def substrate(canvas, x, right, height, bar_bottom, pitch, name, gap=TAP_SPACING):
     """An L of p+ tap west of an NMOS and below its gate bar, on a riser to VSS at its top."""
-    x_tap = snap(x - TAP_SPACING - TAP_WIDTH)
+    x_tap = snap(x - gap - TAP_WIDTH)
     y_tap = snap(bar_bottom - TAP_SPACING - TAP_WIDTH)
     inset = RULE["cont_in_activ"]
     corner = (TAP_WIDTH + RULE["cont"]) / 2 + RULE["cont_space"]
