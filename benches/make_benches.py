@@ -228,6 +228,52 @@ def leakage_deck():
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
+LEAKAGE_GUARD_HEAD = """kt_mux8 leakage at OUT with kt_guard, seven channels off and the selected input open
+* written by benches/make_benches.py; edit that script, not this file
+* each kt_mux8 has its own kt_guard beside it, which senses OUT and drives GUARD, so no source
+* sits on GUARD. kt_mux8 and kt_guard are each biased by 1 uA into IBIAS from an ideal source.
+* channel 0 is selected with its input open, the seven off inputs sit at VSS or at VDD, and OUT
+* is swept from 0 to VDD in 50 mV steps and at VDD itself. the current at OUT includes the
+* guard's input current, which is also read on its own through vsense.
+
+""" + SUPPLY + "vout sweep 0 0\n"
+
+
+def guard_buffer(name, out, guard_net):
+    """One kt_guard with its own 1 uA bias source."""
+    return [f"ibias_{name} vdd ibias_{name} 1u", f"x{name} {out} {guard_net} ibias_{name} vdd vss kt_guard"]
+
+
+def leakage_guard_deck():
+    lines = [LEAKAGE_GUARD_HEAD, KLU]
+    for level in LEVELS:
+        inputs = [f"open_{level}"] + [level] * (CHANNELS - 1)
+        lines += [f"vmeasure_{level} out_{level} sweep 0", f"vsense_{level} out_{level} sense_{level} 0"]
+        lines += mux(f"x_{level}", inputs, 0, f"out_{level}", None, guard_net=f"guard_{level}")
+        lines += guard_buffer(f"guard_{level}", f"sense_{level}", f"guard_{level}")
+
+    def currents():
+        found = []
+        for level in LEVELS:
+            found += [f"let leak_{level} = abs(i(vmeasure_{level}))", f"let input_{level} = abs(i(vsense_{level}))",
+                      f"let error_{level} = abs(v(guard_{level}) - v(sweep))"]
+        found += worst_of("worst", [f"leak_{level}" for level in LEVELS])
+        found += worst_of("input", [f"input_{level}" for level in LEVELS])
+        return found + worst_of("error", [f"error_{level}" for level in LEVELS])
+
+    analysis = [".control", "set num_threads=1", "let supply = @vdd[dc]", "dc vout 0 $&supply 0.05"] + currents()
+    analysis += ["* the last 50 mV step stops short of VDD, so VDD is run on its own",
+                 "dc vout $&supply $&supply 0.05"] + currents()
+    for result, name, scale, unit in (("total", "worst", "1e9", "na"), ("guard_input", "input", "1e9", "na"),
+                                      ("guard_error", "error", "1e3", "mv")):
+        analysis += [f"let {result}_sweep = vecmax(dc1.{name})", f"let {result}_top = vecmax({name})",
+                     larger(result, f"{result}_sweep", f"{result}_top"), f"let {result}_{unit} = {scale} * {result}",
+                     f'echo "{result}_{unit} = $&{result}_{unit}"']
+    analysis += ["let zero_na = 1e9 * dc1.worst[0]", 'echo "zero_na = $&zero_na"',
+                 "let top_na = 1e9 * vecmax(worst)", 'echo "top_na = $&top_na"', ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
 def least_with(result, names, companions):
     """The least of names, through numbered partials as in worst_of, and for each companion
     (label and one value a name) the value that belongs to the least. a tie keeps the earlier."""
@@ -773,7 +819,8 @@ def qinj_deck():
 
 
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
-         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck}
+         "mux_leakage_guard.sp": leakage_guard_deck, "rails.sp": rails_deck, "decoder.sp": decoder_deck,
+         "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -57,8 +57,8 @@ def sign_of(guard):
 
 
 def test_benches_are_their_generator_output(generator):
-    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp",
-                                    "decoder.sp", "qinj.sp", "mux_bandwidth.sp"}
+    assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "mux_leakage_guard.sp",
+                                    "rails.sp", "decoder.sp", "qinj.sp", "mux_bandwidth.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
@@ -143,6 +143,43 @@ def test_leakage_bench_leaves_the_selected_input_open():
         assert inputs[0].startswith("open_") and len(set(inputs[1:])) == 1
         cases.add((inputs[1], sign_of(guard)))
     assert cases == {(level, sign) for level in ("vss", "vdd") for sign in SIGNS}
+
+
+def test_leakage_guard_bench_puts_kt_guard_on_guard_and_measures_its_input():
+    text = (ROOT / "benches" / "mux_leakage_guard.sp").read_text()
+    lines = text.splitlines()
+    elements = [line.split() for line in lines if line[:1] not in ("", "*", ".") and not line.startswith(("let", "echo"))]
+    elements = [words for words in elements if words[0] not in ("dc", "set")]
+    found = instances("mux_leakage_guard.sp")
+    buffers = instances("mux_leakage_guard.sp", "kt_guard")
+    assert len(found) == 2 and len(buffers) == 2
+    levels = set()
+    for words in found:
+        inputs, guard, selected = mux_parts("mux_leakage_guard.sp", words)
+        level = inputs[1]
+        assert selected == 0 and inputs == [f"open_{level}"] + [level] * 7, words[0]
+        out = words[9]
+        assert (out, guard) == (f"out_{level}", f"guard_{level}")
+
+        # kt_guard senses OUT behind the measuring source and alone drives GUARD
+        (buffer,) = [line for line in buffers if line[2] == guard]
+        assert buffer == [f"xguard_{level}", f"sense_{level}", guard, f"ibias_guard_{level}", "vdd", "vss", "kt_guard"]
+        assert f"ibias_guard_{level} vdd ibias_guard_{level} 1u" in lines
+        assert f"vmeasure_{level} {out} sweep 0" in lines and f"vsense_{level} {out} sense_{level} 0" in lines
+        assert [words[0] for words in elements if guard in words[1:]] == [words[0], buffer[0]]
+        assert [words[0] for words in elements if out in words[1:]] == [f"vmeasure_{level}", f"vsense_{level}",
+                                                                         words[0]]
+        assert [words[0] for words in elements if f"sense_{level}" in words[1:]] == [f"vsense_{level}", buffer[0]]
+        levels.add(level)
+    assert levels == {"vss", "vdd"}
+    assert not any(line.startswith("bguard") for line in lines)
+
+    # OUT from 0 to VDD in 50 mV steps and VDD itself, figures read from both sweeps
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vout 0 $&supply 0.05", "dc vout $&supply $&supply 0.05"]
+    for name in ("total_na", "guard_input_na", "guard_error_mv", "zero_na", "top_na"):
+        assert sum(line.startswith(f'echo "{name} = ') for line in lines) == 1, name
+    assert "let total_sweep = vecmax(dc1.worst)" in lines and "let total_top = vecmax(worst)" in lines
+    assert lines.count(".options klu") == 1
 
 
 def test_bandwidth_bench_drives_channel_0_through_r_sec_and_the_widest_pin(generator):
