@@ -63,6 +63,11 @@ Each bench runs as one ngspice thread. The times below are the wall times of eac
      - 39
      - 38
      - 43
+   * - benches/mux_leakage_guard.sp
+     - two dc sweeps of OUT (up to 27 points) over 2 extracted kt_mux8 instances, each with its own extracted kt_guard, at ff_cold's process and supply and 27 °C only
+     - not run
+     - not run
+     - 48
    * - benches/mux_bandwidth.sp
      - one ac sweep from 100 kHz to 100 MHz (61 points) over 6 extracted kt_mux8 instances, each with R sec and a package pin
      - 48
@@ -87,6 +92,8 @@ Each bench runs as one ngspice thread. The times below are the wall times of eac
 In the 2-core CI run of commit 8ecae72 above, which runs two benches at a time, the decoder and qinj decks (now at trtol 1, doc/decoder.rst) took 352, 329 and 387 s and 333, 318 and 327 s at tt, ss_hot and ff_cold, benches/ron.sp 308, 290 and 214 s, isolation 41, 55 and 49 s, mux_leakage 41, 64 and 52 s, rails 25 to 30 s and channel 2 to 3 s (from the times of each run's files in signoff's run folders).
 
 benches/mux_bandwidth.sp was timed apart from these runs, on 2026-12-24 on the tree of commit 0fb1737: the deck that ``signoff sim signoff/obs8.toml mux_bandwidth --corner CORNER`` had written was rerun by ngspice alone with the kit's .spiceinit, tt under ``taskset -c 6`` beside ss_hot under ``taskset -c 7``, then ff_cold under ``taskset -c 6``. Each ``signoff sim`` of one corner, extraction included, took 63 to 69 s. The bench adds about 2.7 CPU-minutes to the spec check, and no fault reruns it.
+
+benches/mux_leakage_guard.sp was also timed apart, on 2026-12-25 on the tree of commit e83c029. The deck that ``taskset -c 7 signoff sim signoff/obs8.toml mux_leakage_guard`` had written was rerun by ngspice alone with the kit's .spiceinit under ``taskset -c 7`` in 48.3 s. Its row's corners keep it to one run, which adds less than a CPU-minute to the spec check, and no fault reruns it.
 
 benches/qinj.sp and benches/ron.sp now dominate. benches/rails.sp also runs at ff_cold's process and supply at 27 °C (23 s). The ron_quarter fault reruns benches/ron.sp at the three corners one after the other, in 207, 419 and 364 s. Before the decoder benches/ron.sp took 54 to 158 s with resistance extracted. With the decoder and 32 instances in one sweep, one run at tt went past 19 minutes and was stopped, and with the wire resistance of the slices the operating point of one stack alone took 171 s, which is why the stacks are extracted with capacitance only and benches/ron.sp now sweeps four instances once for each channel. KLU ran that 32-instance sweep in 192 s, but found no operating point for the ron_quarter fault at ss_hot, and with KLU the time step collapsed in benches/qinj.sp at ss_hot, so only benches/isolation.sp and mux_leakage.sp use it.
 

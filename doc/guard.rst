@@ -236,6 +236,126 @@ The circuit does not yet meet its requirements, and it is drawn so that its size
 - Start-up leaves a slow tail when OUT is low. It was not traced further. kt_rails, whose decaps move at the 100 nA of its mirrors (Gate rails, Decoupling and settling), is the likely source.
 - The NMOS pair holds 3000 µm² a device. Its gate capacitance of about 14 pF loads OUT through R in, outside the loop's bandwidth, and the bandwidth bench of kt_obs8 must include kt_guard.
 
+With kt_mux8
+------------
+
+kt_guard is not yet placed in kt_mux8. Until it is, its effect on the switches is measured in decks that instance it beside the stack, with kt_mux8's GUARD joined to kt_guard's GUARD, kt_guard's OUT joined to kt_mux8's OUT, 1 µA into kt_guard's own IBIAS and no source on GUARD. Both cells are extracted as signoff extracts them, kt_mux8 with capacitance only and kt_guard with wire resistance.
+
+Leakage
+~~~~~~~
+
+benches/mux_leakage_guard.sp (written by benches/make_benches.py) is the stack's leakage case (Channel stack, Leakage at OUT) with a kt_guard beside each of its two kt_mux8. Channel 0 is selected with its input open, the seven off inputs sit at VSS in one instance and at VDD in the other, and OUT is swept from 0 to VDD in 50 mV steps and at VDD itself. The current at OUT includes the guard's input current, which a 0 V source between OUT and the guard's OUT pin also reads alone. The bench runs at ff_cold's process and supply at 27 °C only, since both the stack's leakage and the guard's gate current are largest at ff and 1.32 V. Its stretch row mux_leakage_guard allows 0.9 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ff, 1.32 V, 27 °C)
+     - kt_guard on GUARD
+     - sources at the error bound (mux_leakage)
+   * - worst magnitude over OUT (nA)
+     - 0.385
+     - 0.523
+   * - at OUT = 0 V (nA)
+     - 0.385
+     - 0.517
+   * - at OUT = VDD (nA)
+     - 0.339
+     - 0.523
+   * - the guard's input current, worst, at OUT = 0 V (nA)
+     - 0.076
+     - none
+   * - largest magnitude of GUARD − OUT (mV)
+     - 1.10
+     - 2 near the rails, 50 elsewhere
+
+The row is met with 0.515 nA to spare. The figures come from ``taskset -c 7 signoff sim signoff/obs8.toml mux_leakage_guard`` of 2026-12-25 on the tree of commit e83c029, and ``signoff run signoff/obs8.toml --only spec`` on the tree of commit df424b0 printed the same row figure. The stack draws less than with the sources of benches/mux_leakage.sp because the real guard lies within 1.1 mV of OUT everywhere, while the sources hold GUARD at the table's bound. A copy of the deck that signoff wrote at e83c029, with print lines added, puts GUARD 0.11 mV above OUT at OUT = 0 V and 0.13 to 0.16 mV below it at VDD.
+
+Two figures were compared with a second simulation. The same deck with GUARD held exactly at OUT by an ideal source and no kt_guard gives 0.295 nA at OUT = 0 V and 0.314 nA at VDD, against 0.309 and 0.331 nA for the stack's share with kt_guard (the total less the guard's input current). The gap of about 5 % is put down to the guard's error of 0.11 to 0.16 mV. The guard's input current, 76.0 pA at OUT = 0 V extracted, agrees with the 76.6 pA of the study on schematic devices (Measured). The operating point needed gmin stepping at some points of the sweeps, and while it was found the kit's resistor model warned that R in and R fb lay past its vmax. The warnings were not traced.
+
+Channel changes
+~~~~~~~~~~~~~~~
+
+studies/guard_decoder.py (output in studies/guard_decoder.txt) runs the channel changes of the decoder bench (Decoder, Measured) with kt_guard in place of the 2 V/µs source. It takes the bench's deck from benches/make_benches.py with the changes spread out, 3 to 4 at 1 µs, 4 to 0 at 51 µs and 0 to 7 at 81 µs, so that GUARD settles between them, and EN falls at 131 µs and rises at 133 µs. Each variant runs through ``signoff sim`` with a scratch configuration that holds the cells of signoff/obs8.toml and the study's deck alone, so the cells are those that signoff extracts. The same deck with the 2 V/µs source gives the bench's own figures to within 0.025 V of forward bias and 0.15 pC of charge (tt 0.128 V, ss_hot 0.045 V, ff_cold 0.074 V against 0.128, 0.043 and 0.099 V in the run of commit d3180b2). The figures come from ``.venv/bin/python studies/guard_decoder.py --cores 7 --run guard:tt`` and its like of 2026-12-25, which pin each ``signoff sim`` to one of cores 0, 1 and 7, with the decks of the study as committed in df424b0 on the cells and benches of commit e83c029. One run of 143 µs takes about 15 minutes on one core with kt_guard and 18 minutes with the source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst forward bias of a p+ to NWell junction, kt_guard (V)
+     - 0.917
+     - 0.770
+     - 0.976
+   * - the same with the 2 V/µs source (V)
+     - 0.128
+     - 0.045
+     - 0.074
+   * - OUT above GUARD, kt_guard (V)
+     - 0.841
+     - 0.676
+     - 0.917
+   * - TG a's diffusions above its well, kt_guard (V)
+     - 0.832
+     - 0.639
+     - 0.910
+   * - a mid node above GUARD, kt_guard (V)
+     - 0.917
+     - 0.770
+     - 0.976
+   * - GUARD's crossing of VDD/2 after OUT's, changes 3 to 4 and 0 to 7 (µs)
+     - 14.1, 15.4
+     - 10.0, 10.6
+     - 15.7, 16.5
+   * - the same, change 4 to 0 (µs)
+     - 3.6
+     - 2.7
+     - 4.1
+   * - GUARD last more than 2 mV from OUT after a rising change, kt_guard / source (µs)
+     - 28.6 / 6.0
+     - 27.9 / 7.3
+     - 26.9 / 3.6
+   * - the same after the falling change (µs)
+     - 12.7 / 6.4
+     - 13.6 / 7.7
+     - 11.4 / 3.6
+   * - charge drawn from the new input, 3 to 4, 4 to 0, 0 to 7, kt_guard (pC)
+     - 3258, 91, 4338
+     - 1323, 23, 1661
+     - 8937, 949, 10082
+   * - the same with the 2 V/µs source (pC)
+     - 9.64, 10.02, 9.64
+     - 8.59, 8.75, 8.59
+     - 11.50, 12.64, 11.50
+
+The sequence itself is unchanged by the guard. TG a's NMOS and its well switch turn on at the same times to 1 ns, the turn-on order holds, and no two channels conduct at once. The turn-off order row reads 0 at ff_cold with either GUARD, because TG a's well follows TG a by 0.099 ns against the 0.1 ns margin. The bench itself, where EN falls 10 µs after the last change rather than 50 µs, gives 0.105 ns there (``taskset -c 0 signoff sim signoff/obs8.toml decoder --corner ff_cold`` on the tree of commit e83c029), so the lead depends on how long the stack has settled and lies within 5 ps of the margin.
+
+A copy of the study's tt deck run to 30 µs, with a 0 V source in series with kt_guard's GUARD pin and the waveforms written, shows where the charge goes. OUT starts to rise 3 µs after the change to the higher input and reaches 0.75 V 5 µs after it, while GUARD has moved 3 mV. GUARD stays at its old level, which fits the slew of about 0.05 V/µs of the nodes that drive the output devices (the nodes were not probed), and the guard already sinks 7 to 20 µA that reach GUARD through the junctions that OUT forward-biases. 5.46 µs after the change the well switch moves TG a's well from VDD to GUARD. TG a's diffusions sit near VDD, so the new input drives current through them into its well and GUARD, and kt_guard sinks it to VSS, 659 µA at first and falling as GUARD climbs. GUARD steps to 0.24 V and then rises at about 0.05 V/µs. Of the 3.26 nC drawn from input 4 in the first 30 µs, 3.24 nC pass through kt_guard's GUARD pin. The charge drawn on the falling change (23 to 949 pC against 9 to 13 pC with the source) was not traced.
+
+The forward bias stays below 0.3 V only if GUARD keeps up with OUT. With the source at lower slew the study gives the following worst forward bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew of the source (V/µs)
+     - tt (V)
+     - ff_cold (V)
+   * - 2
+     - 0.128
+     - 0.074
+   * - 1
+     - 0.141
+     - 0.163
+   * - 0.5
+     - 0.367
+     - 0.474
+   * - 0.2
+     - 0.583
+     - 0.654
+
+At 1 V/µs every junction stays below 0.17 V, and at 0.5 V/µs the bias reaches 0.37 V at tt and 0.47 V at ff_cold. Interpolated in the logarithm of the slew, GUARD must rise at about 0.6 V/µs at tt and 0.75 V/µs at ff_cold to keep the bias below 0.3 V. That is 12 to 15 times the guard's present slew and 6 to 7 times the 0.105 V/µs that studies/guard_margin.py gets with smaller Miller capacitors. With the slewed source, OUT and the mid nodes against GUARD set the figure at ff_cold and TG a's diffusions against its well at tt. The other way, a slice slow enough for the present guard, was not simulated. By estimate, with both ramps starting together, OUT may rise no faster than about 0.065 V/µs for GUARD at 0.05 V/µs to stay within 0.3 V of it over the full swing, about 20 µs against the 2 to 3 µs of the present chain, and TG a's well could move to GUARD only once GUARD has come within 0.3 V of the input, about 25 µs after the change. The guard's own start, which here left GUARD 0.75 V behind OUT before it moved, adds to both.
+
 Layout
 ------
 
@@ -274,4 +394,4 @@ The layout notes below are followed as drawn.
 - INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it. INP carries only those gates and the poly head of xrin. The tracks of INP and INN are the two northmost of the channel, next to the input blocks, and those of GP and GN lie just above the supply tracks, next to the output stage. Each keeps an empty track to either side. At the design sizes INP runs 175 µm, INN 169 µm, GP 127 µm and GN 146 µm.
 - The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch. Its n+ tap runs the height of the device, contacted at no more than the tap pitch.
 
-``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the benches still drive GUARD from behavioural sources.
+``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the benches other than benches/mux_leakage_guard.sp still drive GUARD from behavioural sources.

@@ -154,7 +154,9 @@ def report(results, order):
     lines += ["", "## each change: largest OUT - GUARD and its least (mV), GUARD's crossing of VDD/2 after OUT's (lag, us),",
               "## OUT's crossing of VDD/2 after the change, and the last time after the change at which OUT lay more",
               "## than 2 mV from its new input or GUARD more than 2 mV from OUT (us); charge drawn from the new input",
-              "## over the change's window (pC) and the largest current from it (uA)"]
+              "## over the change's window (pC) and the largest current from it (uA). with the source at 0.5 and",
+              "## 0.2 V/us GUARD stays more than 2 mV from OUT to the window's end, likely because the source drives",
+              "## at most 1 pF times its slew against GUARD's DC load; this was not traced"]
     lines.append(f"{'variant':<12}{'corner':<9}{'change':<8}{'gap_max':>9}{'gap_min':>9}{'lag':>8}{'out_half':>9}"
                  f"{'out_2mv':>9}{'guard_2mv':>10}{'charge':>9}{'peak_ua':>9}")
     names = {0: "3 to 4", 1: "4 to 0", 2: "0 to 7"}
