@@ -772,8 +772,264 @@ def qinj_deck():
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
+GUARD_DC_HEAD = """kt_guard error over OUT and OUT-side input current
+* written by benches/make_benches.py; edit that script, not this file
+* three kt_guard instances follow one ideal source at OUT, each with 1 uA into IBIAS from its
+* own ideal source. GUARD carries no load on the first, sinks the DC load on the second and
+* sources it on the third. the DC load is ten times the input-side leakage of seven off
+* channels plus 150 nA for kt_rails (Guard buffer, Load), keyed by supply and temperature:
+{loads}
+* any other supply and temperature gives no load, and the run fails. one dc sweep of an
+* index sets OUT through a table, rising at every supply: from 0 in 1 mV steps to 5 mV and
+* in 5 mV steps to 0.1 V, in 50 mV steps held at VDD - 0.1 V once a step reaches it, then in
+* 5 mV steps and over the last 5 mV in 1 mV steps to VDD - 1 mV. separate sweeps would each
+* start from an operating point of their own, which takes longer than the sweep. the error
+* is GUARD - OUT, and its least and greatest are read near VSS (OUT <= 0.1 V), near VDD
+* (VDD - 0.1 V <= OUT < VDD) and elsewhere, over every instance. a band without points
+* fails the run. the input current is the current out of each OUT pin, worst magnitude over
+* every point and instance, and input_zero_pa its signed value on the unloaded instance at
+* OUT = 0. offset_low_mv and offset_high_mv are the unloaded instance's error at 0.05 V and
+* VDD - 0.05 V.
+
+"""
+
+# supply, temperature and DC load (A) of the guard buffer, with the small-signal capacitance of
+# the stack's load at 100 kHz, OUT low, mid and high (pF), both from Guard buffer, Load
+GUARD_LOADS = {"tt": (1.2, 27, 260e-9), "ss_hot": (1.08, 125, 1060e-9), "ff_cold": (1.32, -40, 184e-9),
+               "ff_27": (1.32, 27, 1056e-9)}
+GUARD_LOAD_PF = {"tt": (1.10, 0.47, 1.01), "ss_hot": (0.91, 0.49, 0.82), "ff_cold": (1.30, 0.52, 1.23),
+                 "ff_27": (1.12, 0.66, 1.06)}
+GUARD_CASES = {"none": 0, "sink": 1, "source": -1}
+GUARD_BANDS = ("low", "high", "mid")
+GUARD_BAND = 0.1
+# band edges are widened by 1 uV, so that a point that lands a rounding off an edge keeps its band
+BAND_EDGE = 1e-6
+GUARD_COARSE = 0.05
+# at -40 C the guard's weak-inversion nodes carry femtoamperes, and without a shunt at every node
+# the operating point at OUT = 0 was not found at ff_cold in one extraction of two, and in
+# another a sweep point at 1 mV settled with GUARD 0.75 V above OUT. the shunts draw about 1 fA
+SHUNT = ".options rshunt=1e15"
+GUARD_TOP = 1.32
+GUARD_CLOSEST = 0.001
+GUARD_OFFSETS = {"low": (0.05, 0), "high": (-0.05, 1)}
+
+
+def guard_points():
+    """OUT of each sweep point as (volts, multiple of VDD, least distance below VDD), in rising
+    order at every supply: 1 mV, then 5 mV steps up to 0.1 V, 50 mV steps held at VDD - 0.1 V once
+    they reach it, then 5 mV and over the last 5 mV 1 mV steps up to VDD - 1 mV."""
+    edge = [0.001, 0.002, 0.003, 0.004] + [round(0.005 * step, 6) for step in range(1, 20)]
+    coarse = [round(step * GUARD_COARSE, 6) for step in range(round(GUARD_BAND / GUARD_COARSE),
+                                                              round(GUARD_TOP / GUARD_COARSE) + 1)]
+    return ([(0.0, 0, GUARD_BAND)] + [(value, 0, GUARD_BAND) for value in edge + coarse]
+            + [(-distance, 1, GUARD_CLOSEST) for distance in [GUARD_BAND] + edge[::-1]])
+
+
+def pwl_table(points, column):
+    pairs = [f"{index}, {point[column]:g}" for index, point in enumerate(points)]
+    rows = [", ".join(pairs[start:start + 10]) for start in range(0, len(pairs), 10)]
+    return ",\n+ ".join(rows)
+
+
+def guard_out():
+    """The source of OUT: guard_points over the index."""
+    points = guard_points()
+    return ["vindex index 0 0",
+            f"bout out 0 v = min(pwl(v(index),\n+ {pwl_table(points, 0)})\n+ + v(vdd) * pwl(v(index),\n+ {pwl_table(points, 1)}),"
+            f"\n+ v(vdd) - pwl(v(index),\n+ {pwl_table(points, 2)}))"]
+
+
+def guard_load():
+    """The DC load (V standing for A) at the supply and temperature of the run, zero elsewhere."""
+    terms = [f"{load:g}*(abs(v(vdd) - {vdd:g}) < 1m)*(abs(temper - ({temp:g})) < 0.5)"
+             for vdd, temp, load in GUARD_LOADS.values()]
+    return "bload load 0 v = " + " + ".join(terms)
+
+
+def guard_loads_comment():
+    return "\n".join(f"* {corner}: {vdd:g} V, {temp:g} C, {load * 1e9:g} nA" for corner, (vdd, temp, load)
+                     in GUARD_LOADS.items())
+
+
+def loaded(case, guard_net, tag=None):
+    """The DC load on one GUARD net, sinking for sink and sourcing for source."""
+    sign = GUARD_CASES[case]
+    if sign == 0:
+        return []
+    return [f"bload_{tag or case} {guard_net} 0 i = {sign} * v(load)"]
+
+
+def guard_dc_deck():
+    lines = [GUARD_DC_HEAD.format(loads=guard_loads_comment()) + KLU, SHUNT, SUPPLY.rstrip("\n"),
+             "vbias bias 0 {vdd}", guard_load()] + guard_out()
+    for case in GUARD_CASES:
+        lines += [f"ibias_{case} bias ibias_{case} 1u", f"vsense_{case} out in_{case} 0",
+                  f"x{case} in_{case} guard_{case} ibias_{case} vdd vss kt_guard"] + loaded(case, f"guard_{case}")
+
+    points = guard_points()
+    analysis = [".control", "set num_threads=1", "let supply = @vdd[dc]", f"dc vindex 0 {len(points) - 1} 1",
+                "* a run at a supply and temperature with no load of its own stops here",
+                "let load_na = 1e9 * v(load)[0] / (v(load)[0] gt 0)",
+                f"let band_low = v(out) le {GUARD_BAND + BAND_EDGE:g}",
+                f"let band_high = (v(out) ge (supply - {GUARD_BAND + BAND_EDGE:g})) * (v(out) lt (supply - {BAND_EDGE:g}))",
+                "let band_mid = (1 - band_low) * (1 - band_high)"]
+    parts = {(band, end): [] for band in GUARD_BANDS for end in ("min", "max")}
+    for case in GUARD_CASES:
+        analysis += [f"let error_{case} = v(guard_{case}) - v(out)", f"let input_{case} = -i(vsense_{case})",
+                     f"let input_max_{case} = vecmax(abs(input_{case}))"]
+        # dividing by the band's presence fails a band without points
+        for band in GUARD_BANDS:
+            mask = f"band_{band}"
+            analysis += [f"let {band}_min_{case} = vecmin(error_{case} * {mask} + 10 * (1 - {mask})) / vecmax({mask})",
+                         f"let {band}_max_{case} = vecmax(error_{case} * {mask} - 10 * (1 - {mask})) / vecmax({mask})"]
+            parts[(band, "min")].append(f"{band}_min_{case}")
+            parts[(band, "max")].append(f"{band}_max_{case}")
+
+    for (band, end), names in parts.items():
+        analysis += worst_of(f"{band}_{end}", names, smaller if end == "min" else larger)
+        analysis += [f"let {band}_{end}_mv = 1000 * {band}_{end}", f'echo "{band}_{end}_mv = $&{band}_{end}_mv"']
+    analysis += worst_of("input", [f"input_max_{case}" for case in GUARD_CASES])
+    analysis += ["let input_pa = 1e12 * input", 'echo "input_pa = $&input_pa"',
+                 "let input_zero_pa = 1e12 * input_none[0] / (abs(v(out)[0]) lt 1e-9)",
+                 'echo "input_zero_pa = $&input_zero_pa"']
+    for level, (value, multiple) in GUARD_OFFSETS.items():
+        index = [point[:2] for point in points].index((value, multiple))
+        analysis += [f"let offset_{level}_mv = 1000 * error_none[{index}]"
+                     f" / (abs(v(out)[{index}] - ({value:g} + {multiple} * supply)) lt {BAND_EDGE:g})",
+                     f'echo "offset_{level}_mv = $&offset_{level}_mv"']
+    analysis += ['echo "load_na = $&load_na"', ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
+GUARD_STEP_HEAD = """kt_guard steps of OUT with the stack's load
+* written by benches/make_benches.py; edit that script, not this file
+* one kt_guard with 1 uA into IBIAS from an ideal source drives kt_rails (its own 1 uA) and
+* eight kt_channel as in kt_mux8: channel 0 selected with its input on OUT, seven off with
+* their inputs alternately at VSS and VDD, and 0.1 pF for the GUARD bus. GUARD also sinks
+* the DC load of benches/guard.sp, and sources it in a second run. OUT steps from 0 to
+* min(1.2 V, VDD) at {up:g} us and back at {down:g} us, each edge 10 ns. after each edge the
+* settling time is the last time that GUARD lies more than 1 mV from its level at the next
+* edge, and a step that has not settled {margin:g} us before that edge fails the run. the slew
+* is 80 % of GUARD's swing over the time between its 10 % and 90 % crossings. figures are the
+* worst of both runs.
+
+"""
+
+GUARD_STEP_UP = 1e-6
+GUARD_STEP_DOWN = 61e-6
+GUARD_STEP_END = 91e-6
+GUARD_STEP_EDGE = 10e-9
+GUARD_STEP_TOP = 1.2
+GUARD_STEP_SETTLED = 1e-3
+GUARD_STEP_MARGIN = 5e-6
+GUARD_STEP_PRINT = 0.2e-6
+# the run goes on past the last reading, which a measure cannot take at the run's very end
+GUARD_STEP_STOP = GUARD_STEP_END + 1e-6
+
+
+def guard_load_channels(out, guard):
+    """kt_rails and eight kt_channel on GUARD, as the stack loads it."""
+    lines = ["ibias_rails bias ibias_rails 1u", f"xrails {guard} vgh vgl ibias_rails vdd vss kt_rails"]
+    for index in range(CHANNELS):
+        on = index == 0
+        table = levels("vgh", "vgl", on)
+        source = out if on else ("vss" if index % 2 else "vdd")
+        lines.append(f"xload{index} {source} {out} {guard} {' '.join(table[control] for control in CONTROLS)} vdd vss kt_channel")
+    return lines + [f"cbus {guard} vss 0.1p"]
+
+
+def guard_step_deck():
+    top = f"{{min(vdd, {GUARD_STEP_TOP:g})}}"
+    lines = [GUARD_STEP_HEAD.format(up=GUARD_STEP_UP * 1e6, down=GUARD_STEP_DOWN * 1e6, margin=GUARD_STEP_MARGIN * 1e6) + SHUNT,
+             SUPPLY.rstrip("\n"), "vbias bias 0 {vdd}", guard_load(), "vsign sign 0 1",
+             "vout out 0 " + pwl([(0, 0), (GUARD_STEP_UP, 0), (GUARD_STEP_UP + GUARD_STEP_EDGE, top), (GUARD_STEP_DOWN, top),
+                                  (GUARD_STEP_DOWN + GUARD_STEP_EDGE, 0)]),
+             "ibias bias ibias 1u", "xguard out guard ibias vdd vss kt_guard", "bload_guard guard 0 i = v(sign) * v(load)"]
+    lines += guard_load_channels("out", "guard")
+
+    analysis = [GEAR, ".control", "set num_threads=1"]
+    edges = {"rise": (GUARD_STEP_UP, GUARD_STEP_DOWN), "fall": (GUARD_STEP_DOWN, GUARD_STEP_END)}
+    settles, slews = {edge: [] for edge in edges}, {edge: [] for edge in edges}
+    for run, sign in (("sink", 1), ("source", -1)):
+        analysis += [f"alter vsign dc = {sign}", f"tran {GUARD_STEP_PRINT:g} {GUARD_STEP_STOP:g}",
+                     f"meas tran start_{run} find v(guard) at={GUARD_STEP_UP:g}"]
+        before = f"start_{run}"
+        for edge, (time, end) in edges.items():
+            name = f"{edge}_{run}"
+            analysis += [f"meas tran final_{name} find v(guard) at={end:g}",
+                         f"let away_{name} = (abs(v(guard) - final_{name}) gt {GUARD_STEP_SETTLED:g}) * (time gt {time:g})"
+                         f" * (time lt {end:g})",
+                         f"let late_{name} = vecmax(time * away_{name}) - {time:g}",
+                         f"let settle_{name} = late_{name} / (late_{name} lt {end - time - GUARD_STEP_MARGIN:g})"]
+            swing = f"(final_{name} - {before})"
+            for fraction in (10, 90):
+                analysis += crossing(f"at{fraction}_{name}", f"v(guard) - {before} - {fraction / 100:g} * {swing}",
+                                     edge, time, end)
+            analysis += [f"let slew_{name} = 0.8 * abs({swing}) / (at90_{name} - at10_{name}) / 1e6"]
+            settles[edge].append(f"settle_{name}")
+            slews[edge].append(f"slew_{name}")
+            before = f"final_{name}"
+
+    for edge in edges:
+        analysis += worst_of(f"settle_{edge}", [f"tran{index + 1}.{name}" for index, name in enumerate(settles[edge])])
+        analysis += worst_of(f"slew_{edge}", [f"tran{index + 1}.{name}" for index, name in enumerate(slews[edge])],
+                             smaller)
+        analysis += [f"let settle_{edge}_us = 1e6 * settle_{edge}", f'echo "settle_{edge}_us = $&settle_{edge}_us"',
+                     f'echo "slew_{edge}_v_per_us = $&slew_{edge}"']
+    analysis += [".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
+GUARD_LOOP_HEAD = """kt_guard loop gain, Middlebrook's double injection at the feedback resistor
+* written by benches/make_benches.py; edit that script, not this file
+* run by benches/guard_loop.py, which writes kt_guard_open, a copy of the extracted kt_guard
+* whose feedback resistor R fb takes its GUARD end from the extra port GF, and sets the load
+* capacitances for the corner. the loop is broken there by a voltage source in series, for
+* Tv = -v(GUARD)/v(GF), and by a current injected at the break, for Ti = -i(vx)/i(vz), the
+* current into GUARD's side over the current into R fb, each in its own ac run. the script
+* takes the loop gain as (Tv Ti - 1)/(Tv + Ti + 2). neither source carries DC, so the loop
+* is closed at the operating point. six instances hold OUT at 0.05 V, VDD/2 and VDD - 0.05 V
+* with GUARD sinking and sourcing the DC load of benches/guard.sp. a command bench receives
+* kt_guard's netlist alone, so the stack's load is the small-signal capacitance of kt_rails,
+* eight kt_channel and 0.1 pF of bus at 100 kHz (Guard buffer, Load), one value for each
+* level of OUT. on the schematic with Middlebrook's method, that capacitance in place of the
+* devices gave phase margins at most 0.8 degrees lower with OUT low or mid, and up to 3.8
+* degrees lower at VDD - 0.05 V, where the rails' decoupling is seen through their diodes.
+
+"""
+
+GUARD_LOOP_LEVELS = {"low": "0.05", "mid": "{vdd/2}", "high": "{vdd-0.05}"}
+GUARD_LOOP_SWEEP = "ac dec 20 10 100meg"
+
+
+def guard_loop_points():
+    """(tag, level of OUT, load case) of each instance of the loop bench."""
+    return [(f"{level}_{case}", level, case) for level in GUARD_LOOP_LEVELS for case in ("sink", "source")]
+
+
+def guard_loop_deck():
+    lines = [GUARD_LOOP_HEAD + KLU, SHUNT, SUPPLY.rstrip("\n"), "vbias bias 0 {vdd}", guard_load()]
+    for tag, level, case in guard_loop_points():
+        lines += [f"vout_{tag} out_{tag} 0 {GUARD_LOOP_LEVELS[level]}", f"ibias_{tag} bias ibias_{tag} 1u",
+                  f"x{tag} out_{tag} guard_{tag} ibias_{tag} vdd vss gf_{tag} kt_guard_open",
+                  f"vx_{tag} guard_{tag} inject_{tag} 0", f"iz_{tag} 0 inject_{tag} dc 0 ac 0",
+                  f"vz_{tag} inject_{tag} gf_{tag} dc 0 ac 1", f"cload_{tag} guard_{tag} vss {{cload_{level}}}"]
+        lines += loaded(case, f"guard_{tag}", tag)
+
+    tags = [tag for tag, _, _ in guard_loop_points()]
+    analysis = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", GUARD_LOOP_SWEEP,
+                "wrdata voltage.txt " + " ".join(f"v(guard_{tag}) v(gf_{tag})" for tag in tags)]
+    for tag in tags:
+        analysis += [f"alter @vz_{tag}[acmag] = 0", f"alter @iz_{tag}[acmag] = 1"]
+    analysis += [GUARD_LOOP_SWEEP, "wrdata current.txt " + " ".join(f"i(vx_{tag}) i(vz_{tag})" for tag in tags),
+                 ".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
-         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck}
+         "rails.sp": rails_deck, "decoder.sp": decoder_deck, "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck,
+         "guard.sp": guard_dc_deck, "guard_step.sp": guard_step_deck,
+         "guard_loop.sp": guard_loop_deck}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")

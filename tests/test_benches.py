@@ -58,7 +58,8 @@ def sign_of(guard):
 
 def test_benches_are_their_generator_output(generator):
     assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "rails.sp",
-                                    "decoder.sp", "qinj.sp", "mux_bandwidth.sp"}
+                                    "decoder.sp", "qinj.sp", "mux_bandwidth.sp", "guard.sp", "guard_step.sp",
+                                    "guard_loop.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
 
@@ -280,7 +281,7 @@ def test_only_the_transient_benches_use_gear(generator):
     assert generator.GEAR == ".options method=gear"
     for deck in generator.DECKS:
         lines = (ROOT / "benches" / deck).read_text().splitlines()
-        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "qinj.sp")), deck
+        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "qinj.sp", "guard_step.sp")), deck
 
 
 def test_transient_benches_run_past_their_last_reading(generator):

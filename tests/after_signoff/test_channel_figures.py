@@ -24,14 +24,14 @@ def kit_ngspice():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def run_point_deck(deck, folder, names, values=None):
-    """Run one of the project's point decks on the kit models and the schematic netlist,
+def run_point_deck(deck, folder, names, values=None, netlist=NETLIST):
+    """Run one of the project's point decks on the kit models and a schematic netlist,
     with @name@ placeholders filled from values."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make")
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make")
     kit = kit_ngspice()
     spiceinit = kit / ".spiceinit"
     models = kit / "models"
@@ -42,12 +42,12 @@ def run_point_deck(deck, folder, names, values=None):
     text = deck.read_text()
     if "@models@" not in text:
         pytest.fail(f"{deck.name} has no @models@")
-    text = text.replace("@models@", str(models)).replace("@netlist@", str(NETLIST))
+    text = text.replace("@models@", str(models)).replace("@netlist@", str(netlist))
     for name, value in (values or {}).items():
         if f"@{name}@" not in text:
             pytest.fail(f"{deck.name} has no @{name}@")
         text = text.replace(f"@{name}@", f"{value:g}")
-    if "@" in text:
+    if re.search(r"@\w+@", text):
         pytest.fail(f"{deck.name} keeps a placeholder that no value fills")
     (folder / deck.name).write_text(text)
     shutil.copy(spiceinit, folder / ".spiceinit")
