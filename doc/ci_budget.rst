@@ -88,6 +88,34 @@ In the 2-core CI run of commit 8ecae72 above, which runs two benches at a time, 
 
 benches/mux_bandwidth.sp was timed apart from these runs, on 2026-12-24 on the tree of commit 0fb1737: the deck that ``signoff sim signoff/obs8.toml mux_bandwidth --corner CORNER`` had written was rerun by ngspice alone with the kit's .spiceinit, tt under ``taskset -c 6`` beside ss_hot under ``taskset -c 7``, then ff_cold under ``taskset -c 6``. Each ``signoff sim`` of one corner, extraction included, took 63 to 69 s. The bench adds about 2.7 CPU-minutes to the spec check, and no fault reruns it.
 
+The guard benches were timed apart on the tree of commit a67265c. The decks that ``signoff run signoff/obs8.toml --only spec`` had written were rerun by ngspice alone with the kit's .spiceinit, two at a time under ``taskset -c 2`` and ``taskset -c 3``, and benches/guard_loop.py was rerun on copies of its run folders in the same way. benches/guard.sp and guard_loop.py use KLU, and benches/guard_step.sp does not, since in a trial with KLU the time step collapsed at the IBIAS node of the extracted kt_guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - tt (s)
+     - ss_hot (s)
+     - ff_cold (s)
+   * - benches/guard.sp
+     - one dc sweep of 73 points over three extracted kt_guard; also at ff_cold's process and supply at 27 °C (11.0 s), and each mismatch sample 9.3 to 9.8 s
+     - 9.1
+     - 7.8
+     - 9.1
+   * - benches/guard_step.sp
+     - two 92 µs transients of one extracted kt_guard with kt_rails and eight kt_channel
+     - 23.9
+     - 20.6
+     - 19.6
+   * - benches/guard_loop.py
+     - an operating point and two ac sweeps of 141 points over six extracted kt_guard, the script included
+     - 15.7
+     - 13.6
+     - 14.9
+
+With ten samples at tt and ten at ff and 27 °C, the guard benches take about 335 CPU-seconds (5.6 CPU-minutes), 190 s of them in the samples, besides the extraction of kt_guard. Ten samples at each corner as well would take about 530 s. The whole spec check of that run took 2108 s on the two cores 2 and 3, all benches included, and tests/after_signoff/test_guard_figures.py takes 28 s on one core.
+
 benches/qinj.sp and benches/ron.sp now dominate. benches/rails.sp also runs at ff_cold's process and supply at 27 °C (23 s). The ron_quarter fault reruns benches/ron.sp at the three corners one after the other, in 207, 419 and 364 s. Before the decoder benches/ron.sp took 54 to 158 s with resistance extracted. With the decoder and 32 instances in one sweep, one run at tt went past 19 minutes and was stopped, and with the wire resistance of the slices the operating point of one stack alone took 171 s, which is why the stacks are extracted with capacitance only and benches/ron.sp now sweeps four instances once for each channel. KLU ran that 32-instance sweep in 192 s, but found no operating point for the ron_quarter fault at ss_hot, and with KLU the time step collapsed in benches/qinj.sp at ss_hot, so only benches/isolation.sp and mux_leakage.sp use it.
 
 The whole ``signoff run`` of that tree took 939 s on the 8 cores, 343 s of it in the spec check. The benches' runs add up to about 2500 s in the spec check and the ron_quarter fault's to 990 s, which on 2 cores would be about 35 minutes of simulation alone.

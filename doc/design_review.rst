@@ -21,7 +21,7 @@ The design review of the architecture raised ten findings before any cell was dr
      - Leakage at ff, 1.32 V, with a guard error of 5 mV near a rail or GUARD on VSS while OUT is at 0.2 V. A bench at 0, 0.6 and 1.2 V alone misses it.
      - high
      - Guard error table of 2 mV within 0.1 V of a rail. The leakage benches sweep OUT in 50 mV steps.
-     - benches/channel.sp and benches/mux_leakage.sp sweep OUT from 0 to VDD in 50 mV steps with GUARD at OUT plus and minus the guard error table's bound, rows channel_leakage and mux_leakage. The guard buffer bench and the leakage_mc row: not yet covered.
+     - benches/channel.sp and benches/mux_leakage.sp sweep OUT from 0 to VDD in 50 mV steps with GUARD at OUT plus and minus the guard error table's bound, rows channel_leakage and mux_leakage. benches/guard.sp holds the extracted kt_guard to the error table over OUT from 0 to VDD − 1 mV with the DC load either way, on 1 mV steps near each rail, at every corner and in ten mismatch samples at tt (rows guard_error_low_min to guard_error_mid_max and their _mc rows, doc/guard.rst, Bench). The leakage_mc row and the leakage benches on kt_guard: not yet covered.
    * - DR3
      - The leakage budget counted only the seven off TG b. The selected channel's TG s, junctions, gate tunnelling, the guard input and the pad diodes also reach OUT.
      - high
@@ -66,12 +66,12 @@ The design review of the architecture raised ten findings before any cell was dr
      - Ron at ss_hot with guard-referenced gate levels and a guard error of 0.2 V away from the rails: 8.4 kΩ at an input of 0.63 V with Vd = 0.65 V.
      - high
      - Guard error held to 50 mV away from the rails, and the Vd window held over the whole range with the error included: Vd − abs(e) at least 0.65 V at ss_hot and ff_cold, Vd + abs(e) at most 0.8 V at ff and 27 °C.
-     - benches/channel.sp runs both signs of the error table at both ends of the window, and studies/switch_drive.py sweeps Vd from 0.6 to 0.85 V (doc/switch.rst). benches/rails.sp sweeps GUARD over kt_rails and prints the smallest and largest Vd of each rail (rows rails_vgh_window_low, rails_vgl_window_low, rails_vgh_window_high, rails_vgl_window_high), and benches/ron.sp, isolation.sp and mux_leakage.sp run kt_mux8 on its own kt_rails at both signs of the error table (doc/rails.rst). The guard bench: not yet covered.
+     - benches/channel.sp runs both signs of the error table at both ends of the window, and studies/switch_drive.py sweeps Vd from 0.6 to 0.85 V (doc/switch.rst). benches/rails.sp sweeps GUARD over kt_rails and prints the smallest and largest Vd of each rail (rows rails_vgh_window_low, rails_vgl_window_low, rails_vgh_window_high, rails_vgl_window_high), and benches/ron.sp, isolation.sp and mux_leakage.sp run kt_mux8 on its own kt_rails at both signs of the error table (doc/rails.rst). benches/guard.sp holds kt_guard to 50 mV away from the rails with the DC load either way (rows guard_error_mid_min and guard_error_mid_max, −0.21 to 1.09 mV).
    * - DR12
      - Leakage at ff, 1.32 V, 27 °C with OUT at VDD and GUARD 2 mV below it: seven off TG b with Vgs = 0 draw 0.875 nA.
      - high
      - A deliberate positive guard offset near VDD, or TG b's off current near VDD cut far enough that the harmful sign fits.
-     - TG b's PMOS at 0.25 µm and its off levels at VGL and VGH, chosen by studies/switch_drive.py, which reports the case for every point. The extracted kt_mux8 draws 0.642 nA in that case at ff and 27 °C (row mux_leakage_guard_below), inside the 0.8 nA target. The guard bench near VDD: not yet covered.
+     - TG b's PMOS at 0.25 µm and its off levels at VGL and VGH, chosen by studies/switch_drive.py, which reports the case for every point. The extracted kt_mux8 draws 0.642 nA in that case at ff and 27 °C (row mux_leakage_guard_below), inside the 0.8 nA target. benches/guard.sp holds kt_guard's error from VDD − 0.1 V to VDD − 1 mV at 0 to 2 mV with the load either way (rows guard_error_high_min and guard_error_high_max, and their _mc rows at tt). The point OUT = VDD: not yet covered.
    * - DR13
      - A turn-on from IN3 = 0.05 V to IN4 = 1.1 V that moves TG a's well to GUARD before GUARD has settled forward-biases TG a's input-side junction, and OUT outrunning GUARD forward-biases every TG b junction.
      - medium
@@ -111,7 +111,7 @@ The review of kt_rails before layout ran studies/rails_review.py (output in stud
      - The load that the rails put on the guard buffer. At GUARD = 0 the buffer sinks 103 to 125 nA and at GUARD = VDD it sources 91 to 120 nA over the fourteen sweeps, 144 and 135 nA with IBIAS at 1.2 µA, exactly where the error table allows only 2 mV. A full-range GUARD step moves 0.73 to 2.11 pC through the GUARD pin with peaks of 1.8 to 3.6 µA. Small-signal, the rails load GUARD with 2.2 to 2.7 pF below 10 kHz near the rails, behind at least 0.86 MΩ at 1 MHz, and with at most 0.13 pF mid-range.
      - medium
      - Take these figures into the requirements of kt_guard. Its output stage must source and sink 150 nA at the rails within 2 mV, an output resistance of at most 13 kΩ there, and absorb 2.1 pC per full-range step.
-     - Not yet covered. The guard bench runs kt_guard with kt_rails as its load, with GUARD at 0, VDD and mid-range and a full-range step.
+     - benches/guard.sp runs the extracted kt_guard with its DC load, 10 times seven channels plus 150 nA for kt_rails, sinking and sourcing over OUT from 0 to VDD − 1 mV, and benches/guard_step.sp steps it over the full range with kt_rails and eight kt_channel as its load (rows guard_settle_rise to guard_slew_fall, doc/guard.rst, Bench). The output resistance at the rails and the charge per step are not printed.
    * - DR18
      - ff when hot. The window's low end is specified only at ss_hot and ff_cold, and the rails sit below it at ff, 1.08 V, 125 °C (Vd from 0.568 to 0.606 V) and at ff, 1.32 V, 85 °C (0.625 to 0.663 V). The on-resistance with kt_rails at ff, 1.08 V, 125 °C is 1496 Ω and passes. The leakage at 85 °C is run with Vd at the window's ends, from 0.652 V up, while the rails give as little as 0.625 V there, and a gate at VGL is only Vd below the channel.
      - low
@@ -231,12 +231,12 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - Near VDD the 3σ error falls below zero. 25 samples a corner give a sigma of 0.205 to 0.309 mV at VDD − 0.05 V, larger than the 0.265 mV of the study's ten samples at tt, and mean − 3σ of −0.194 mV at tt and −0.010 mV at ff_cold. No single sample of 125 went below zero (least 0.074 mV).
      - high
      - Not fixed. A larger NMOS input pair, which sets most of the sigma near VDD, or a larger deliberate offset with a narrower spread over corners. The 3σ figure is taken from at least 25 samples at each corner.
-     - Not yet covered. benches/guard.sp with its mismatch samples is not written.
+     - benches/guard.sp with ten mismatch samples at tt on the extraction (rows guard_error_high_min_mc and guard_offset_high_sigma): least error near VDD 0.087 mV, sample sigma 0.405 mV at VDD − 0.05 V. The 25 samples a corner of the fix: not yet covered.
    * - DR32
      - Near VDD the 3σ error exceeds +2 mV at ff and 27 °C. The nominal 1.197 mV with the load sourcing plus three sigmas of 0.309 mV gives 2.12 mV. The 0.79 to 1.20 mV corner spread of the tap offset, up to 0.3 mV from the load's direction and ±0.9 mV of 3σ do not fit in 2 mV together.
      - high
      - Not fixed. The same as DR31: a smaller sigma and a tap offset that varies less over corners.
-     - Not yet covered.
+     - benches/guard.sp at the corners of the specification (row guard_error_high_max, 1.09 mV at ss_hot) and with ten samples at tt (row guard_error_high_max_mc, 1.61 mV at worst). Mismatch at ff and 27 °C: not yet covered.
    * - DR33
      - The offset near VDD is xtap's current through R fb, so it follows IBIAS. At VDD − 5 mV it moves from 0.60 to 0.98 mV at ss_hot and from 0.90 to 1.29 mV at ff and 27 °C for IBIAS from 0.7 to 1.3 µA, and 25 samples at ss_hot with 0.7 µA give mean − 3σ of −0.106 mV. No IBIAS tolerance is stated.
      - high
@@ -246,7 +246,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - The study's high band ends at VDD − 5 mV. On a 1 mV grid at ss_hot with the load sinking the error falls from 0.791 mV at VDD − 5 mV to 0.711 mV at VDD − 2 mV and 0.407 mV at VDD − 1 mV, where three sigmas reach −0.21 mV. GUARD lies below OUT for OUT within about 0.5 mV of VDD.
      - medium
      - Not fixed. The sweep reaches VDD − 1 mV, and the drop across xop at the full load (0.47 mV at 1.06 µA) is taken out of the deliberate offset.
-     - Not yet covered.
+     - benches/guard.sp sweeps OUT in 1 mV steps over the last 5 mV to VDD − 1 mV (row guard_error_high_min): the extraction gives 0.194 mV there at ss_hot with the load sinking. The offset is not yet changed.
    * - DR35
      - The input gate current rises with IBIAS, from 76.6 pA at 1.0 µA to 94.0 pA at 1.3 µA (ff, 1.32 V, 27 °C), against 0.1 nA, because the tail raises TP and with it the oxide voltage of xipa.
      - medium
@@ -256,7 +256,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - Phase margin. At ss_hot mid-range with the load sourcing it is 30.8 degrees with 0.1 pF of GUARD bus, 25.8 with 5 pF and 11.8 with 20 pF, and a 10 mV step overshoots by 53 % there. The extracted GUARD bus is not known yet.
      - high
      - Not fixed. A target of 45 degrees with the extracted load and its capacitance doubled. studies/guard_margin.py, run on the netlist that holds the pairs' dummies, gives 27.4 degrees as designed (the dummies cost 3.4 degrees against the review's flat netlist) and shows that a larger Miller capacitance alone gains little (33.1 degrees with 2 pF a side). The gates of the top mirror (4.5 pF on node A) and R fb with the 14 pF of xinb set the poles that limit it. Top devices of 2/10 µm in two units with R fb of 0.5/4 µm give 37.7 degrees and with 2 pF a side 53.4, but the shorter R fb takes the tap offset near VDD down to 0.08 to 0.35 mV, so the offset must then be set another way (DR33).
-     - studies/guard_margin.py at ss_hot. benches/guard.sp is not written.
+     - studies/guard_margin.py at ss_hot. benches/guard_loop.py breaks the loop of the extracted kt_guard at R fb by Middlebrook's double injection with the stack's load capacitance (row guard_phase_margin): 15.3 degrees at ss_hot, 18.1 at tt and 20.5 at ff_cold, about ten degrees below the schematic. The doubled capacitance of the extracted GUARD bus: not yet covered.
    * - DR37
      - A supply ramp of 1 or 20 µs with OUT at 0.05 V lifts GUARD to 0.45 to 0.62 V before it returns, and it settles within 1 mV 50 to 66 µs after the ramp. Mid-range the error reaches 88 mV at ss_hot 35 µs after the ramp.
      - medium

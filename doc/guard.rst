@@ -274,4 +274,107 @@ The layout notes below are followed as drawn.
 - INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it. INP carries only those gates and the poly head of xrin. The tracks of INP and INN are the two northmost of the channel, next to the input blocks, and those of GP and GN lie just above the supply tracks, next to the output stage. Each keeps an empty track to either side. At the design sizes INP runs 175 µm, INN 169 µm, GP 127 µm and GN 146 µm.
 - The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch. Its n+ tap runs the height of the device, contacted at no more than the tap pitch.
 
-``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the benches still drive GUARD from behavioural sources.
+``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the stack benches still drive GUARD from behavioural sources.
+
+Bench
+-----
+
+Three benches run the extracted kt_guard (with wire resistance) at the three corners of the specification. Each loads GUARD with the DC load of the table under Load, sinking and sourcing, and benches/guard.sp also runs a copy without load. The load current is keyed by supply and temperature, so a run at any other combination fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - benches/guard.sp
+     - three kt_guard on one ideal source at OUT, swept in one dc sweep: 50 mV steps, 5 mV steps within 0.1 V of each rail and 1 mV steps over the last 5 mV, to VSS + 1 mV and VDD − 1 mV (design review DR34)
+     - least and greatest GUARD − OUT near VSS (OUT ≤ 0.1 V), near VDD (VDD − 0.1 V ≤ OUT < VDD) and elsewhere; current out of the OUT pin, worst magnitude and signed at OUT = 0; error without load at 0.05 V and VDD − 0.05 V
+   * - benches/guard_step.sp
+     - one kt_guard driving kt_rails, eight kt_channel (channel 0 selected, seven off with their inputs at VSS and VDD) and 0.1 pF for the GUARD bus; OUT steps from 0 to min(1.2 V, VDD) and back, 60 and 30 µs apart
+     - settling within 1 mV of the level before the next edge, and the slew between 10 % and 90 % of the step, slower of the two load directions
+   * - benches/guard_loop.py with benches/guard_loop.sp
+     - six kt_guard at OUT = 0.05 V, VDD/2 and VDD − 0.05 V, each a copy of the extraction whose R fb takes its GUARD end from an extra port, loaded by the capacitance of the table under Load
+     - phase margin and unity-gain frequency at each point, and the least margin with its frequency
+
+The loop is broken at the GUARD end of R fb, the break of studies/guard.py, by Middlebrook's double injection: a voltage source in series and a current injected at the break, each in its own ac run, combined as (Tv Ti − 1)/(Tv + Ti + 2). Neither source carries DC, so the operating point is the closed loop's. The break lies inside the cell, so a plain deck cannot reach it, and the bench is a command that edits signoff's extraction. A command bench receives kt_guard's netlist alone, which is why the stack's load enters as its capacitance at 100 kHz. studies/guard_break.py (output in studies/guard_break.txt, run on the tree of commit 2b68e32) compares the methods on the schematic. The voltage injection alone, as used by studies/guard.py and studies/guard_margin.py, reads 0.5 to 4.5 degrees above Middlebrook's method, because R fb and the gates behind it are not a high impedance against the output at 200 kHz. The capacitance reads at most 0.8 degrees below the devices with OUT low or mid and up to 3.8 degrees below at VDD − 0.05 V. The loop gain read from the closed loop as v(INN)/(v(INP) − v(INN)) comes within 3.2 degrees near unity gain, but it is dominated by the input pairs' common-mode gain below about 30 kHz, so it was not used.
+
+Every deck carries a 1 PΩ shunt at each node. Without it the operating point at OUT = 0 was not found at ff_cold in one of two extractions, and in another a sweep point at 1 mV settled with GUARD 0.75 V above OUT. benches/guard.sp sweeps an index into a table of OUT values, because each separate sweep starts from an operating point of its own, which took longer than the sweep itself.
+
+The figures below come from ``signoff run signoff/obs8.toml --only spec`` on the tree of commit a67265c. The error rows hold the plan's table as limits, and the input current row the 0.1 nA of the leakage row at ff, 1.32 V and 27 °C. The rows are stretch rows, which gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - error, OUT ≤ 0.1 V (mV)
+     - −0.134 to 0.129
+     - −0.336 to 0.477
+     - −0.131 to 0.098
+     - −2 to 2
+   * - error, VDD − 0.1 V ≤ OUT < VDD (mV)
+     - 0.699 to 0.881
+     - 0.194 to 1.089
+     - 0.726 to 0.852
+     - 0 to 2
+   * - error, elsewhere (mV)
+     - −0.132 to 0.874
+     - −0.207 to 1.090
+     - −0.130 to 0.845
+     - −50 to 50
+   * - current out of OUT, worst (pA)
+     - 38.3
+     - 18.4
+     - 52.5
+     -
+   * - phase margin, least (deg)
+     - 18.1
+     - 15.3
+     - 20.5
+     - 45
+   * - unity-gain frequency there (kHz)
+     - 197
+     - 141
+     - 266
+     -
+   * - settling within 1 mV after a step up / down (µs)
+     - 22.5 / 9.5
+     - 20.3 / 9.7
+     - 38.7 / 6.5
+     -
+   * - slew rising / falling (V/µs)
+     - 0.049 / 0.174
+     - 0.054 / 0.153
+     - 0.047 / 0.169
+     -
+
+At ff, 1.32 V and 27 °C the current out of OUT is 76.1 pA at worst and 76.0 pA at OUT = 0, against 100 pA. The least phase margin lies mid-range at every corner, with the load sourcing, and the margin stays below 45 degrees at VDD − 0.05 V too (28.1 to 32.8 degrees with the load sourcing). With OUT at 0.05 V it is 39.9 to 51.5 degrees. The same bench on the schematic gives 26.4 degrees at ss_hot mid-range (studies/guard_break.txt, capacitance column), so the extracted wiring costs about ten degrees. Near VDD the least error comes at VDD − 1 mV with the load sinking, 0.194 mV at ss_hot. The ss_hot deck of that run, rerun by ngspice with every point written out, gives 0.680 mV at VDD − 2 mV and 0.793 mV at VDD − 5 mV, the study's last point.
+
+In the same signoff run benches/guard.sp ran ten mismatch samples with signoff's fixed seeds at tt for the error, and ten at ff, 1.32 V and 27 °C for the input current. Samples at tt alone keep the guard benches inside their CI budget (CI budget, Benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ten samples
+     - Value
+   * - error, OUT ≤ 0.1 V (mV)
+     - −0.972 to 0.828
+   * - error, VDD − 0.1 V ≤ OUT < VDD (mV)
+     - 0.087 to 1.612
+   * - sample sigma of the error without load at OUT = 0.05 V (mV)
+     - 0.468
+   * - sample sigma at VDD − 0.05 V (mV)
+     - 0.405
+   * - current out of OUT at ff, 1.32 V, 27 °C, worst (pA)
+     - 81.7
+
+Every sample meets the table. Near VDD the least error of 0.087 mV leaves little room (design review DR31). In runs made with ``signoff sim signoff/obs8.toml guard --corner tt --samples 40`` on the tree of commit a67265c, the sigma near VDD was 0.366 mV on the extraction and 0.278 mV on the schematic (``--schematic``), and near VSS 0.508 and 0.452 mV.
+
+tests/after_signoff/test_guard_figures.py compares two figures with a second calculation.
+
+- Offset sigma. Each group of MOS units of the schematic that shares its four nets takes a threshold shift of 1 mV on one unit, and the change of the error at 0.05 V and VDD − 0.05 V at tt is that unit's sensitivity. Each unit varies by the kit's coefficient over the square root of its area, so the estimate is Pelgrom's with every device in place of the input pairs alone. It gives 0.440 mV near VSS and 0.315 mV near VDD, and the samples lie 1.06 and 1.29 times above it. Near VDD the PMOS cascodes xpca and xpcb (4 / 1 µm) give 0.161 and 0.164 mV, as much as the NMOS input pair (0.127 and 0.129 mV for its two sides), and the gm estimate under Comparisons leaves them out. These figures come from the test's deck, run by hand on the tree of commit a67265c.
+- Gate current. The estimate under Comparisons, with the source and drain of xipa from the schematic at ff, 1.32 V, 27 °C and OUT = 0, gives 113.2 pA for the channel and 5.2 pA for the edges, 1.56 times the 76.0 pA of the extraction.

@@ -79,7 +79,7 @@ def test_offset_sigma_against_pelgrom(groups, sensitivities, level, row):
     # ten samples put the sample sigma within 0.55 to 1.45 of the true one at 95 %, and the
     # estimate leaves out the kit's current-factor, width, length and resistor mismatch, a few %
     # at the design sizes. the window still fails a sigma half or twice as large as the run of
-    # 2026-12-25, where the ratios were 1.06 near VSS and 1.29 near VDD
+    # commit a67265c, where the ratios were 1.06 near VSS and 1.29 near VDD
     sampled = sample_sigma(row)
     assert 0.65 <= sampled / estimate_mv <= 1.9, (row, sampled, estimate_mv, terms)
 
