@@ -297,7 +297,7 @@ Three benches run the extracted kt_guard (with wire resistance) at the three cor
      - six kt_guard at OUT = 0.05 V, VDD/2 and VDD − 0.05 V, each a copy of the extraction whose R fb takes its GUARD end from an extra port, loaded by the capacitance of the table under Load
      - phase margin and unity-gain frequency at each point, and the least margin with its frequency
 
-The loop is broken at the GUARD end of R fb, the break of studies/guard.py, by Middlebrook's double injection: a voltage source in series and a current injected at the break, each in its own ac run, combined as (Tv Ti − 1)/(Tv + Ti + 2). Neither source carries DC, so the operating point is the closed loop's. The break lies inside the cell, so a plain deck cannot reach it, and the bench is a command that edits signoff's extraction. A command bench receives kt_guard's netlist alone, which is why the stack's load enters as its capacitance at 100 kHz. studies/guard_break.py (output in studies/guard_break.txt, run on the tree of commit 2b68e32) compares the methods on the schematic. The voltage injection alone, as used by studies/guard.py and studies/guard_margin.py, reads 0.5 to 4.5 degrees above Middlebrook's method, because R fb and the gates behind it are not a high impedance against the output at 200 kHz. The capacitance reads at most 0.8 degrees below the devices with OUT low or mid and up to 3.8 degrees below at VDD − 0.05 V. The loop gain read from the closed loop as v(INN)/(v(INP) − v(INN)) comes within 3.2 degrees near unity gain, but it is dominated by the input pairs' common-mode gain below about 30 kHz, so it was not used.
+The loop is broken at the GUARD end of R fb, the break of studies/guard.py, by Middlebrook's double injection: a voltage source in series and a current injected at the break, each in its own ac run, combined as (Tv Ti − 1)/(Tv + Ti + 2). Neither source carries DC, so the operating point is the closed loop's. The break lies inside the cell, so a plain deck cannot reach it, and the bench is a command that edits signoff's extraction. A command bench receives kt_guard's netlist alone, which is why the stack's load enters as its capacitance at 100 kHz. studies/guard_break.py (output in studies/guard_break.txt, run on the tree of commit 2b68e32) compares the methods on the schematic. The voltage injection alone, as used by studies/guard.py and studies/guard_margin.py, reads 0.5 to 4.5 degrees above Middlebrook's method, because R fb and the gates behind it are not a high impedance against the output at 200 kHz. The capacitance reads at most 0.8 degrees below the devices with OUT low or mid and up to 3.8 degrees below at VDD − 0.05 V. The loop gain read from the closed loop as v(INN)/(v(INP) − v(INN)) comes within 2.9 degrees near unity gain, but the input pairs' common-mode gain dominates it at low frequency (in a first run of the study its phase at 10 Hz lay beyond 90 degrees), so it was not used.
 
 Every deck carries a 1 PΩ shunt at each node. Without it the operating point at OUT = 0 was not found at ff_cold in one of two extractions, and in another a sweep point at 1 mV settled with GUARD 0.75 V above OUT. benches/guard.sp sweeps an index into a table of OUT values, because each separate sweep starts from an operating point of its own, which took longer than the sweep itself.
 
