@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest time was measured on 2026-12-24 by ``bash .ci/run`` in a fresh clone of main at commit 8ecae72 with an empty HOME on the 8-core development machine under ``taskset -c 0,1`` (2 cores), while other work ran on the other six cores. It ended with exit 0 and ``SIGNOFF OPEN``.
+CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest time was measured on 2026-12-25 by ``.ci/run`` in a fresh clone of main at commit 635c6a0 with an empty HOME on the 8-core development machine under ``taskset -c 0,1`` (2 cores), while other work ran on the other six cores. It ended with exit 0 and ``SIGNOFF OPEN``, but that exit was wrong: four tests of tests/after_signoff/test_stack_resistance.py had failed at setup, and .ci/run passed over it. Its step function ran the test command inside ``step ... | tee ... || status=$?``, where the shell does not stop at a failing command, and returned the status of its last line. From commit b6dbfed the step returns its command's status (tests/test_ci.py), and the failure that that run met, no operating point on the resistive stack, is a listed miss of the test (Mux, Wire resistance of the stack). The CI runs before that commit, the ones below included, would have ended with exit 0 on a failing test too. The logs of those runs are gone, so which of them had one is not known.
 
 .. list-table::
    :header-rows: 1
@@ -14,21 +14,21 @@ CI must end within 60 minutes, install included, on 8 cores and within 100 minut
      - 3
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 32
+     - 28
    * - test, before the whole signoff run
-     - nine test builds with the ring and shield checkers, unit tests, signoff's DRC and LVS on each test build and on the pair cells
-     - about 300
+     - nine test builds with the ring and shield checkers, unit tests (837 passed, 5 listed strict xfails, 87 s), signoff's DRC and LVS on each test build and on the pair cells
+     - about 420, the rest of the test step
    * - test, whole ``signoff run``
-     - DRC, LVS, extraction (302 s), the seven benches at three corners (1696 s) and five faults (877 s)
-     - about 2900
+     - DRC (26 s), LVS (24 s), extraction (46 s), the benches at their corners (spec, 1992 s) and five faults (745 s), as signoff printed them
+     - 2833
    * - test, comparison tests
-     - tests/after_signoff
-     - 291
+     - tests/after_signoff, 46 passed and 4 errors
+     - 377
    * - total
      - ``.ci/run``
-     - 3299
+     - 3657
 
-That is 55 minutes on 2 cores, inside the 75 minutes at which the slowest benches would have to be made cheaper. The run on 8 cores was not repeated on this tree. The earlier pair of runs, on main at commit c560afc before the decoder, took 513 s on 6 cores (``taskset -c 2-7``) and 603 s on 2 cores.
+That is 61 minutes on 2 cores, inside the 75 minutes at which the slowest benches would have to be made cheaper. The run on 8 cores was not repeated on this tree. The run before it, at commit 8ecae72 before the guard benches and the package bench, took 3299 s on 2 cores, 291 s of it in the comparison tests. The earlier pair of runs, on main at commit c560afc before the decoder, took 513 s on 6 cores (``taskset -c 2-7``) and 603 s on 2 cores.
 
 Benches
 -------
