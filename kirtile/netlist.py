@@ -6,8 +6,9 @@ from pathlib import Path
 import jinja2
 
 from kirtile import spec as specification
-from kirtile.sizing import (GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, decap, drivers, fingers, gates, guard_pairs,
-                            mirror_ports, mirror_rows, mirrors, pair_device, pair_finger, pair_ports, pair_row, pairs)
+from kirtile.sizing import (GUARD, GUARD_CC_NETS, GUARD_MIRROR_UNIT, GUARD_MIRRORS, GUARD_TAP_NETS, decap, drivers,
+                            fingers, gates, guard_choices, guard_pairs, mirror_ports, mirror_rows, mirrors, pair_device,
+                            pair_finger, pair_ports, pair_row, pairs)
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -104,9 +105,11 @@ def guard(style="both", sizes=None):
     for name, (kind, width, length, unit_fingers) in guard_pairs(sizes).items():
         text += pair(env, name, style, kind, width, length, unit_fingers)
         supplies[name.rsplit("_", 1)[1]] = [port for port in pair_ports(kind, style) if port in ("VDD", "VSS")]
-    devices = {name: {key: number(value) if key != "ng" else value for key, value in device.items()}
+    choices = guard_choices(sizes)
+    devices = {name: {key: number(value) if key not in ("ng", "at") else value for key, value in device.items()}
                for name, device in sizes.items()}
-    return text + env.get_template("kt_guard.spice.j2").render(supplies=supplies, **devices)
+    return text + env.get_template("kt_guard.spice.j2").render(
+        supplies=supplies, tap_nets=GUARD_TAP_NETS[choices["tap"]], cc_nets=GUARD_CC_NETS[choices["cc"]], **devices)
 
 
 def pair(env, name, style, kind, width, length, unit_fingers):

@@ -180,12 +180,15 @@ def drivers():
     return {"driver": dict(DRIVER), "starve": dict(STARVE), "timer": dict(TIMER)}
 
 
-# guard buffer devices: width and length in um, fingers; the mirrors are kt_mirror cells of unit 0.5 / 8 um
+# guard buffer devices: width and length in um, fingers; the mirrors are kt_mirror cells of unit 0.5 / 8 um.
+# tap.at: the input whose side the tap device joins (inn: a diode at INN, inp: beside xina);
+# cc.at: the nodes under the Miller capacitors (gate: GP and GN, cascode: TP2 and BN2)
 GUARD = {
     "r": {"w": 0.5, "l": 43},
+    "rfb": {"w": 0.5, "l": 43},
     "pair_p": {"w": 4, "l": 20, "ng": 2},
     "pair_n": {"w": 300, "l": 10, "ng": 10},
-    "tap": {"w": 33, "l": 10, "ng": 1},
+    "tap": {"w": 33, "l": 10, "ng": 1, "at": "inn"},
     "top": {"w": 8, "l": 40, "ng": 2},
     "pc": {"w": 4, "l": 1, "ng": 1},
     "bot": {"w": 12, "l": 100, "ng": 4},
@@ -194,7 +197,7 @@ GUARD = {
     "abn": {"w": 1, "l": 2},
     "op": {"w": 90, "l": 0.45, "ng": 6},
     "on": {"w": 90, "l": 0.45, "ng": 6},
-    "cc": {"w": 26, "l": 26},
+    "cc": {"w": 26, "l": 26, "at": "gate"},
     "dpc": {"w": 1, "l": 10},
     "dnc": {"w": 0.5, "l": 10},
     "dnb": {"w": 9.6, "l": 100, "ng": 4},
@@ -210,6 +213,10 @@ GUARD_MIRRORS = {
     "kt_guard_mirror_t": ("n", 1, 4),
 }
 GUARD_MIRROR_UNIT = (0.5, 8, 1)
+GUARD_CHOICES = {"tap": ("inn", "inp"), "cc": ("gate", "cascode")}
+# nets of the tap device (drain, gate) and under the Miller capacitors (GP side, GN side)
+GUARD_TAP_NETS = {"inn": ("INN", "INN"), "inp": ("TP2", "INP")}
+GUARD_CC_NETS = {"gate": ("GP", "GN"), "cascode": ("TP2", "BN2")}
 # matched pairs of the guard buffer: cell, pair type and the GUARD entry that sizes each device
 GUARD_PAIRS = {
     "kt_guard_pair_ip": ("p", "pair_p"),
@@ -217,6 +224,18 @@ GUARD_PAIRS = {
     "kt_guard_pair_top": ("p", "top"),
     "kt_guard_pair_bot": ("n", "bot"),
 }
+
+
+def guard_choices(sizes=None):
+    """The guard buffer's circuit choices (tap.at, cc.at), each checked against its allowed values."""
+    sizes = sizes or GUARD
+    found = {}
+    for key, allowed in GUARD_CHOICES.items():
+        value = sizes[key].get("at")
+        if value not in allowed:
+            raise PairError(f"guard {key}.at: {value!r} is not one of {', '.join(allowed)}")
+        found[key] = value
+    return found
 
 
 def guard_pairs(sizes=None):

@@ -42,10 +42,10 @@ PELGROM = {"lv_nmos": 3.9, "lv_pmos": 2.2, "hv_nmos": 7.0, "hv_pmos": 4.5}
 LOAD_POINTS = ("low", "mid", "high")
 
 
-def library(folder):
+def library(folder, sizes=None):
     spec = specification.load(ROOT / "specs" / "obs8.yaml")
     cells = netlist.cells(spec)
-    guard = netlist.guard()
+    guard = netlist.guard(sizes=sizes)
     # the open-loop copy takes the feedback resistor from its own port GF
     opened = guard.replace("xrfb GUARD INN", "xrfb GF INN").replace(
         ".subckt kt_guard OUT GUARD IBIAS VDD VSS", ".subckt kt_guard_open OUT GUARD IBIAS VDD VSS GF").replace(
@@ -80,7 +80,11 @@ def run(name, deck, folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=3600,
                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     log = result.stdout + result.stderr
-    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "stepping failed" in line]
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    # a failed gmin stepping counts only where source stepping did not then find the operating point
+    failed = sum("True gmin stepping failed" in line for line in log.splitlines())
+    if failed != sum("Source stepping completed" in line for line in log.splitlines()):
+        errors.append(f"{failed} operating points tried by source stepping, not every one found")
     if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed in {name} (exit {result.returncode}):\n"
                            + "\n".join(errors or log.splitlines()[-15:]))

@@ -12,7 +12,7 @@ import pytest
 from kirtile import netlist
 from kirtile import spec as specification
 from kirtile.checks import rings
-from kirtile.sizing import GUARD, PairError, guard_pairs
+from kirtile.sizing import GUARD, PairError, guard_choices, guard_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "obs8.yaml"
@@ -21,8 +21,10 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "MIM": (36, 0), 
 PORTS = {"OUT": "Metal4", "GUARD": "Metal4", "IBIAS": "Metal4", "VDD": "Metal2", "VSS": "Metal2"}
 MODELS = {("lv", "n"): "sg13_lv_nmos", ("lv", "p"): "sg13_lv_pmos", ("hv", "n"): "sg13_hv_nmos",
           ("hv", "p"): "sg13_hv_pmos"}
-# drawn with a longer R in and R fb and the input pair in four units a device
-CHANGED = {"r": {"w": 0.5, "l": 60}, "pair_p": {"w": 4, "l": 20, "ng": 4}}
+# drawn with a longer R in and R fb, the input pair in four units a device, and the other tap and Miller choices
+OTHER = {"inn": "inp", "inp": "inn", "gate": "cascode", "cascode": "gate"}
+CHANGED = {"r": {"w": 0.5, "l": 60}, "rfb": {"w": 0.5, "l": 60}, "pair_p": {"w": 4, "l": 20, "ng": 4},
+           "tap": dict(GUARD["tap"], at=OTHER[GUARD["tap"]["at"]]), "cc": dict(GUARD["cc"], at=OTHER[GUARD["cc"]["at"]])}
 DRIVER = """import json, sys
 sys.path.insert(0, root)
 from kirtile.layout import cells, guard
@@ -155,6 +157,36 @@ def test_size_out_of_pair_range_refused():
         guard_pairs(sizes)
     with pytest.raises(PairError, match=r"^guard pair_n\.w_um"):
         netlist.guard(sizes=sizes)
+
+
+@pytest.mark.parametrize("key, value", [("tap", "inx"), ("cc", "GP"), ("cc", None)])
+def test_choice_refused(key, value):
+    sizes = copy.deepcopy(GUARD)
+    sizes[key] = dict(sizes[key], at=value)
+    if value is None:
+        del sizes[key]["at"]
+    with pytest.raises(PairError, match=rf"^guard {key}\.at: {value!r}"):
+        guard_choices(sizes)
+    with pytest.raises(PairError, match=rf"^guard {key}\.at"):
+        netlist.guard(sizes=sizes)
+
+
+@pytest.mark.parametrize("tap, cc, tap_line, ccp, ccn", [
+    ("inn", "gate", "xtap INN INN TN VSS", "xccp GUARD GP", "xccn GUARD GN"),
+    ("inp", "cascode", "xtap TP2 INP TN VSS", "xccp GUARD TP2", "xccn GUARD BN2"),
+    ("inp", "gate", "xtap TP2 INP TN VSS", "xccp GUARD GP", "xccn GUARD GN"),
+])
+def test_choices_in_the_netlist(tap, cc, tap_line, ccp, ccn):
+    sizes = copy.deepcopy(GUARD)
+    sizes["tap"] = dict(sizes["tap"], at=tap)
+    sizes["cc"] = dict(sizes["cc"], at=cc)
+    sizes["rfb"] = {"w": 0.5, "l": 4}
+    lines = netlist.guard(sizes=sizes).splitlines()
+    assert sum(line.startswith(tap_line + " ") for line in lines) == 1
+    assert sum(line.startswith(ccp + " ") for line in lines) == 1
+    assert sum(line.startswith(ccn + " ") for line in lines) == 1
+    assert "xrfb GUARD INN VSS rppd w=0.5u l=4u" in lines
+    assert f"xrin OUT INP VSS rppd w={sizes['r']['w']:g}u l={sizes['r']['l']:g}u" in lines
 
 
 def test_redrawn_with_changed_sizes(changed):

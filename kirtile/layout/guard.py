@@ -1,4 +1,4 @@
-from ..sizing import GUARD, GUARD_MIRROR_UNIT, GUARD_MIRRORS, guard_pairs
+from ..sizing import GUARD, GUARD_CC_NETS, GUARD_MIRROR_UNIT, GUARD_MIRRORS, GUARD_TAP_NETS, guard_choices, guard_pairs
 from .geometry import RULE, Canvas, db, snap, um
 from .mirror import mirror
 from .pair import pair
@@ -85,6 +85,7 @@ def kt_guard(layout, spec, name="kt_guard", sizes=None):
     follows a ring to its supply label on Metal4 at most.
     """
     sizes = sizes or GUARD
+    choices = guard_choices(sizes)
     style = spec["ring"]["style"]
     pitch = spec["ring"]["tap_pitch_um"]
     blocks = {}
@@ -119,7 +120,7 @@ def kt_guard(layout, spec, name="kt_guard", sizes=None):
                 "d": drain, "g": gate, "s": source}
 
     groups = {
-        "kt_guard_tap": (True, [device("xtap", "nmosHV", "tap", "INN", "INN", "TN")]),
+        "kt_guard_tap": (True, [device("xtap", "nmosHV", "tap", *GUARD_TAP_NETS[choices["tap"]], "TN")]),
         "kt_guard_fold": (False, [
             device("xpca", "pmos", "pc", "A", "PC", "TP1"),
             device("xpcb", "pmos", "pc", "GP", "PC", "TP2"),
@@ -147,9 +148,9 @@ def kt_guard(layout, spec, name="kt_guard", sizes=None):
         blocks[key] = Block(cell, PINS[key], nets)
 
     # feedback resistors and Miller capacitors
-    cell, nets = resistors(layout, "kt_guard_resistors", sizes["r"], (("OUT", "INP"), ("GUARD", "INN")))
+    cell, nets = resistors(layout, "kt_guard_resistors", ((sizes["r"], ("OUT", "INP")), (sizes["rfb"], ("GUARD", "INN"))))
     blocks["kt_guard_resistors"] = Block(cell, PINS[cell.name], nets)
-    for key, net in (("kt_guard_ccp", "GP"), ("kt_guard_ccn", "GN")):
+    for key, net in zip(("kt_guard_ccp", "kt_guard_ccn"), GUARD_CC_NETS[choices["cc"]]):
         cell, nets = capacitor(layout, key, sizes["cc"], net)
         blocks[key] = Block(cell, PINS[key], nets)
 
@@ -508,19 +509,20 @@ def finish(cell, pins):
     return cell
 
 
-def resistors(layout, name, size, ends):
-    """Two rppd resistors of one size side by side, heads alike, both ends on Metal3 risers to the north edge.
+def resistors(layout, name, ends):
+    """Two rppd resistors side by side, bottoms level and heads alike, both ends on Metal3 risers to the
+    north edge; ends holds the size and the (north, south) nets of each.
 
     The north head rises at its centre; the south head steps east on Metal2 and rises beside the body.
     """
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
-    unit = pcell(layout, "rppd", w=f"{size['w']:g}u", l=f"{size['l']:g}u")
     index = layout.find_layer(8, 0)
-    heads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in unit.each_shape(index)), key=lambda box: box.bottom)
-    south, north_head = heads[0], heads[-1]
     risers = []
-    for position, nets in enumerate(ends):
+    for position, (size, nets) in enumerate(ends):
+        unit = pcell(layout, "rppd", w=f"{size['w']:g}u", l=f"{size['l']:g}u")
+        heads = sorted((shape.bbox().to_dtype(layout.dbu) for shape in unit.each_shape(index)), key=lambda box: box.bottom)
+        south, north_head = heads[0], heads[-1]
         x = snap(position * RESISTOR_PITCH)
         canvas.place(unit, x, 0.0)
         x_north = snap(x + north_head.center().x)

@@ -1,10 +1,10 @@
 .subckt kt_guard OUT GUARD IBIAS VDD VSS
 xrin OUT INP VSS rppd w={{ r.w }}u l={{ r.l }}u
-xrfb GUARD INN VSS rppd w={{ r.w }}u l={{ r.l }}u
+xrfb GUARD INN VSS rppd w={{ rfb.w }}u l={{ rfb.l }}u
 
 xip BN2 BN1 INP INN TP TP {{ supplies.ip | join(" ") }} kt_guard_pair_ip
 xin TP2 TP1 INP INN TN {{ supplies.in | join(" ") }} kt_guard_pair_in
-xtap INN INN TN VSS sg13_hv_nmos w={{ tap.w }}u l={{ tap.l }}u ng={{ tap.ng }}
+xtap {{ tap_nets[0] }} {{ tap_nets[1] }} TN VSS sg13_hv_nmos w={{ tap.w }}u l={{ tap.l }}u ng={{ tap.ng }}
 
 xtop TP1 TP2 A A VDD VDD {{ supplies.top | join(" ") }} kt_guard_pair_top
 xpca A PC TP1 VDD sg13_lv_pmos w={{ pc.w }}u l={{ pc.l }}u ng={{ pc.ng }}
@@ -20,8 +20,8 @@ xabn GP ABN GN VSS sg13_lv_nmos w={{ abn.w }}u l={{ abn.l }}u ng=1
 
 xop GUARD GP VDD VDD sg13_hv_pmos w={{ op.w }}u l={{ op.l }}u ng={{ op.ng }}
 xon GUARD GN VSS VSS sg13_hv_nmos w={{ on.w }}u l={{ on.l }}u ng={{ on.ng }}
-xccp GUARD GP cap_cmim w={{ cc.w }}u l={{ cc.l }}u
-xccn GUARD GN cap_cmim w={{ cc.w }}u l={{ cc.l }}u
+xccp GUARD {{ cc_nets[0] }} cap_cmim w={{ cc.w }}u l={{ cc.l }}u
+xccn GUARD {{ cc_nets[1] }} cap_cmim w={{ cc.w }}u l={{ cc.l }}u
 
 xbias IBIAS PREF1 PREF2 PC ABP {{ supplies.n4 | join(" ") }} kt_guard_mirror_n
 xsource PREF1 TP TP NB ABN {{ supplies.p4 | join(" ") }} kt_guard_mirror_p
