@@ -77,8 +77,8 @@ SECOND = {
 THIRD = {
     **SECOND,
     "cc": {"w": 13, "l": 13, "at": "cascode"},
-    "rop": {"w": 4.5, "l": 0.45, "ng": 1},
-    "ron": {"w": 4.5, "l": 0.45, "ng": 1},
+    "rop": {"w": 4.5, "l": 0.45, "ng": 2},
+    "ron": {"w": 4.5, "l": 0.45, "ng": 2},
 }
 # name: changes to the sizes of commit 12a85ed, what the attempt tries
 ATTEMPTS = {
