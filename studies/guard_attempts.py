@@ -250,7 +250,10 @@ def judge(found):
     nominal_high = [found["error"][key]["high"] for key in found["error"]]
     margin = min(value[0] for value in found["loop"].values())
     gate = max(value for (corner, _), value in found["gate"].items() if corner == "ff_27")
-    rise = min(value[0] for value in found["step"].values())
+    # a rising step that never reaches 90 % gives no slew (nan), which must decide the row, not drop out of min()
+    rises = {corner: value[0] for corner, value in found["step"].items()}
+    unreached = sorted(corner for corner, value in rises.items() if math.isnan(value))
+    rise = math.nan if unreached else min(rises.values())
     verdict = {
         "near VDD, 3 sigma in 0 to +2 mV": (min(value[0] for value in high) >= 0 and max(value[1] for value in high) <= 2,
                                             f"{min(v[0] for v in high):.3f} to {max(v[1] for v in high):.3f} mV"),
@@ -264,7 +267,8 @@ def judge(found):
                                      f"{max(v['mid'][1] for v in found['error'].values()):.3f} mV"),
         f"phase margin >= {MARGIN_DEG} deg, bus {BUS_PF} pF": (margin >= MARGIN_DEG, f"{margin:.1f} deg"),
         f"input current at ff, 27 C <= {GATE_PA} pA": (gate <= GATE_PA, f"{gate:.1f} pA"),
-        f"rising slew >= {OUT_SLEW} V/us": (rise >= OUT_SLEW, f"{rise:.3f} V/us"),
+        f"rising slew >= {OUT_SLEW} V/us": (rise >= OUT_SLEW, f"{rise:.3f} V/us" if not unreached
+                                            else f"90 % not reached at {', '.join(unreached)}"),
     }
     return verdict
 
