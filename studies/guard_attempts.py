@@ -30,6 +30,9 @@ LOW_STEP = 0.005
 HIGH_STEP = 0.002
 MARGIN_DEG = 45
 GATE_PA = 100
+# start-up: GUARD within this much of OUT at the end of the 60 us run from either rail (mV); it judges that the
+# buffer leaves the rail and finds OUT, not its accuracy, which the error rows judge
+START_MV = 10
 # OUT during a channel change (design review DR41)
 OUT_SLEW = 1.0
 
@@ -254,6 +257,8 @@ def judge(found):
     rises = {corner: value[0] for corner, value in found["step"].items()}
     unreached = sorted(corner for corner, value in rises.items() if math.isnan(value))
     rise = math.nan if unreached else min(rises.values())
+    starts = [(abs(error), corner) for corner, cells in found["start"].items() for _, error in cells]
+    start, start_at = max(starts)
     verdict = {
         "near VDD, 3 sigma in 0 to +2 mV": (min(value[0] for value in high) >= 0 and max(value[1] for value in high) <= 2,
                                             f"{min(v[0] for v in high):.3f} to {max(v[1] for v in high):.3f} mV"),
@@ -269,6 +274,8 @@ def judge(found):
         f"input current at ff, 27 C <= {GATE_PA} pA": (gate <= GATE_PA, f"{gate:.1f} pA"),
         f"rising slew >= {OUT_SLEW} V/us": (rise >= OUT_SLEW, f"{rise:.3f} V/us" if not unreached
                                             else f"90 % not reached at {', '.join(unreached)}"),
+        f"starts from either rail, within {START_MV} mV at 60 us": (start <= START_MV,
+                                                                   f"{start:.3f} mV at {start_at}"),
     }
     return verdict
 

@@ -19,6 +19,7 @@ MID = "mid-range within +-50 mV"
 MARGIN = f"phase margin >= {attempts.MARGIN_DEG} deg, bus {attempts.BUS_PF} pF"
 GATE = f"input current at ff, 27 C <= {attempts.GATE_PA} pA"
 SLEW = f"rising slew >= {attempts.OUT_SLEW} V/us"
+START = f"starts from either rail, within {attempts.START_MV} mV at 60 us"
 
 
 def passing():
@@ -31,6 +32,7 @@ def passing():
         "loop": {key: (50.0, "mid_sink", 2e5) for key in keys},
         "gate": {key: 90.0 for key in keys},
         "step": {"tt": (1.5, 1.5, 2.0, 2.0, 0.0), "ff_27": (1.2, 1.5, 2.0, 2.0, 0.0)},
+        "start": {"tt": [(30.0, 1.0)] * 6, "ff_27": [(30.0, -2.0)] * 6},
     }
 
 
@@ -53,6 +55,8 @@ def test_passing_figures_meet_every_requirement():
     (MARGIN, ("loop", ("tt", 1e-6)), (44.99, "low_sink", 1e5)),
     (GATE, ("gate", ("ff_27", 1e-6)), 100.01),
     (SLEW, ("step", "tt"), (0.999, 1.5, 2.0, 2.0, 0.0)),
+    (START, ("start", "tt"), [(30.0, 1.0)] * 5 + [(59.0, 10.001)]),
+    (START, ("start", "ff_27"), [(59.0, -10.001)] + [(30.0, 1.0)] * 5),
 ])
 def test_just_past_each_limit_fails_only_its_row(row, path, value):
     found = passing()
@@ -84,6 +88,9 @@ def test_worst_taken_in_either_order(order):
     assert verdict[MARGIN] == (False, "30.0 deg")
     assert verdict[SLEW] == (False, "0.400 V/us")
     assert verdict[NEAR_VDD] == (False, "-0.300 to 2.500 mV")
+    starts = [[(30.0, -50.0)] * 6, [(30.0, 9.0)] * 6]
+    found["start"] = dict(zip(["tt", "ff_27"], starts[::-1] if order else starts))
+    assert attempts.judge(found)[START] == (False, "50.000 mV at tt" if not order else "50.000 mV at ff_27")
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -96,7 +103,7 @@ def test_unreached_step_fails_in_either_order(order):
     assert figure == f"90 % not reached at {'ff_27' if order else 'tt'}"
 
 
-@pytest.mark.parametrize("part", ["mc", "error", "loop", "gate", "step"])
+@pytest.mark.parametrize("part", ["mc", "error", "loop", "gate", "step", "start"])
 def test_missing_figures_fail(part):
     found = passing()
     del found[part]
