@@ -70,6 +70,17 @@ def control(lines):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
 
 
+def log_errors(log):
+    """The lines of an ngspice log that fail a run: every error line, and a failed gmin stepping that source
+    stepping did not then mend (each failure must be followed by a completed source stepping)."""
+    lines = log.splitlines()
+    errors = [line for line in lines if line.lower().startswith("error")]
+    failed = sum("True gmin stepping failed" in line for line in lines)
+    if failed != sum("Source stepping completed" in line for line in lines):
+        errors.append(f"{failed} operating points tried by source stepping, not every one found")
+    return errors
+
+
 def run(name, deck, folder):
     work = Path(folder, name)
     work.mkdir()
@@ -80,11 +91,7 @@ def run(name, deck, folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=3600,
                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     log = result.stdout + result.stderr
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    # a failed gmin stepping counts only where source stepping did not then find the operating point
-    failed = sum("True gmin stepping failed" in line for line in log.splitlines())
-    if failed != sum("Source stepping completed" in line for line in log.splitlines()):
-        errors.append(f"{failed} operating points tried by source stepping, not every one found")
+    errors = log_errors(log)
     if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed in {name} (exit {result.returncode}):\n"
                            + "\n".join(errors or log.splitlines()[-15:]))

@@ -128,3 +128,20 @@ def test_spread_against_hand_figures():
             attempts.spread(broken)
     finally:
         attempts.SAMPLES = old
+
+
+GMIN = "Warning: True gmin stepping failed\n"
+SOURCE = "Note: Source stepping completed\n"
+
+
+@pytest.mark.parametrize("log, failing", [
+    ("Doing analysis at TEMP = 27.000000\n", False),
+    (GMIN + SOURCE, False),
+    (GMIN + SOURCE + GMIN + SOURCE, False),
+    (GMIN, True),
+    (GMIN + GMIN + SOURCE, True),
+    ("Error: unknown subckt kt_guard\n", True),
+    (GMIN + SOURCE + "Error: no such vector e_s3\n", True),
+])
+def test_study_log_errors(log, failing):
+    assert bool(attempts.study.log_errors(log)) is failing
