@@ -100,7 +100,7 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - 9.6 / 100, 4
      - beside xbota and xbotb
 
-The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). The cell is not yet placed in any block netlist.
+The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). R fb has its own entry (``rfb``), equal to R in as designed. Two entries also hold a circuit choice, which the template and the layout both follow: ``tap.at`` is ``inn`` for xtap as the diode at INN described above, or ``inp`` for xtap beside xina, gate on INP and drain on TP2; ``cc.at`` is ``gate`` for the Miller capacitors on GP and GN, or ``cascode`` for them on the cascode sources TP2 and BN2. Any other value stops the build. The design uses ``inn`` and ``gate``; the other values serve the design attempts below. The cell is not yet placed in any block netlist.
 
 The four matched pairs are instances of pair subcircuits, as the layout draws them: kt_guard_pair_ip (xipa, xipb), kt_guard_pair_in (xina, xinb), kt_guard_pair_top (xtopa, xtopb) and kt_guard_pair_bot (xbota, xbotb). Each holds its two devices as units of one finger in an A B B A row, as kt_pair does, with a dummy at each end of the row. Every terminal of a dummy is on the pair's body, which is VSS for the two NMOS pairs, TP for the input PMOS pair and VDD for the top pair, so the dummies add only capacitance to that net and the circuit is otherwise unchanged. Sizes that split into units outside the ranges of the pair section are refused, and the message names the GUARD entry. The gm of each pair at tt from the operating point of the study's Pelgrom estimate, rerun with the pair subcircuits on the tree of commit 75641b8, gives the contributions of the table under Comparisons to three decimal places (0.348, 0.251 and 0.075 mV near VSS, 0.181, 0.064 and 0.057 mV near VDD). The rest of the study was not rerun.
 
@@ -235,6 +235,75 @@ The circuit does not yet meet its requirements, and it is drawn so that its size
 - The rising slew is about 0.05 V/µs, set by the bottom sources' current into both Miller capacitors, so a full-range step takes 20 to 36 µs to come within 1 mV. The decoder bench lets GUARD slew at 2 V/µs (Decoder). TG a's well timer of kt_slice must cover this time.
 - Start-up leaves a slow tail when OUT is low. It was not traced further. kt_rails, whose decaps move at the 100 nA of its mirrors (Gate rails, Decoupling and settling), is the likely source.
 - The NMOS pair holds 3000 µm² a device. Its gate capacitance of about 14 pF loads OUT through R in, outside the loop's bandwidth, and the bandwidth bench of kt_obs8 must include kt_guard.
+
+Design attempts
+---------------
+
+studies/guard_attempts.py (output in studies/guard_attempts.txt, run on the tree of commit be94cbc) tries three sets of sizes and circuit choices against the requirements that the design misses: the 3σ error near VDD (design review DR31 and DR32), the phase margin (DR36) and the rising slew (DR41). It runs the decks of studies/guard.py on schematic devices with kt_rails and eight kt_channel as the load, at tt, ss_hot, ff_cold and ff at 1.32 V and 27 °C, with IBIAS at 0.9, 1.0 and 1.1 µA. The loop and error runs carry a GUARD bus of 1.5 pF, which at least doubles the schematic's 0.47 to 1.30 pF at GUARD, and 25 mismatch samples a corner run under both signs of the DC load (seeds 7 to 10). Two circuit choices in GUARD serve the attempts, and the layout draws either of them: ``tap.at`` puts the tap device as a diode at INN (as designed) or beside xina with its drain on TP2, so that a width ratio sets the offset near VDD and R fb no longer carries it; ``cc.at`` puts the Miller capacitors on GP and GN (as designed) or on the cascode sources TP2 and BN2. R fb is sized apart from R in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Changes from the design
+   * - first
+     - Miller capacitors on TP2 and BN2; top devices 16/40 µm so that they stay in saturation; R fb 0.5/4 µm; the tap device 7/10 µm beside xina; bottom sources 36/100 µm, their diode 28.8/100 µm; cascode bias diodes 0.5/15 µm
+   * - second
+     - the first with Miller capacitors of 18 × 18 µm (0.5 pF), bottom sources 48/100 µm and their diode 38.4/100 µm, the tap device 6.5/10 µm
+   * - third
+     - the second with Miller capacitors of 13 × 13 µm (0.25 pF) and the class-AB bias devices xrop and xron at 4.5/0.45 µm, four times the output stage's quiescent current
+
+The study's judgement over the four corners and the three bias currents, with the deciding figure (mV, degrees, pA, V/µs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - design
+     - first
+     - second
+     - third
+   * - near VDD, 3σ in 0 to +2 mV
+     - no, −0.413 to 2.170
+     - yes, 0.181 to 1.972
+     - yes, 0.136 to 1.935
+     - yes, 0.140 to 1.805
+   * - near VSS, 3σ within ±2 mV
+     - yes, −1.968 to 1.792
+     - no, −2.004 to 1.722
+     - no, −2.001 to 1.704
+     - yes, −1.941 to 1.725
+   * - phase margin ≥ 45 degrees, 1.5 pF bus
+     - no, 25.5
+     - yes, 51.2
+     - yes, 51.1
+     - yes, 46.3
+   * - input current at ff, 27 °C ≤ 100 pA
+     - yes, 83.4
+     - yes, 83.7
+     - yes, 83.6
+     - yes, 83.7
+   * - rising slew ≥ 1 V/µs
+     - no, 0.051
+     - no, 0.138
+     - no, 0.252
+     - no, 0.385
+   * - GUARD within 10 mV of OUT 60 µs after start-up from either rail
+     - yes, 4.387 mV at ss_hot
+     - no, 79.231 mV at tt
+     - no, 64.187 mV at ff, 27 °C
+     - no, 63.735 mV at ff, 27 °C
+
+The nominal error near VDD and mid-range is met by all four. The first attempt's changes together lift the phase margin by about 25 degrees; which of them gives most was not separated. The smaller capacitors and the stronger output stage of the second and third attempts raise the slew, and the third loses margin at ff_cold mid-range (46.3 degrees). The hand estimate of the rising slew, the bottom sources' current over the charged Miller plates, gives 0.074, 0.163, 0.348 and 0.667 V/µs at tt for the design and the three attempts, against 0.052, 0.138, 0.256 and 0.398 V/µs simulated, 0.60 to 0.85 times the estimate. The slew follows that current over that capacitance; what takes the rest was not traced.
+
+No attempt meets every requirement, and the design keeps the sizes of commit 12a85ed. The third attempt comes closest, and it was not taken for four reasons.
+
+- Its rising slew of 0.385 to 0.457 V/µs is below the 0.6 to 0.75 V/µs that the decoder's channel changes need (design review DR41).
+- Its phase margin is read on schematic devices. On the extraction benches/guard_loop.py reads about ten degrees below the schematic for the design (Bench), which would leave the third attempt near 36 degrees.
+- From a rail it has not reached OUT at the end of the study's 60 µs start-up run at tt, ff_cold and ff at 27 °C (up to 63.7 mV away). The study's start-up deck of the third attempt, rerun by hand with a stop time of 400 µs on the tree of commit be94cbc, comes within 1 mV of OUT for good 85.7 µs after the start at tt, 77.7 µs at ff_cold and 77.5 µs at ss_hot, each from VSS with OUT at 0.05 V, and 67.7 µs at tt mid-range from VSS. These four cases do start, later than the 70 µs of power-on settling that design review DR37 proposes; the other starts and ff at 27 °C were not run that long.
+- Its supply current, IBIAS excluded, is 4.37 µA at tt against 2.93 µA.
+
+The changes that the attempts point to: the Miller capacitors on the cascode sources with a short R fb and the tap device beside xina for the margin and the offset near VDD; for the slew, several times the bottom-source current of any attempt, or a slice that lets OUT rise slowly (DR41). The phase margin row stays a miss with the extraction's 15.3 degrees.
 
 With kt_mux8
 ------------
@@ -394,7 +463,7 @@ The layout notes below are followed as drawn.
 - INP, INN, GP and GN are high-impedance and sensitive. INP is an OUT-side node and counts in the leakage row, so no junction other than the gates of xipa and xina may sit on it. INP carries only those gates and the poly head of xrin. The tracks of INP and INN are the two northmost of the channel, next to the input blocks, and those of GP and GN lie just above the supply tracks, next to the output stage. Each keeps an empty track to either side. At the design sizes INP runs 175 µm, INN 169 µm, GP 127 µm and GN 146 µm.
 - The output devices carry up to a few µA, so GUARD and their sources need no wide metal, but xop must have its NWell on VDD with taps within the rings' pitch. Its n+ tap runs the height of the device, contacted at no more than the tap pitch.
 
-``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. The cell is not yet placed in kt_mux8, and the stack benches other than benches/mux_leakage_guard.sp still drive GUARD from behavioural sources.
+``signoff run signoff/obs8.toml --only drc,lvs`` on the tree of commit f03a8b4 finds no DRC violation in kt_guard and matches its 136 devices and five ports, and the ring checker passes on it (132 devices, 24 rings). kt_guard passes DRC, LVS and the ring checker in the same way with the ptap and nwell ring styles and at tap pitches of 0.68, 2.5 and 12 µm (tests/cases), and with a longer R in and R fb (60 µm) and a four-unit input pair, the redraw of tests/test_guard_layout.py. That redraw now also takes the other tap and Miller choices (Design attempts): a copy of the tree of commit 5fe47de with GUARD set to the redraw's sizes, the tap device beside xina and the Miller capacitors on TP2 and BN2, passed ``signoff run --only drc,lvs`` with a configuration that lists kt_guard alone (DRC clean, LVS matched), and the test's ring checker and device count pass on it. The cell is not yet placed in kt_mux8, and the stack benches other than benches/mux_leakage_guard.sp still drive GUARD from behavioural sources.
 
 Bench
 -----
