@@ -183,27 +183,28 @@ def drivers():
 # guard buffer devices: width and length in um, fingers; the mirrors are kt_mirror cells of unit 0.5 / 8 um.
 # tap.at: the input whose side the tap device joins (inn: a diode at INN, inp: beside xina);
 # cc.at: the nodes under the Miller capacitors (gate: GP and GN, cascode: TP2 and BN2)
+# the sizes are the third design attempt of studies/guard_attempts.py (doc/guard.rst, Design attempts)
 GUARD = {
     "r": {"w": 0.5, "l": 43},
-    "rfb": {"w": 0.5, "l": 43},
+    "rfb": {"w": 0.5, "l": 4},
     "pair_p": {"w": 4, "l": 20, "ng": 2},
     "pair_n": {"w": 300, "l": 10, "ng": 10},
-    "tap": {"w": 33, "l": 10, "ng": 1, "at": "inn"},
-    "top": {"w": 8, "l": 40, "ng": 2},
+    "tap": {"w": 6.5, "l": 10, "ng": 1, "at": "inp"},
+    "top": {"w": 16, "l": 40, "ng": 2},
     "pc": {"w": 4, "l": 1, "ng": 1},
-    "bot": {"w": 12, "l": 100, "ng": 4},
+    "bot": {"w": 48, "l": 100, "ng": 4},
     "nc": {"w": 4, "l": 1, "ng": 1},
     "abp": {"w": 1, "l": 2},
     "abn": {"w": 1, "l": 2},
     "op": {"w": 90, "l": 0.45, "ng": 6},
     "on": {"w": 90, "l": 0.45, "ng": 6},
-    "cc": {"w": 26, "l": 26, "at": "gate"},
-    "dpc": {"w": 1, "l": 10},
-    "dnc": {"w": 0.5, "l": 10},
-    "dnb": {"w": 9.6, "l": 100, "ng": 4},
-    "rop": {"w": 18, "l": 0.45, "ng": 2},
+    "cc": {"w": 13, "l": 13, "at": "cascode"},
+    "dpc": {"w": 0.5, "l": 15},
+    "dnc": {"w": 0.5, "l": 15},
+    "dnb": {"w": 38.4, "l": 100, "ng": 4},
+    "rop": {"w": 4.5, "l": 0.45, "ng": 2},
     "rap": {"w": 2, "l": 2},
-    "ron": {"w": 18, "l": 0.45, "ng": 2},
+    "ron": {"w": 4.5, "l": 0.45, "ng": 2},
     "ran": {"w": 2, "l": 2},
 }
 GUARD_MIRRORS = {
