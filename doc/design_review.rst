@@ -231,7 +231,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - Near VDD the 3σ error falls below zero. 25 samples a corner give a sigma of 0.205 to 0.309 mV at VDD − 0.05 V, larger than the 0.265 mV of the study's ten samples at tt, and mean − 3σ of −0.194 mV at tt and −0.010 mV at ff_cold. No single sample of 125 went below zero (least 0.074 mV).
      - high
      - Not fixed. A larger NMOS input pair, which sets most of the sigma near VDD, or a larger deliberate offset with a narrower spread over corners. The 3σ figure is taken from at least 25 samples at each corner.
-     - benches/guard.sp with ten mismatch samples at tt on the extraction (rows guard_error_high_min_mc and guard_offset_high_sigma): least error near VDD 0.087 mV, sample sigma 0.405 mV at VDD − 0.05 V. studies/guard_attempts.py runs 25 samples a corner at four corners and IBIAS of 0.9 to 1.1 µA on the schematic: the design reaches −0.413 mV at 3σ, and the three attempts, with the tap device beside xina in place of the diode at INN, stay within 0.136 to 1.972 mV (doc/guard.rst, Design attempts). No attempt is taken into the design yet.
+     - benches/guard.sp with ten mismatch samples at tt on the extraction (rows guard_error_high_min_mc and guard_offset_high_sigma): least error near VDD 0.087 mV, sample sigma 0.405 mV at VDD − 0.05 V. studies/guard_attempts.py runs 25 samples a corner at four corners and IBIAS of 0.9 to 1.1 µA on the schematic: the design reaches −0.413 mV at 3σ, and the three attempts, with the tap device beside xina in place of the diode at INN, stay within 0.136 to 1.972 mV (doc/guard.rst, Design attempts). Since commit d821635 the design takes the third attempt (0.140 to 1.805 mV). The 25 samples a corner on the extraction: not yet covered.
    * - DR32
      - Near VDD the 3σ error exceeds +2 mV at ff and 27 °C. The nominal 1.197 mV with the load sourcing plus three sigmas of 0.309 mV gives 2.12 mV. The 0.79 to 1.20 mV corner spread of the tap offset, up to 0.3 mV from the load's direction and ±0.9 mV of 3σ do not fit in 2 mV together.
      - high
@@ -256,7 +256,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - Phase margin. At ss_hot mid-range with the load sourcing it is 30.8 degrees with 0.1 pF of GUARD bus, 25.8 with 5 pF and 11.8 with 20 pF, and a 10 mV step overshoots by 53 % there. The extracted GUARD bus is not known yet.
      - high
      - Not fixed. A target of 45 degrees with the extracted load and its capacitance doubled. studies/guard_margin.py, run on the netlist that holds the pairs' dummies, gives 27.4 degrees as designed (the dummies cost 3.4 degrees against the review's flat netlist) and shows that a larger Miller capacitance alone gains little (33.1 degrees with 2 pF a side). The gates of the top mirror (4.5 pF on node A) and R fb with the 14 pF of xinb set the poles that limit it. Top devices of 2/10 µm in two units with R fb of 0.5/4 µm give 37.7 degrees and with 2 pF a side 53.4, but the shorter R fb takes the tap offset near VDD down to 0.08 to 0.35 mV, so the offset must then be set another way (DR33).
-     - studies/guard_margin.py at ss_hot. benches/guard_loop.py breaks the loop of the extracted kt_guard at R fb by Middlebrook's double injection with the stack's load capacitance (row guard_phase_margin): 15.3 degrees at ss_hot, 18.1 at tt and 20.5 at ff_cold, about ten degrees below the schematic. studies/guard_attempts.py, with a 1.5 pF GUARD bus on the schematic, gives the design 25.5 degrees and three attempts 51.2, 51.1 and 46.3 degrees, with the Miller capacitors on the cascode sources TP2 and BN2 and R fb of 0.5/4 µm; none of them meets every other requirement, so none is taken (doc/guard.rst, Design attempts). The doubled capacitance of the extracted GUARD bus: not yet covered.
+     - studies/guard_margin.py at ss_hot. benches/guard_loop.py breaks the loop of the extracted kt_guard at R fb by Middlebrook's double injection with the stack's load capacitance (row guard_phase_margin): 15.3 degrees at ss_hot, 18.1 at tt and 20.5 at ff_cold, about ten degrees below the schematic. studies/guard_attempts.py, with a 1.5 pF GUARD bus on the schematic, gives the design 25.5 degrees and three attempts 51.2, 51.1 and 46.3 degrees, with the Miller capacitors on the cascode sources TP2 and BN2 and R fb of 0.5/4 µm (doc/guard.rst, Design attempts). Since commit d821635 the design takes the third attempt, and benches/guard_loop.py on its extraction reads 49.5, 51.4 and 42.4 degrees at tt, ss_hot and ff_cold (row guard_phase_margin, a miss at ff_cold). The doubled capacitance of the extracted GUARD bus: not yet covered.
    * - DR37
      - A supply ramp of 1 or 20 µs with OUT at 0.05 V lifts GUARD to 0.45 to 0.62 V before it returns, and it settles within 1 mV 50 to 66 µs after the ramp. Mid-range the error reaches 88 mV at ss_hot 35 µs after the ramp.
      - medium
@@ -281,7 +281,7 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - GUARD rises at about 0.05 V/µs (the bottom sources' current into both Miller capacitors), while the slice lets OUT rise at the current of its chain over TG a's gate-drain capacitance and the decoder bench stands in for the guard with 2 V/µs. With the real guard the OUT-side junctions of the TG b wells on GUARD would be forward-biased for tens of microseconds after a change to a higher input.
      - high
      - Not fixed. GUARD must follow OUT within 0.3 V while it rises, which a slewed source does at about 0.6 V/µs at tt and 0.75 V/µs at ff_cold, 12 to 15 times the guard's slew. More slewing current or smaller Miller capacitors in kt_guard (studies/guard_margin.py: 0.105 V/µs with 0.5 pF a side, at a phase margin of 25.0 degrees) fall short of that 6 to 7 times. The other way is a slice that lets OUT rise at no more than about 0.065 V/µs (an estimate, not simulated) and holds TG a's well on VDD until GUARD has come within 0.3 V of the input. The decoder bench must then run on kt_guard.
-     - studies/guard_decoder.py runs the decoder bench's channel changes on the extracted kt_mux8 with the extracted kt_guard on GUARD (doc/guard.rst, With kt_mux8). The worst forward bias is 0.917 V at tt, 0.770 V at ss_hot and 0.976 V at ff_cold, against 0.128, 0.045 and 0.074 V with the 2 V/µs source. On a change to a higher input GUARD crosses VDD/2 10.0 to 16.5 µs after OUT, and once TG a's well moves to GUARD the new input drives up to 659 µA (tt) through TG a's junctions into GUARD, which kt_guard sinks, so the change draws 1.3 to 10.1 nC from the input against 8.6 to 11.5 pC. studies/guard_attempts.py raises the rising slew to 0.138, 0.252 and 0.385 V/µs in three attempts (smaller Miller capacitors on the cascode sources, wider bottom sources, a stronger output stage), still short of 0.6 V/µs (doc/guard.rst, Design attempts). The decoder bench on kt_guard: not yet covered.
+     - studies/guard_decoder.py runs the decoder bench's channel changes on the extracted kt_mux8 with the extracted kt_guard on GUARD (doc/guard.rst, With kt_mux8). The worst forward bias is 0.917 V at tt, 0.770 V at ss_hot and 0.976 V at ff_cold, against 0.128, 0.045 and 0.074 V with the 2 V/µs source. On a change to a higher input GUARD crosses VDD/2 10.0 to 16.5 µs after OUT, and once TG a's well moves to GUARD the new input drives up to 659 µA (tt) through TG a's junctions into GUARD, which kt_guard sinks, so the change draws 1.3 to 10.1 nC from the input against 8.6 to 11.5 pC. studies/guard_attempts.py raises the rising slew to 0.138, 0.252 and 0.385 V/µs in three attempts (smaller Miller capacitors on the cascode sources, wider bottom sources, a stronger output stage), still short of 0.6 V/µs (doc/guard.rst, Design attempts). The third attempt, the design since commit d821635, rises at 0.139 to 0.337 V/µs on the extraction with kt_rails and eight kt_channel (row guard_slew_rise). The decoder bench on kt_guard: not yet covered.
 
 These cases passed. The nominal error near VSS and mid-range stays within −0.60 to +1.39 mV at every combination that was swept, IBIAS from 0.7 to 1.3 µA included, and the handover between the two input pairs moves the error by at most 0.053 mV per 1 mV step. Over 125 samples the worst error is −1.31 to +1.32 mV near VSS and −1.30 to +1.97 mV mid-range. Without IBIAS GUARD still follows OUT within 38 mV at ss_hot and 5 mV elsewhere, nothing is forward-biased and nothing latches. GUARD started and reached its DC error after every supply ramp.
 

@@ -20,9 +20,9 @@ kt_guard drives GUARD to the voltage of OUT for the whole stack. It is a two-sta
 Circuit
 -------
 
-The input stage has two pairs in parallel. An sg13_lv PMOS pair covers OUT from VSS to about VDD − 0.4 V, and an sg13_hv NMOS pair covers OUT from about 0.5 V to VDD. Between the two, both conduct. Near VSS the PMOS pair alone sets the offset and near VDD the NMOS pair alone. The PMOS pair runs in weak inversion with about 0.4 V across its oxide, where its tunnelling is small, and the thick-oxide NMOS pair has no gate current in the kit's model. Both pairs feed a folded summing stage (a cascoded PMOS mirror at the top, cascoded NMOS sources at the bottom) whose two outputs drive the gates of the output devices GP and GN. A floating class-AB control (xabp, xabn) between GP and GN holds the quiescent current of the output, and the floating source xflp, xfln in the other branch is its copy. The output devices are thick-oxide, since a thin-oxide gate driven near a rail would tunnel several nanoamperes into the high-impedance nodes GP and GN, which by estimate appears at the input as an offset of about 1 mV. Miller capacitors from GUARD to GP and to GN set the dominant pole.
+The input stage has two pairs in parallel. An sg13_lv PMOS pair covers OUT from VSS to about VDD − 0.4 V, and an sg13_hv NMOS pair covers OUT from about 0.5 V to VDD. Between the two, both conduct. Near VSS the PMOS pair alone sets the offset and near VDD the NMOS pair alone. The PMOS pair runs in weak inversion with about 0.4 V across its oxide, where its tunnelling is small, and the thick-oxide NMOS pair has no gate current in the kit's model. Both pairs feed a folded summing stage (a cascoded PMOS mirror at the top, cascoded NMOS sources at the bottom) whose two outputs drive the gates of the output devices GP and GN. A floating class-AB control (xabp, xabn) between GP and GN holds the quiescent current of the output, and the floating source xflp, xfln in the other branch is its copy. The output devices are thick-oxide, since a thin-oxide gate driven near a rail would tunnel several nanoamperes into the high-impedance nodes GP and GN, which by estimate appears at the input as an offset of about 1 mV. Miller capacitors from GUARD to the cascode sources TP2 and BN2 set the dominant pole. Until commit d821635 they went from GUARD to GP and GN, and the figures under Measured, Comparisons, Failing and marginal and With kt_mux8 are of that earlier design (Design attempts).
 
-Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xtap, diode-connected at the feedback input INN, shares the tail of the NMOS pair and draws about 5 % of it through R fb, so GUARD settles I·R above OUT. The current exists only while the NMOS pair conducts, so the offset is present near VDD and mid-range and absent near VSS, where the table is symmetric. It tracks IBIAS and the rppd sheet resistance.
+Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xtap sits beside xina, its gate on INP and its drain on TP2, and takes its share of the NMOS pair's tail, so the pair's currents are unequal by design and GUARD settles above OUT by the offset that the width ratio sets. The offset exists only while the NMOS pair conducts, so it is present near VDD and mid-range and absent near VSS, where the table is symmetric. In the earlier design xtap was diode-connected at the feedback input INN and drew about 5 % of the tail through R fb, an offset that tracked IBIAS and the rppd sheet resistance (design review DR33); R fb is now 0.5 / 4 µm.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,8 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - Drawn as
    * - xrin, xrfb
      - rppd
-     - 0.5 / 43, about 22.5 kΩ each
-     - matched pair of resistors
+     - 0.5 / 43 (about 22.5 kΩ) and 0.5 / 4
+     - two resistors side by side
    * - xipa, xipb
      - sg13_lv_pmos, well on the tail TP
      - 4 / 20, 2
@@ -44,12 +44,12 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - 300 / 10, 10
      - kt_pair, type n_hv
    * - xtap
-     - sg13_hv_nmos
-     - 33 / 10, 1
+     - sg13_hv_nmos, gate on INP, drain on TP2
+     - 6.5 / 10, 1
      - beside the pair, same orientation
    * - xtopa, xtopb
      - sg13_lv_pmos, gates on A
-     - 8 / 40, 2
+     - 16 / 40, 2
      - kt_pair, type p
    * - xpca, xpcb
      - sg13_lv_pmos cascodes
@@ -57,7 +57,7 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - plain devices, side by side
    * - xbota, xbotb
      - sg13_lv_nmos, gates on NB
-     - 12 / 100, 4
+     - 48 / 100, 4
      - kt_pair, type n
    * - xnca, xncb
      - sg13_lv_nmos cascodes
@@ -80,27 +80,27 @@ Near VDD the guard error must lie from 0 to +2 mV. A small thick-oxide device xt
      - 90 / 0.45, 6
      - plain device
    * - xccp, xccn
-     - cap_cmim
-     - 26 × 26, about 1.0 pF each
+     - cap_cmim, GUARD to TP2 and to BN2
+     - 13 × 13, about 0.25 pF each
      - two MIM plates
    * - xrop, xrap
      - hv PMOS and lv PMOS diodes, the ABP chain
-     - 18 / 0.45, 2 and 2 / 2, 1
+     - 4.5 / 0.45, 2 and 2 / 2, 1
      - plain devices
    * - xron, xran
      - hv NMOS and lv NMOS diodes, the ABN chain
-     - 18 / 0.45, 2 and 2 / 2, 1
+     - 4.5 / 0.45, 2 and 2 / 2, 1
      - plain devices
    * - xdpc, xdnc
      - lv PMOS and lv NMOS diodes for the cascode gates
-     - 1 / 10 and 0.5 / 10
+     - 0.5 / 15 and 0.5 / 15
      - plain devices
    * - xdnb
      - lv NMOS diode for NB
-     - 9.6 / 100, 4
+     - 38.4 / 100, 4
      - beside xbota and xbotb
 
-The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). R fb has its own entry (``rfb``), equal to R in as designed. Two entries also hold a circuit choice, which the template and the layout both follow: ``tap.at`` is ``inn`` for xtap as the diode at INN described above, or ``inp`` for xtap beside xina, gate on INP and drain on TP2; ``cc.at`` is ``gate`` for the Miller capacitors on GP and GN, or ``cascode`` for them on the cascode sources TP2 and BN2. Any other value stops the build. The design uses ``inn`` and ``gate``; the other values serve the design attempts below. The cell is not yet placed in any block netlist.
+The sizes are kept in kirtile.sizing.GUARD and the template is kirtile/templates/kt_guard.spice.j2, rendered by kirtile.netlist.guard(). R fb has its own entry (``rfb``). Two entries also hold a circuit choice, which the template and the layout both follow: ``tap.at`` is ``inn`` for xtap as the diode at INN described above, or ``inp`` for xtap beside xina, gate on INP and drain on TP2; ``cc.at`` is ``gate`` for the Miller capacitors on GP and GN, or ``cascode`` for them on the cascode sources TP2 and BN2. Any other value stops the build. The design uses ``inp`` and ``cascode`` since commit d821635, and used ``inn`` and ``gate`` before. The cell is not yet placed in any block netlist.
 
 The four matched pairs are instances of pair subcircuits, as the layout draws them: kt_guard_pair_ip (xipa, xipb), kt_guard_pair_in (xina, xinb), kt_guard_pair_top (xtopa, xtopb) and kt_guard_pair_bot (xbota, xbotb). Each holds its two devices as units of one finger in an A B B A row, as kt_pair does, with a dummy at each end of the row. Every terminal of a dummy is on the pair's body, which is VSS for the two NMOS pairs, TP for the input PMOS pair and VDD for the top pair, so the dummies add only capacitance to that net and the circuit is otherwise unchanged. Sizes that split into units outside the ranges of the pair section are refused, and the message names the GUARD entry. The gm of each pair at tt from the operating point of the study's Pelgrom estimate, rerun with the pair subcircuits on the tree of commit 75641b8, gives the contributions of the table under Comparisons to three decimal places (0.348, 0.251 and 0.075 mV near VSS, 0.181, 0.064 and 0.057 mV near VDD). The rest of the study was not rerun.
 
@@ -296,14 +296,14 @@ The study's judgement over the four corners and the three bias currents, with th
 
 The nominal error near VDD and mid-range is met by all four. The first attempt's changes together lift the phase margin by about 25 degrees; which of them gives most was not separated. The smaller capacitors and the stronger output stage of the second and third attempts raise the slew, and the third loses margin at ff_cold mid-range (46.3 degrees). The hand estimate of the rising slew, the bottom sources' current over the charged Miller plates, gives 0.074, 0.163, 0.348 and 0.667 V/µs at tt for the design and the three attempts, against 0.052, 0.138, 0.256 and 0.398 V/µs simulated, 0.60 to 0.85 times the estimate. The slew follows that current over that capacitance; what takes the rest was not traced.
 
-No attempt meets every requirement, and the design keeps the sizes of commit 12a85ed. The third attempt comes closest, and it was not taken for four reasons.
+No attempt meets every requirement. The third comes closest, and since commit d821635 it is the design. On the extraction it keeps 49.5, 51.4 and 42.4 degrees of phase margin at tt, ss_hot and ff_cold (Bench), against 18.1, 15.3 and 20.5 degrees for the earlier design, so the extraction costs it far less than the ten degrees that the earlier design lost, which was the estimate before it was run. What it leaves open:
 
-- Its rising slew of 0.385 to 0.457 V/µs is below the 0.6 to 0.75 V/µs that the decoder's channel changes need (design review DR41).
-- Its phase margin is read on schematic devices. On the extraction benches/guard_loop.py reads about ten degrees below the schematic for the design (Bench), which would leave the third attempt near 36 degrees.
+- Its rising slew, 0.385 to 0.457 V/µs in the study and 0.139 to 0.337 V/µs on the extraction with kt_rails and eight kt_channel (Bench), is below the 0.6 to 0.75 V/µs that the decoder's channel changes need (design review DR41).
+- Its phase margin at ff_cold, 42.4 degrees on the extraction, is below 45.
 - From a rail it has not reached OUT at the end of the study's 60 µs start-up run at tt, ff_cold and ff at 27 °C (up to 63.7 mV away). The study's start-up deck of the third attempt, rerun by hand with a stop time of 400 µs on the tree of commit be94cbc, comes within 1 mV of OUT for good 85.7 µs after the start at tt, 77.7 µs at ff_cold and 77.5 µs at ss_hot, each from VSS with OUT at 0.05 V, and 67.7 µs at tt mid-range from VSS. These four cases do start, later than the 70 µs of power-on settling that design review DR37 proposes; the other starts and ff at 27 °C were not run that long.
 - Its supply current, IBIAS excluded, is 4.37 µA at tt against 2.93 µA.
 
-The changes that the attempts point to: the Miller capacitors on the cascode sources with a short R fb and the tap device beside xina for the margin and the offset near VDD; for the slew, several times the bottom-source current of any attempt, or a slice that lets OUT rise slowly (DR41). The phase margin row stays a miss with the extraction's 15.3 degrees.
+The changes that the attempts point to for the slew: several times the bottom-source current of any attempt, or a slice that lets OUT rise slowly (DR41). The phase margin row stays a miss, now with the extraction's 42.4 degrees at ff_cold.
 
 With kt_mux8
 ------------
@@ -490,7 +490,7 @@ The loop is broken at the GUARD end of R fb, the break of studies/guard.py, by M
 
 Every deck carries a 1 PΩ shunt at each node. Without it the operating point at OUT = 0 was not found at ff_cold in one of two extractions, and in another a sweep point at 1 mV settled with GUARD 0.75 V above OUT. benches/guard.sp sweeps an index into a table of OUT values, because each separate sweep starts from an operating point of its own, which took longer than the sweep itself.
 
-The figures below come from ``signoff run signoff/obs8.toml --only spec`` on the tree of commit a67265c. The error rows hold the plan's table as limits, and the input current row the 0.1 nA of the leakage row at ff, 1.32 V and 27 °C. The rows are stretch rows, which gate nothing.
+The figures below are of the earlier design, the sizes before commit d821635, and come from ``signoff run signoff/obs8.toml --only spec`` on the tree of commit a67265c. The error rows hold the plan's table as limits, and the input current row the 0.1 nA of the leakage row at ff, 1.32 V and 27 °C. The rows are stretch rows, which gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +562,59 @@ In the same signoff run benches/guard.sp ran ten mismatch samples with signoff's
      - 81.7
 
 Every sample meets the table. Near VDD the least error of 0.087 mV leaves little room (design review DR31). In runs made with ``signoff sim signoff/obs8.toml guard --corner tt --samples 40`` on the tree of commit a67265c, the sigma near VDD was 0.366 mV on the extraction and 0.278 mV on the schematic (``--schematic``), and near VSS 0.508 and 0.452 mV.
+
+The design of commit d821635, the third attempt, was run through the same three benches with ``signoff run signoff/third.toml --only spec``, a configuration that holds the guard benches and their rows alone, on a copy of the tree of commit 6f6b8c6 with GUARD set to the third attempt's sizes. Commit d821635 took those sizes unchanged. The copy also passed DRC and LVS of kt_guard in ``signoff run signoff/third.toml --only drc,lvs,pex``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, design of commit d821635
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - error, OUT ≤ 0.1 V (mV)
+     - −0.128 to 0.146
+     - −0.318 to 0.565
+     - −0.110 to 0.112
+     - −2 to 2
+   * - error, VDD − 0.1 V ≤ OUT < VDD (mV)
+     - 0.788 to 0.876
+     - 0.270 to 1.146
+     - 0.658 to 0.671
+     - 0 to 2
+   * - error, elsewhere (mV)
+     - −0.127 to 0.879
+     - −0.191 to 1.151
+     - −0.108 to 0.673
+     - −50 to 50
+   * - current out of OUT, worst (pA)
+     - 38.3
+     - 18.4
+     - 52.5
+     -
+   * - phase margin, least (deg)
+     - 49.5
+     - 51.4
+     - 42.4
+     - 45
+   * - unity-gain frequency there (kHz)
+     - 745
+     - 496
+     - 1125
+     -
+   * - settling within 1 mV after a step up / down (µs)
+     - 4.8 / 2.1
+     - 2.8 / 2.2
+     - 31.0 / 1.5
+     -
+   * - slew rising / falling (V/µs)
+     - 0.212 / 0.831
+     - 0.337 / 0.741
+     - 0.139 / 0.730
+     -
+
+At ff, 1.32 V and 27 °C the current out of OUT is 76.3 pA at worst and 76.2 pA at OUT = 0. Ten samples at tt give −0.957 to 1.388 mV near VSS and 0.394 to 1.418 mV near VDD, sample sigmas of 0.531 and 0.262 mV, and 79.4 pA at worst for the input current at ff, 1.32 V and 27 °C. The second calculations of tests/after_signoff/test_guard_figures.py were not rerun on these sizes by hand; they run in CI.
 
 tests/after_signoff/test_guard_figures.py compares two figures with a second calculation.
 
