@@ -614,7 +614,7 @@ The design of commit d821635, the third attempt, was run through the same three 
      - 0.139 / 0.730
      -
 
-At ff, 1.32 V and 27 °C the current out of OUT is 76.3 pA at worst and 76.2 pA at OUT = 0. Ten samples at tt give −0.957 to 1.388 mV near VSS and 0.394 to 1.418 mV near VDD, sample sigmas of 0.531 and 0.262 mV, and 79.4 pA at worst for the input current at ff, 1.32 V and 27 °C. tests/after_signoff/test_guard_figures.py, run on a build of commit 3567c80's parent with that run's values.csv in place of signoff's own, passes its three comparisons; it does not print its estimates, so they are not given here.
+At ff, 1.32 V and 27 °C the current out of OUT is 76.3 pA at worst and 76.2 pA at OUT = 0. Ten samples at tt give −0.957 to 1.388 mV near VSS and 0.394 to 1.418 mV near VDD, sample sigmas of 0.531 and 0.262 mV, and 79.4 pA at worst for the input current at ff, 1.32 V and 27 °C. tests/after_signoff/test_guard_figures.py, run on a build of commit d821635 with that run's values.csv in place of signoff's own, passes its three comparisons; it does not print its estimates, so they are not given here.
 
 tests/after_signoff/test_guard_figures.py compares two figures with a second calculation.
 
