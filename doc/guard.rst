@@ -425,6 +425,30 @@ The forward bias stays below 0.3 V only if GUARD keeps up with OUT. With the sou
 
 At 1 V/µs every junction stays below 0.17 V, and at 0.5 V/µs the bias reaches 0.37 V at tt and 0.47 V at ff_cold. Interpolated in the logarithm of the slew, GUARD must rise at about 0.6 V/µs at tt and 0.75 V/µs at ff_cold to keep the bias below 0.3 V. That is 12 to 15 times the guard's present slew and 6 to 7 times the 0.105 V/µs that studies/guard_margin.py gets with smaller Miller capacitors. With the slewed source, OUT and the mid nodes against GUARD set the figure at ff_cold and TG a's diffusions against its well at tt. The other way, a slice slow enough for the present guard, was not simulated. By estimate, with both ramps starting together, OUT may rise no faster than about 0.065 V/µs for GUARD at 0.05 V/µs to stay within 0.3 V of it over the full swing, about 20 µs against the 2 to 3 µs of the present chain, and TG a's well could move to GUARD only once GUARD has come within 0.3 V of the input, about 25 µs after the change. The guard's own start, which here left GUARD 0.75 V behind OUT before it moved, adds to both.
 
+The figures above are of the earlier design. The guard variant was run again on the design of commit d821635, the third design attempt, with ``.venv/bin/python studies/guard_decoder.py --cores 0,1 --run guard:tt,guard:ss_hot,guard:ff_cold --out studies/guard_decoder_third.txt`` on 2026-12-25, on the cells built from commit 770273a (the sizes of d821635); the output is studies/guard_decoder_third.txt. The source variants were not rerun, since they do not hold kt_guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, design of commit d821635
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst forward bias (V)
+     - 0.913
+     - 0.526
+     - 0.976
+   * - GUARD's lag at VDD/2 behind OUT, least to greatest over the three changes (µs)
+     - 0.47 to 2.14
+     - 0.48 to 0.88
+     - 0.00 to 3.29
+   * - charge from the new input, changes 3 to 4, 4 to 0 and 0 to 7 (pC)
+     - 56.5, 17.3, 186.6
+     - 13.1, 13.7, 18.2
+     - 706.4, 145.0, 1352.0
+
+The faster guard takes the lag from 10 to 16.5 µs down to at most 3.3 µs and the charge at tt and ss_hot from nanocoulombs to tens of picocoulombs, but the forward bias stays far above 0.3 V at tt and ff_cold and still reaches 0.53 V at ss_hot. The decoder row decoder_forward_bias would fail with the guard in place of the source, which is why kt_guard is not yet placed in kt_mux8 (design review DR41). The ff_cold turn-off order row reads 0 here too, as it did for every variant of the earlier runs, for the reason given above.
+
 Layout
 ------
 
