@@ -265,6 +265,14 @@ def settle(time, signal, start, end, final):
     return (last - start) * 1e6
 
 
+def startup(data, tags):
+    """Per start-up copy: the time until GUARD stays within SETTLE_MV of its last value (us) and GUARD - OUT
+    at the end of the run (mV)."""
+    time = data["time"]
+    return [(settle(time, data[f"v(g_{tag})"], 0, time[-1], data[f"v(g_{tag})"][-1]),
+             1e3 * (data[f"v(g_{tag})"][-1] - data[f"v(out_{tag})"][-1])) for tag in tags]
+
+
 def slew(time, signal, start, low, high):
     """Slew rate between 10 and 90 % of a transition after start (V/us)."""
     span = high - low
@@ -474,12 +482,7 @@ def report(leaks, loads, work, results):
     print(f"{'corner':8s} " + " ".join(f"{tag:>15s}" for tag in work['start_tt'][1]))
     for corner in CORNERS:
         _, data = results[f"start_{corner}"]
-        time = data["time"]
-        cells = []
-        for tag in work[f"start_{corner}"][1]:
-            guard = data[f"v(g_{tag})"]
-            out = data[f"v(out_{tag})"]
-            cells.append(f"{settle(time, guard, 0, time[-1], guard[-1]):6.2f} {1e3 * (guard[-1] - out[-1]):+7.3f}")
+        cells = [f"{after:6.2f} {error:+7.3f}" for after, error in startup(data, work[f"start_{corner}"][1])]
         print(f"{corner:8s} " + " ".join(f"{cell:>15s}" for cell in cells))
 
     print()

@@ -231,13 +231,7 @@ def summary(name, sizes, work, results):
                                  max(row[3] for row in rows), max(row[4] for row in rows))
 
         _, data = results[f"start_{corner}"]
-        time = data["time"]
-        cells = []
-        for tag in work[f"start_{corner}"][1]:
-            guard = data[f"v(g_{tag})"]
-            out = data[f"v(out_{tag})"]
-            cells.append((study.settle(time, guard, 0, time[-1], guard[-1]), 1e3 * (guard[-1] - out[-1])))
-        found["start"][corner] = cells
+        found["start"][corner] = study.startup(data, work[f"start_{corner}"][1])
     figures, _ = results["bias_tt"]
     bottom = figures["bottom_unit"] * sizes["bot"]["ng"]
     plate = sizing.MIM_AREA_F * sizes["cc"]["w"] * sizes["cc"]["l"]

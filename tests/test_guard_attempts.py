@@ -145,3 +145,15 @@ SOURCE = "Note: Source stepping completed\n"
 ])
 def test_study_log_errors(log, failing):
     assert bool(attempts.study.log_errors(log)) is failing
+
+
+def test_startup_figures_against_hand_values():
+    # GUARD leaves 0.6 V and sits within SETTLE_MV of its last value 0.503 V from 3 us on; OUT ends at 0.5 V
+    step = attempts.study.SETTLE_MV * 1e-3
+    data = {"time": [0.0, 1e-6, 2e-6, 3e-6, 4e-6], "v(g_a)": [0.6, 0.55, 0.503 + 2 * step, 0.503, 0.503],
+            "v(out_a)": [0.5] * 5}
+    (after, error), = attempts.study.startup(data, ["a"])
+    assert after == pytest.approx(2.0)
+    assert error == pytest.approx(3.0)
+    with pytest.raises(KeyError):
+        attempts.study.startup(data, ["b"])
