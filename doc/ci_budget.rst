@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest time was measured on 2026-12-25 by ``.ci/run`` in a fresh clone of main at commit 635c6a0 with an empty HOME on the 8-core development machine under ``taskset -c 0,1`` (2 cores), while other work ran on the other six cores. It ended with exit 0 and ``SIGNOFF OPEN``, but that exit was wrong: four tests of tests/after_signoff/test_stack_resistance.py had failed at setup, and .ci/run passed over it. Its step function ran the test command inside ``step ... | tee ... || status=$?``, where the shell does not stop at a failing command, and returned the status of its last line. From commit b6dbfed the step returns its command's status (tests/test_ci.py), and the failure that that run met, no operating point on the resistive stack, is a listed miss of the test (Mux, Wire resistance of the stack). The CI runs before that commit, the ones below included, would have ended with exit 0 on a failing test too. The logs of those runs are gone, so which of them had one is not known.
+CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest time was measured on 2026-12-25 by ``.ci/run`` in a fresh clone of main at commit 635c6a0 with an empty HOME on the 8-core development machine under ``taskset -c 0,1`` (2 cores), while other work ran on the other six cores. It ended with exit 0 and ``SIGNOFF OPEN``, but that exit was wrong: four tests of tests/after_signoff/test_stack_resistance.py had failed at setup, and .ci/run passed over it. Its step function ran the test command inside ``step ... | tee ... || status=$?``, where the shell does not stop at a failing command, and returned the status of its last line. From commit b6dbfed the step returns its command's status (tests/test_ci.py), and the failure that that run met, no operating point on the resistive stack, was mended in the test's deck (Mux, Wire resistance of the stack). The CI runs before that commit, the ones below included, would have ended with exit 0 on a failing test too. The logs of those runs are gone, so which of them had one is not known.
 
 .. list-table::
    :header-rows: 1

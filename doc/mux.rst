@@ -90,7 +90,7 @@ The hand sum is the resistance of the IN wire, the mid node and the OUT bus betw
 
 The figures come from ``taskset -c 4 .venv/bin/python -m pytest -q tests/after_signoff/test_stack_resistance.py`` of 2026-12-24 at commit 6319805, read from its sweep tables. The ron row's figure came from ``signoff sim signoff/obs8.toml ron --corner ss_hot --out build/signoff/obs8`` on the same tree, since a run limited with ``--items`` writes no values.csv, and ``signoff run signoff/obs8.toml --only spec --items=ron`` gave the same 1926.25 Ω. The test took 228 s on one core. Wiring adds 54.7 Ω (2.8 %) to the worst channel at ss_hot. The end channels carry the most, 50.4 Ω by the even hand sum against 42.2 Ω for channels 3 and 4, since the OUT port of the extraction lies at the middle of the bus, as the symmetry of the sums shows. At commit a66713a, before the decoder, the end channels read 1120 Ω at tt with resistance and the middle ones 1111 Ω.
 
-The test is a listed miss when ngspice finds no operating point on the resistive stack. Magic's pieces of the resistive netlist differ from one extraction to the next, and in the CI run on a clean clone of commit 635c6a0 (2 cores) KLU stopped at an input of 0.9 V on channel 0 with a singular matrix at pieces of IN6, an off input. The same netlist, rerun by ngspice alone, stopped at the same point, and with 0.05 V steps it stopped too. The test then ends as an expected failure with ngspice's messages. Any other failure of ngspice, and every figure of a sweep that ran, still fail it. The row stands in signoff/pending as kirtile:test:stack_resistance.
+In the CI run on a clean clone of commit 635c6a0 (2 cores) ngspice found no operating point on the resistive stack: Magic's pieces of the resistive netlist differ from one extraction to the next, and with the offset swept inside the input, KLU stopped at an input of 0.9 V on channel 0, after the step from 0.8 V at the other offset, with a singular matrix at pieces of IN6, an off input. The same netlist, rerun by ngspice alone, stopped at the same point, and with 0.05 V steps it stopped too. The deck now sweeps the input inside and the offset outside, so that each point starts from its neighbour at the same offset. On that saved netlist the sweep then ran through and gave the figures above again (1980.9 Ω against 1926.3 Ω on channel 0, ngspice alone on 2026-12-25), and a run of the test's extraction and sweeps on /work/main the same day ran through as well. A sweep that ngspice cannot finish fails the test.
 
 Two effects are left out. Magic extracts the wiring with the kit's typical sheet and via resistances at every corner, and the resistors carry no temperature coefficient, so at ss_hot the true figure is higher. The high-resistance variant of the kit's extraction rules has 17 to 23 % more metal sheet resistance and 2.2 times the via resistance. And kt_obs8 will take OUT from one point of the bus rather than its middle. Between the OUT fingers of channels 0 and 7 the bus measures 75.7 Ω, so a tap at one end adds about 38 Ω to the far channel.
 

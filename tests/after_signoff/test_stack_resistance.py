@@ -157,13 +157,13 @@ def sweep_inputs():
 def ron_by_input(text, inputs):
     """Worst Ron over the two guard signs at each input, from the deck's wrdata table."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0][1:] != ["v(in)", "i(vsense_plus)", "i(vsense_minus)"]:
+    if not lines or lines[0][1:] != ["v(offset)", "v(in)", "i(vsense_plus)", "i(vsense_minus)"]:
         raise WiringError(f"sweep table has the header {lines[0] if lines else None}")
     currents = {}
     for words in lines[1:]:
-        if len(words) != 4:
-            raise WiringError(f"sweep row {words} has not four columns")
-        offset, inp, plus, minus = (compare.number(word, "sweep row") for word in words)
+        if len(words) != 5:
+            raise WiringError(f"sweep row {words} has not five columns")
+        offset, inp, plus, minus = (compare.number(word, "sweep row") for word in words[1:])
         key = (round(inp, 4), round(offset / OFFSET))
         if key[1] not in (-1, 1) or key in currents:
             raise WiringError(f"sweep row {words}: offset {offset} unexpected or repeated")
@@ -208,19 +208,8 @@ def extract(parasitics, folder):
     return target
 
 
-# a listed miss: on some extractions of the resistive stack (Magic's pieces differ from run to run) KLU finds
-# no point of the sweep at ss_hot, with a singular matrix at pieces of an off input's net. The CI run on a
-# clean clone of commit 635c6a0 (2 cores) met it at 0.9 V on channel 0; the same netlist fails the same way
-# when rerun, and with 0.05 V steps. Only that failure, on the resistive netlist, is marked as expected;
-# any other ngspice failure and every figure still fail the test
-NO_POINT = ("timestep too small", "could not be simulated", "simulation(s) aborted")
-
-
-def run_sweep(netlist, nodeset, channel, folder, listed_miss=False):
-    """The deck on one netlist at the corner; returns Ron by input and the operating point's raw file.
-
-    With listed_miss, a sweep whose operating points ngspice cannot find is reported as an expected
-    failure rather than an error (see NO_POINT)."""
+def run_sweep(netlist, nodeset, channel, folder):
+    """The deck on one netlist at the corner; returns Ron by input and the operating point's raw file."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -251,21 +240,11 @@ def run_sweep(netlist, nodeset, channel, folder, listed_miss=False):
     errors = [line for line in log.splitlines() if line.lower().startswith("error") or "aborted" in line]
     if result.returncode != 0 or errors:
         message = f"ngspice exit {result.returncode}, log in {folder}:\n" + "\n".join(errors or log.splitlines()[-20:])
-        if listed_miss and no_point(log):
-            pytest.xfail("listed miss, no operating point on the resistive stack: " + message)
         pytest.fail(message)
     for name in ("sweep.txt", "op.raw"):
         if not (folder / name).is_file():
             pytest.fail(f"ngspice wrote no {name} in {folder}")
     return ron_by_input((folder / "sweep.txt").read_text(), sweep_inputs()), folder / "op.raw"
-
-
-def no_point(log):
-    """Whether an ngspice log shows the sweep stopping for want of an operating point, and nothing else."""
-    lower = log.lower()
-    others = [line for line in log.splitlines() if line.lower().startswith("error")
-              and not any(mark in line.lower() for mark in NO_POINT + ("incomplete or empty netlist",))]
-    return any(mark in lower for mark in NO_POINT) and not others
 
 
 def raw_voltages(text):
@@ -332,7 +311,7 @@ def stacks(tmp_path_factory):
     lines = nodesets(raw_voltages(raw.read_text()), wiring[0], pieces, deck_instances())
     guess = folder / "nodeset.sp"
     guess.write_text("\n".join(lines) + "\n")
-    ron_rc, _ = run_sweep(netlists["rc"], guess, channel, folder / "rc", listed_miss=True)
+    ron_rc, _ = run_sweep(netlists["rc"], guess, channel, folder / "rc")
     return {"channel": channel, "sums": sums, "even": sums[channel], "one_type": one_type_resistance(wiring, channel),
             "nmos": sum(path_resistance(wiring, channel, KINDS[:1], KINDS[:1]).values()), "c": ron_c, "rc": ron_rc}
 
@@ -441,7 +420,9 @@ def test_band_needs_ordered_hand_sums():
 
 
 def table(rows):
-    return "\n".join([" v-sweep v(in) i(vsense_plus) i(vsense_minus)"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]) + "\n"
+    """The deck's wrdata table: the swept input as scale, then the offset, the input and the two currents."""
+    return "\n".join([" v-sweep v(offset) v(in) i(vsense_plus) i(vsense_minus)"]
+                     + [" ".join(f"{value:.10e}" for value in (row[1], *row)) for row in rows]) + "\n"
 
 
 def test_sweep_table_gives_the_worst_sign():
@@ -481,27 +462,3 @@ def test_nodesets_take_the_whole_net_and_the_port():
     voltages = {"xplus.x0_mid": 0.6, "pin_plus": 0.601}
     lines = nodesets(voltages, ["OUT"], ["OUT__1", "x0_mid__2", "y__3", "OUT"], {"xplus": ["pin_plus"]})
     assert lines == [".nodeset v(xplus.out__1)=0.601", ".nodeset v(xplus.x0_mid__2)=0.6"]
-
-
-# the end of the log of the CI run at commit 635c6a0 that met the listed miss
-NO_POINT_LOG = """Warning: singular matrix:  check node xplus.in6__label6xt1
-Note: Starting source stepping
-Warning: source stepping failed
-Note: Transient op started
-Error: Transient op failed, timestep too small
-Error: The operating point could not be simulated successfully.
-doAnalyses: DC:  Timestep too small;  voffset = -0.001:  vin = 0.9: trouble with node "ibias_plus"
-dc simulation(s) aborted
-Error: incomplete or empty netlist
-"""
-
-
-@pytest.mark.parametrize("log, expected", [
-    (NO_POINT_LOG, True),
-    (NO_POINT_LOG + "Error: unknown model sg13_lv_nmos\n", False),
-    ("Error: could not find include file kt_mux8_rc.spice\n", False),
-    ("Doing analysis at TEMP = 125.000000\n", False),
-    ("", False),
-])
-def test_only_a_missing_operating_point_is_the_listed_miss(log, expected):
-    assert no_point(log) is expected

@@ -59,10 +59,12 @@ op
 set filetype=ascii
 write op.raw all
 
-* offset inside, input outside
-dc voffset -1m 1m 2m vin @first@ @last@ @step@
+* input inside, offset outside. with the offset inside, KLU found no point at 0.9 V on one resistive
+* extraction (CI of commit 635c6a0, singular matrix at pieces of IN6), after the step from 0.8 V at the
+* other offset; with the input inside the same netlist ran through
+dc vin @first@ @last@ @step@ voffset -1m 1m 2m
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt v(in) i(vsense_plus) i(vsense_minus)
+wrdata sweep.txt v(offset) v(in) i(vsense_plus) i(vsense_minus)
 .endc
 .end
