@@ -305,6 +305,38 @@ No attempt meets every requirement. The third comes closest, and since commit d8
 
 The changes that the attempts point to for the slew: several times the bottom-source current of any attempt, or a slice that lets OUT rise slowly (DR41). The phase margin row stays a miss, now with the extraction's 42.4 degrees at ff_cold.
 
+Attempts four and five follow the study of the channel changes (With kt_mux8, Leaving VSS), which found the loop too narrow near VSS and the input current in the way of more bias. Both make the VSS-side pair thick-oxide (kt_guard_pair_ip of type p_hv), whose gate draws no current in the kit's model, and raise every branch 10/3 times by a bias mirror ratio of 3 in place of 10. Five adds four times the pair's area (8 / 40 µm, two fingers) for its mismatch and Miller capacitors of 16 × 16 µm (0.38 pF) for its margin. They ran as ``JOBS=8 taskset -c 0-7 .venv/bin/python studies/guard_attempts.py fourth`` and ``... fifth`` on 2026-12-25 on the tree of commit fc0a55d with the study's changes that this page's commit adds (the cells' sources were those of fc0a55d), with the decks and requirements of the other attempts; the outputs are studies/guard_attempts_fourth.txt and studies/guard_attempts_fifth.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - fourth
+     - fifth
+   * - near VDD, 3σ in 0 to +2 mV
+     - no, 0.066 to 2.222
+     - no, 0.066 to 2.222
+   * - near VSS, 3σ within ±2 mV
+     - no, −3.440 to 3.567
+     - no, −2.766 to 2.967
+   * - phase margin ≥ 45 degrees, 1.5 pF bus
+     - no, 25.6 (ss_hot, OUT low, load sinking)
+     - no, 25.7 (the same)
+   * - input current at ff, 27 °C ≤ 100 pA
+     - yes, 0.0
+     - yes, 0.0
+   * - rising slew ≥ 1 V/µs
+     - yes, 1.173
+     - no, 0.794
+   * - GUARD within 10 mV of OUT 60 µs after start-up from either rail
+     - yes, 2.193 mV at ss_hot
+     - yes, 4.403 mV at ss_hot
+   * - supply current at tt, IBIAS excluded (µA)
+     - 9.30
+     - 9.24
+
+Neither meets every requirement, and both draw about twice the design's supply current (4.37 µA at tt). The thick-oxide pair costs the accuracy near VSS: its sigma at OUT = 0.05 V is 1.10 mV at tt against 0.38 mV for the design (the third attempt), and four times its area brings it only to 0.83 mV, so the mirrors at the higher bias carry a share that the area does not reach (not separated). The margin falls to about 26 degrees at ss_hot with OUT low and the load sinking, where the output NMOS works near triode; the larger Miller capacitors do not lift it, so that pole is not the one they set (not traced). Near VDD the 3σ bound passes 2 mV by 0.22 mV at ss_hot with IBIAS 10 % high. At ff_cold and ff at 27 °C a step overshoots by 119 mV and settles in 8 to 9 µs. In the channel change of studies/slice_ramp_guard.py (schematic, 1 µA into the buffer) attempt four gives a worst forward bias of 0.410 / 0.351 / 0.627 V with four starved devices and 0.203 / 0.200 / 0.361 V with eight, and attempt five 0.569 / 0.440 / 0.782 V and 0.324 / 0.287 / 0.507 V. With sixteen devices both ran only at ss_hot (0.163 and 0.232 V); at tt and ff_cold ngspice found no time step at the node IBIAS near the timer's end (9.9 and 16.3 µs) and the runs stopped. Their closed-loop response near VSS (studies/slice_ramp_guard.txt) peaks at 8 to 35 at OUT = 0.3 V, where the two pairs hand over and the attempts' loop runs, at OUT low, mid-range and high, do not look; the design peaks at 1.2 to 2.8 there. The design stays the third attempt.
+
 With kt_mux8
 ------------
 
@@ -448,6 +480,63 @@ The figures above are of the earlier design. The guard variant was run again on 
      - 706.4, 145.0, 1352.0
 
 The faster guard takes the lag from 10 to 16.5 µs down to at most 3.3 µs and the charge at tt and ss_hot from nanocoulombs to tens of picocoulombs, but the forward bias stays far above 0.3 V at tt and ff_cold and still reaches 0.53 V at ss_hot. The decoder row decoder_forward_bias would fail with the guard in place of the source, which is why kt_guard is not yet placed in kt_mux8 (design review DR41). The ff_cold turn-off order row reads 0 here too, as it did for every variant of the earlier runs, for the reason given above.
+
+Leaving VSS
+~~~~~~~~~~~
+
+studies/slice_ramp_guard.py (run by studies/slice_ramp_guard.sh, output in studies/slice_ramp_guard.txt) asks where the forward bias comes from. It runs the change of studies/slice_ramp.py, channel 0 with its input at VSS to channel 1 with its input at VDD, on schematic devices with kt_guard on GUARD in place of the 2 V/µs source: eight kt_channel with their slices, kt_addr and kt_rails as the planner joins them, 1.5 pF on GUARD, 7.8 pF on OUT, 1 µA from ideal sources into the block's IBIAS and into kt_guard's. It varies the slices' starved chain (four devices in the design; the timer's chain has the same length) and the current into kt_guard's IBIAS, whose mirrors scale every branch of the buffer with it. The figures below come from ``JOBS=8 taskset -c 0-7 studies/slice_ramp_guard.sh`` of 2026-12-25 on the tree of commit fc0a55d with the study's changes that this page's commit adds (the cells' sources were those of fc0a55d).
+
+With the design's four devices and 1 µA the study gives a worst forward bias of 0.667, 0.449 and 0.854 V at tt, ss_hot and ff_cold, the same order as the extracted runs above (0.913, 0.526 and 0.976 V). In every run of the study the worst forward bias lies within 0.07 V of the level that OUT has reached when GUARD has risen 20 mV from VSS (column out_wake). The junctions are forward-biased while GUARD has not yet left VSS, not while it slews. Once it has left, GUARD rises at 0.28 to 0.67 V/µs from 10 to 90 % on schematic devices, and with the design's bias it crosses VDD/2 at most 1.3 µs after OUT.
+
+The small-signal response of the buffer near VSS shows why. With every channel off and OUT held by a source, the study reads GUARD over OUT at DC levels of OUT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT (V)
+     - −3 dB frequency, tt / ss_hot / ff_cold (kHz)
+     - GUARD over OUT at 100 Hz, tt
+   * - 0
+     - 2.0 / 3.2 / 2.5
+     - 0.659
+   * - 0.005
+     - 126 / 89 / 158
+     - 0.993
+   * - 0.02
+     - 251 / 178 / 355
+     - 0.999
+   * - 0.1
+     - 316 / 251 / 447
+     - 1.000
+   * - 0.6
+     - 3160 / 2240 / 3980
+     - 1.000
+
+At OUT = 0 the output NMOS sits in deep triode with GUARD a fraction of a millivolt above VSS, and a change of its gate hardly moves GUARD: the loop gain is gone and the response is a few kilohertz wide. The kt_rails current into GUARD near VSS (Gate rails, Guard load) is not the cause: with rails from behavioural sources that draw nothing from GUARD, the forward bias is 0.658, 0.447 and 0.856 V. Nor is the sign of the error at VSS: with kt_guard sensing OUT plus an ideal 1 mV it is 0.591, 0.404 and 0.816 V. From 5 to 100 mV only the PMOS pair conducts, at the 200 nA of its tail, and the loop is 0.1 to 0.45 MHz wide against about 3 MHz mid-range where the thick-oxide NMOS pair joins. A loop 0.3 MHz wide follows a ramp of 0.3 V/µs, about OUT's slope with a chain of eight, 0.16 V behind (the slope times 1 / (2π · 0.3 MHz) = 0.53 µs); the out_wake column for that chain, 0.30 to 0.64 V, holds this and the first millivolts, where the loop is a few kilohertz wide.
+
+The worst forward bias of each variant (V, tt / ss_hot / ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Starved chain
+     - kt_guard at 1 µA
+     - 2 µA
+     - 4 µA
+   * - 4 devices
+     - 0.667 / 0.449 / 0.854
+     - 0.489 / 0.385 / 0.730
+     - 0.345 / 0.317 / 0.542
+   * - 8 devices
+     - 0.404 / 0.283 / 0.621
+     - 0.248 / 0.223 / 0.439
+     - 0.167 / 0.176 / 0.280
+   * - 16 devices
+     - 0.322 / 0.229 / 0.534
+     - 0.193 / 0.183 / 0.354
+     - 0.143 / 0.147 / 0.244
+
+Only more current in the buffer together with a slower ramp brings every corner below 0.3 V: four times the bias with a chain of eight or sixteen. The chain alone does not, since the loop still starts from a few kilohertz at VSS. Both costs are large. The timer's copy of the chain stretches the time until TG a's well leaves VDD from 3.4 to 6.9 µs to 5.9 to 13.5 µs (eight) or 8.9 to 26.3 µs (sixteen), and the charge that the well leaks into a low input over that time is what fails the qinj row at ss_hot (Decoder). The buffer's current moves its input current with it: kt_guard alone at ff, 1.32 V and 27 °C draws 77.7, 135.4 and 249.1 pA from OUT at 1, 2 and 4 µA, against the 100 pA that the plan allows, and 6.5, 12.6 and 24.3 µA from the supply. A thick-oxide PMOS pair on the VSS side draws no gate current in the kit's model and gives about the same forward bias (0.370 / 0.335 / 0.584 V at 4 µA with four devices). Design attempts four and five (Design attempts) try it with the buffer's own bias raised.
 
 Layout
 ------

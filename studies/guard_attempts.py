@@ -83,6 +83,11 @@ THIRD = {
     "rop": {"w": 4.5, "l": 0.45, "ng": 2},
     "ron": {"w": 4.5, "l": 0.45, "ng": 2},
 }
+FIFTH = {
+    **THIRD,
+    "pair_p": {"w": 8, "l": 40, "ng": 2},
+    "cc": {"w": 16, "l": 16, "at": "cascode"},
+}
 # name: changes to the sizes of commit 12a85ed, what the attempt tries
 ATTEMPTS = {
     "today": ({}, "the design of commit 12a85ed"),
@@ -90,14 +95,43 @@ ATTEMPTS = {
                      "the tap device beside xina as a width ratio"),
     "second": (SECOND, "the first with 0.5 pF Miller capacitors and wider bottom sources"),
     "third": (THIRD, "the second with 0.25 pF Miller capacitors and four times the output stage's quiescent current"),
+    "fourth": (THIRD, "the third with a thick-oxide input pair on the VSS side and every branch biased 10/3 times higher "
+                      "(bias mirror ratio 3), for the loop's bandwidth near VSS (studies/slice_ramp_guard.py)"),
+    "fifth": (FIFTH, "the fourth with four times the area of the VSS-side pair for its mismatch and 0.38 pF Miller "
+                     "capacitors for its phase margin"),
 }
+# attempts that change cells as well as sizes: pair types (cell: type) and bias mirrors (cell: kind, ratio, outputs)
+CELLS = {
+    "fourth": {"pairs": {"kt_guard_pair_ip": "p_hv"}, "mirrors": {"kt_guard_mirror_n": ("n", 3, 4)}},
+    "fifth": {"pairs": {"kt_guard_pair_ip": "p_hv"}, "mirrors": {"kt_guard_mirror_n": ("n", 3, 4)}},
+}
+
+
+class cells_of:
+    """The attempt's cell changes in sizing.GUARD_PAIRS and sizing.GUARD_MIRRORS while the block is open."""
+
+    def __init__(self, name):
+        self.changes = CELLS.get(name, {})
+
+    def __enter__(self):
+        self.saved = dict(sizing.GUARD_PAIRS), dict(sizing.GUARD_MIRRORS)
+        for cell, kind in self.changes.get("pairs", {}).items():
+            sizing.GUARD_PAIRS[cell] = (kind, sizing.GUARD_PAIRS[cell][1])
+        sizing.GUARD_MIRRORS.update(self.changes.get("mirrors", {}))
+        return self
+
+    def __exit__(self, *_):
+        for table, saved in zip((sizing.GUARD_PAIRS, sizing.GUARD_MIRRORS), self.saved):
+            table.clear()
+            table.update(saved)
 
 
 def sizes_of(name):
     sizes = copy.deepcopy(TODAY)
     sizes.update(copy.deepcopy(ATTEMPTS[name][0]))
     sizing.guard_choices(sizes)
-    sizing.guard_pairs(sizes)
+    with cells_of(name):
+        sizing.guard_pairs(sizes)
     return sizes
 
 
@@ -169,7 +203,8 @@ def measure(name):
     work = decks(sizes)
     folder = tempfile.mkdtemp(prefix=f"attempt.{name}.")
     try:
-        study.library(folder, sizes)
+        with cells_of(name):
+            study.library(folder, sizes)
         jobs = int(os.environ.get("JOBS", "3"))
         with ThreadPoolExecutor(jobs) as pool:
             results = dict(zip(work, pool.map(lambda item: study.run(item[0], item[1][0], folder), work.items())))
@@ -281,6 +316,9 @@ def report(measured):
     for name, (sizes, work, results, found) in measured.items():
         print()
         print(f"## attempt {name}: {ATTEMPTS[name][1]}")
+        if name in CELLS:
+            print("cells changed: " + "; ".join(f"{cell} {value}" for kind in ("pairs", "mirrors")
+                                                for cell, value in CELLS[name].get(kind, {}).items()))
         changes = {key: value for key, value in sizes.items() if TODAY.get(key) != value}
         print("sizes changed from commit 12a85ed (um): " + ("none" if not changes else "; ".join(
             f"{key} {' '.join(f'{k}={v}' for k, v in value.items())}" for key, value in changes.items())))

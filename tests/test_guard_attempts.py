@@ -157,3 +157,39 @@ def test_startup_figures_against_hand_values():
     assert error == pytest.approx(3.0)
     with pytest.raises(KeyError):
         attempts.study.startup(data, ["b"])
+
+
+def test_fourth_attempt_changes_its_cells_and_restores_them():
+    from kirtile import netlist, sizing
+
+    pairs, mirrors = dict(sizing.GUARD_PAIRS), dict(sizing.GUARD_MIRRORS)
+    sizes = attempts.sizes_of("fourth")
+    with attempts.cells_of("fourth"):
+        text = netlist.guard(sizes=sizes)
+    block = text[text.index(".subckt kt_guard_pair_ip"):]
+    block = block[:block.index(".ends")]
+    assert "sg13_hv_pmos" in block and "sg13_lv_pmos" not in block
+    reference = text[text.index(".subckt kt_guard_mirror_n"):]
+    reference = reference[:reference.index(".ends")]
+    # ratio 3: three reference units to one unit of each output in each of the two rows
+    assert sum(line.startswith("xr_") for line in reference.splitlines()) == 6
+    assert sizing.GUARD_PAIRS == pairs and sizing.GUARD_MIRRORS == mirrors
+
+
+def test_an_attempt_without_cell_changes_keeps_the_cells():
+    sizes = attempts.sizes_of("third")
+    with attempts.cells_of("third"):
+        from kirtile import netlist
+        text = netlist.guard(sizes=sizes)
+    block = text[text.index(".subckt kt_guard_pair_ip"):]
+    assert "sg13_lv_pmos" in block[:block.index(".ends")]
+
+
+def test_cells_are_restored_after_a_failure():
+    from kirtile import sizing
+
+    pairs = dict(sizing.GUARD_PAIRS)
+    with pytest.raises(RuntimeError):
+        with attempts.cells_of("fourth"):
+            raise RuntimeError("a failing build")
+    assert sizing.GUARD_PAIRS == pairs
