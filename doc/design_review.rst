@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading, and the review of the guard buffer before its layout ten more (DR31 to DR40), with DR41 from the guard's own study, listed under Guard buffer. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading, and the review of the guard buffer before its layout ten more (DR31 to DR40), with DR41 and DR42 from the guard's own studies, listed under Guard buffer. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ A review of the tree at commit 6ff17f8 reran CI on a clean clone and read signof
 Guard buffer
 ------------
 
-The review of kt_guard before its layout ran the circuit of commit 21e1d25 on schematic devices with the kit's models, through the netlists and decks of studies/guard.py, with kt_rails and eight kt_channel of specs/obs8.yaml as the load. Its scripts and reports are in studies/guard_review/, committed as they were run apart from their paths, which were made relative afterwards and not run again. It swept OUT in 1 mV steps at the four corners of the study and at eight more combinations of process, supply and temperature, with IBIAS at 0.7, 1.0 and 1.3 µA. It ran 25 mismatch samples at each of tt, ss_hot, ff_cold and ff at 27 °C (seeds 7 to 10), the loop gain with the GUARD bus raised to 20 pF, 10 mV steps of OUT, supply ramps of 1 and 20 µs, a reversal of the DC load in 10 ns, IBIAS absent, the admittance that the guard's input adds at OUT, and ff at 125 °C. It raised ten findings (DR31 to DR40). DR41 comes from the designer's own study (studies/guard.py) and is listed here because it touches DR13. studies/guard_margin.py (output in studies/guard_margin.txt) tried the first fixes for DR36 at ss_hot.
+The review of kt_guard before its layout ran the circuit of commit 21e1d25 on schematic devices with the kit's models, through the netlists and decks of studies/guard.py, with kt_rails and eight kt_channel of specs/obs8.yaml as the load. Its scripts and reports are in studies/guard_review/, committed as they were run apart from their paths, which were made relative afterwards and not run again. It swept OUT in 1 mV steps at the four corners of the study and at eight more combinations of process, supply and temperature, with IBIAS at 0.7, 1.0 and 1.3 µA. It ran 25 mismatch samples at each of tt, ss_hot, ff_cold and ff at 27 °C (seeds 7 to 10), the loop gain with the GUARD bus raised to 20 pF, 10 mV steps of OUT, supply ramps of 1 and 20 µs, a reversal of the DC load in 10 ns, IBIAS absent, the admittance that the guard's input adds at OUT, and ff at 125 °C. It raised ten findings (DR31 to DR40). DR41 comes from the designer's own study (studies/guard.py) and is listed here because it touches DR13; DR42 from studies/slice_ramp_guard.py. studies/guard_margin.py (output in studies/guard_margin.txt) tried the first fixes for DR36 at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,11 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - high
      - Not fixed. GUARD must follow OUT within 0.3 V while it rises, which a slewed source does at about 0.6 V/µs at tt and 0.75 V/µs at ff_cold, 12 to 15 times the guard's slew. More slewing current or smaller Miller capacitors in kt_guard (studies/guard_margin.py: 0.105 V/µs with 0.5 pF a side, at a phase margin of 25.0 degrees) fall short of that 6 to 7 times. The other way is a slice that lets OUT rise at no more than about 0.065 V/µs (an estimate, not simulated) and holds TG a's well on VDD until GUARD has come within 0.3 V of the input. The decoder bench must then run on kt_guard. studies/slice_ramp_guard.py, on schematic devices with kt_guard on GUARD, shows that the junctions are forward-biased before GUARD leaves VSS, not while it slews: the worst forward bias lies within 0.07 V of OUT's level when GUARD has risen 20 mV, because near VSS only the PMOS pair conducts and the loop is 0.1 to 0.45 MHz wide, and at VSS itself a few kilohertz (doc/guard.rst, Leaving VSS). A longer starved chain alone leaves ff_cold at 0.53 V with sixteen devices; four times the buffer's bias with eight or sixteen devices brings every corner below 0.3 V, but quadruples the input current (249 pA against 100 pA) and stretches the timer, whose leak fails the qinj row at ss_hot. Design attempts four and five (a thick-oxide VSS-side pair, 10/3 times the bias) remove the input current but miss the near-VSS 3σ error (±2.8 to ±3.6 mV) and the phase margin (about 26 degrees at ss_hot, OUT low).
      - studies/guard_decoder.py runs the decoder bench's channel changes on the extracted kt_mux8 with the extracted kt_guard on GUARD (doc/guard.rst, With kt_mux8). The worst forward bias is 0.917 V at tt, 0.770 V at ss_hot and 0.976 V at ff_cold, against 0.128, 0.045 and 0.074 V with the 2 V/µs source. On a change to a higher input GUARD crosses VDD/2 10.0 to 16.5 µs after OUT, and once TG a's well moves to GUARD the new input drives up to 659 µA (tt) through TG a's junctions into GUARD, which kt_guard sinks, so the change draws 1.3 to 10.1 nC from the input against 8.6 to 11.5 pC. studies/guard_attempts.py raises the rising slew to 0.138, 0.252 and 0.385 V/µs in three attempts (smaller Miller capacitors on the cascode sources, wider bottom sources, a stronger output stage), still short of 0.6 V/µs (doc/guard.rst, Design attempts). The third attempt, the design since commit d821635, rises at 0.139 to 0.337 V/µs on the extraction with kt_rails and eight kt_channel (row guard_slew_rise). studies/guard_decoder.py on that design (studies/guard_decoder_third.txt) gives a worst forward bias of 0.913, 0.526 and 0.976 V at tt, ss_hot and ff_cold, GUARD at most 3.3 µs behind OUT and 13 to 1352 pC from the new input. The decoder bench on kt_guard: not yet covered.
+   * - DR42
+     - The loop rows read the phase margin at OUT = 0.05 V, VDD/2 and VDD − 0.05 V only. Between 0.2 and 0.4 V, where the PMOS pair hands over to the thick-oxide NMOS pair, the schematic buffer with kt_rails, eight kt_channel and 1.5 pF on GUARD overshoots a 10 mV step of OUT by 90 % of the step at 0.3 V at ss_hot and 98 % at 0.4 V at tt, against 14 to 18 % at 0.05 V; at VDD/2 it overshoots by 35 to 56 %. Its small-signal response peaks at 2.8 at 0.3 V at ss_hot.
+     - high
+     - Not fixed. The loop bench needs points inside the handover, with their load, and the compensation must hold there; neither is done.
+     - studies/slice_ramp_guard.py --step and --ac (doc/guard.rst, Leaving VSS; studies/slice_ramp_guard.txt), schematic devices; the cells' sources of commit c6074f5. The extracted loop at the handover: not yet covered.
 
 These cases passed. The nominal error near VSS and mid-range stays within −0.60 to +1.39 mV at every combination that was swept, IBIAS from 0.7 to 1.3 µA included, and the handover between the two input pairs moves the error by at most 0.053 mV per 1 mV step. Over 125 samples the worst error is −1.31 to +1.32 mV near VSS and −1.30 to +1.97 mV mid-range. Without IBIAS GUARD still follows OUT within 38 mV at ss_hot and 5 mV elsewhere, nothing is forward-biased and nothing latches. GUARD started and reached its DC error after every supply ramp.
 

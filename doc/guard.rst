@@ -538,6 +538,38 @@ The worst forward bias of each variant (V, tt / ss_hot / ff_cold):
 
 Only more current in the buffer together with a slower ramp brings every corner below 0.3 V: four times the bias with a chain of eight or sixteen. The chain alone does not, since the loop still starts from a few kilohertz at VSS. Both costs are large. The timer's copy of the chain stretches the time until TG a's well leaves VDD from 3.4 to 6.9 µs to 5.9 to 13.5 µs (eight) or 8.9 to 26.3 µs (sixteen), and the charge that the well leaks into a low input over that time is what fails the qinj row at ss_hot (Decoder). The buffer's current moves its input current with it: kt_guard alone at ff, 1.32 V and 27 °C draws 77.7, 135.4 and 249.1 pA from OUT at 1, 2 and 4 µA, against the 100 pA that the plan allows, and 6.5, 12.6 and 24.3 µA from the supply. A thick-oxide PMOS pair on the VSS side draws no gate current in the kit's model and gives about the same forward bias (0.370 / 0.335 / 0.584 V at 4 µA with four devices). Design attempts four and five (Design attempts) try it with the buffer's own bias raised.
 
+The same circuit with OUT stepped up by 10 mV (``studies/slice_ramp_guard.py --step``, added to the script after the runs above and run alone on 2026-12-25 on the cells' sources of commit c6074f5; it is the file's last section) shows a second weakness. GUARD's overshoot, as a fraction of the step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT before the step (V)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0.05
+     - 0.142
+     - 0.178
+     - 0.141
+   * - 0.2
+     - 0.147
+     - 0.449
+     - 0.140
+   * - 0.3
+     - 0.259
+     - 0.899
+     - 0.150
+   * - 0.4
+     - 0.981
+     - 0.620
+     - 0.505
+   * - VDD/2
+     - 0.351
+     - 0.372
+     - 0.559
+
+Between 0.2 and 0.4 V the two input pairs hand over, and there the loop rings close to instability: 90 % overshoot at 0.3 V at ss_hot and 98 % at 0.4 V at tt, where the small-signal response also peaks (2.8 at 0.3 V at ss_hot). The loop bench reads the phase margin at 0.05 V, VDD/2 and VDD − 0.05 V only and does not see it (design review DR42). The schematic with 1.5 pF on GUARD and every channel off is not the extraction that the bench runs, and the overshoot at VDD/2 (35 to 56 %) is larger than the bench's margins of 42 to 51 degrees would give, so the two do not yet agree; this was not traced.
+
 Layout
 ------
 

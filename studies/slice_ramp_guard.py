@@ -136,6 +136,59 @@ def ac_deck(spec, corner, ibias=1e-6, kinds=None, ratios=None, changes=None):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+STEP_LEVELS = (0.05, 0.2, 0.3, 0.4)
+STEP_V = 0.01
+
+
+def step_levels(corner):
+    return list(STEP_LEVELS) + [CORNERS[corner][1] / 2]
+
+
+def step_deck(spec, corner, level, kinds=None, ratios=None, changes=None):
+    """The AC deck's circuit with OUT stepped up by 10 mV from level at 20 us: GUARD's overshoot above its value
+    at 39.9 us, as a fraction of the step."""
+    text = ac_deck(spec, corner, 1e-6, kinds, ratios, changes)
+    head = text[:text.index(".control")]
+    source = "vout out 0 dc 0 ac 1"
+    if head.count(source) != 1:
+        raise RuntimeError("the AC deck holds no single OUT source")
+    head = head.replace(source, f"vout out 0 pwl(0 {level:g} 20u {level:g} 20.01u {level + STEP_V:g})")
+    analysis = [".control", "set num_threads=1", "tran 5n 40u", "meas tran top max v(guard) from=20u to=40u",
+                "meas tran end find v(guard) at=39.9u", f"let over = (top - end) / {STEP_V:g}", 'echo "step $&over"',
+                ".endc", ".end"]
+    return head + "\n".join(analysis) + "\n"
+
+
+def main_step(spec, spiceinit, corners, kinds, ratios, changes, jobs):
+    work = [(corner, level) for corner in corners for level in step_levels(corner)]
+    texts = [step_deck(spec, corner, level, kinds, ratios, changes) for corner, level in work]
+
+    def one(text):
+        folder = tempfile.mkdtemp(prefix="slice_ramp_guard_step.")
+        try:
+            shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+            Path(folder, "run.sp").write_text(text)
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
+                                    env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+            found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("step ")]
+            errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
+            if result.returncode != 0 or errors or len(found) != 1:
+                raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
+            return float(found[0])
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip(work, pool.map(one, texts)))
+    print("# written by studies/slice_ramp_guard.py --step (ngspice, kit models, schematic devices): the AC run's circuit,")
+    print(f"# OUT stepped up by {STEP_V * 1e3:g} mV at 20 us from each level; GUARD's largest value over its value at 39.9 us,")
+    print("# as a fraction of the step (0 for no overshoot)" + (
+        "; pair types changed: " + ", ".join(f"{name} {kind}" for name, kind in kinds.items()) if kinds else ""))
+    print(f"{'corner':8s} " + " ".join(f"{f'{level:g} V':>8s}" for level in STEP_LEVELS) + f" {'VDD/2':>8s}")
+    for corner in corners:
+        print(f"{corner:8s} " + " ".join(f"{results[corner, level]:8.3f}" for level in step_levels(corner)))
+
+
 def run_ac(text, spiceinit):
     """The AC deck: (level, response at 100 Hz, -3 dB frequency, peak) by level, or an error."""
     folder = tempfile.mkdtemp(prefix="slice_ramp_guard_ac.")
@@ -245,6 +298,7 @@ def main():
     parser.add_argument("--ibias", default="1", help="currents into kt_guard's IBIAS, uA, with commas")
     parser.add_argument("--guard", default="", help="kt_guard changes, key:w/l/ng with commas (um)")
     parser.add_argument("--ac", action="store_true", help="the closed-loop response near VSS in place of the changes")
+    parser.add_argument("--step", action="store_true", help="GUARD's overshoot after a small step of OUT near VSS")
     parser.add_argument("--input", action="store_true", help="kt_guard's input and supply current in place of the changes")
     arguments = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
@@ -253,6 +307,9 @@ def main():
     changes = changes_of(arguments.guard)
     kinds = dict(item.split(":") for item in filter(None, arguments.pairs.split(",")))
     ratios = {name: int(ratio) for name, ratio in (item.split(":") for item in filter(None, arguments.mirrors.split(",")))}
+    if arguments.step:
+        main_step(spec, spiceinit, arguments.corners.split(","), kinds, ratios, changes, arguments.jobs)
+        return
     if arguments.ac:
         main_ac(spec, spiceinit, arguments.corners.split(","), float(arguments.ibias) * 1e-6, kinds, ratios, changes,
                 arguments.jobs)

@@ -35,4 +35,7 @@ out=studies/slice_ramp_guard.txt
     $study --ac
     $study --ac --pairs kt_guard_pair_ip:p_hv --mirrors kt_guard_mirror_n:3
     $study --ac --pairs kt_guard_pair_ip:p_hv --mirrors kt_guard_mirror_n:3 --guard pair_p:8/40/2,cc:16/16
+    echo
+    echo "## a small step of OUT near VSS and at VDD/2"
+    $study --step
 } > "$out"

@@ -64,3 +64,10 @@ def test_the_chain_length_reaches_the_slices(spec):
         text = study.deck(spec, series, "tt", 1e-5)
         assert f"xcans{series - 1} " in text and f"xcans{series} " not in text
     assert sizing.STARVE == before
+
+
+def test_step_deck_steps_out_from_its_level(spec):
+    assert study.step_levels("ss_hot") == list(study.STEP_LEVELS) + [1.08 / 2]
+    text = study.step_deck(spec, "ss_hot", 0.3)
+    assert "vout out 0 pwl(0 0.3 20u 0.3 20.01u 0.31)" in text and "ac 1" not in text
+    assert text.count("xguard out guard ibias_guard vdd 0 kt_guard") == 1
