@@ -30,16 +30,16 @@ def guard_cells(spec, changes=None, kinds=None, ratios=None):
     saved = {key: dict(value) for key, value in sizing.GUARD.items()}
     saved_pairs = dict(sizing.GUARD_PAIRS)
     saved_mirrors = dict(sizing.GUARD_MIRRORS)
-    for name, ratio in (ratios or {}).items():
-        kind, _, outputs = sizing.GUARD_MIRRORS[name]
-        sizing.GUARD_MIRRORS[name] = (kind, ratio, outputs)
-    for name, kind in (kinds or {}).items():
-        sizing.GUARD_PAIRS[name] = (kind, sizing.GUARD_PAIRS[name][1])
-    for key, value in (changes or {}).items():
-        if key not in sizing.GUARD:
-            raise KeyError(f"GUARD has no entry {key}")
-        sizing.GUARD[key].update(value)
     try:
+        for name, ratio in (ratios or {}).items():
+            kind, _, outputs = sizing.GUARD_MIRRORS[name]
+            sizing.GUARD_MIRRORS[name] = (kind, ratio, outputs)
+        for name, kind in (kinds or {}).items():
+            sizing.GUARD_PAIRS[name] = (kind, sizing.GUARD_PAIRS[name][1])
+        for key, value in (changes or {}).items():
+            if key not in sizing.GUARD:
+                raise KeyError(f"GUARD has no entry {key}")
+            sizing.GUARD[key].update(value)
         return netlist.cells(spec)["kt_guard"]
     finally:
         sizing.GUARD.clear()

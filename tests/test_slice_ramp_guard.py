@@ -43,10 +43,13 @@ def test_tables_are_restored_after_a_changed_deck(spec):
 
 
 def test_an_unknown_size_fails_and_restores(spec):
-    guard = {key: dict(value) for key, value in sizing.GUARD.items()}
+    guard, pairs, mirrors = ({key: dict(value) for key, value in sizing.GUARD.items()}, dict(sizing.GUARD_PAIRS),
+                             dict(sizing.GUARD_MIRRORS))
+    # a known entry, a pair type and a mirror ratio are changed before the unknown entry stops the deck
     with pytest.raises(KeyError):
-        study.guard_cells(spec, {"nothing": {"w": 1, "l": 1}})
-    assert sizing.GUARD == guard
+        study.guard_cells(spec, {"cc": {"w": 16, "l": 16}, "nothing": {"w": 1, "l": 1}}, {"kt_guard_pair_ip": "p_hv"},
+                          {"kt_guard_mirror_n": 3})
+    assert sizing.GUARD == guard and sizing.GUARD_PAIRS == pairs and sizing.GUARD_MIRRORS == mirrors
 
 
 def test_probes_appear_only_when_asked(spec):
