@@ -335,7 +335,7 @@ Attempts four and five follow the study of the channel changes (With kt_mux8, Le
      - 9.30
      - 9.24
 
-Neither meets every requirement, and both draw about twice the design's supply current (4.37 µA at tt). The thick-oxide pair costs the accuracy near VSS: its sigma at OUT = 0.05 V is 1.10 mV at tt against 0.38 mV for the design (the third attempt), and four times its area brings it only to 0.83 mV, so the mirrors at the higher bias carry a share that the area does not reach (not separated). The margin falls to about 26 degrees at ss_hot with OUT low and the load sinking, where the output NMOS works near triode; the larger Miller capacitors do not lift it, so that pole is not the one they set (not traced). Near VDD the 3σ bound passes 2 mV by 0.22 mV at ss_hot with IBIAS 10 % high. At ff_cold and ff at 27 °C a step overshoots by 119 mV and settles in 8 to 9 µs. In the channel change of studies/slice_ramp_guard.py (schematic, 1 µA into the buffer) attempt four gives a worst forward bias of 0.410 / 0.351 / 0.627 V with four starved devices and 0.203 / 0.200 / 0.361 V with eight, and attempt five 0.569 / 0.440 / 0.782 V and 0.324 / 0.287 / 0.507 V. With sixteen devices both ran only at ss_hot (0.163 and 0.232 V); at tt and ff_cold ngspice found no time step at the node IBIAS near the timer's end (9.9 and 16.3 µs) and the runs stopped. Their closed-loop response near VSS (studies/slice_ramp_guard.txt) peaks at 8 to 35 at OUT = 0.3 V, where the two pairs hand over and the attempts' loop runs, at OUT low, mid-range and high, do not look; the design peaks at 1.2 to 2.8 there. The design stays the third attempt.
+Neither meets every requirement, and both draw about twice the design's supply current (4.37 µA at tt). The thick-oxide pair costs the accuracy near VSS: its sigma at OUT = 0.05 V is 1.10 mV at tt against 0.38 mV for the design (the third attempt), and four times its area brings it only to 0.83 mV, so the mirrors at the higher bias carry a share that the area does not reach (not separated). The margin falls to about 26 degrees at ss_hot with OUT low and the load sinking, where the output NMOS works near triode; the larger Miller capacitors do not lift it, so that pole is not the one they set (not traced). Near VDD the 3σ bound passes 2 mV by 0.22 mV at ss_hot with IBIAS 10 % high. At ff_cold and ff at 27 °C a step overshoots by 119 mV and settles in 8 to 9 µs. In the channel change of studies/slice_ramp_guard.py (schematic, 1 µA into the buffer) attempt four gives a worst forward bias of 0.410 / 0.351 / 0.627 V with four starved devices and 0.203 / 0.200 / 0.361 V with eight, and attempt five 0.569 / 0.440 / 0.782 V and 0.324 / 0.287 / 0.507 V. With sixteen devices both ran only at ss_hot (0.163 and 0.232 V); at tt and ff_cold ngspice found no time step at the node IBIAS near the timer's end (9.9 and 16.3 µs) and the runs stopped. Their closed-loop response near VSS (studies/slice_ramp_guard.txt) peaks at 5 to 35 at OUT = 0.3 V, where the two pairs hand over and the attempts' loop runs, at OUT low, mid-range and high, do not look; the design peaks at 1.2 to 2.8 there. The design stays the third attempt.
 
 With kt_mux8
 ------------
