@@ -1,5 +1,7 @@
 # study of the guard buffer kt_guard: error over OUT under load, input gate current, loop stability,
 # steps, start-up and mismatch; schematic devices, ideal sources for OUT, IBIAS, the supplies and the DC load
+import contextlib
+import copy
 import math
 import os
 import shutil
@@ -54,6 +56,26 @@ def library(folder, sizes=None):
     Path(folder, "guard.lib").write_text(guard + opened)
     Path(folder, "block.lib").write_text(cells["kt_channel"] + cells["kt_rails"])
 
+
+@contextlib.contextmanager
+def changed_cells(pairs=None, mirrors=None, sizes=None):
+    """kirtile.sizing's guard tables changed while the block is open, and restored after it however it ends:
+    pair types (cell: type), bias mirrors (cell: kind, ratio, outputs) and GUARD entries (key: values to update).
+    A GUARD key that the table does not hold stops the block."""
+    saved = copy.deepcopy(sizing.GUARD), dict(sizing.GUARD_PAIRS), dict(sizing.GUARD_MIRRORS)
+    try:
+        sizing.GUARD_MIRRORS.update(mirrors or {})
+        for cell, kind in (pairs or {}).items():
+            sizing.GUARD_PAIRS[cell] = (kind, sizing.GUARD_PAIRS[cell][1])
+        for key, value in (sizes or {}).items():
+            if key not in sizing.GUARD:
+                raise KeyError(f"GUARD has no entry {key}")
+            sizing.GUARD[key].update(value)
+        yield
+    finally:
+        for table, old in zip((sizing.GUARD, sizing.GUARD_PAIRS, sizing.GUARD_MIRRORS), saved):
+            table.clear()
+            table.update(old)
 
 def header(title, corner, mismatch=False):
     process, vdd, temp, passive = CORNERS[corner]

@@ -107,23 +107,9 @@ CELLS = {
 }
 
 
-class cells_of:
-    """The attempt's cell changes in sizing.GUARD_PAIRS and sizing.GUARD_MIRRORS while the block is open."""
-
-    def __init__(self, name):
-        self.changes = CELLS.get(name, {})
-
-    def __enter__(self):
-        self.saved = dict(sizing.GUARD_PAIRS), dict(sizing.GUARD_MIRRORS)
-        for cell, kind in self.changes.get("pairs", {}).items():
-            sizing.GUARD_PAIRS[cell] = (kind, sizing.GUARD_PAIRS[cell][1])
-        sizing.GUARD_MIRRORS.update(self.changes.get("mirrors", {}))
-        return self
-
-    def __exit__(self, *_):
-        for table, saved in zip((sizing.GUARD_PAIRS, sizing.GUARD_MIRRORS), self.saved):
-            table.clear()
-            table.update(saved)
+def cells_of(name):
+    """The attempt's cell changes in kirtile.sizing while the block is open (studies/guard.py changed_cells)."""
+    return study.changed_cells(**CELLS.get(name, {}))
 
 
 def sizes_of(name):

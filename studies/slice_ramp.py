@@ -63,19 +63,24 @@ def deck(spec, series, corner):
     return "\n".join(lines) + "\n"
 
 
-def run(text, spiceinit):
-    folder = tempfile.mkdtemp(prefix="slice_ramp.")
+def simulate(text, spiceinit, prefix="slice_ramp.", timeout=1800):
+    """ngspice in batch mode on one deck, one thread, in a folder of its own that is removed afterwards."""
+    folder = tempfile.mkdtemp(prefix=prefix)
     try:
         shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
         Path(folder, "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800,
-                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-        found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("figure ")]
-        if result.returncode != 0 or len(found) != 1 or len(found[0]) != 4:
-            raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
-        return [float(value) for value in found[0]]
+        return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                              env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     finally:
         shutil.rmtree(folder, ignore_errors=True)
+
+
+def run(text, spiceinit):
+    result = simulate(text, spiceinit)
+    found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("figure ")]
+    if result.returncode != 0 or len(found) != 1 or len(found[0]) != 4:
+        raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
+    return [float(value) for value in found[0]]
 
 
 def main():

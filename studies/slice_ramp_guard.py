@@ -6,17 +6,15 @@
 # the block and 1 uA into kt_guard, 7.8 pF on OUT, 1.5 pF on GUARD for the bus and the wells
 import argparse
 import os
-import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from slice_ramp import CHANGE, CORNERS, block  # noqa: E402
+import guard as guard_study  # noqa: E402
+from slice_ramp import CHANGE, CORNERS, block, simulate  # noqa: E402
 
 from kirtile import netlist, sizing  # noqa: E402
 from kirtile import spec as specification  # noqa: E402
@@ -27,27 +25,10 @@ FIGURES = ("forward", "rise_us", "slope", "well_us", "guard_slope", "gap_us", "o
 def guard_cells(spec, changes=None, kinds=None, ratios=None):
     """kt_guard's subcircuit with its cells, with the GUARD entries in changes, the pair types in kinds (cell: type)
     and the bias mirror ratios in ratios (cell: ratio) replaced for the run."""
-    saved = {key: dict(value) for key, value in sizing.GUARD.items()}
-    saved_pairs = dict(sizing.GUARD_PAIRS)
-    saved_mirrors = dict(sizing.GUARD_MIRRORS)
-    try:
-        for name, ratio in (ratios or {}).items():
-            kind, _, outputs = sizing.GUARD_MIRRORS[name]
-            sizing.GUARD_MIRRORS[name] = (kind, ratio, outputs)
-        for name, kind in (kinds or {}).items():
-            sizing.GUARD_PAIRS[name] = (kind, sizing.GUARD_PAIRS[name][1])
-        for key, value in (changes or {}).items():
-            if key not in sizing.GUARD:
-                raise KeyError(f"GUARD has no entry {key}")
-            sizing.GUARD[key].update(value)
+    mirrors = {name: (sizing.GUARD_MIRRORS[name][0], ratio, sizing.GUARD_MIRRORS[name][2])
+               for name, ratio in (ratios or {}).items()}
+    with guard_study.changed_cells(kinds, mirrors, changes):
         return netlist.cells(spec)["kt_guard"]
-    finally:
-        sizing.GUARD.clear()
-        sizing.GUARD.update(saved)
-        sizing.GUARD_PAIRS.clear()
-        sizing.GUARD_PAIRS.update(saved_pairs)
-        sizing.GUARD_MIRRORS.clear()
-        sizing.GUARD_MIRRORS.update(saved_mirrors)
 
 
 def changes_of(text):
@@ -66,7 +47,7 @@ def changes_of(text):
 def deck(spec, series, corner, end, changes=None, ibias=1e-6, kinds=None, rails="drawn", offset=0.0, ratios=None):
     """Channel 0 (input at VSS) to channel 1 (input at VDD), with kt_guard on GUARD."""
     process, vdd, temp = CORNERS[corner]
-    res, cap = {"tt": ("typ", "typ"), "ss_hot": ("wcs", "wcs"), "ff_cold": ("bcs", "bcs")}[corner]
+    res = cap = guard_study.CORNERS[corner][3]
     text = block(spec, series)
     if rails == "ideal":
         # a probe: VGH and VGL from behavioural sources at GUARD plus and minus 0.75 V, clipped at the supplies, which
@@ -109,6 +90,20 @@ def deck(spec, series, corner, end, changes=None, ibias=1e-6, kinds=None, rails=
     return "\n".join(lines) + "\n"
 
 
+def marked(text, spiceinit, mark):
+    """ngspice on one deck: the words after mark on each line of its output that starts with mark, the log and its
+    error lines, and ngspice's exit code."""
+    result = simulate(text, spiceinit, "slice_ramp_guard.", 3600)
+    log = result.stdout + result.stderr
+    found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith(mark + " ")]
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    return found, log, errors, result.returncode
+
+
+def failed(log):
+    return RuntimeError("ngspice failed:\n" + "\n".join(log.splitlines()[-15:]))
+
+
 AC_LEVELS = (0.0, 0.005, 0.02, 0.1, 0.3, 0.6)
 
 
@@ -116,7 +111,7 @@ def ac_deck(spec, corner, ibias=1e-6, kinds=None, ratios=None, changes=None):
     """GUARD over OUT, small-signal, at DC levels of OUT near VSS: every channel off (EN low), OUT from a source
     with 1 V of AC, kt_rails and the eight channels as the load."""
     process, vdd, temp = CORNERS[corner]
-    res, cap = {"tt": ("typ", "typ"), "ss_hot": ("wcs", "wcs"), "ff_cold": ("bcs", "bcs")}[corner]
+    res = cap = guard_study.CORNERS[corner][3]
     lines = ["kt_guard closed-loop response near VSS", f".lib cornerMOSlv.lib mos_{process}", f".lib cornerMOShv.lib mos_{process}",
              f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}", f".temp {temp}",
              ".include sg13g2_stdcell.spice", block(spec, 4), guard_cells(spec, changes, kinds, ratios),
@@ -164,19 +159,10 @@ def main_step(spec, spiceinit, corners, kinds, ratios, changes, jobs):
     texts = [step_deck(spec, corner, level, kinds, ratios, changes) for corner, level in work]
 
     def one(text):
-        folder = tempfile.mkdtemp(prefix="slice_ramp_guard_step.")
-        try:
-            shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-            Path(folder, "run.sp").write_text(text)
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
-                                    env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-            found = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("step ")]
-            errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-            if result.returncode != 0 or errors or len(found) != 1:
-                raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
-            return float(found[0])
-        finally:
-            shutil.rmtree(folder, ignore_errors=True)
+        found, log, errors, code = marked(text, spiceinit, "step")
+        if code != 0 or errors or len(found) != 1 or len(found[0]) != 1:
+            raise failed(log)
+        return float(found[0][0])
 
     with ThreadPoolExecutor(jobs) as pool:
         results = dict(zip(work, pool.map(one, texts)))
@@ -191,19 +177,10 @@ def main_step(spec, spiceinit, corners, kinds, ratios, changes, jobs):
 
 def run_ac(text, spiceinit):
     """The AC deck: (level, response at 100 Hz, -3 dB frequency, peak) by level, or an error."""
-    folder = tempfile.mkdtemp(prefix="slice_ramp_guard_ac.")
-    try:
-        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-        Path(folder, "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
-                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-        found = [[float(value) for value in line.split()[1:]] for line in result.stdout.splitlines() if line.startswith("level ")]
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-        if result.returncode != 0 or errors or len(found) != len(AC_LEVELS) or any(len(row) != 4 for row in found):
-            raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
-        return found
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    found, log, errors, code = marked(text, spiceinit, "level")
+    if code != 0 or errors or len(found) != len(AC_LEVELS) or any(len(row) != 4 for row in found):
+        raise failed(log)
+    return [[float(value) for value in row] for row in found]
 
 
 def main_ac(spec, spiceinit, corners, ibias, kinds, ratios, changes, jobs):
@@ -239,18 +216,10 @@ def main_input(spec, spiceinit, currents, kinds, ratios, jobs):
     texts = [input_deck(spec, current * 1e-6, kinds, ratios) for current in currents]
 
     def one(text):
-        folder = tempfile.mkdtemp(prefix="slice_ramp_guard_input.")
-        try:
-            shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-            Path(folder, "run.sp").write_text(text)
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
-                                    env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-            found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("input ")]
-            if result.returncode != 0 or len(found) != 1 or len(found[0]) != 2:
-                raise RuntimeError("ngspice failed:\n" + "\n".join((result.stdout + result.stderr).splitlines()[-15:]))
-            return [float(value) for value in found[0]]
-        finally:
-            shutil.rmtree(folder, ignore_errors=True)
+        found, log, errors, code = marked(text, spiceinit, "input")
+        if code != 0 or errors or len(found) != 1 or len(found[0]) != 2:
+            raise failed(log)
+        return [float(value) for value in found[0]]
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, texts))
@@ -267,21 +236,11 @@ def main_input(spec, spiceinit, currents, kinds, ratios, jobs):
 def run(text, spiceinit):
     """One deck in a folder of its own: the figures of its 'figure' line, or None and the reason why ngspice
     gave none."""
-    folder = tempfile.mkdtemp(prefix="slice_ramp_guard.")
-    try:
-        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-        Path(folder, "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600,
-                                env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-        found = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("figure ")]
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-        if result.returncode != 0 or errors or len(found) != 1 or len(found[0]) != len(FIGURES):
-            log = result.stdout + result.stderr
-            stops = [log[log.index("doAnalyses"):].splitlines()[0]] if "doAnalyses" in log else []
-            return None, (stops or errors or ["no figure line"])[0]
-        return [float(value) for value in found[0]], ""
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    found, log, errors, code = marked(text, spiceinit, "figure")
+    if code != 0 or errors or len(found) != 1 or len(found[0]) != len(FIGURES):
+        stops = [log[log.index("doAnalyses"):].splitlines()[0]] if "doAnalyses" in log else []
+        return None, (stops or errors or ["no figure line"])[0]
+    return [float(value) for value in found[0]], ""
 
 
 def main():
