@@ -59,9 +59,9 @@ A slice decodes SEL = A2·A1·A0 (in the channel's polarities) · EN and delays 
 
 TG b's drivers swing between VGL and VGH, so that TG b is on at VGH and VGL and held off at VGL and VGH as doc/switch.rst chose. TG a's NMOS driver switches between VSS and VGH and its PMOS driver between VDD and VGL. TG s and the well switch are driven by standard cells at the supplies.
 
-The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. While the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
+The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. On a change between inputs at VSS and VDD, while the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. On a rising change to a mid-range input, TG a's NMOS closes before its PMOS conducts, OUT follows the source and the load rather than the ramp, and the junctions were seen forward-biased beyond the figures on this page. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
 
-A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2 and the delay cells play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
+A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2 and the delay cells play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT, for a change from an input at VSS to one at VDD. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
 
 A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
 
@@ -136,7 +136,7 @@ The figures come from ``taskset -c 2,7 signoff sim signoff/obs8.toml decoder`` o
      - 8.58, 8.72, 8.58
      - 11.50, 12.64, 11.35
 
-The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.138 ns at tt, 0.224 ns at ss_hot and 0.105 ns at ff_cold. The turn-on order holds at every corner as well. TG a's well switch follows its NMOS gate by 0.75 ns at tt, 1.2 ns at ss_hot and 0.5 ns at ff_cold (differences of the printed figures, which resolve 0.1 ns at ss_hot and ff_cold). Every forward bias stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
+The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.138 ns at tt, 0.224 ns at ss_hot and 0.105 ns at ff_cold. The turn-on order holds at every corner as well. TG a's well switch follows its NMOS gate by 0.75 ns at tt, 1.2 ns at ss_hot and 0.5 ns at ff_cold (differences of the printed figures, which resolve 0.1 ns at ss_hot and ff_cold). Every forward bias of these changes between inputs at VSS and VDD stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
 
 The run of commit 387fe6d, with one delay cell started from TQ and the default trtol, read the well switch 0.09 ns before TG a's NMOS gate at ss_hot and 0.04 ns before it at ff_cold, and row decoder_order_on read 0 there. With two delay cells started from AO and the default trtol, ff_cold still read the well 40 to 50 ps early, inside one time step of 4 ns, and the order row read 0. At trtol 1 the same slice gives the leads above.
 

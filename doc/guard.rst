@@ -107,7 +107,7 @@ The four matched pairs are instances of pair subcircuits, as the layout draws th
 Bias
 ----
 
-IBIAS feeds the reference of kt_guard_mirror_n (ratio 10, four outputs of 100 nA), which sinks the references of two PMOS mirrors, the PC diode and the ABP chain. kt_guard_mirror_p (ratio 1, four outputs) gives the PMOS tail of 200 nA, the NB diode and the ABN chain. kt_guard_mirror_q (ratio 1, two outputs) feeds the NC diode and the reference of kt_guard_mirror_t (ratio 1, four outputs), which sinks 400 nA from the NMOS tail. Every mirror uses the 0.5 / 8 µm unit of kt_rails and is drawn with kt_mirror. The bottom sources carry about 150 nA each, the top mirror up to about 380 nA and the output about 0.5 µA at rest. The cell draws 2.7 to 3.7 µA from VDD besides IBIAS, 4.0 to 6.2 µW with IBIAS over the four corners.
+IBIAS feeds the reference of kt_guard_mirror_n (ratio 10, four outputs of 100 nA), which sinks the references of two PMOS mirrors, the PC diode and the ABP chain. kt_guard_mirror_p (ratio 1, four outputs) gives the PMOS tail of 200 nA, the NB diode and the ABN chain. kt_guard_mirror_q (ratio 1, two outputs) feeds the NC diode and the reference of kt_guard_mirror_t (ratio 1, four outputs), which sinks 400 nA from the NMOS tail. Every mirror uses the 0.5 / 8 µm unit of kt_rails and is drawn with kt_mirror. The bottom sources carry about 150 nA each, the top mirror up to about 380 nA and the output about 0.5 µA at rest. The drawn design (the third attempt, Design attempts) draws 4.37 µA from VDD besides IBIAS at tt. It draws more with OUT mid-range than near the rails. studies/guard_supply.sh (output in studies/guard_supply.txt, on the extraction of a signoff run of commit 8f47fad) runs the extracted kt_guard alone with 1 µA into IBIAS, GUARD on 1 TΩ and OUT held at 0.05 V, VDD/2 and VDD − 0.05 V; it drew its most with OUT at VDD/2 at every corner, 4.36 µA at tt, 3.66 µA at ss_hot, 4.66 µA at ff_cold and 5.44 µA at ff, 1.32 V and 27 °C, up to 8.5 µW with IBIAS, and 2.76 to 4.46 µA near the rails.
 
 Load
 ----
@@ -203,7 +203,7 @@ The figures come from studies/guard.py (output in studies/guard.txt) on the tree
      - 35.7 / 9.2
      - 29.6 / 6.5
      - 35.6 / 7.7
-   * - supply current, IBIAS excluded (µA)
+   * - supply current, IBIAS excluded (µA), of the earlier design
      - 2.93
      - 2.72
      - 3.47
