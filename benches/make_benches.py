@@ -597,9 +597,15 @@ DECODER_CHARGE = ".options chgtol=1e-16"
 DECODER_STEP = ".options trtol=1"
 
 
-def decoder_deck():
+def decoder_deck(bias_ua=1.0):
+    """The decoder bench; benches/decoder_low_bias.sp is the same with IBIAS 10 % low, for the rows
+    at the fast and hot crossings of the ranges, where the starved chains' few nanoamperes meet the
+    largest leakage of the slice's pull-ups."""
     first_channel = CHANGES[0][1]
-    lines = [DECODER_HEAD, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", "ibias vdd ibias 1u"]
+    head = DECODER_HEAD.replace("IBIAS is 1 uA", f"IBIAS is {bias_ua:g} uA")
+    if f"IBIAS is {bias_ua:g} uA" not in head:
+        raise ValueError(f"the decoder bench's head does not name its bias of {bias_ua:g} uA")
+    lines = [head, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", f"ibias vdd ibias {bias_ua:g}u"]
     for channel, level in DECODER_INPUTS.items():
         lines.append(f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}")
 
@@ -1074,6 +1080,7 @@ def guard_loop_deck():
 
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
          "mux_leakage_guard.sp": leakage_guard_deck, "rails.sp": rails_deck, "decoder.sp": decoder_deck,
+         "decoder_low_bias.sp": lambda: decoder_deck(0.9),
          "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck, "guard.sp": guard_dc_deck,
          "guard_step.sp": guard_step_deck, "guard_loop.sp": guard_loop_deck}
 

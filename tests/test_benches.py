@@ -58,7 +58,7 @@ def sign_of(guard):
 
 def test_benches_are_their_generator_output(generator):
     assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "mux_leakage_guard.sp",
-                                    "rails.sp", "decoder.sp", "qinj.sp", "mux_bandwidth.sp", "guard.sp",
+                                    "rails.sp", "decoder.sp", "decoder_low_bias.sp", "qinj.sp", "mux_bandwidth.sp", "guard.sp",
                                     "guard_step.sp", "guard_loop.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
@@ -318,7 +318,7 @@ def test_only_the_transient_benches_use_gear(generator):
     assert generator.GEAR == ".options method=gear"
     for deck in generator.DECKS:
         lines = (ROOT / "benches" / deck).read_text().splitlines()
-        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "qinj.sp", "guard_step.sp")), deck
+        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "decoder_low_bias.sp", "qinj.sp", "guard_step.sp")), deck
 
 
 def test_transient_benches_run_past_their_last_reading(generator):
@@ -454,3 +454,18 @@ def test_decoder_bench_names_each_delay_and_reads_it_from_the_middle_of_the_edge
 def test_pwl_writes_times_in_full(generator):
     assert generator.pwl([(0, 0), (33.00005e-6, "{vdd}")]) == "pwl(0 0 3.300005e-05 {vdd})"
     assert generator.pwl([(1.0000001e-6, 1)]) == "pwl(1.0000001e-06 1)"
+
+
+def test_the_low_bias_decoder_bench_differs_from_the_decoder_bench_only_in_its_bias(generator):
+    nominal = (ROOT / "benches" / "decoder.sp").read_text().splitlines()
+    low = (ROOT / "benches" / "decoder_low_bias.sp").read_text().splitlines()
+    assert len(nominal) == len(low)
+    changed = [(first, second) for first, second in zip(nominal, low) if first != second]
+    assert changed == [(line, line.replace("1 uA", "0.9 uA")) for line in nominal if "IBIAS is 1 uA" in line] + \
+        [("ibias vdd ibias 1u", "ibias vdd ibias 0.9u")]
+
+
+def test_a_decoder_bench_whose_head_cannot_name_its_bias_is_refused(generator, monkeypatch):
+    monkeypatch.setattr(generator, "DECODER_HEAD", generator.DECODER_HEAD.replace("IBIAS is 1 uA", "IBIAS is one uA"))
+    with pytest.raises(ValueError):
+        generator.decoder_deck(0.9)
