@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vout sweep 0 0
 
-.options rshunt=1e15
+.options klu
 bguard_plus guard_plus 0 v = max(0, min(v(vdd), v(sweep) + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
 bguard_minus guard_minus 0 v = max(0, min(v(vdd), v(sweep) - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
 vmeasure_vss_plus out_vss_plus sweep 0

@@ -50,7 +50,7 @@ A slice decodes SEL = A2·A1·A0 (in the channel's polarities) · EN and delays 
      - third, the PMOS gate ramping from S2, the NMOS when the timer ends
    * - TG a's well on GUARD (CW, CWN)
      - S2 and the timer, two delay cells later
-     - third, at S2 and a short delay cell
+     - third, at S2
      - last, after the timer
    * - TG s (CS, CSN)
      - neither SEL nor S3
@@ -59,11 +59,9 @@ A slice decodes SEL = A2·A1·A0 (in the channel's polarities) · EN and delays 
 
 TG b's drivers swing between VGL and VGH, so that TG b is on at VGH and VGL and held off at VGL and VGH as doc/switch.rst chose. TG a's NMOS driver switches between VSS and VGH and its PMOS driver between VDD and VGL. TG s and the well switch are driven by standard cells at the supplies.
 
-CAN and the timer node X are pulled up to VDD while the channel is off and are pulled down only by the starved chains below, a few nanoamperes. A pull-up from VDD with its gate at VDD leaks more than that at ff and 125 °C, 7.4 nA for 1/0.13 µm at 1.32 V with 1 V across, and such pull-ups held X above its inverter's threshold and CAN at 0.9 to 1.2 V, so that no channel turned on there (studies/slice_pullup.py, output in studies/slice_pullup.txt: the operating point of the schematic block with channel 3 selected, its input at 0.3 V and 1 µA into OUT). The pull-ups (xcanp, xcanq and xtimerr) therefore take their source from PULL, the output of an inverter of AP (xpullp, xpullq and xpulln). While the channel is off PULL sits at VDD and the pull-ups hold CAN and X there. While it is on PULL sits at VSS, and each pull-up has its gate at VDD, at or above both of its terminals, so that it stays off; what it leaks then flows from CAN and X towards PULL, the way the chains pull. The pull-up of CAN and the inverter's PMOS are two 1/0.13 µm devices each, since on turn-off they raise CAN in series. Even so CAN rises later than it did through one device from VDD, so on turn-off the well switch waits for S2 through an sg13g2_dlygate4sd1_1 (xwelld), which keeps it behind TG a. In the same study X now settles at 4 to 9 mV and CAN at 32 to 36 mV at ff and 125 °C, at 1.08 and 1.32 V and with IBIAS 10 % low, against 0.78 to 0.90 V and 0.93 to 1.20 V with the pull-ups from VDD, and Ron at 0.3 V is 528 to 573 Ω against 0.73 to 1.0 MΩ. The same devices at 0.15/2 µm from VDD settle as low, but the decoder bench on schematic devices (``signoff sim signoff/obs8.toml decoder --schematic --corner tt`` on a build with those devices, 2026-12-25) read TG a open 7.06 ns after EN fell, after TG s had closed at 1.32 ns.
-
 The plan closed TG a first and TG b slowly. With TG a closed the mid node sits at the new input while GUARD still holds the old level, and the mid-side junctions of TG b and TG s, whose wells are on GUARD, would be forward-biased by up to VDD. The slice therefore closes TG b first, while the mid node and OUT both sit at GUARD, and then lets TG a's PMOS gate fall slowly. Its driver pulls CAN down through a chain of four 0.15/12 µm NMOS in series, whose gates sit on the IBIAS reference node of kt_rails' NMOS mirror. On a change between inputs at VSS and VDD, while the PMOS turns on, the Miller charge of its drain holds CAN nearly still, so OUT rises at about the current of the chain over TG a's gate-drain capacitance. On a rising change to a mid-range input, TG a's NMOS closes before its PMOS conducts, OUT follows the source and the load rather than the ramp, and the junctions were seen forward-biased beyond the figures on this page. A rising OUT is the only direction that forward-biases a junction, since the PMOS of TG b and TG s would then sit above their GUARD wells. A falling OUT is reverse bias throughout.
 
-A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2, delayed by xwelld, and the two delay cells xsettle and xsettle2 play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT, for a change from an input at VSS to one at VDD. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
+A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2 and the delay cells play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT, for a change from an input at VSS to one at VDD. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
 
 A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
 
@@ -76,7 +74,7 @@ Each step of channel 7 is timed where a level crosses zero, interpolated between
 
 Rows decoder_order_off and decoder_order_on require each step to lead the next by more than 0.1 ns. They also require the time points around each crossing to come no later than the first time point around the next step's crossing, so that two steps inside one time step are never ordered by the interpolation alone. The bench sets chgtol to 1e-16, because the slice's logic nodes hold about a femtocoulomb each. With the default, and still at 3e-16, the simulator crossed the timer's last edges in one step of 4 ns at tt, and both steps read the same time. At 1e-16 the steps there are 10 to 20 ps at tt. At ff_cold the simulator still crossed the squaring inverters, both delay cells, CA and CW in one step of 4 ns, and the interpolation put the well 40 to 50 ps before TG a's NMOS gate. The bench therefore also sets trtol to 1 (the default is 7), which holds the steps there to 10 ps or less, and the well then follows the NMOS gate by 0.5 ns. It costs about a third more time. The bench does its own interpolation because ngspice's meas rounds the time it finds to seven significant digits, which is 10 ps at the EN edges.
 
-The table below is of the slice before its pull-ups of CAN and X moved to PULL and before xwelld (commit d3180b2); the mended slice is under Fast and hot crossings, and its extracted decoder and qinj benches at the three corners were not rerun on the development machine, where they did not end within 30 minutes (signoff's time-out) on 2026-12-25. The figures come from ``taskset -c 2,7 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit d3180b2, with kt_mux8 extracted with capacitance only (doc/mux.rst). One corner took 6 to 7 minutes on one core.
+The figures come from ``taskset -c 2,7 signoff sim signoff/obs8.toml decoder`` of 2026-12-24 on the tree of commit d3180b2, with kt_mux8 extracted with capacitance only (doc/mux.rst). One corner took 6 to 7 minutes on one core.
 
 .. list-table::
    :header-rows: 1
@@ -141,41 +139,6 @@ The table below is of the slice before its pull-ups of CAN and X moved to PULL a
 The turn-off order holds at every corner, with the smallest lead (TG a to its well) 0.138 ns at tt, 0.224 ns at ss_hot and 0.105 ns at ff_cold. The turn-on order holds at every corner as well. TG a's well switch follows its NMOS gate by 0.75 ns at tt, 1.2 ns at ss_hot and 0.5 ns at ff_cold (differences of the printed figures, which resolve 0.1 ns at ss_hot and ff_cold). Every forward bias of these changes between inputs at VSS and VDD stays below 0.3 V, and the charge drawn from the new input is mostly OUT's 7.8 pF taken across VDD.
 
 The run of commit 387fe6d, with one delay cell started from TQ and the default trtol, read the well switch 0.09 ns before TG a's NMOS gate at ss_hot and 0.04 ns before it at ff_cold, and row decoder_order_on read 0 there. With two delay cells started from AO and the default trtol, ff_cold still read the well 40 to 50 ps early, inside one time step of 4 ns, and the order row read 0. At trtol 1 the same slice gives the leads above.
-
-
-Fast and hot crossings
-----------------------
-
-At ff and 125 °C the starved chains sink a few nanoamperes and a 1/0.13 µm PMOS leaks 5.3 nA at 1.08 V and 7.4 nA at 1.32 V with 1 V across (studies/slice_pullup.txt). With the pull-ups from VDD, benches/ron.sp on the extracted kt_mux8 of commit 8f47fad gave 56.8 MΩ at 1.08 V and 57.9 MΩ at 1.32 V for every channel (``signoff sim signoff/obs8.toml ron --corner ff_cold --at temp=125 --at vdd=1.08,1.32``, 2026-12-25). The mended slice is held there by project rows: ron_ff_hot runs benches/ron.sp at ff_cold's process and best-case passives at 125 °C and both supplies, at most 5 kΩ, and benches/turn_on.sp (written by benches/make_benches.py) runs one extracted kt_mux8 as the decoder bench does but with IBIAS 10 % low, at 0.9 µA, at 125 °C and 1.32 V. Channel 7 (input at VDD) is selected at the operating point, EN falls at 0.2 µs and rises at 1.2 µs, and each step is timed as in benches/decoder.sp, so a step that never comes fails the run. Rows turn_on_order_on and turn_on_order_off require both orders.
-
-On the extracted kt_mux8 of the mended slice, from ``signoff run signoff/obs8.toml --only spec`` (ron) and ``signoff sim signoff/obs8.toml turn_on --corner ff_cold --at temp=125 --at vdd=1.32`` on the working tree of 2026-12-25 that became the mend's commit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff, 125 °C, 1.08 V
-     - ff, 125 °C, 1.32 V
-   * - worst Ron over 0 to 1.2 V (Ω), IBIAS 1 µA
-     - 1771
-     - 1676
-   * - Ron at 0.6 V (Ω)
-     - 1273
-     - 576
-   * - turn-off: TG b, TG a, well on VDD, TG s (ns), IBIAS 0.9 µA
-     - not run
-     - 0.280, 0.838, 1.029, 1.269
-   * - turn-on: TG s, TG b (ns); TG a's PMOS (ns); TG a's NMOS, well (µs)
-     - not run
-     - 0.329, 1.599; 1170; 3.2497, 3.2504
-   * - order rows, turn-off and turn-on
-     - not run
-     - 1, 1
-   * - timer node 9 µs after EN rises (V)
-     - not run
-     - 0.044
-
-The same slice at the specification's corners on schematic devices (``signoff sim signoff/obs8.toml decoder --schematic``, 2026-12-25) leads TG a's opening by 0.272, 0.450 and 0.184 ns to the well at tt, ss_hot and ff_cold, and the well by 0.240, 0.385 and 0.161 ns to TG s, against 0.232, 0.373 and 0.167 ns and 0.371, 0.594 and 0.247 ns for the earlier slice in the same runs. Both orders hold there, and the worst forward bias is 0.081, 0.069 and 0.106 V against 0.070, 0.057 and 0.082 V.
 
 Charge injection
 ----------------

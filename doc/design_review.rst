@@ -287,11 +287,6 @@ The review of kt_guard before its layout ran the circuit of commit 21e1d25 on sc
      - high
      - Not fixed. The loop bench needs points inside the handover, with their load, and the compensation must hold there; neither is done.
      - studies/slice_ramp_guard.py --step and --ac (doc/guard.rst, Leaving VSS; studies/slice_ramp_guard.txt), schematic devices; the cells' sources of commit c6074f5. The extracted loop at the handover: not yet covered.
-   * - DR43
-     - At ff and 125 °C the slice's pull-ups of CAN and X leaked more than the starved chains sink; no channel turned on.
-     - high
-     - Pull-ups from PULL, at VSS while on (doc/decoder.rst).
-     - Rows ron_ff_hot and decoder_low_bias_*.
 
 These cases passed. The nominal error near VSS and mid-range stays within −0.60 to +1.39 mV at every combination that was swept, IBIAS from 0.7 to 1.3 µA included, and the handover between the two input pairs moves the error by at most 0.053 mV per 1 mV step. Over 125 samples the worst error is −1.31 to +1.32 mV near VSS and −1.30 to +1.97 mV mid-range. Without IBIAS GUARD still follows OUT within 38 mV at ss_hot and 5 mV elsewhere, nothing is forward-biased and nothing latches. GUARD started and reached its DC error after every supply ramp.
 

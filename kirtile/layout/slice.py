@@ -63,12 +63,12 @@ TRACKS = {}
 # down; its west end drives the control tracks, the rest mostly the driver gates. Under the
 # corridor, where only Metal2 runs east and west, sit the decode gates and the first tap.
 ROWS = (
-    ("xwelln", "xwell", "xwelld", "xshuntn", "xshunt", "xtimer", "xtimerp", "xtimerq", "xramp", "xfirstn", "xfirst", "xtap1"),
+    ("xwelln", "xwell", "xshuntn", "xshunt", "xtimer", "xtimerp", "xtimerq", "xramp", "xfirstn", "xfirst", "xtap1"),
     ("xsettle", "xsettle2", "xtap3", "xtap2", "xfirsto", "xsecond", "xsecondp", "xenable", "xdecode"),
 )
 # driver slots, west to east, as (PMOS, NMOS); a pair shares its gate contact and drain column
 SLOTS = (("xcanp", None), (None, "xcanr"), (None, "xcanh"), ("xcap", "xcan"), ("xcbp", "xcbn"),
-         ("xcbnp", "xcbnn"), ("xtimerr", "xtimerd"), ("xcanq", "xpulln"), ("xpullp", None), ("xpullq", None))
+         ("xcbnp", "xcbnn"), ("xtimerr", "xtimerd"))
 CHAINS = ("xcans", "xtimers")
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 ROW_START = 0.96

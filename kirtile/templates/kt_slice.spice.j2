@@ -28,9 +28,7 @@ xfirstn AN TQ AP VDD VSS sg13g2_nand2_1
 xfirsto AO AN VDD VSS sg13g2_inv_1
 xsettle TS AO VDD VSS sg13g2_dlygate4sd3_1
 xsettle2 TD TS VDD VSS sg13g2_dlygate4sd3_1
-* on turn-off the well leaves GUARD at S2 delayed by a short delay cell, after TG a has opened
-xwelld S2D S2 VDD VSS sg13g2_dlygate4sd1_1
-xwell CW TD S2D VDD VSS sg13g2_and2_1
+xwell CW TD S2 VDD VSS sg13g2_and2_1
 xwelln CWN CW VDD VSS sg13g2_inv_1
 
 * drivers of the output-side gate, which swings between VGL and VGH whether on or off
@@ -42,17 +40,7 @@ xcbnn CBN BP VGL VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 * drivers of the input-side gate
 xcap CA AN VGH VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcan CA AN VSS VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
-* CAN and the timer node are pulled up from PULL, which an inverter of AP holds at VDD while
-* the channel is off and at VSS while it is on. An on channel's pull-ups then sit with their gate
-* at VDD and their source at VSS, and their leakage cannot hold CAN or X up against the starved
-* chains, whose few nanoamperes are less than the leakage of a pull-up from VDD at ff and 125 C.
-* The pull-up of CAN and the inverter's PMOS are two devices each, since in series they pull
-* CAN up when the channel turns off
-xpullp PULL AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
-xpullq PULL AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
-xpulln PULL AP VSS VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
-xcanp CAN AP PULL VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
-xcanq CAN AP PULL VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
+xcanp CAN AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcanr CAN SL RAMP VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 {% for index in range(starve.series) -%}
 xcans{{ index }} {{ "RAMP" if index == 0 else "RAMP" ~ index }} NB {{ "VSS" if loop.last else "RAMP" ~ (index + 1) }} VSS sg13_lv_nmos w={{ starve.w }}u l={{ starve.l }}u ng=1
@@ -60,7 +48,7 @@ xcans{{ index }} {{ "RAMP" if index == 0 else "RAMP" ~ index }} NB {{ "VSS" if l
 xcanh CAN AO VGL VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 
 * timer
-xtimerr X AP PULL VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
+xtimerr X AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xtimerd X AP RUN VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 {% for index in range(starve.series) -%}
 xtimers{{ index }} {{ "RUN" if index == 0 else "RUN" ~ index }} NB {{ "VSS" if loop.last else "RUN" ~ (index + 1) }} VSS sg13_lv_nmos w={{ starve.w }}u l={{ starve.l }}u ng=1
