@@ -6,7 +6,7 @@ xenable SEL ADDR EN VDD VSS sg13g2_and2_1
 * sequence taps
 xtap1 S1 SEL VDD VSS sg13g2_dlygate4sd3_1
 xtap2 S2 S1 VDD VSS sg13g2_dlygate4sd3_1
-xtap3 S3 S2D VDD VSS sg13g2_dlygate4sd3_1
+xtap3 S3 S2 VDD VSS sg13g2_dlygate4sd3_1
 
 * shunt gate, open first and closed last
 xshunt CSN SEL S3 VDD VSS sg13g2_or2_1
