@@ -63,9 +63,9 @@ The plan closed TG a first and TG b slowly. With TG a closed the mid node sits a
 
 A timer in the slice discharges a 1.5/2 µm NMOS capacitor through a copy of the chain. When it crosses the threshold of an sg13g2_inv_1, squared by two more inverters, TG a's NMOS gate goes to VGH, CAN is held at VGL by its own driver, and two delay cells later the well switch moves TG a's well from VDD to GUARD. The delay cells (xsettle and xsettle2) start from AO, the inverted NAND output that also holds CAN at VGL, so that the well switch follows TG a's NMOS drive rather than running beside it. With one delay cell started from the squared timer output TQ, the bench read the well moving before TG a's NMOS gate at ss_hot and ff_cold (run of commit 387fe6d below). On turn-off CW falls with S2D and the delay cells xsettle and xsettle2 play no part. Both the ramp and the timer follow IBIAS. studies/slice_ramp.py (output in studies/slice_ramp.txt) compares one, two and four devices in the chain on schematic devices with GUARD following OUT at 2 V/µs and 7.8 pF on OUT, for a change from an input at VSS to one at VDD. One device lets OUT rise at 3.55 V/µs at ff_cold and forward-biases a junction by 0.52 V, two by 0.19 V, and four by 0.063 V with the timer ending 3.4 to 6.9 µs after the change.
 
-The chains sink only a few nanoamperes, since their gates sit on the IBIAS reference, so the pull-ups of CAN and X must leak less than that while the channel is on, at every crossing of the ranges. At ff and 125 °C a 1/0.13 µm PMOS with its gate and source at VDD and its drain at 0.1 V leaks 11.9 nA at 1.08 V and 14.1 nA at 1.32 V, while one chain sinks 4.7 to 5.0 nA (studies/slice_pullup.py, output in studies/slice_pullup.txt, schematic devices). CAN's pull-up (xcanp, 1/0.13 µm) therefore takes its source from PS, the output of an sg13g2_nand2_2 of SEL and AP (xpull). PS rises as SEL falls, a delay cell before AP falls, so on turn-off CAN rises through xcanp and the NAND's PMOS in series. PS falls only after AP has risen, so while the channel is on xcanp lies between CAN and VSS with its gate at VDD and cannot raise CAN. The timer node's pull-up (xtimerr) needs no speed, since X only has to be back at VDD before the channel is next selected. It is a 0.5/0.5 µm PMOS from VDD, which leaks 0.92 nA at ff, 1.32 V and 125 °C, and the chain sinks 5.1 times that with IBIAS 10 % low. Its gate area is near that of a 1/0.13 µm device, so it puts about as much charge onto X as AP rises, and the timer keeps its length.
+The chains sink only a few nanoamperes, since their gates sit on the IBIAS reference, so the pull-ups of CAN and X must leak less than that while the channel is on, at every crossing of the ranges. At ff and 125 °C a 1/0.13 µm PMOS with its gate and source at VDD and its drain at 0.1 V leaks 11.9 nA at 1.08 V and 14.1 nA at 1.32 V, while one chain sinks 4.7 to 5.0 nA (studies/slice_pullup.py, output in studies/slice_pullup.txt, schematic devices). CAN's pull-up (xcanp, 1/0.13 µm) therefore takes its source from PS, the output of an sg13g2_nand2_2 of SEL and AP (xpull). PS rises as SEL falls, a delay cell before AP falls, so on turn-off CAN rises through xcanp and the NAND's PMOS in series. PS falls only after AP has risen, so while the channel is on xcanp lies between CAN and VSS with its gate at VDD and cannot raise CAN. The timer node's pull-up (xtimerr) needs no speed, since X only has to be back at VDD before the channel is next selected. It is a 0.5/0.5 µm PMOS from VDD, which leaks 0.92 nA at ff, 1.32 V and 125 °C, and the chain sinks 5.1 times that with IBIAS 10 % low. Its gate area is about twice that of a 1/0.13 µm device, and so is the charge that it puts onto X as AP rises. On the extracted stack the timer ends 5.38 µs after EN rises at tt against 5.44 µs with the 1/0.13 µm pull-up, and 6.93 µs against 7.27 µs at ss_hot, where the smaller device leaks less against the chain (Measured below).
 
-Since CAN rises through two devices in series, TG a opens later on turn-off than it did with one pull-up from VDD. The well switch therefore leaves GUARD at S2D, S2 delayed by an sg13g2_dlygate4sd1_1 (xwelld), while TG s still closes at S3, the longer sg13g2_dlygate4sd3_1 after S2. With the third tap also started from S2D (by an sg13g2_dlygate4sd1_1 or an sg13g2_dlygate4sd3_1), the ron bench's DC operating points at ss_hot on the extracted kt_mux8 no longer converged by gmin stepping, and the bench did not end within signoff's 30 minutes.
+Since CAN rises through two devices in series, TG a opens later on turn-off than it did with one pull-up from VDD. The well switch therefore leaves GUARD at S2D, S2 delayed by an sg13g2_dlygate4sd1_1 (xwelld), while TG s still closes at S3, the longer sg13g2_dlygate4sd3_1 after S2. With the third tap also started from S2D (by an sg13g2_dlygate4sd1_1 or an sg13g2_dlygate4sd3_1), the ron bench's DC operating points at ss_hot on the extracted kt_mux8 no longer converged by gmin stepping, and with the sg13g2_dlygate4sd1_1 the bench did not end within signoff's 30 minutes.
 
 A decode glitch of a few nanoseconds while the address bits move opens TG s and closes TG b of the passing channel, which only joins its mid node, held at GUARD, to OUT. TG a cannot conduct in that time, because its PMOS gate needs hundreds of nanoseconds to fall 0.25 V and its NMOS waits for the timer. The delay that keeps two inputs from joining is therefore TG a's ramp, far longer than any address skew.
 
