@@ -656,7 +656,15 @@ def decoder_deck():
 
     # step delays of the last channel, from the EN edges
     channel = CHANGES[-1][2]
-    nodes = terminals(channel, sources[channel], "guard_out")
+    analysis += sequence(channel, sources[channel], EN_OFF, EN_ON, DECODER_END)
+    analysis += [".endc", ".end"]
+    return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
+
+
+def sequence(channel, source, en_off, en_on, end):
+    """Lines that time each step of one channel's turn-off and turn-on from the EN edges at
+    en_off and en_on, up to end, and judge their order."""
+    nodes = terminals(channel, source, "guard_out")
     drive = {gate: overdrive(channel, gate, *nodes[gate]) for gate in GATE_PAIRS}
     # TG a's NMOS joins at the top of the range too, where it cannot conduct, so its drive is read
     nmos_a = f"v(xmux.ca{channel}) - v(vgh) / 2"
@@ -664,9 +672,10 @@ def decoder_deck():
     off = {"b": (drive["b"], "fall"), "a": (drive["a"], "fall"), "well": (well, "fall"), "s": (drive["s"], "rise")}
     on = {"s": (drive["s"], "fall"), "b": (drive["b"], "rise"), "a": (drive["a"], "rise"), "a_nmos": (nmos_a, "rise"),
           "well": (well, "rise")}
-    for edge, steps, time, end in (("off", off, EN_OFF, EN_ON), ("on", on, EN_ON, DECODER_END)):
+    analysis = []
+    for edge, steps, time, stop in (("off", off, en_off, en_on), ("on", on, en_on, end)):
         for step, (level, sense) in steps.items():
-            analysis += crossing(f"{edge}_{step}", level, sense, time, end)
+            analysis += crossing(f"{edge}_{step}", level, sense, time, stop)
             unit, scale = ("us", 1e6) if step in ("well", "a_nmos") and edge == "on" else ("ns", 1e9)
             analysis += [f"let delay_{edge}_{step} = {scale:g} * ({edge}_{step} - {time + EDGE / 2:.9g})",
                          f'echo "{edge}_{step}_{unit} = $&delay_{edge}_{step}"']
@@ -679,7 +688,43 @@ def decoder_deck():
         terms = [f"(({later} - {earlier}) gt {LEAD:g})" for earlier, later in zip(names, names[1:])]
         terms += [f"(before_{later} ge after_{earlier})" for earlier, later in zip(names, names[1:])]
         analysis += [f"let order_{edge} = " + " * ".join(terms), f'echo "order_{edge} = $&order_{edge}"']
-    analysis += [".endc", ".end"]
+    return analysis
+
+
+TURN_ON_HEAD = """kt_mux8 turn-off and turn-on of one channel with IBIAS 10 % low
+* written by benches/make_benches.py; edit that script, not this file
+* for the rows at the fast and hot crossings of the ranges, where the starved chains' few
+* nanoamperes meet the largest leakage of the slice's pull-ups. one kt_mux8 as in
+* benches/decoder.sp (7.8 pF on OUT, GUARD following OUT at up to 2 V/us, IN0 and IN3 at VSS,
+* IN4 and IN7 at VDD, the others at VDD/2), but IBIAS is 0.9 uA. channel 7 is selected with EN
+* high at the operating point; EN falls at 0.2 us and rises again at 1.2 us, and the run ends
+* 9 us later. each step of channel 7 is timed as in benches/decoder.sp, so a step that never
+* comes, the end of the timer among them, fails its line and voids the run. the order rows
+* hold each step to the same margin. x_end_v is the timer node at the end of the run.
+"""
+TURN_ON_BIAS = "0.9u"
+TURN_ON_CHANNEL = 7
+TURN_ON_OFF = 0.2e-6
+TURN_ON_ON = 1.2e-6
+TURN_ON_END = TURN_ON_ON + 9e-6
+
+
+def turn_on_deck():
+    lines = [TURN_ON_HEAD, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", f"ibias vdd ibias {TURN_ON_BIAS}"]
+    for channel, level in DECODER_INPUTS.items():
+        lines.append(f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}")
+    lines += [f"va{bit} a{bit} 0 {{{(TURN_ON_CHANNEL >> bit) & 1}*vdd}}" for bit in range(BITS)]
+    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (TURN_ON_OFF, "{vdd}"), (TURN_ON_OFF + EDGE, 0), (TURN_ON_ON, 0),
+                                    (TURN_ON_ON + EDGE, "{vdd}")]))
+    inputs = [f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)]
+    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
+    lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
+    lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
+
+    analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, ".control", "set num_threads=1", "let supply = @vdd[dc]",
+                f"tran 10n {TURN_ON_END:g}"]
+    analysis += sequence(TURN_ON_CHANNEL, inputs[TURN_ON_CHANNEL], TURN_ON_OFF, TURN_ON_ON, TURN_ON_END)
+    analysis += [f"let x_end = v(xmux.xd{TURN_ON_CHANNEL}.x)[length(time) - 1]", 'echo "x_end_v = $&x_end"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
 
@@ -1074,6 +1119,7 @@ def guard_loop_deck():
 
 DECKS = {"channel.sp": channel_deck, "ron.sp": ron_deck, "isolation.sp": isolation_deck, "mux_leakage.sp": leakage_deck,
          "mux_leakage_guard.sp": leakage_guard_deck, "rails.sp": rails_deck, "decoder.sp": decoder_deck,
+         "turn_on.sp": turn_on_deck,
          "qinj.sp": qinj_deck, "mux_bandwidth.sp": bandwidth_deck, "guard.sp": guard_dc_deck,
          "guard_step.sp": guard_step_deck, "guard_loop.sp": guard_loop_deck}
 

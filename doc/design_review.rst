@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading, and the review of the guard buffer before its layout ten more (DR31 to DR40), with DR41 and DR42 from the guard's own studies, listed under Guard buffer. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
+The design review of the architecture raised ten findings before any cell was drawn, and the review of the switch drive three more (DR11 to DR13). The review of the gate rails before their layout raised eight more (DR14 to DR21), listed under Gate rails. The decoder's design and its first simulations raised three more (DR22 to DR24), listed under Decoder with DR43 from the crossings. The review of the tree at commit 6ff17f8 raised six more (DR25 to DR30), listed under its own heading, and the review of the guard buffer before its layout ten more (DR31 to DR40), with DR41 and DR42 from the guard's own studies, listed under Guard buffer. Each is listed with the fix taken into the design and the test or run that now covers it. Where the covering test belongs to a part that is not built yet, the table says "not yet covered".
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,11 @@ These findings came from the schematic simulations of the decoder slice with kt_
      - high
      - Not fixed. A settling window needs a signal common to the stack that starts at every change and lasts about 20 µs, which the slices do not yet share.
      - Not yet covered. benches/decoder.sp does not read OUT's error during the settling.
+   * - DR43
+     - At ff and 125 °C no channel turned on: pull-ups of CAN and the timer node outleaked the starved chains.
+     - high
+     - CAN's pull-up sourced from PS (NAND of SEL, AP); timer pull-up 0.5/0.5 µm.
+     - Rows ron_ff_hot, turn_on_order_on and turn_on_order_off.
 
 
 Review of the tree at 6ff17f8

@@ -64,7 +64,7 @@ def cells(spec):
         sizes = {key: {name: value if name in ("series", "fingers") else number(value) for name, value in device.items()}
                  for key, device in drivers().items()}
         library["kt_slice"] = env.get_template("kt_slice.spice.j2").render(
-            d=sizes["driver"], starve=sizes["starve"], timer=sizes["timer"])
+            d=sizes["driver"], r=sizes["timer_pullup"], starve=sizes["starve"], timer=sizes["timer"])
         library["kt_addr"] = env.get_template("kt_addr.spice.j2").render()
 
     for name, parameters in pairs(spec).items():

@@ -166,6 +166,9 @@ def decap(capacitance_pf):
 
 
 DRIVER = {"w": 1.0, "l": 0.13}
+# the pull-up of the timer node, from VDD and off while the channel is on, where the starved chain
+# must sink its leakage at ff and 125 C (doc/decoder.rst)
+TIMER_PULLUP = {"w": 0.5, "l": 0.5}
 STARVE = {"w": 0.15, "l": 12.0, "series": 4}
 TIMER = {"w": 1.5, "l": 2.0, "fingers": 1}
 
@@ -177,7 +180,7 @@ def drivers():
     The starved devices mirror the IBIAS reference of kt_rails, so the slow ramp of TG a's
     PMOS gate and the timer both follow the bias current.
     """
-    return {"driver": dict(DRIVER), "starve": dict(STARVE), "timer": dict(TIMER)}
+    return {"driver": dict(DRIVER), "timer_pullup": dict(TIMER_PULLUP), "starve": dict(STARVE), "timer": dict(TIMER)}
 
 
 # guard buffer devices: width and length in um, fingers; the mirrors are kt_mirror cells of unit 0.5 / 8 um.

@@ -58,7 +58,7 @@ def sign_of(guard):
 
 def test_benches_are_their_generator_output(generator):
     assert set(generator.DECKS) == {"channel.sp", "ron.sp", "isolation.sp", "mux_leakage.sp", "mux_leakage_guard.sp",
-                                    "rails.sp", "decoder.sp", "qinj.sp", "mux_bandwidth.sp", "guard.sp",
+                                    "rails.sp", "decoder.sp", "turn_on.sp", "qinj.sp", "mux_bandwidth.sp", "guard.sp",
                                     "guard_step.sp", "guard_loop.sp"}
     for deck, make in generator.DECKS.items():
         assert (ROOT / "benches" / deck).read_text() == make(), deck
@@ -318,7 +318,7 @@ def test_only_the_transient_benches_use_gear(generator):
     assert generator.GEAR == ".options method=gear"
     for deck in generator.DECKS:
         lines = (ROOT / "benches" / deck).read_text().splitlines()
-        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "qinj.sp", "guard_step.sp")), deck
+        assert lines.count(generator.GEAR) == (deck in ("decoder.sp", "turn_on.sp", "qinj.sp", "guard_step.sp")), deck
 
 
 def test_transient_benches_run_past_their_last_reading(generator):
@@ -454,3 +454,31 @@ def test_decoder_bench_names_each_delay_and_reads_it_from_the_middle_of_the_edge
 def test_pwl_writes_times_in_full(generator):
     assert generator.pwl([(0, 0), (33.00005e-6, "{vdd}")]) == "pwl(0 0 3.300005e-05 {vdd})"
     assert generator.pwl([(1.0000001e-6, 1)]) == "pwl(1.0000001e-06 1)"
+
+
+def test_the_turn_on_bench_runs_the_decoder_bench_s_block_with_ibias_10_percent_low(generator):
+    decoder = (ROOT / "benches" / "decoder.sp").read_text().splitlines()
+    turn_on = (ROOT / "benches" / "turn_on.sp").read_text().splitlines()
+    mux = [line for line in decoder if line.startswith("xmux ")]
+    assert mux and [line for line in turn_on if line.startswith("xmux ")] == mux
+    assert "ibias vdd ibias 0.9u" in turn_on and "ibias vdd ibias 1u" in decoder
+    for line in ("cout out 0 7.8p", generator.GEAR, generator.DECODER_CHARGE, generator.DECODER_STEP):
+        assert line in turn_on, line
+    # channel 7 stays addressed, and EN falls and rises once
+    assert [line for line in turn_on if line.startswith("va")] == [f"va{bit} a{bit} 0 {{1*vdd}}" for bit in range(3)]
+    assert len([line for line in turn_on if line.startswith("ven ")]) == 1
+
+
+def test_the_turn_on_bench_times_every_step_of_both_edges_and_their_order(generator):
+    lines = (ROOT / "benches" / "turn_on.sp").read_text().splitlines()
+    for name in ("off_b_ns", "off_a_ns", "off_well_ns", "off_s_ns", "on_s_ns", "on_b_ns", "on_a_ns", "on_a_nmos_us",
+                 "on_well_us", "order_off", "order_on", "x_end_v"):
+        assert any(line.startswith(f'echo "{name} = ') for line in lines), name
+    # the on steps are read from the rising EN edge to the end of the run, the off steps up to it
+    (past,) = [line for line in lines if line.startswith("let past_on_a = ")]
+    assert f"(time gt {generator.TURN_ON_ON:.9g}) * (time lt {generator.TURN_ON_END:.9g})" in past
+    (past,) = [line for line in lines if line.startswith("let past_off_a = ")]
+    assert f"(time gt {generator.TURN_ON_OFF:.9g}) * (time lt {generator.TURN_ON_ON:.9g})" in past
+    assert f"tran 10n {generator.TURN_ON_END:g}" in lines
+    names = [line.split()[1] for line in lines if line.startswith("let ")]
+    assert len(names) == len(set(names))

@@ -9,7 +9,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_has_a_patch():
-    assert len(PATCHES) == 5
+    assert len(PATCHES) == 6
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

@@ -729,7 +729,10 @@ def test_block_sensitive_wire_over_row_fails(tmp_path, capsys, metal, near):
     assert code == 1
     assert len(lines) == 2, lines
     assert lines[0].startswith(f"shields: PAD on {metal} over the row at ({row.left:.3f}, {row.bottom:.3f})-"), lines
-    assert f": ({wire.left:.3f}, {wire.bottom:.3f})-({wire.right:.3f}, {wire.top:.3f}) uncovered, " in lines[0]
+    # the finding names the part of the wire over the row; the first clear place may lie at the
+    # row's east end, with the wire partly past it
+    over = wire & row
+    assert f": ({over.left:.3f}, {over.bottom:.3f})-({over.right:.3f}, {over.top:.3f}) uncovered, " in lines[0]
 
 
 def test_block_control_wire_across_out_fails(tmp_path, capsys):

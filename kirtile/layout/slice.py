@@ -63,12 +63,16 @@ TRACKS = {}
 # down; its west end drives the control tracks, the rest mostly the driver gates. Under the
 # corridor, where only Metal2 runs east and west, sit the decode gates and the first tap.
 ROWS = (
-    ("xwelln", "xwell", "xshuntn", "xshunt", "xtimer", "xtimerp", "xtimerq", "xramp", "xfirstn", "xfirst", "xtap1"),
+    ("xwelln", "xpull", "xwell", "xshuntn", "xshunt", "xwelld", "xtimer", "xtimerp", "xtimerq", "xramp", "xfirstn", "xfirst", "xtap1"),
     ("xsettle", "xsettle2", "xtap3", "xtap2", "xfirsto", "xsecond", "xsecondp", "xenable", "xdecode"),
 )
 # driver slots, west to east, as (PMOS, NMOS); a pair shares its gate contact and drain column
 SLOTS = (("xcanp", None), (None, "xcanr"), (None, "xcanh"), ("xcap", "xcan"), ("xcbp", "xcbn"),
          ("xcbnp", "xcbnn"), ("xtimerr", "xtimerd"))
+# devices that take their size from another entry of kirtile.sizing.drivers() than "driver"
+SIZES = {"xtimerr": "timer_pullup"}
+# east edge of a driver of the default length, from its slot's first column
+SLOT_RIGHT = 0.885
 CHAINS = ("xcans", "xtimers")
 CONTROLS = ("CA", "CAN", "CB", "CBN", "CS", "CSN", "CW", "CWN")
 ROW_START = 0.96
@@ -108,7 +112,7 @@ def instances(name):
     """
     sizes = {key: SimpleNamespace(**{k: Number(v) if isinstance(v, int) else v for k, v in value.items()})
              for key, value in drivers().items()}
-    scope = {"d": sizes["driver"], "starve": sizes["starve"], "timer": sizes["timer"]}
+    scope = {"d": sizes["driver"], "r": sizes["timer_pullup"], "starve": sizes["starve"], "timer": sizes["timer"]}
     lines = (TEMPLATES / f"{name}.spice.j2").read_text().splitlines()
     expanded = []
     index = 0
@@ -737,13 +741,14 @@ def pin_terminals(router, pins):
 
 # drawn devices
 
-def transistor(canvas, router, layout, model, w, l, strip_nets, gate, column, node_row, side, rail=None):
+def transistor(canvas, router, layout, model, w, l, strip_nets, gate, column, node_row, side, rail=None, gate_row=None):
     """One MOS from the kit's PCell, its terminals on grid nodes; returns its x extent and gate row.
 
     strip_nets names the net of each source or drain strip, west to east; None leaves a strip
     as the joint of two series fingers. The strips rise (side 1) or drop (side -1) to Metal1
     bars on node_row, the gate runs the other way to a contact on the first row clear of the
-    diffusion. A strip on the net of rail, (net, y of the rail's edge), runs to that rail.
+    diffusion, or on gate_row if that lies further from it. A strip on the net of rail, (net, y
+    of the rail's edge), runs to that rail.
     """
     fingers = len(strip_nets) - 1
     device = pcell(layout, MODELS[model], w=f"{w}u", l=f"{l}u", ng=fingers)
@@ -779,15 +784,17 @@ def transistor(canvas, router, layout, model, w, l, strip_nets, gate, column, no
 
     # gate
     if side > 0:
-        gate_row = math.floor((dy - 0.33 - ORIGIN_Y) / ROW + 1e-6)
+        clear = math.floor((dy - 0.33 - ORIGIN_Y) / ROW + 1e-6)
+        gate_row = clear if gate_row is None else min(gate_row, clear)
         poly_edge = dy + geometry["poly_bottom"] + 0.01
     else:
-        gate_row = math.ceil((dy + height + 0.33 - ORIGIN_Y) / ROW - 1e-6)
+        clear = math.ceil((dy + height + 0.33 - ORIGIN_Y) / ROW - 1e-6)
+        gate_row = clear if gate_row is None else max(gate_row, clear)
         poly_edge = dy + geometry["poly_top"] - 0.01
     gate_column = router.column_of((spans[0][0] + spans[-1][1]) / 2)
     x_gate, y_gate = router.x(gate_column), router.y(gate_row)
     for left, right in spans:
-        if fingers == 1 and right - left > 0.30:
+        if fingers == 1 and right - left > 1.0:
             left, right = max(left, x_gate - 0.15), min(right, x_gate + 0.15)
         canvas.box("GatPoly", left, min(poly_edge, y_gate), right, max(poly_edge, y_gate))
     canvas.box("GatPoly", min(spans[0][0], x_gate - 0.15), y_gate - 0.15, max(spans[-1][1], x_gate + 0.15), y_gate + 0.15)
@@ -930,26 +937,34 @@ def decoder_slice(layout, spec, name="kt_slice"):
     first_end = snap(ROW_START + row_width(ROWS[0]))
     second_end = snap(ROW_START + row_width(ROWS[1]))
 
-    # drivers in slots of three columns; the columns west of them carry the first row's
-    # control outputs down to their tracks
+    # drivers in slots of three columns, a column more for each 0.48 um that a longer device
+    # needs; the columns west of them carry the first row's control outputs down to their tracks
     column = DRIVER_COLUMN
     slot_columns = []
+    slot_rights = []
     gate_rows = []
     for pmos, nmos in SLOTS:
         slot_columns.append(column)
+        rights = {}
         for instance, node_row, side, rail in ((nmos, NMOS_NODES, -1, ("VSS", ORIGIN_Y + CELL_RAIL / 2)),
                                                (pmos, pmos_nodes, 1, ("VDD", first_vdd - CELL_RAIL / 2))):
             if instance is None:
                 continue
             (drain, gate, source, _), model = table[instance]
-            _, right, gate_row = transistor(canvas, router, layout, model, driver["w"], driver["l"], [source, drain],
-                                            gate, column, node_row, side, rail)
+            size = sizes[SIZES.get(instance, "driver")]
+            if size["w"] > driver["w"]:
+                raise RuntimeError(f"{instance} is {size['w']:g} um wide; a slot holds devices up to the drivers' width")
+            _, right, gate_row = transistor(canvas, router, layout, model, size["w"], size["l"], [source, drain],
+                                            gate, column, node_row, side, rail, shared_gates)
+            rights[side] = right
             gate_rows.append(gate_row)
-        column += 3
+        slot_rights.append(rights)
+        extra = max(rights.values()) - (router.x(column) + SLOT_RIGHT)
+        column += 3 + max(0, math.ceil(extra / COLUMN - 1e-6))
     if set(gate_rows) != {shared_gates}:
         raise RuntimeError(f"driver gates on rows {sorted(set(gate_rows))}, not on the shared row {shared_gates}")
     pmos_bottom = snap(router.y(pmos_nodes) - 0.30 - pmos_height)
-    slots_right = router.x(slot_columns[-1]) + 0.885
+    slots_right = max(router.x(slot_columns[-1]) + SLOT_RIGHT, *slot_rights[-1].values())
 
     # taps in the empty halves of slots, pSD over each run of PMOS, one NWell over all
     for (pmos, nmos), slot in zip(SLOTS, slot_columns):
@@ -959,14 +974,15 @@ def decoder_slice(layout, spec, name="kt_slice"):
         if nmos is None:
             tie(canvas, "p", left, nmos_top - driver["w"], nmos_top, ORIGIN_Y)
     runs = []
-    for (pmos, _), slot in zip(SLOTS, slot_columns):
+    for index, (pmos, _) in enumerate(SLOTS):
         if pmos is not None:
-            if runs and runs[-1][1] == slot - 3:
-                runs[-1][1] = slot
+            if runs and runs[-1][1] == index - 1:
+                runs[-1][1] = index
             else:
-                runs.append([slot, slot])
+                runs.append([index, index])
     for first, last in runs:
-        canvas.box("pSD", router.x(first) + 0.075 - 0.18, pmos_bottom - 0.30, router.x(last) + 0.885 + 0.18,
+        right = max(router.x(slot_columns[last]) + SLOT_RIGHT, slot_rights[last][1])
+        canvas.box("pSD", router.x(slot_columns[first]) + 0.075 - 0.18, pmos_bottom - 0.30, right + 0.18,
                    pmos_bottom + pmos_height + 0.30)
     canvas.box("NWell", router.x(slot_columns[0]) + 0.075 - NWELL_MARGIN, pmos_bottom - NWELL_MARGIN,
                slots_right + NWELL_MARGIN, first_vdd)

@@ -28,7 +28,8 @@ xfirstn AN TQ AP VDD VSS sg13g2_nand2_1
 xfirsto AO AN VDD VSS sg13g2_inv_1
 xsettle TS AO VDD VSS sg13g2_dlygate4sd3_1
 xsettle2 TD TS VDD VSS sg13g2_dlygate4sd3_1
-xwell CW TD S2 VDD VSS sg13g2_and2_1
+xwelld S2D S2 VDD VSS sg13g2_dlygate4sd1_1
+xwell CW TD S2D VDD VSS sg13g2_and2_1
 xwelln CWN CW VDD VSS sg13g2_inv_1
 
 * drivers of the output-side gate, which swings between VGL and VGH whether on or off
@@ -37,10 +38,13 @@ xcbn CB BN VGL VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcbnp CBN BP VGH VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcbnn CBN BP VGL VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 
-* drivers of the input-side gate
+* drivers of the input-side gate. CAN's pull-up takes its source from PS, which rises as SEL
+* falls, before AP does, and falls only after AP has risen; while the channel is on PS sits at
+* VSS, so the pull-up does not leak against the starved chain
 xcap CA AN VGH VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcan CA AN VSS VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
-xcanp CAN AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
+xpull PS SEL AP VDD VSS sg13g2_nand2_2
+xcanp CAN AP PS VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
 xcanr CAN SL RAMP VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 {% for index in range(starve.series) -%}
 xcans{{ index }} {{ "RAMP" if index == 0 else "RAMP" ~ index }} NB {{ "VSS" if loop.last else "RAMP" ~ (index + 1) }} VSS sg13_lv_nmos w={{ starve.w }}u l={{ starve.l }}u ng=1
@@ -48,7 +52,7 @@ xcans{{ index }} {{ "RAMP" if index == 0 else "RAMP" ~ index }} NB {{ "VSS" if l
 xcanh CAN AO VGL VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 
 * timer
-xtimerr X AP VDD VDD sg13_lv_pmos w={{ d.w }}u l={{ d.l }}u ng=1
+xtimerr X AP VDD VDD sg13_lv_pmos w={{ r.w }}u l={{ r.l }}u ng=1
 xtimerd X AP RUN VSS sg13_lv_nmos w={{ d.w }}u l={{ d.l }}u ng=1
 {% for index in range(starve.series) -%}
 xtimers{{ index }} {{ "RUN" if index == 0 else "RUN" ~ index }} NB {{ "VSS" if loop.last else "RUN" ~ (index + 1) }} VSS sg13_lv_nmos w={{ starve.w }}u l={{ starve.l }}u ng=1
