@@ -205,7 +205,9 @@ def leakage_cases():
 
 
 def leakage_deck():
-    lines = [LEAKAGE_HEAD, KLU]
+    # without the shunts KLU found the matrix singular at ss_hot and ff_cold on the extraction of the
+    # slice with PS and xwelld; the shunts add about 1 fA a node against the tenths of a nanoampere read
+    lines = [LEAKAGE_HEAD, KLU, SHUNT]
     lines += [guard(sign, "sweep") for sign in SIGNS]
     for case, level, sign in leakage_cases():
         inputs = [f"open_{case}"] + [level] * (CHANNELS - 1)

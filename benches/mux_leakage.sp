@@ -12,6 +12,7 @@ vss vss 0 0
 vout sweep 0 0
 
 .options klu
+.options rshunt=1e15
 bguard_plus guard_plus 0 v = max(0, min(v(vdd), v(sweep) + (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
 bguard_minus guard_minus 0 v = max(0, min(v(vdd), v(sweep) - (2m + 48m*(v(sweep) > 0.1001)*(v(sweep) < v(vdd) - 0.1001))))
 vmeasure_vss_plus out_vss_plus sweep 0

@@ -145,6 +145,11 @@ def test_leakage_bench_leaves_the_selected_input_open():
         cases.add((inputs[1], sign_of(guard)))
     assert cases == {(level, sign) for level in ("vss", "vdd") for sign in SIGNS}
 
+    # KLU with a 1000 TOhm shunt at every node: without the shunts KLU found the matrix singular
+    # at ss_hot and ff_cold on the extraction of the slice with PS and xwelld
+    lines = (ROOT / "benches" / "mux_leakage.sp").read_text().splitlines()
+    assert lines.count(".options klu") == 1 and lines.count(".options rshunt=1e15") == 1
+
 
 def test_leakage_guard_bench_puts_kt_guard_on_guard_and_measures_its_input():
     text = (ROOT / "benches" / "mux_leakage_guard.sp").read_text()
