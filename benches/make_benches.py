@@ -702,13 +702,18 @@ TURN_ON_HEAD = """kt_mux8 turn-off and turn-on of one channel with IBIAS 10 % lo
 * high at the operating point; EN falls at 0.2 us and rises again at 1.2 us, and the run ends
 * 9 us later. each step of channel 7 is timed as in benches/decoder.sp, so a step that never
 * comes, the end of the timer among them, fails its line and voids the run. the order rows
-* hold each step to the same margin. x_end_v is the timer node at the end of the run.
+* hold each step to the same margin. x_end_v is the timer node at the end of the run. a shunt
+* of 1 TOhm at every node lets the operating point converge at ss, 1.08 V and -40 C.
 """
 TURN_ON_BIAS = "0.9u"
 TURN_ON_CHANNEL = 7
 TURN_ON_OFF = 0.2e-6
 TURN_ON_ON = 1.2e-6
 TURN_ON_END = TURN_ON_ON + 9e-6
+# studies/crossings.sh runs this bench at the crossings of the ranges; at ss, 1.08 V and -40 C its operating
+# point was not found (gmin and source stepping failed) without a shunt at every node, as in benches/ron.sp.
+# 1 TOhm draws about 1 pA a node against the nanoamperes of the starved chains
+TURN_ON_SHUNT = ".options rshunt=1e12"
 
 
 def turn_on_deck():
@@ -723,8 +728,8 @@ def turn_on_deck():
     lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
     lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
 
-    analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, ".control", "set num_threads=1", "let supply = @vdd[dc]",
-                f"tran 10n {TURN_ON_END:g}"]
+    analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, TURN_ON_SHUNT, ".control", "set num_threads=1",
+                "let supply = @vdd[dc]", f"tran 10n {TURN_ON_END:g}"]
     analysis += sequence(TURN_ON_CHANNEL, inputs[TURN_ON_CHANNEL], TURN_ON_OFF, TURN_ON_ON, TURN_ON_END)
     analysis += [f"let x_end = v(xmux.xd{TURN_ON_CHANNEL}.x)[length(time) - 1]", 'echo "x_end_v = $&x_end"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"

@@ -7,7 +7,8 @@ kt_mux8 turn-off and turn-on of one channel with IBIAS 10 % low
 * high at the operating point; EN falls at 0.2 us and rises again at 1.2 us, and the run ends
 * 9 us later. each step of channel 7 is timed as in benches/decoder.sp, so a step that never
 * comes, the end of the timer among them, fails its line and voids the run. the order rows
-* hold each step to the same margin. x_end_v is the timer node at the end of the run.
+* hold each step to the same margin. x_end_v is the timer node at the end of the run. a shunt
+* of 1 TOhm at every node lets the operating point converge at ss, 1.08 V and -40 C.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,6 +30,7 @@ xmux in0 mid mid in3 in4 mid mid in7 out guard_out a0 a1 a2 en vgh vgl ibias vdd
 .options method=gear
 .options chgtol=1e-16
 .options trtol=1
+.options rshunt=1e12
 .control
 set num_threads=1
 let supply = @vdd[dc]

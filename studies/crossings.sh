@@ -8,7 +8,7 @@ export PDK=ihp-sg13g2
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 work=$(mktemp -d)
-echo "# written by studies/crossings.sh (ngspice, kit models, extracted netlists of the signoff run in ${RUN:-build/signoff/obs8}, tree of commit $(git -C "$root" rev-parse --short HEAD)$(git -C "$root" diff --quiet HEAD -- kirtile specs || echo " with uncommitted changes to kirtile or specs"); kt_channel with bench sources for GUARD, VGH and VGL, kt_mux8 on its own kt_rails and decoder with a bench source for GUARD, the turn-on bench with IBIAS 10 % low)"
+echo "# written by studies/crossings.sh (ngspice, kit models, extracted netlists of the signoff run in ${RUN:-build/signoff/obs8}, tree of commit $(git -C "$root" rev-parse --short HEAD)$(git -C "$root" diff --quiet HEAD -- kirtile specs || echo " with uncommitted changes to kirtile or specs"); kt_channel with bench sources for GUARD, VGH and VGL, kt_mux8 on its own kt_rails and decoder with a bench source for GUARD, the turn-on bench with IBIAS 10 % low${TURN_ON_END:+, its run ending at $TURN_ON_END s})"
 
 # name, MOS corner, supply, temperature, passive corner
 crossings="ss_cold mos_ss 1.08 -40 wcs
@@ -28,6 +28,15 @@ run() {
       -e "s|cornerRES.lib res_[a-z]*|cornerRES.lib res_$passive|; s|cornerCAP.lib cap_[a-z]*|cornerCAP.lib cap_$passive|" \
       -e "s|cornerHBT.lib hbt_[a-z]*|cornerHBT.lib hbt_$passive|; s|cornerDIO.lib dio_[a-z]*|cornerDIO.lib dio_${mos#mos_}|" \
       -e "s|^\.temp .*$|.temp $temp|; s|^\.param vdd=.*$|.param vdd=$vdd|" "$source_folder/run.sp" > "$folder/run.sp"
+  # TURN_ON_END (seconds) moves the end of the turn-on bench's run, and the end of its reading windows with it,
+  # so that a timer that ends after the bench's 9 us is still timed
+  if [ "$bench" = turn_on ] && [ -n "${TURN_ON_END:-}" ]; then
+    local end
+    end=$(sed -n 's|^tran 10n \([0-9.e+-]*\)$|\1|p' "$folder/run.sp")
+    [ -n "$end" ] || { echo "no end of run in $bench" > "$folder/status"; return; }
+    sed -i "s|${end//./\\.}|$TURN_ON_END|g" "$folder/run.sp"
+    grep -q "^tran 10n $TURN_ON_END$" "$folder/run.sp" || { echo "could not move the end of $bench" > "$folder/status"; return; }
+  fi
   if ! { grep -q "cornerMOSlv.lib $mos" "$folder/run.sp" && grep -q "^.temp $temp$" "$folder/run.sp" && grep -q "^.param vdd=$vdd$" "$folder/run.sp"; }; then
     echo "could not set the crossing $name in $bench" > "$folder/status"; return
   fi

@@ -472,6 +472,8 @@ def test_the_turn_on_bench_runs_the_decoder_bench_s_block_with_ibias_10_percent_
     # channel 7 stays addressed, and EN falls and rises once
     assert [line for line in turn_on if line.startswith("va")] == [f"va{bit} a{bit} 0 {{1*vdd}}" for bit in range(3)]
     assert len([line for line in turn_on if line.startswith("ven ")]) == 1
+    # a 1 TOhm shunt at every node, for the operating point at ss, 1.08 V and -40 C; the decoder bench has none
+    assert turn_on.count(".options rshunt=1e12") == 1 and not any("rshunt" in line for line in decoder)
 
 
 def test_the_turn_on_bench_times_every_step_of_both_edges_and_their_order(generator):
