@@ -170,7 +170,7 @@ The slice before the pull-ups were changed gave 56.8 MΩ at 1.08 V and 57.9 MΩ 
      - not run
      - 0.094
 
-studies/crossings.sh also runs the turn-on bench at the other crossings of the ranges (doc/crossings.rst).
+The turn-on bench was also run once at the other crossings of the ranges with studies/crossings.sh (doc/crossings.rst, Turn-on at the crossings). Every step came in order at each, and the timer ended latest at ss, 1.08 V and -40 °C, 9.69 µs after EN rose. The bench holds a shunt of 1 TΩ at every node, for the operating point at that crossing. With it the row figures above moved by less than 0.2 % (1000 ns, 3.714 µs, 0.094 V; ``signoff sim signoff/obs8.toml turn_on`` of 2026-12-26 on the tree of commit cec8063).
 
 Charge injection
 ----------------
