@@ -1,34 +1,33 @@
 CI budget
 =========
 
-CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest time was measured on 2026-12-25 by ``.ci/run`` in a fresh clone of main at commit 635c6a0 with an empty HOME on the 8-core development machine under ``taskset -c 0,1`` (2 cores), while other work ran on the other six cores. It ended with exit 0 and ``SIGNOFF OPEN``, but that exit was wrong: four tests of tests/after_signoff/test_stack_resistance.py had failed at setup, and .ci/run passed over it. Its step function ran the test command inside ``step ... | tee ... || status=$?``, where the shell does not stop at a failing command, and returned the status of its last line. From commit b6dbfed the step returns its command's status (tests/test_ci.py), and the failure that that run met, no operating point on the resistive stack, was mended in the test's deck (Mux, Wire resistance of the stack). The CI runs before that commit, the ones below included, would have ended with exit 0 on a failing test too. The logs of those runs are gone, so which of them had one is not known.
+CI must end within 60 minutes, install included, on 8 cores and within 100 minutes on 2. The latest times were measured on 2026-12-26 by ``.ci/run`` in fresh clones of main with an empty HOME on the 8-core development machine, each ending with exit 0 and ``SIGNOFF OPEN``. At commit 64b1744, alone on the 8 cores, it took 2310 s (38.5 minutes). At commit 5801986 two clones ran at once, one under ``taskset -c 0,1`` (2 cores) in 5120 s (85.3 minutes) and one under ``taskset -c 2-7`` (6 cores) in 3211 s (53.5 minutes), so for their first 53 minutes they shared the machine's memory. The 8-core run was not repeated alone on 5801986, whose benches differ from 64b1744's only by the turn-on bench's shunt (doc/decoder.rst). From commit b6dbfed the step function returns its command's status (tests/test_ci.py); CI runs before it could end with exit 0 on a failing test.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Content
-     - 2 cores (s)
+     - 2 cores, 5801986 (s)
+     - 8 cores, 64b1744 (s)
    * - packages
      - apt-get update and install of make, rsync and patch
-     - 3
+     - 2
+     - 4
    * - build
      - venv with requirements.txt, then ``make`` of specs/obs8.yaml
-     - 28
-   * - test, before the whole signoff run
-     - nine test builds with the ring and shield checkers, unit tests (837 passed, 5 listed strict xfails, 87 s), signoff's DRC and LVS on each test build and on the pair cells
-     - about 420, the rest of the test step
-   * - test, whole ``signoff run``
-     - DRC (26 s), LVS (24 s), extraction (46 s), the benches at their corners (spec, 1992 s) and five faults (745 s), as signoff printed them
-     - 2833
-   * - test, comparison tests
-     - tests/after_signoff, 46 passed and 4 errors
-     - 377
+     - 29
+     - 35
+   * - test
+     - nine test builds with the ring and shield checkers, unit tests (905 passed, 5 listed strict xfails; 84 s on 2 cores, 83 s on 8), signoff's DRC and LVS on each test build and on the pair cells, the whole ``signoff run`` and tests/after_signoff (50 passed; 165 s, 122 s)
+     - 5089
+     - 2271
    * - total
      - ``.ci/run``
-     - 3657
+     - 5120
+     - 2310
 
-That is 61 minutes on 2 cores, inside the 75 minutes at which the slowest benches would have to be made cheaper. The run on 8 cores was not repeated on this tree. The run before it, at commit 8ecae72 before the guard benches and the package bench, took 3299 s on 2 cores, 291 s of it in the comparison tests. The earlier pair of runs, on main at commit c560afc before the decoder, took 513 s on 6 cores (``taskset -c 2-7``) and 603 s on 2 cores.
+signoff printed these times for the checks of the whole run, on 2 and on 8 cores: DRC 28 and 14 s, LVS 23 and 5 s, extraction 480 and 20 s, the benches at their corners (spec) 3152 and 767 s, the six faults 1268 and 925 s. On 2 cores the extraction took 480 s against 20 to 24 s on 6 and 8 cores; why was not looked into. In the 2-core run apt-get update found its lists locked by the other clone's install and failed, and the install that followed it succeeded, so the step passed.
 
 Benches
 -------
@@ -89,7 +88,7 @@ Each bench runs as one ngspice thread. The times below are the wall times of eac
      - 310
      - 315
 
-In the 2-core CI run of commit 8ecae72 above, which runs two benches at a time, the decoder and qinj decks (now at trtol 1, doc/decoder.rst) took 352, 329 and 387 s and 333, 318 and 327 s at tt, ss_hot and ff_cold, benches/ron.sp 308, 290 and 214 s, isolation 41, 55 and 49 s, mux_leakage 41, 64 and 52 s, rails 25 to 30 s and channel 2 to 3 s (from the times of each run's files in signoff's run folders).
+In an earlier 2-core CI run, of commit 8ecae72, which ran two benches at a time, the decoder and qinj decks (now at trtol 1, doc/decoder.rst) took 352, 329 and 387 s and 333, 318 and 327 s at tt, ss_hot and ff_cold, benches/ron.sp 308, 290 and 214 s, isolation 41, 55 and 49 s, mux_leakage 41, 64 and 52 s, rails 25 to 30 s and channel 2 to 3 s (from the times of each run's files in signoff's run folders).
 
 benches/mux_bandwidth.sp was timed apart from these runs, on 2026-12-24 on the tree of commit 0fb1737: the deck that ``signoff sim signoff/obs8.toml mux_bandwidth --corner CORNER`` had written was rerun by ngspice alone with the kit's .spiceinit, tt under ``taskset -c 6`` beside ss_hot under ``taskset -c 7``, then ff_cold under ``taskset -c 6``. Each ``signoff sim`` of one corner, extraction included, took 63 to 69 s. The bench adds about 2.7 CPU-minutes to the spec check, and no fault reruns it.
 
