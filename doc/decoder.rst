@@ -149,7 +149,7 @@ Fast and hot crossings
 
 The pull-ups are sized for the crossings of the ranges at ff and 125 °C, where they leak most against the chains. Two kinds of project rows hold the slice there at ff_cold's process, best-case passives and 125 °C. Row ron_ff_hot runs benches/ron.sp on the extracted kt_mux8 with its own kt_rails and slices at 1.08 and 1.32 V, with the 5 kΩ limit of row ron. Rows turn_on_order_off and turn_on_order_on run benches/turn_on.sp at 1.32 V. This bench is written by benches/make_benches.py and holds the decoder bench's kt_mux8 and loads with IBIAS 10 % low, 0.9 µA. Channel 7 stays addressed, EN falls at 0.2 µs and rises at 1.2 µs, and the run ends 9 µs later. Its steps are timed and ordered by the decoder bench's own lines, so a timer that never ends voids the run. Rows turn_on_a, turn_on_a_nmos and turn_on_timer_end print the ramp, the timer and the timer node at the end.
 
-The slice before the pull-ups were changed gave 56.8 MΩ at 1.08 V and 57.9 MΩ at 1.32 V for every channel in row ron_ff_hot (signoff sim of commit 8f47fad, 2026-12-25), since no timer ended. The figures below come from ``signoff sim signoff/obs8.toml ron --corner ff_cold --at temp=125 --at vdd=1.08,1.32`` and ``signoff sim signoff/obs8.toml turn_on`` of 2026-12-26 on the working copy of the decoder bench's run above.
+The slice before the pull-ups were changed gave 56.8 MΩ at 1.08 V and 57.9 MΩ at 1.32 V for every channel in row ron_ff_hot (signoff sim of commit 8f47fad, 2026-12-25), since no timer ended. The Ron figures below come from ``signoff sim signoff/obs8.toml ron --corner ff_cold --at temp=125 --at vdd=1.08,1.32`` of 2026-12-26 on the working copy of the decoder bench's run above, and the clean-clone CI run of commit 5801986 gave the same (1770 and 1675 Ω). The turn-on figures come from ``signoff sim signoff/obs8.toml turn_on`` of 2026-12-26 on the tree of commit cec8063, and that CI run gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -161,16 +161,16 @@ The slice before the pull-ups were changed gave 56.8 MΩ at 1.08 V and 57.9 MΩ 
      - 1770
      - 1675
    * - turn-on bench with IBIAS at 0.9 µA: order rows, turn-off and turn-on
-     - not run
+     - 1, 1 (study)
      - 1, 1
    * - turn-on bench: TG a's PMOS conducting, TG a's NMOS driven after EN rises
-     - not run
-     - 1002 ns, 3.716 µs
+     - 1107 ns, 3.751 µs (study)
+     - 1000 ns, 3.714 µs
    * - turn-on bench: the timer node 9 µs after EN rises (V)
-     - not run
+     - 0.033 (study)
      - 0.094
 
-The turn-on bench was also run once at the other crossings of the ranges with studies/crossings.sh (doc/crossings.rst, Turn-on at the crossings). Every step came in order at each, and the timer ended latest at ss, 1.08 V and -40 °C, 9.69 µs after EN rose. The bench holds a shunt of 1 TΩ at every node, for the operating point at that crossing. With it the row figures above moved by less than 0.2 % (1000 ns, 3.714 µs, 0.094 V; ``signoff sim signoff/obs8.toml turn_on`` of 2026-12-26 on the tree of commit cec8063).
+The figures marked (study) and the turn-on bench at the other crossings of the ranges come from one run of studies/crossings.sh (doc/crossings.rst, Turn-on at the crossings). Every step came in order at each crossing, and the timer ended latest at ss, 1.08 V and -40 °C, 9.69 µs after EN rose. The bench holds a shunt of 1 TΩ at every node, for the operating point at that crossing.
 
 Charge injection
 ----------------
