@@ -599,11 +599,31 @@ DECODER_CHARGE = ".options chgtol=1e-16"
 DECODER_STEP = ".options trtol=1"
 
 
+def decoder_nets():
+    """The net on each input of the decoder benches' kt_mux8: its own source, or VDD/2."""
+    return [f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)]
+
+
+def decoder_sources():
+    return [f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}" for channel, level in DECODER_INPUTS.items()]
+
+
+def decoder_en(off, on):
+    """EN high at the operating point, falling at off and rising again at on."""
+    return ["ven en 0 " + pwl([(0, "{vdd}"), (off, "{vdd}"), (off + EDGE, 0), (on, 0), (on + EDGE, "{vdd}")])]
+
+
+def decoder_mux():
+    """kt_mux8 of the decoder benches, with 7.8 pF on OUT and GUARD following OUT."""
+    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
+    return ["cout out 0 7.8p"] + slewed_guard("out", "out") + [
+        f"xmux {' '.join(decoder_nets())} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8"]
+
+
 def decoder_deck():
     first_channel = CHANGES[0][1]
     lines = [DECODER_HEAD, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", "ibias vdd ibias 1u"]
-    for channel, level in DECODER_INPUTS.items():
-        lines.append(f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}")
+    lines += decoder_sources()
 
     # address bits with their skew, and EN
     for bit in range(BITS):
@@ -615,23 +635,17 @@ def decoder_deck():
                 value = (new >> bit) & 1
                 points += [(time, 1 - value), (time + EDGE, value)]
         lines.append(f"va{bit} a{bit} 0 " + pwl([(time, f"{{{value}*vdd}}") for time, value in points]))
-    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (EN_OFF, "{vdd}"), (EN_OFF + EDGE, 0), (EN_ON, 0),
-                                    (EN_ON + EDGE, "{vdd}")]))
-
-    inputs = [f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)]
-    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
-    lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
-    lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
+    lines += decoder_en(EN_OFF, EN_ON) + decoder_mux()
 
     analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, ".control", "set num_threads=1", "let supply = @vdd[dc]",
                 f"tran 10n {DECODER_END:g}"]
 
     # forward bias of every p+ to NWell junction
+    nets = decoder_nets()
     junctions = ["v(out) - v(guard_out)", "v(guard_out) - v(vdd)"]
     for channel in range(CHANNELS):
         node = f"xmux.x{channel}"
-        source = f"in{channel}" if channel in DECODER_INPUTS else "mid"
-        junctions += [f"v({source}) - v({node}.well)", f"v({node}.mid) - v({node}.well)",
+        junctions += [f"v({nets[channel]}) - v({node}.well)", f"v({node}.mid) - v({node}.well)",
                       f"v({node}.mid) - v(guard_out)", f"v({node}.well) - v(vdd)"]
     names = []
     for index, junction in enumerate(junctions):
@@ -640,8 +654,7 @@ def decoder_deck():
     analysis += worst_of("forward", names) + ['echo "fwd_max_v = $&forward"']
 
     # channels connected at once
-    sources = {channel: f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)}
-    analysis.append("let count = " + " + ".join(connected(channel, sources[channel], "guard_out")
+    analysis.append("let count = " + " + ".join(connected(channel, nets[channel], "guard_out")
                                                  for channel in range(CHANNELS)))
     analysis += ["let most = vecmax(count)", 'echo "overlap_channels = $&most"']
 
@@ -658,7 +671,7 @@ def decoder_deck():
 
     # step delays of the last channel, from the EN edges
     channel = CHANGES[-1][2]
-    analysis += sequence(channel, sources[channel], EN_OFF, EN_ON, DECODER_END)
+    analysis += sequence(channel, nets[channel], EN_OFF, EN_ON, DECODER_END)
     analysis += [".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
@@ -718,19 +731,13 @@ TURN_ON_SHUNT = ".options rshunt=1e12"
 
 def turn_on_deck():
     lines = [TURN_ON_HEAD, SUPPLY.rstrip("\n"), "vmid mid 0 {vdd/2}", f"ibias vdd ibias {TURN_ON_BIAS}"]
-    for channel, level in DECODER_INPUTS.items():
-        lines.append(f"vin{channel} in{channel} 0 {{{'vdd' if level == 'vdd' else 0}}}")
+    lines += decoder_sources()
     lines += [f"va{bit} a{bit} 0 {{{(TURN_ON_CHANNEL >> bit) & 1}*vdd}}" for bit in range(BITS)]
-    lines.append("ven en 0 " + pwl([(0, "{vdd}"), (TURN_ON_OFF, "{vdd}"), (TURN_ON_OFF + EDGE, 0), (TURN_ON_ON, 0),
-                                    (TURN_ON_ON + EDGE, "{vdd}")]))
-    inputs = [f"in{channel}" if channel in DECODER_INPUTS else "mid" for channel in range(CHANNELS)]
-    select = [f"a{bit}" for bit in range(BITS)] + ["en"]
-    lines += ["cout out 0 7.8p"] + slewed_guard("out", "out")
-    lines.append(f"xmux {' '.join(inputs)} out guard_out {' '.join(select)} vgh vgl ibias vdd vss kt_mux8")
+    lines += decoder_en(TURN_ON_OFF, TURN_ON_ON) + decoder_mux()
 
     analysis = [GEAR, DECODER_CHARGE, DECODER_STEP, TURN_ON_SHUNT, ".control", "set num_threads=1",
                 "let supply = @vdd[dc]", f"tran 10n {TURN_ON_END:g}"]
-    analysis += sequence(TURN_ON_CHANNEL, inputs[TURN_ON_CHANNEL], TURN_ON_OFF, TURN_ON_ON, TURN_ON_END)
+    analysis += sequence(TURN_ON_CHANNEL, decoder_nets()[TURN_ON_CHANNEL], TURN_ON_OFF, TURN_ON_ON, TURN_ON_END)
     analysis += [f"let x_end = v(xmux.xd{TURN_ON_CHANNEL}.x)[length(time) - 1]", 'echo "x_end_v = $&x_end"', ".endc", ".end"]
     return "\n".join(lines) + "\n\n" + "\n".join(analysis) + "\n"
 
