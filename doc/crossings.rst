@@ -12,7 +12,7 @@ Signoff judges every row at tt, ss_hot (ss, 1.08 V, 125 °C, worst-case passives
      - kt_channel off leakage, worst (nA)
    * - ss, 1.08 V, -40 °C, worst-case passives
      - 4863
-     - 3755
+     - 3755 (worst of the 0.1 V points)
      - 0.0005
    * - ff, 1.08 V, 125 °C, best-case passives
      - 1065
@@ -33,7 +33,7 @@ Signoff judges every row at tt, ss_hot (ss, 1.08 V, 125 °C, worst-case passives
 
 The passive corners change nothing for the switch, since its path holds no kit resistor or capacitor and the extracted wiring is not cornered.
 
-At ss, -40 °C and 1.08 V neither device is strongly on near mid-rail. The first switch (6/12 µm gates, full-rail drive, wells on VDD) reached 28.9 kΩ there. Wells that follow the signal remove the PMOS body effect, and the wider TG a of the chosen sizes brought the stack to 4882 Ω with its own rails before it had decoder slices. With its slices it gives 3755 Ω, inside the 5 kΩ target by 1245 Ω. The rails give a Vd of 0.95 V there, above the window, which does not help near mid-rail, where both gates already sit at the supplies. No gate goes beyond the supplies, and no bootstrapped gate was needed. The ron bench holds a shunt of 1 TΩ at every node, since without it the first point of its sweep did not converge at this crossing and the sweep printed 208 kΩ.
+At ss, -40 °C and 1.08 V neither device is strongly on near mid-rail. The first switch (6/12 µm gates, full-rail drive, wells on VDD) reached 28.9 kΩ there. Wells that follow the signal remove the PMOS body effect, and the wider TG a of the chosen sizes brought the stack to 4882 Ω at the sweep's 0.1 V points with its own rails before it had decoder slices. With its slices the sweep's 0.1 V points give at most 3755 Ω. Ron peaks sharply between 0.5 and 0.6 V at this crossing, between those points, and the peak lies close to the 5 kΩ target. The rails give a Vd of 0.95 V there, above the window, which does not help near mid-rail, where both gates already sit at the supplies. No gate goes beyond the supplies, and no bootstrapped gate was needed. The ron bench holds a shunt of 1 TΩ at every node, since without it the first point of its sweep did not converge at this crossing and the sweep printed 208 kΩ.
 
 At ff, 125 °C and 1.08 V one off channel leaks 3.4 nA into OUT, the hot crossing that the plan lists. The stack's Ron rises from 1065 Ω with behavioural rails to 1770 Ω with its own rails and slices, since the rails' Vd falls to 0.57 V there. Before its slices the stack gave 1554 Ω there. With the slices as they were before the pull-ups were mended, no channel turned on at ff and 125 °C at either supply (56.8 and 57.9 MΩ, doc/decoder.rst). At 1.32 V the stack gives 1675 Ω, and one off channel leaks 4.16 nA.
 
