@@ -9,7 +9,7 @@ BUILD := build/$(NAME)
 CONFIG := signoff/obs8.toml
 SOURCES := $(wildcard kirtile/*.py kirtile/layout/*.py kirtile/templates/*)
 
-.PHONY: all cells plan tile netlist rings shields test clean
+.PHONY: all cells plan tile netlist rings shields rules test clean
 .DELETE_ON_ERROR:
 
 all: cells plan tile netlist
@@ -88,9 +88,15 @@ shields: all
 		$(PYTHON) -m kirtile.checks.shields $(BUILD)/gds/$$1.gds --rows $$2 || exit 1; \
 	done
 
-test: rings shields
-	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings shields || exit 1; done
-	$(MAKE) --no-print-directory SPEC=$(PAIR) rings
+# every cell and block of a build against LU.b
+rules: all
+	for gds in $(BUILD)/cells/*.gds $(wildcard $(BUILD)/gds/*.gds); do \
+		$(PYTHON) -m kirtile.checks.rules $$gds || exit 1; \
+	done
+
+test: rings shields rules
+	for variant in $(VARIANTS); do $(MAKE) --no-print-directory SPEC=$$variant rings shields rules || exit 1; done
+	$(MAKE) --no-print-directory SPEC=$(PAIR) rings rules
 	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
 	for variant in $(VARIANTS); do \
 		build=$$(basename $$variant .yaml); \

@@ -11,6 +11,8 @@ import pytest
 import yaml
 
 from kirtile import netlist
+from kirtile.checks import rules
+from kirtile.layout.primitives import LATCHUP_REACH
 from kirtile import spec as specification
 from kirtile.sizing import PairError, pair_device, pair_finger, pair_ports, pair_row, pairs
 
@@ -123,9 +125,9 @@ def test_case_loads_every_type():
     assert loaded["pair"] == {"n": {"w_um": 2, "l_um": 0.13, "fingers": 4},
                               "p": {"w_um": 12, "l_um": 1, "fingers": 6},
                               "n_hv": {"w_um": 60, "l_um": 2, "fingers": 4},
-                              "p_hv": {"w_um": 8, "l_um": 0.4, "fingers": 2}}
+                              "p_hv": {"w_um": 48, "l_um": 0.4, "fingers": 2}}
     assert pairs(loaded) == {"kt_pair_n": ("n", 2, 0.13, 4), "kt_pair_p": ("p", 12, 1, 6),
-                             "kt_pair_n_hv": ("n_hv", 60, 2, 4), "kt_pair_p_hv": ("p_hv", 8, 0.4, 2)}
+                             "kt_pair_n_hv": ("n_hv", 60, 2, 4), "kt_pair_p_hv": ("p_hv", 48, 0.4, 2)}
 
 
 def devices(text):
@@ -335,3 +337,67 @@ def test_thick_oxide_over_every_gate(built, name):
         assert (gates - region["ThickGateOx"]).is_empty()
     else:
         assert region["ThickGateOx"].is_empty()
+
+
+def own_ties(gds, name, kind):
+    """Unit diffusion and the row's body taps, leaving out the guard ring, in um of the layout."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    region = {}
+    for key, numbers in {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0)}.items():
+        region[key] = db.Region(cell.begin_shapes_rec(layout.find_layer(*numbers))).merged()
+    units = region["Activ"].interacting(region["GatPoly"])
+    taps = region["Activ"] - units
+    taps = (taps & region["pSD"]) - region["NWell"] if kind.startswith("n") else (taps - region["pSD"]) & region["NWell"]
+    ring = db.Region([polygon for polygon in taps.each() if polygon.holes()])
+    return units, taps - ring, layout.dbu
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_row_has_ties_of_its_own(built, name):
+    loaded, folder = built
+    kind = pairs(loaded)[name][0]
+    units, taps, dbu = own_ties(folder / f"{name}.gds", name, kind)
+    assert taps.count() in (1, 2)
+    worst, _ = rules.distance(units, taps, dbu)
+    assert worst <= LATCHUP_REACH, f"{name}: a unit lies {worst:.3f} um from the row's taps"
+
+
+def test_tall_units_take_a_second_tap(tmp_path):
+    loaded = specification.load(CASE)
+    loaded["pair"]["n"] = {"w_um": 120, "l_um": 1, "fingers": 4}
+    draw(tmp_path, loaded, "kt_pair_n")
+    units, taps, dbu = own_ties(tmp_path / "kt_pair_n.gds", "kt_pair_n", "n")
+    assert taps.count() == 2
+    worst, _ = rules.distance(units, taps, dbu)
+    assert 15.0 < worst <= LATCHUP_REACH
+
+    # both taps on the body with the dummies
+    found = extracted(tmp_path / "kt_pair_n.gds", "kt_pair_n")
+    row = [LABELS.get(gate, "D" if gate == "VSS" else gate) for gate, *_ in found]
+    assert row == pair_row(4)
+    assert tap_nets(tmp_path / "kt_pair_n.gds", "kt_pair_n", taps) == ["VSS", "VSS"]
+
+
+def tap_nets(gds, name, taps):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {key: l2n.make_layer(layout.find_layer(*numbers), key) for key, numbers in LAYERS.items()
+              if key not in ("GatPoly",)}
+    stack = ["Activ", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    for key in stack:
+        l2n.connect(layers[key])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for metal, numbers in TEXTS.items():
+        text = l2n.make_text_layer(layout.find_layer(*numbers), metal + ".text")
+        l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+    names = []
+    for polygon in taps.each():
+        net = l2n.probe_net(layers["Activ"], polygon.bbox().center())
+        names.append(net.expanded_name() if net else None)
+    return names

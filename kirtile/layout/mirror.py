@@ -1,7 +1,7 @@
 from ..sizing import MirrorError, mirror_ports, mirror_rows
 from .geometry import RULE, Canvas, db, snap, um
-from .primitives import (LANDING, NWELL_MARGIN, PAD, PINS, RING_WIDTH, STRAP, STRAP_SPACE, TAP_SPACING, TAP_WIDTH,
-                         contact_line, device_geometry, pcell, ring, via2_pad, via_pad)
+from .primitives import (LANDING, LATCHUP_REACH, NWELL_MARGIN, PAD, PINS, RING_WIDTH, STRAP, STRAP_SPACE, TAP_SPACING,
+                         TAP_WIDTH, contact_line, device_geometry, pcell, ring, via2_pad, via_pad)
 
 # neighbouring units share one poly across the gap, which is the Activ spacing
 UNIT_GAP = 0.21
@@ -39,9 +39,8 @@ FINGER_CONTACTED = 0.30
 FINGER_GRID = 0.005
 FINGER_SHORTFALL = 0.005
 POLY_SPACE = 0.18
-# p+ diffusion further than this from an n+ tie breaks the kit's latch-up rule (20 um), so long p units get
+# p+ diffusion further than LATCHUP_REACH from an n+ tie breaks the kit's latch-up rule, so long p units get
 # ties along the ends of the rows, clear of the rows' pSD
-LATCHUP_REACH = 19.0
 SIDE_TIE_GAP = 0.62
 
 

@@ -2,8 +2,8 @@ import math
 
 from ..sizing import pair_finger, pair_ports, pair_row
 from .geometry import RULE, Canvas, db, snap, um
-from .primitives import (NWELL_MARGIN, PAD, PINS, RING_WIDTH, STRAP, TAP_WIDTH, contact_line, device_geometry, pcell, ring,
-                         via_pad)
+from .primitives import (LATCHUP_REACH, NWELL_MARGIN, PAD, PINS, RING_WIDTH, STRAP, TAP_WIDTH, contact_line,
+                         device_geometry, pcell, ring, via_pad)
 
 UNIT_GAP = 0.30
 # the gate contact stands far enough out that its Metal2 clears the source's on the same column
@@ -40,7 +40,10 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
     Every unit keeps its source on the west strip and its drain on the east strip, so that both devices
     see the same current direction. Drains leave north and sources south on Metal2 lines to Metal3
     tracks, the gates of A north and those of B south. The dummies at the row ends and the body tap
-    below the row are on VSS in an n pair and on the well B in a p pair.
+    below the row are on VSS in an n pair and on the well B in a p pair. Where the north end of a unit is
+    further than LATCHUP_REACH from that tap, a second body tap runs above the north tracks, joined to the
+    body by Metal1 on the outer strip of each dummy, so that every part of the row's diffusion has a tie of
+    its own within reach and does not rely on the guard ring.
     """
     row = pair_row(fingers)
     finger = pair_finger(width, length, fingers, kind)
@@ -67,6 +70,11 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
     tap_top = snap(min(tracks.values()) - STRAP / 2 - TAP_GAP)
     tap_bottom = snap(tap_top - TAP_WIDTH)
     y_tap = snap((tap_top + tap_bottom) / 2)
+    taps = [(tap_bottom, tap_top)]
+    if height - tap_top > LATCHUP_REACH:
+        north_bottom = snap(max(tracks.values()) + STRAP / 2 + TAP_GAP)
+        taps.append((north_bottom, snap(north_bottom + TAP_WIDTH)))
+    north_end = taps[-1][1] if len(taps) > 1 else None
 
     # units
     xs = [snap(index * (span + UNIT_GAP)) for index in range(len(row))]
@@ -76,6 +84,9 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
         if label == "D":
             head(canvas, x + gate_middle, x + gate_left, x + gate_right, -1)
             canvas.box("Metal1", x + west - CONTACT / 2, tap_bottom + TAP_INSET, x + east + CONTACT / 2, 0.0)
+            if north_end is not None:
+                outer = x + (west if x == xs[0] else east)
+                canvas.box("Metal1", outer - landing / 2, 0.0, outer + landing / 2, north_end - TAP_INSET)
             continue
 
         # drain north, source south
@@ -101,21 +112,24 @@ def pair(layout, name, kind, width, length, fingers, pitch, style):
     for net, y in tracks.items():
         canvas.box("Metal3", row_left - TRACK_WEST, y - STRAP / 2, max(reach[net]) + PAD / 2, y + STRAP / 2)
 
-    canvas.box("Activ", row_left, tap_bottom, row_right, tap_top)
     inset = RULE["cont_in_activ"]
-    contact_line(canvas, row_left + inset, tap_bottom + inset, row_right - inset, tap_top - inset, 0.0)
-    canvas.box("Metal1", row_left + TAP_INSET, tap_bottom + TAP_INSET, row_right - TAP_INSET, tap_top - TAP_INSET)
+    for bottom, top in taps:
+        canvas.box("Activ", row_left, bottom, row_right, top)
+        contact_line(canvas, row_left + inset, bottom + inset, row_right - inset, top - inset, 0.0)
+        canvas.box("Metal1", row_left + TAP_INSET, bottom + TAP_INSET, row_right - TAP_INSET, top - TAP_INSET)
 
     # implants and the well of a p pair
     head_end = GATE_REACH + CONTACT / 2 + RULE["cont_in_poly"]
     if channel == "n":
         margin = RULE["psd_over_activ"]
-        canvas.box("pSD", row_left - margin, tap_bottom - margin, row_right + margin, tap_top + margin)
+        for bottom, top in taps:
+            canvas.box("pSD", row_left - margin, bottom - margin, row_right + margin, top + margin)
     else:
         canvas.box("pSD", row_left - PSD_MARGIN, -head_end - PSD_OVER_HEAD, row_right + PSD_MARGIN,
                    height + head_end + PSD_OVER_HEAD)
         margin = NWELL_MARGIN_HV if thick else NWELL_MARGIN
-        canvas.box("NWell", row_left - margin, tap_bottom - margin, row_right + margin, height + head_end + margin)
+        well_top = max(height + head_end, taps[-1][1])
+        canvas.box("NWell", row_left - margin, tap_bottom - margin, row_right + margin, well_top + margin)
 
     # one thick-oxide field over the row, its heads and tap, so that no Activ edge crosses it
     if thick:

@@ -16,6 +16,9 @@ RING_CLEARANCE = 1.00
 NWELL_RING_MARGIN = 0.40
 NWELL_SEPARATION = 1.80
 NWELL_MARGIN = 0.31
+# diffusion further than this from a tie of its own well or substrate breaks the kit's latch-up rules LU.a and
+# LU.b (20 um); the cells keep a margin below the rule
+LATCHUP_REACH = 19.0
 
 PINS = {}
 

@@ -24,6 +24,6 @@ pair:
     l_um: 2
     fingers: 4
   p_hv:
-    w_um: 8
+    w_um: 48
     l_um: 0.4
     fingers: 2

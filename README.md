@@ -80,7 +80,7 @@ The pair section is optional. Each type that it gives (n and p for sg13_lv devic
 | kt_channel | guarded T-switch: TG a (IN to the mid node), TG b (mid node to OUT), TG s (mid node to GUARD) and the well switch of TG a, each group in its own ring | IN OUT GUARD CA CAN CB CBN CS CSN CW CWN VDD VSS |
 | kt_mirror_n | NMOS current mirror: the reference holds ratio units and each of its two outputs one unit, in two rows of which the second is the first reversed (common centroid), dummies at the row ends, inside its own ring | IN OUT1 OUT2, and VDD VSS as the ring holds them |
 | kt_mirror_p | PMOS current mirror, ratio 1, one output, drawn in the same way | IN OUT, and VDD VSS as the ring holds them |
-| kt_pair_n | NMOS matched pair: devices A and B of fingers units each, in one row ordered A B B A and repeated, a dummy at each end, the body tap along the row, inside its own ring. The dummies and the body are on VSS, and every unit has its source on the same side | DA DB GA GB S, and VDD VSS as the ring holds them |
+| kt_pair_n | NMOS matched pair: devices A and B of fingers units each, in one row ordered A B B A and repeated, a dummy at each end, the body tap along the row, inside its own ring. Where a unit reaches further than 19 µm from that tap, a second body tap runs along the other side of the row, joined to the first through the dummies, so that the row's diffusion meets the kit's latch-up rules with ties of its own. The dummies and the body are on VSS, and every unit has its source on the same side | DA DB GA GB S, and VDD VSS as the ring holds them |
 | kt_pair_p | PMOS matched pair drawn in the same way, with the dummies and the NWell on the well pin B | DA DB GA GB S B, and VDD VSS as the ring holds them |
 | kt_pair_n_hv, kt_pair_p_hv | the same pairs of thick-oxide devices, with one ThickGateOx field over the row, its gate heads and its tap | as kt_pair_n and kt_pair_p |
 | kt_rails | gate rails: VGH = min(VDD, GUARD + Vd) and VGL = max(VSS, GUARD − Vd) from two chains of PMOS diodes biased at IBIAS / 10 through kt_mirror_n and kt_mirror_p, a MIM capacitor on each rail (doc/rails.rst) | GUARD VGH VGL IBIAS VDD VSS |
@@ -96,4 +96,12 @@ In kt_channel, C at its on level and CN at its on level turn a gate on. TG a and
 
 ## Verification
 
-signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its four pair cells alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, kt_guard, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the package model, its pin data and the early bandwidth bench of kt_mux8 in doc/package.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+signoff/obs8.toml lists the cells and benches for `signoff`. The benches are in benches/, and the project's own stretch rows are written there beside the locked ones. `make test` also builds stacks of 2 and 16 channels, the plain topology, the ptap and nwell ring styles, three switch sizes and a four-channel stack written in the short form (tests/cases/), and runs signoff's DRC and LVS on each. It builds tests/cases/pair.yaml too, and as no block places a matched pair yet, signoff judges its four pair cells alone with tests/cases/pair.toml. `make rings` runs the ring checker (`kirtile.checks.rings`) on kt_channel, the two mirrors, kt_rails, kt_guard, any matched pairs and every stack of a build, and `make test` runs it on every build. The checker requires every MOS device to lie in the hole of a closed ring of the specified style, contacted at no more than the tap pitch and tied by metal to its supply label. On a stack it is given `--digital kt_slice --digital kt_addr`, which leaves out the devices drawn wholly inside those cells (standard cells, gate drivers and the timer, which are no switches) and fails if a named cell is not placed. `make shields` runs the shield checker (`kirtile.checks.shields`) on the same layouts. It requires that no sensitive net (IN, OUT, GUARD, PAD, mid nodes MID) crosses a standard-cell row unless a VSS plate lies between, that no control net (CA to CWN, and TG a's well line WELL, which moves at every channel change) crosses a sensitive net without such a plate, and, with --rows, that the layout holds at least that many rows. The Makefile asks every tee stack for a row per channel. Nets are extracted through the hierarchy, and each net is named by the labels of the outermost cells that label it, so a tile's control tracks and mid node are judged in a stack by the names kt_channel gives them, with the tile named in the message, while a stack's IBIAS keeps its own name rather than the IN of the mirror below it. A plate counts when its net carries VSS. Where a switch cell (kt_tgate, kt_tgate_b, kt_tgate_min) crosses its own terminals, such as TG a's B strap over its body tap or a well switch's A strap over its B fingers, the crossing is left out, because that coupling belongs to the device and a plate cannot be drawn between its Metal1 and Metal2. A wire of the cell above that reaches beyond such a crossing is still judged. `make rules` runs the rules checker (`kirtile.checks.rules`) on every cell and block of a build, and `make test` runs it on every build. It measures the kit's rule LU.b: every part of N+ Activ outside NWell must lie within 20 µm of a substrate tie, which is p+ Activ outside NWell with at least one contact. The distance is Euclidean and is read with a 64-sided disc drawn inside the circle, so it is never read short and at most 0.12 % long. The checker prints the worst distance of each layout and fails on any part further away, on an unreadable layout and on a layout without Activ. The spacing rules beside wide lines are not measured yet (signoff/pending). The switch drive and its study are in doc/switch.rst, the gate rails in doc/rails.rst, the decoder, gate drivers and sequence in doc/decoder.rst, the channel's figures and the run that made them in doc/channel.rst, the stack's in doc/mux.rst, the package model, its pin data and the early bandwidth bench of kt_mux8 in doc/package.rst, the CI times in doc/ci_budget.rst and the design review's findings in doc/design_review.rst.
+
+## Known issues
+
+Findings of checks that signoff does not make stand here by the name under which they were reported, until the reporting check passes.
+
+| Name | State |
+|---|---|
+| obs8:drc:kt_guard/LU.b | Reported as 22 parts of N+ Activ outside NWell more than 20 µm from a substrate tie, one in each unit of kt_guard_pair_in, whose units are 30 µm tall. The row now has a body tap at each end of its units, and every part of them lies within 17.28 µm of the row's own taps (`make rules` and tests/test_pair.py on the tree of the commit that adds this row). kirtile.checks.rules counts the guard ring as a tie and passed the reported layout too, with 17.7 µm at worst, so it does not show the finding. The reporting check is not on this machine and has not been run on the redrawn cell. |
