@@ -585,7 +585,7 @@ kt_guard is drawn by kirtile.layout.guard from kirtile.sizing.GUARD, so a size c
    * - north (y from 61.3 µm, blocks mirrored so that their pins face the channel)
      - xrin and xrfb (x 6.0 to 9.9 µm); kt_guard_pair_ip (x 19.3 to 151.3 µm); xtap in a ring of its own under one ThickGateOx field (x 155.9 to 173.4 µm); kt_guard_pair_in (x 182.0 to 430.3 µm); kt_guard_pair_top (x 439.7 to 691.7 µm); xdnb in its ring (x 696.3 to 1103.7 µm), across the channel from the bottom pair
 
-Each pair is a kt_pair cell of its type and each mirror a kt_mirror cell, both with their own rings. The units of kt_guard_pair_in are 30 µm tall, so that row has a body tap at each end of its units and does not rely on its guard ring for the latch-up rule LU.b. `make rules` (kirtile.checks.rules) finds every part of N+ Activ in the cell within 17.28 µm of a substrate tie, the worst halfway along the units of kt_guard_pair_in, and the same distance to the row's own two taps. The plain devices are the kit's PCells. Within a ring their sources join on one Metal2 strap and their drains on another, their gates on a poly bar below the device, and each PMOS has an n+ tap on VDD in its NWell beside it. With the nwell ring style, which has no p+ ring, every plain NMOS also takes an L-shaped p+ tap on VSS along its west side and under its gate bar. xrin and xrfb are vertical, 2.5 µm apart, with the same heads and the same wiring at each end. The top plates of the MIM capacitors reach GUARD through a TopMetal1 tab to a Metal5 island, and the bottom plates reach GP and GN through Via4 under their north edge.
+Each pair is a kt_pair cell of its type and each mirror a kt_mirror cell, both with their own rings. The units of kt_guard_pair_in are 30 µm tall, so that row has a body tap at each end of its units and does not rely on its guard ring for the latch-up rule LU.b. `make rules` (kirtile.checks.rules) finds every part of N+ Activ in the cell within 17.28 µm of a substrate tie, the worst halfway along the units of kt_guard_pair_in, and tests/test_guard_layout.py requires every unit of the four pair rows to lie within 19 µm of its row's own taps with the guard ring left out. The plain devices are the kit's PCells. Within a ring their sources join on one Metal2 strap and their drains on another, their gates on a poly bar below the device, and each PMOS has an n+ tap on VDD in its NWell beside it. With the nwell ring style, which has no p+ ring, every plain NMOS also takes an L-shaped p+ tap on VSS along its west side and under its gate bar. xrin and xrfb are vertical, 2.5 µm apart, with the same heads and the same wiring at each end. The top plates of the MIM capacitors reach GUARD through a TopMetal1 tab to a Metal5 island, and the bottom plates reach GP and GN through Via4 under their north edge.
 
 The channel holds one Metal4 track for each net, 0.8 µm apart. The south row reaches it on Metal3 and the north row on Metal5. Pins on a block's west edge run out on their own metal to columns in the gap west of the block, taken in an order that keeps every column clear of the other pins' lines. VSS and VDD run on Metal2 rails along the bottom and top edges, VSS outermost, and are joined at the west end by two Metal3 columns that also meet the VDD and VSS tracks. Every ring tie reaches its rail on Metal3, because the ring checker follows a ring to its supply label through Metal4 at most. The device terminals on VDD and VSS use the channel's supply tracks.
 

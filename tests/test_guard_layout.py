@@ -8,10 +8,12 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from test_pair import own_ties
 
 from kirtile import netlist
 from kirtile import spec as specification
-from kirtile.checks import rings
+from kirtile.checks import rings, rules
+from kirtile.layout.primitives import LATCHUP_REACH
 from kirtile.sizing import GUARD, PairError, guard_choices, guard_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,3 +201,16 @@ def test_redrawn_with_changed_sizes(changed):
     assert bodies == pytest.approx([60, 60]) == expected[2]
     findings, *_ = rings.check(path, spec["ring"]["style"], spec["ring"]["tap_pitch_um"])
     assert findings == []
+
+
+def test_pair_rows_have_ties_of_their_own(built):
+    _, path, _ = built
+    taps = {}
+    for name, (kind, *_) in guard_pairs().items():
+        units, own, dbu = own_ties(path, name, kind)
+        worst, _ = rules.distance(units, own, dbu)
+        assert worst <= LATCHUP_REACH, f"{name}: a unit lies {worst:.3f} um from the row's taps"
+        taps[name] = own.count()
+
+    # the input NMOS pair's 30 um units take a tap at each end
+    assert taps["kt_guard_pair_in"] == 2

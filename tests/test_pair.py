@@ -344,6 +344,7 @@ def own_ties(gds, name, kind):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
+    assert cell is not None, f"{gds} has no cell {name}"
     region = {}
     for key, numbers in {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0)}.items():
         region[key] = db.Region(cell.begin_shapes_rec(layout.find_layer(*numbers))).merged()

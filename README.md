@@ -104,4 +104,4 @@ Findings of checks that signoff does not make stand here by the name under which
 
 | Name | State |
 |---|---|
-| obs8:drc:kt_guard/LU.b | Reported as 22 parts of N+ Activ outside NWell more than 20 µm from a substrate tie, one in each unit of kt_guard_pair_in, whose units are 30 µm tall. The row now has a body tap at each end of its units, and every part of them lies within 17.28 µm of the row's own taps (`make rules` and tests/test_pair.py on the tree of the commit that adds this row). kirtile.checks.rules counts the guard ring as a tie and passed the reported layout too, with 17.7 µm at worst, so it does not show the finding. The reporting check is not on this machine and has not been run on the redrawn cell. |
+| obs8:drc:kt_guard/LU.b | Reported as 22 parts of N+ Activ outside NWell more than 20 µm from a substrate tie, one in each unit of kt_guard_pair_in, whose units are 30 µm tall. The row now has a body tap at each end of its units. Every part of N+ Activ in kt_guard lies within 17.28 µm of a substrate tie (`make rules` on the tree of the commit that adds this row), and every unit of the cell's pair rows within 19 µm of its row's own taps, the guard ring left out (tests/test_guard_layout.py). kirtile.checks.rules counts the guard ring as a tie and passed the reported layout too, with 17.7 µm at worst, so it does not show the finding. The reporting check is not on this machine and has not been run on the redrawn cell. |
