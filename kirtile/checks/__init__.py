@@ -30,6 +30,11 @@ def read_layout(path, cell_name=None):
     return layout, tops[0]
 
 
+def span(box, dbu):
+    """A box in database units as its corners in um."""
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
+
+
 def report(tool, run, summary):
     """Print the findings of run() and the verdict line; exit code 0, 1, or 2 when the input is unusable."""
     try:

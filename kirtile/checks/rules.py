@@ -5,15 +5,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import Unusable, read_layout, report
+from . import Unusable, read_layout, report, span
+from .tapstrip import LAYERS as STRIP_LAYERS
 
-# own table, so that a wrong layer in the generator is not confirmed by itself
 LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
+    **STRIP_LAYERS,
     "nSD.block": (7, 21),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
     "PWell.block": (46, 21),
 }
 REQUIRED = ("Activ",)
@@ -67,8 +64,8 @@ def distance(n_plus, ties, dbu):
         return 0.0, db.Region()
     if ties.is_empty():
         return math.inf, n_plus.dup()
-    near, far = 0.0, TIE_REACH
-    worst = beyond(n_plus, ties, near, dbu)
+    # N+ and ties never overlap, so every part of n_plus lies beyond radius 0
+    near, far, worst = 0.0, TIE_REACH, n_plus
     while not (left := beyond(n_plus, ties, far, dbu)).is_empty():
         near, far, worst = far, 2 * far, left
         if far > SEARCH_LIMIT:
@@ -83,10 +80,6 @@ def distance(n_plus, ties, dbu):
     return far, worst
 
 
-def span(box, dbu):
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
-
-
 def check(path, cell_name=None):
     """Findings, the cell's name, the number of N+ regions, the worst distance in um and where it lies."""
     layout, cell = read_layout(path, cell_name)
@@ -94,9 +87,10 @@ def check(path, cell_name=None):
     n_plus, ties = regions(layout, cell)
     worst, place = distance(n_plus, ties, dbu)
 
-    # each region past the limit alone, so that a finding gives its own distance
+    # each region past the limit alone, so that a finding gives its own distance; the search in distance()
+    # starts at the limit, so a worst figure within it means that nothing lies beyond
     findings = []
-    past = beyond(n_plus, ties, TIE_REACH, dbu)
+    past = beyond(n_plus, ties, TIE_REACH, dbu) if worst > TIE_REACH else db.Region()
     for polygon in n_plus.interacting(past).each():
         part = db.Region(polygon)
         figure, _ = distance(part, ties, dbu)

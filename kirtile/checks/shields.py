@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .rings import LAYERS as RING_LAYERS
 from .rings import METALS as RING_METALS
-from . import Unusable, read_layout, report
+from . import Unusable, read_layout, report, span
 
 LAYERS = {
     **RING_LAYERS,
@@ -34,10 +34,6 @@ SWITCH_CELL = "kt_tgate"
 class Row:
     box: db.Box
     top_metal: int
-
-
-def span(box, dbu):
-    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-({box.right * dbu:.3f}, {box.top * dbu:.3f})"
 
 
 # aggressor rows
